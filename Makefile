@@ -3,11 +3,14 @@
 #   make check   everything CI runs: own tests, generated-file check, then signoff on the channel
 #   make test    the measurement scripts' tests only
 #   make hits    rewrite benches/inc/*_hits.inc from tests/cases/frames_pattern.txt
-#   make pulse-corners, make op-ss-cold   hand runs outside CI (docs/hand-runs.md)
+#   make pulse-corners, make op-ss-cold, make bench-times   hand runs outside CI (docs/hand-runs.md)
 PYTHON ?= python3
 CONFIG := signoff/kabrel.toml
 
-.PHONY: sim check test hits signoff pending pulse-corners op-ss-cold clean
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+BENCHES := frames pulse noise offset loops startup
+
+.PHONY: sim check test hits signoff pending pulse-corners op-ss-cold bench-times clean
 
 sim:
 	signoff sim $(CONFIG) frames --corner tt
@@ -32,11 +35,18 @@ check:
 	@$(MAKE) --no-print-directory pending
 	@s=$$(date +%s); $(MAKE) --no-print-directory signoff; echo "== signoff run $(CONFIG): $$(( $$(date +%s) - s )) s"
 
+# the pulse bench at all five corners (range ratio and peak, design review R4)
 pulse-corners:
-	bash benches/hand/run_pulse_corners.sh
+	@for c in $(CORNERS); do echo "== pulse at $$c"; signoff sim $(CONFIG) pulse --corner $$c || exit 1; done
 
+# the operating point of every block at ss_cold (design review R5, R8)
 op-ss-cold:
-	bash benches/hand/run_op_ss_cold.sh
+	$(PYTHON) tools/op_table.py ss_cold
+
+# the run time of each bench at tt on this machine (design review R12)
+bench-times:
+	@mkdir -p build; for b in $(BENCHES); do s=$$(date +%s); signoff sim $(CONFIG) $$b --corner tt > build/bench-$$b.log 2>&1 \
+	  || { echo "$$b failed (build/bench-$$b.log)"; exit 1; }; echo "$$b $$(( $$(date +%s) - s )) s"; done
 
 clean:
 	rm -rf build

@@ -34,7 +34,7 @@ Rtf tfmark 0 1meg
 
 .options method=gear reltol=1e-4
 .save v(dout) v(xch.sh_out) v(xch.csa_out) v(vdd) v(tfmark) i(vdd)
-.tran 20p {nframes*tframe} 0 100p
+.tran 20p {nframes*tframe+1e-9} 0 100p
 
 .control
 set wr_vecnames

@@ -32,7 +32,8 @@ Rth_mark thmark 0 1meg
 set wr_vecnames
 set wr_singlescale
 save v(xch.sh_out) v(thmark)
-tran 10p 45n 0 50p
+* thit + 40 ns (control lines take no expressions)
+tran 10p 61n 0 50p
 wrdata noise_tran.dat v(xch.sh_out) v(thmark)
 save all
 noise v(xch.sh_out) idet dec 20 1k 20g

@@ -33,7 +33,7 @@ Rtm thmark 0 1meg
 
 .options method=gear reltol=1e-4
 .save v(dout) v(vdd) v(tfmark) v(thmark) i(vdd) i(vsu)
-.tran 100p {thits+nframes*tframe} 0 20n
+.tran 100p {thits+nframes*tframe+1e-9} 0 20n
 
 .control
 set wr_vecnames

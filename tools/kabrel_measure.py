@@ -172,7 +172,8 @@ def mean_over(t, y, start, stop):
     """Time average of y over [start, stop], trapezoidal, with the ends interpolated."""
     if stop <= start:
         raise MeasureError("an empty averaging window")
-    if start < t[0] or stop > t[-1]:
+    slack = 1e-9 * max(abs(t[0]), abs(t[-1]), stop - start)
+    if start < t[0] - slack or stop > t[-1] + slack:
         raise MeasureError(f"window [{start:.4g}, {stop:.4g}] s lies outside the record")
     area = 0.0
     for i in range(1, len(t)):
