@@ -1,0 +1,46 @@
+* bias_startup -- kabrel_bias start-up from a supply ramp, NMOS-diode loads on the three outputs
+* Run (from the run folder, .spiceinit copied from benches/hand/spiceinit):
+*   ngspice -b bias_startup.sp > log 2>&1
+* Other corners: sed "s/corner_tt/corner_ss_cold/" bias_startup.sp > s_ss_cold.sp (ss_hot, ff_cold, ff_hot likewise).
+* Ramp time: .param tramp (10 us; the 100 ns ramp: sed "s/tramp=10u/tramp=100n/", same 20 us stop).
+* Prints: i_csa/i_sh/i_disc (uA) at the end, i_su (nA) start-up branch residue through VDD_SU,
+*         i_own (uA) block current without the three outputs, t_up (us) when IB_DISC first reaches 90 % of its final value.
+.include /work/main/benches/hand/corner_tt.inc
+.include /work/main/ip/kabrel_bias.spice
+.param tramp=10u
+Vdd  vdd  0 pwl(0 0 {tramp} {vdd})
+Vsu  vdd  vsu 0                                         ; ammeter into VDD_SU (tied to VDD as in the channel)
+Vm1  o1 d1 0
+Vm2  o2 d2 0
+Vm3  o3 d3 0
+XL1 d1 d1 0 0 sg13_lv_nmos w=2u l=1u                     ; CSA-like input diode
+XL2 d2 d2 0 0 sg13_lv_nmos w=2u l=1u                     ; shaper-like input diode
+XL3 d3 d3 0 0 sg13_lv_nmos w=2u l=1u                     ; disc-like input diode
+X1 o1 o2 o3 vsu vdd 0 kabrel_bias
+.options method=gear reltol=1e-4
+.save v(vdd) i(Vm1) i(Vm2) i(Vm3) i(Vsu) i(Vdd) v(d1)
+.control
+tran 10n 20u
+meas tran i_csa_a  find i(Vm1) at=19.98u
+meas tran i_sh_a   find i(Vm2) at=19.98u
+meas tran i_disc_a find i(Vm3) at=19.98u
+meas tran i_su_a   find i(Vsu) at=19.98u
+meas tran i_tot_a  find i(Vdd) at=19.98u
+meas tran v_diode  find v(d1)  at=19.98u
+let thr = 0.9*i_disc_a
+meas tran t_up_s   when i(Vm3)=$&thr rise=1
+let i_csa = i_csa_a*1e6
+let i_sh = i_sh_a*1e6
+let i_disc = i_disc_a*1e6
+let i_su = i_su_a*1e9
+let i_own = (-i_tot_a - i_csa_a - i_sh_a - i_disc_a)*1e6
+let t_up = t_up_s*1e6
+echo "i_csa = $&i_csa"
+echo "i_sh = $&i_sh"
+echo "i_disc = $&i_disc"
+echo "i_su = $&i_su"
+echo "i_own = $&i_own"
+echo "v_diode = $&v_diode"
+echo "t_up = $&t_up"
+.endc
+.end

@@ -1,0 +1,47 @@
+* disc_offset -- kabrel_disc input offset over mismatch, ss_cold (1.08 V, 0 C), fixed seeds
+* Run in the run folder (.spiceinit from benches/hand/spiceinit), one sample per seed:
+*   for s in $(seq 1 20); do sed "s/seed=1$/seed=$s/" disc_offset.sp > o_$s.sp; ngspice -b o_$s.sp > o_$s.log 2>&1; done
+*   grep -h centre_mV o_*.log     (sample offset = centre of the two trip points, INN - INP)
+* Kit mismatch sections (mos_ss_mismatch: per-instance agauss on Vt, mobility, W, L).
+* IB from kabrel_bias (its mismatch moves IB only); v_ib differs from seed to seed, showing that samples differ.
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss_mismatch
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
+.temp 0
+.param vdd=1.08
+.option seed=1
+.include /work/main/ip/kabrel_bias.spice
+.include /work/main/ip/kabrel_disc.spice
+Vdd   vdd 0 {vdd}
+Vth   vth 0 0.61
+Rth   vth inp 1k                                 ; bench source impedance of VTH
+Vinn  inn 0 0.65
+Xb    ibc ibs ibd vdd vdd 0 kabrel_bias
+XLc   ibc ibc 0 0 sg13_lv_nmos w=2u l=1u         ; CSA-like diode load on the unused outputs
+XLs   ibs ibs 0 0 sg13_lv_nmos w=2u l=1u         ; shaper-like diode load
+Xd    inp inn out ibd vdd 0 kabrel_disc
+Cl    out 0 10f                                  ; counter input + wire
+.options method=gear reltol=1e-4
+.control
+op
+let half = v(vdd)/2
+let vinp = v(inp)
+let ibv = v(ibd)
+set halfv = "$&half"
+set vinpv = "$&vinp"
+echo "v_ib = $&ibv"
+dc Vinn 0.67 0.55 -0.0001
+meas dc vf when v(out)=$halfv rise=1
+set vfv = "$&vf"
+dc Vinn 0.55 0.67 0.0001
+meas dc vr when v(out)=$halfv fall=1
+let trip_fall = ($vfv - $vinpv)*1000
+let trip_rise = (vr - $vinpv)*1000
+let hyst = trip_rise - trip_fall
+let centre = (trip_rise + trip_fall)/2
+echo "trip_fall_mV = $&trip_fall"
+echo "trip_rise_mV = $&trip_rise"
+echo "hyst_mV = $&hyst"
+echo "centre_mV = $&centre"
+.endc
+.end

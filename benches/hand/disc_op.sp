@@ -1,0 +1,40 @@
+* disc_op -- kabrel_disc operating points at ss_cold (1.08 V, 0 C), channel quiescent state
+* Run in the run folder (.spiceinit from benches/hand/spiceinit):  ngspice -b disc_op.sp > log 2>&1
+* INP = VTH = 0.61 V, INN = sh_out baseline 0.70 V (OUT low), then INN = 0.48 V (hit peak, OUT high).
+* Prints node voltages and, per analog device, ids / vds / vdss (saturation needs |vds| > |vdss|).
+.include /work/main/benches/hand/corner_ss_cold.inc
+.include /work/main/ip/kabrel_bias.spice
+.include /work/main/ip/kabrel_disc.spice
+Vdd   vdd 0 {vdd}
+Vth   vth 0 0.61
+Rth   vth inp 1k
+Vinn  inn 0 0.70
+Xb    ibc ibs ibd vdd vdd 0 kabrel_bias
+XLc   ibc ibc 0 0 sg13_lv_nmos w=2u l=1u         ; CSA-like diode load
+XLs   ibs ibs 0 0 sg13_lv_nmos w=2u l=1u         ; shaper-like diode load
+Xd    inp inn out ibd vdd 0 kabrel_disc
+Cl    out 0 10f
+.control
+op
+echo "--- INN = 0.70 V (baseline) ---"
+print v(ibd) v(xd.tail) v(xd.a) v(xd.b) v(xd.c) v(xd.o1) v(out)
+print @n.xd.xmb.nsg13_lv_nmos[ids] @n.xd.xmb.nsg13_lv_nmos[vds] @n.xd.xmb.nsg13_lv_nmos[vdss]
+print @n.xd.xmt.nsg13_lv_nmos[ids] @n.xd.xmt.nsg13_lv_nmos[vds] @n.xd.xmt.nsg13_lv_nmos[vdss]
+print @n.xd.xm1.nsg13_lv_nmos[ids] @n.xd.xm1.nsg13_lv_nmos[vds] @n.xd.xm1.nsg13_lv_nmos[vdss]
+print @n.xd.xm2.nsg13_lv_nmos[ids] @n.xd.xm2.nsg13_lv_nmos[vds] @n.xd.xm2.nsg13_lv_nmos[vdss]
+print @n.xd.xm9.nsg13_lv_nmos[ids] @n.xd.xm9.nsg13_lv_nmos[vds] @n.xd.xm9.nsg13_lv_nmos[vdss]
+print @n.xd.xmd1.nsg13_lv_pmos[ids] @n.xd.xmd1.nsg13_lv_pmos[vds] @n.xd.xmd1.nsg13_lv_pmos[vdss]
+print @n.xd.xmd2.nsg13_lv_pmos[ids] @n.xd.xmd2.nsg13_lv_pmos[vds] @n.xd.xmd2.nsg13_lv_pmos[vdss]
+print @n.xd.xmx1.nsg13_lv_pmos[ids] @n.xd.xmx1.nsg13_lv_pmos[vds] @n.xd.xmx1.nsg13_lv_pmos[vdss]
+print @n.xd.xmx2.nsg13_lv_pmos[ids] @n.xd.xmx2.nsg13_lv_pmos[vds] @n.xd.xmx2.nsg13_lv_pmos[vdss]
+print @n.xd.xm7.nsg13_lv_pmos[ids] @n.xd.xm7.nsg13_lv_pmos[vds] @n.xd.xm7.nsg13_lv_pmos[vdss]
+print @n.xd.xm8.nsg13_lv_pmos[ids] @n.xd.xm8.nsg13_lv_pmos[vds] @n.xd.xm8.nsg13_lv_pmos[vdss]
+alter Vinn dc=0.48
+op
+echo "--- INN = 0.48 V (hit) ---"
+print v(ibd) v(xd.tail) v(xd.a) v(xd.b) v(xd.c) v(xd.o1) v(out)
+print @n.xd.xmt.nsg13_lv_nmos[ids] @n.xd.xmt.nsg13_lv_nmos[vds] @n.xd.xmt.nsg13_lv_nmos[vdss]
+print @n.xd.xm1.nsg13_lv_nmos[ids] @n.xd.xm1.nsg13_lv_nmos[vds] @n.xd.xm1.nsg13_lv_nmos[vdss]
+print @n.xd.xm2.nsg13_lv_nmos[ids] @n.xd.xm2.nsg13_lv_nmos[vds] @n.xd.xm2.nsg13_lv_nmos[vdss]
+.endc
+.end
