@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Run one project bench by hand, outside signoff, at a hand corner (benches/hand/corner_*.inc).
+
+    python3 tools/hand_run.py BENCH CORNER FOLDER [CELL=PATH ...] [--param NAME=VALUE ...]
+
+For block work and the crossings (ss with bcs passives, and so on), which the locked corners do
+not list. FOLDER gets run.sp (the corner header, the leaf cells from ip/ or from CELL=PATH
+overrides, then benches/BENCH.sp with $ROOT set to the project's root) and .spiceinit; ngspice
+runs there on one thread and the bench's post script prints its figures. The figures of a hand
+run are not sign-off figures. Exits non-zero if ngspice or the post script fails."""
+
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS = ["kabrel_bias", "kabrel_csa", "kabrel_shaper", "kabrel_disc"]
+POST = {"frames": "post_frames.py", "pulse": "post_pulse.py", "noise": "post_noise.py",
+        "offset": "post_offset.py", "loops": "post_loops.py", "startup": "post_startup.py"}
+
+
+def main(argv):
+    if len(argv) < 3:
+        sys.exit(__doc__)
+    bench, corner, folder = argv[:3]
+    cells = {c: os.path.join(ROOT, "ip", c + ".spice") for c in CELLS}
+    params = []
+    rest = argv[3:]
+    while rest:
+        item = rest.pop(0)
+        if item == "--param":
+            params.append(rest.pop(0))
+            continue
+        name, _, path = item.partition("=")
+        if name not in cells or not path:
+            sys.exit(f"hand_run: unknown override {item!r}")
+        cells[name] = os.path.abspath(path)
+    header = os.path.join(ROOT, "benches", "hand", f"corner_{corner}.inc")
+    deck = os.path.join(ROOT, "benches", bench + ".sp")
+    for path in [header, deck] + list(cells.values()):
+        if not os.path.isfile(path):
+            sys.exit(f"hand_run: no {path}")
+    lines = open(deck).read().replace("$ROOT", ROOT).splitlines()
+    # drop the bench's includes of leaf cells: the chosen ones come first
+    leaf = re.compile(r"^\.include\s+\S*/ip/(" + "|".join(CELLS) + r")\.spice\s*$", re.I)
+    body = [line for line in lines[1:] if not leaf.match(line)]
+    text = [lines[0], f".include {header}"] + [f".include {p}" for p in cells.values()]
+    text += body[:-1] if body and body[-1].strip().lower() == ".end" else body
+    text += [f".param {p}" for p in params] + [".end"]
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write("\n".join(text) + "\n")
+    with open(os.path.join(ROOT, "benches", "hand", "spiceinit")) as src, \
+            open(os.path.join(folder, ".spiceinit"), "w") as dst:
+        dst.write(src.read())
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        sys.exit(f"hand_run: ngspice failed, see {folder}/run.log")
+    post = subprocess.run([sys.executable, os.path.join(ROOT, "tools", POST[bench])],
+                          env=dict(os.environ, SIGNOFF_DIR=os.path.abspath(folder)))
+    return post.returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
