@@ -5,12 +5,14 @@
 *   M1 PMOS input (gate IN, source VDD) -> fold node X
 *   M2 NMOS sink at X (3 x 37 uA), M3 NMOS common-gate cascode X -> LOOP,
 *     regulated by the booster MGB (X -> vc3), which fixes X near 0.3 V
-*   M4 PMOS load at LOOP (20 uA), so M1 carries ~112 - 20 = ~92 uA
-*   MF NMOS source follower LOOP -> OUT (drives the shaper's ~80 fF + wiring)
+*   M4 PMOS load at LOOP (10 uA), so M1 carries ~112 - 10 = ~102 uA
+*   MF NMOS source follower LOOP -> OUT (drives the shaper's ~120 fF input C + wiring)
 *   C_F = 1 cmim unit IN-FB (range A) + 3 units IN-fs switched to FB (range B)
+*   range B only: a ~78 fF cmim switched onto FB (lead-lag compensation of the 4x faster
+*     range-B loop); in range A LOOP carries no switched capacitor, only small switches
 *   R_F = long PMOS FB (source on a hit) -> IN, gate from a replica at IN's DC level
-* Why a PMOS input: IN rests at VDD - Vsg(M1) (0.52 V at ss_cold .. 0.99 V at ff_hot),
-*   high enough for the NMOS follower to keep OUT >= 0.17 V; an NMOS input would
+* Why a PMOS input: IN rests at VDD - Vsg(M1) (0.52 V at ss_cold .. 0.98 V at ff_hot),
+*   high enough for the NMOS follower to keep OUT >= 0.16 V; an NMOS input would
 *   put IN and LOOP near 0.45 V and leave no room for any follower at 1.08 V. PMOS
 *   flicker noise is also lower. Folded (not telescopic): above LOOP only M4 has
 *   to fit in Vsg(M1) - (hit + pile-up); two stacked PMOS do not fit at ff_hot.
@@ -20,18 +22,20 @@
 *   LOOP  gain node that drives the feedback   FB    return of C_F / R_F (channel: FB = LOOP)
 *   RANGE 0 = range A (C_F 1 unit), 1 = range B (4 units); static 0/VDD logic
 *   IB    10 uA sourced in by kabrel_bias       VDD, VSS supply
-* Supply current from VDD at tt: ~155 uA (M1 89, M4 21, follower 13, booster 11,
+* Supply current from VDD at tt: ~156 uA (M1 101, M4 11, follower 13, booster 11,
 *   bias diodes 10 + 5, replicas 4); the 10 uA into IB comes from the bias block.
+* Speed: every fF on LOOP costs ~2% of the range-A loop bandwidth (LOOP ~35 fF), every fF on IN
+*   ~1% (IN ~100 fF); hence the light load, the small range switch and the 10 uA cascode branch.
 
 .subckt kabrel_csa IN OUT LOOP FB RANGE IB VDD VSS
 
 * ---------------- gain stage ----------------
-XM1   x    IN   VDD  VDD sg13_lv_pmos w=30u l=0.13u ng=6   $ input: gm ~1.5 mS at 100 uA (gm/Id ~15); min L, 30 um: Cgs+overlap ~45 fF, near the ENC optimum next to 50 fF detector + 15 fF spare C_F
+XM1   x    IN   VDD  VDD sg13_lv_pmos w=30u l=0.13u ng=6   $ input: gm ~1.57 mS at 101 uA (gm/Id ~15.5); min L, 30 um: gate + overlap ~33 fF, near the ENC and speed optimum next to the 50 fF detector (24 um: +2% speed, more noise)
 XM2a  x    vbn  VSS  VSS sg13_lv_nmos w=6u l=1u ng=4      $ fold sink 1/3: 4 fingers of the 1.5u/1u IB diode (~37 uA); strong inversion (Vov ~0.2) keeps gm2 well below gm1 for noise
 XM2b  x    vbn  VSS  VSS sg13_lv_nmos w=6u l=1u ng=4      $ fold sink 2/3: 40 uA, same finger as MB0 for an exact copy
-XM2c  x    vbn  VSS  VSS sg13_lv_nmos w=6u l=1u ng=4      $ fold sink 3/3; total ~112 uA = M1 ~92 + M4 20
-XM3   LOOP vc3  x    VSS sg13_lv_nmos w=5u l=0.5u ng=1     $ cascode: 20 uA; L=0.5u (lower Vt, better ro); small gate so X's pole stays above the range-B crossover
-XM4   LOOP vbpf VDD  VDD sg13_lv_pmos w=24u l=1.5u ng=4    $ load: 20 uA = 2 x MPB; L=1.5u for ro ~1 MOhm; W/L=16 keeps Vsd,sat ~0.2 V inside Vsg(M1) ~0.37 V at ff_hot
+XM2c  x    vbn  VSS  VSS sg13_lv_nmos w=6u l=1u ng=4      $ fold sink 3/3; total ~112 uA = M1 ~102 + M4 10
+XM3   LOOP vc3  x    VSS sg13_lv_nmos w=4u l=0.3u ng=1     $ cascode: 10 uA; L=0.3u: ~4 fF less gate on X than 5u/0.5u, X pole up (+4 deg PM, +10% speed); W=4u keeps Vds,sat 0.12 V (64 mV margin at ss_cold)
+XM4   LOOP vbpf VDD  VDD sg13_lv_pmos w=12u l=1.5u ng=2    $ load: 10 uA = 1 x MPB: half the drain cap on LOOP of a 20 uA load, ro ~2 MOhm (A0 x1.8), M1 gets the 10 uA; W/L=8 as MPB, Vsd,sat ~0.2 V
 XMF   VDD  LOOP OUT  VSS sg13_lv_nmos w=10u l=0.5u ng=2    $ follower: 10 uA; L=0.5u has ~0.12 V lower Vt than min L (reverse short-channel), so OUT ~0.2 V at ss_cold
 XMFS  OUT  vbw  VSS  VSS sg13_lv_nmos w=40u l=1u ng=4      $ follower sink: 10 uA = 2 x MBW (weak inversion, Vds,sat ~0.1 V)
 
@@ -40,15 +44,19 @@ XCF1  IN   FB   cap_cmim w=1.8u l=1.8u                      $ C_F unit 1 (range 
 XCF2  IN   fs   cap_cmim w=1.8u l=1.8u                      $ C_F unit 2 (range B only), same unit for a 4:1 ratio by count
 XCF3  IN   fs   cap_cmim w=1.8u l=1.8u                      $ C_F unit 3 (range B only)
 XCF4  IN   fs   cap_cmim w=1.8u l=1.8u                      $ C_F unit 4 (range B only)
-XSWN  fs   RANGE FB  VSS sg13_lv_nmos w=12u l=0.13u ng=4    $ range switch NMOS, on in range B: with XSWP ~0.5 kOhm at ss_cold; smaller switches cost 10-20 deg of range-B phase margin
-XSWP  fs   rb   FB   VDD sg13_lv_pmos w=24u l=0.13u ng=4    $ range switch PMOS: carries the TG where FB sits high (ff corners, FB ~0.95 V)
+XSWN  fs   RANGE FB  VSS sg13_lv_nmos w=3u l=0.13u ng=1    $ range switch NMOS, on in range B; 3u (was 12u): its junction + overlap on FB/LOOP is ~2.5 fF; the range-B margin it used to buy now comes from XCC
+XSWP  fs   rb   FB   VDD sg13_lv_pmos w=6u l=0.13u ng=1    $ range switch PMOS: carries the TG where FB sits high (ff corners, FB ~0.95 V); 6u, ~4.5 fF on LOOP
+XCC   fc   VSS  cap_cmim w=7u l=7u                          $ range-B compensation, ~78 fF: slows the range-B loop to ~260 MHz (PM 65-72 deg) and matches its ballistic deficit to range A (ratio 0.26); on fs instead of FB it spoiled range B's feedback (ratio 0.32)
+XSCN  fc   RANGE FB  VSS sg13_lv_nmos w=4u l=0.13u ng=1    $ XCC switch NMOS, on in range B; its on-resistance (a few kOhm) with XCC is the lead zero; 2u/4u left 42 deg at ss_cold
+XSCP  fc   rb   FB   VDD sg13_lv_pmos w=8u l=0.13u ng=1    $ XCC switch PMOS (FB high at ff corners); 4u/8u pair puts ~9 fF on LOOP in range A
+XCHL  fc   rb   vr   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   $ range A: holds fc at vr (IN's DC level) so the off XCC switch sees ~0 V and leaks nothing from LOOP
 XHLD  fs   rb   vr   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   $ range A: holds fs at vr (IN's DC level) so the off switch sees ~0 V and leaks nothing from LOOP (holding at VSS halved A0 and leaked nA at ff_hot); narrow: it passes less of vr's noise to IN
 XINP  rb   RANGE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   $ RANGE inverter pull-up (static pin, minimum size)
 XINN  rb   RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   $ RANGE inverter pull-down
 
 * ---------------- feedback: R_F and its replica bias ----------------
-XRF   IN   vgf  FB   vr  sg13_lv_pmos w=0.15u l=2u ng=1     $ R_F: weak-inversion PMOS, FB is source on a hit; well on vr (quiet, = IN DC) so no IN-FB junction stray
-XRFR  vgf  vgf  vr   vr  sg13_lv_pmos w=40u l=2u ng=4       $ R_F replica: 267 x R_F width at ~60 nA -> R_F ~0.2 nA at Vsd,sat; K set between tau_F >= 100 ns (ff_cold) and pile-up <= ~150 mV (ss_hot)
+XRF   IN   vgf  FB   vr  sg13_lv_pmos w=0.2u l=2u ng=1     $ R_F: weak-inversion PMOS, FB is source on a hit; well on vr (quiet, = IN DC) so no IN-FB junction stray; 0.2u: pile-up <= 144 mV (ss_hot), tau_F >= 124 ns (ff_cold)
+XRFR  vgf  vgf  vr   vr  sg13_lv_pmos w=40u l=2u ng=4       $ R_F replica: 200 x R_F width at ~60 nA -> R_F ~0.3 nA at Vsd,sat; K set between tau_F >= 100 ns (ff_cold) and pile-up <= ~150 mV (ss_hot)
 XRFS  vgf  vbw  VSS  VSS sg13_lv_nmos w=0.8u l=4u ng=1      $ replica sink: ~50 nA (W/L 0.2 vs MBW 20 at 5 uA), deep weak inversion keeps vgf >= 0.15 V workable
 XM1R  vr   vr   VDD  VDD sg13_lv_pmos w=3u l=0.13u ng=1     $ IN replica: ~3 uA, 1/3 of M1's density: the lower density offsets the DIBL of M1 (Vsd 0.75 V vs 0.5 V here) so vr sits near IN
 XM1RS vr   vbw  VSS  VSS sg13_lv_nmos w=10u l=1u ng=1       $ IN replica sink: 2.5 uA = MBW/2
@@ -56,9 +64,9 @@ XM1RS vr   vbw  VSS  VSS sg13_lv_nmos w=10u l=1u ng=1       $ IN replica sink: 2
 * ---------------- bias from IB (10 uA in) ----------------
 XMB0  IB   IB   VSS  VSS sg13_lv_nmos w=1.5u l=1u ng=1       $ IB diode: 10 uA unit, W/L=1.5 strong inversion, master of M2 (through the XRFN/XCFN filter)
 XMB1  vbp  IB   VSS  VSS sg13_lv_nmos w=1.5u l=1u ng=1       $ 1 unit: 10 uA into the PMOS load diode
-XMPB  vbp  vbp  VDD  VDD sg13_lv_pmos w=12u l=1.5u ng=2   $ PMOS diode, 10 uA at M4's density; M4 = 2 x this
+XMPB  vbp  vbp  VDD  VDD sg13_lv_pmos w=12u l=1.5u ng=2   $ PMOS diode, 10 uA at M4's density; M4 = 1 x this
 XMPC  vc3  vbpf VDD  VDD sg13_lv_pmos w=12u l=1.5u ng=2   $ booster load: 10 uA = MPB, sets the booster gm (its pole must sit well above the range-B crossover)
-XMGB  vc3  x    VSS  VSS sg13_lv_nmos w=16u l=0.5u ng=2    $ cascode gain boost: CS amp X->vc3 at 10 uA holds X at its Vgs (~0.33 V at ss_cold); M3's gm x ~40, so gain x40 and no Miller on M1's Cgd
+XMGB  vc3  x    VSS  VSS sg13_lv_nmos w=12u l=0.5u ng=2    $ cascode gain boost: CS amp X->vc3 at 10 uA holds X at its Vgs (~0.33 V at ss_cold); 12u (was 16u): less gate on X, X +20 mV for M2's margin; L=0.3u would cost M3 its ss_cold margin
 XMPW  vbw  vbp  VDD  VDD sg13_lv_pmos w=6u l=1.5u ng=1    $ 5 uA into the weak-inversion diode
 XMBW  vbw  vbw  VSS  VSS sg13_lv_nmos w=20u l=1u ng=2       $ weak-inversion NMOS diode, 5 uA: low-Vdsat master for the follower and replica sinks
 

@@ -35,6 +35,8 @@ let v_ = v(xcsa.vbp)
 echo "node xcsa.vbp = $&v_"
 let v_ = v(xcsa.fs)
 echo "node xcsa.fs = $&v_"
+let v_ = v(xcsa.fc)
+echo "node xcsa.fc = $&v_"
 let isup = -i(vdd)*1e6
 echo "supply_uA = $&isup"
 echo "dev type vgs vds vdsat margin id gm"
@@ -88,5 +90,11 @@ let m_ = abs(@n.xcsa.xhld.nsg13_lv_nmos[vds]) - abs(@n.xcsa.xhld.nsg13_lv_nmos[v
 print @n.xcsa.xhld.nsg13_lv_nmos[vgs] @n.xcsa.xhld.nsg13_lv_nmos[vds] @n.xcsa.xhld.nsg13_lv_nmos[vdss] m_ @n.xcsa.xhld.nsg13_lv_nmos[ids] @n.xcsa.xhld.nsg13_lv_nmos[gm]
 let m_ = abs(@n.xcsa.xinn.nsg13_lv_nmos[vds]) - abs(@n.xcsa.xinn.nsg13_lv_nmos[vdss])
 print @n.xcsa.xinn.nsg13_lv_nmos[vgs] @n.xcsa.xinn.nsg13_lv_nmos[vds] @n.xcsa.xinn.nsg13_lv_nmos[vdss] m_ @n.xcsa.xinn.nsg13_lv_nmos[ids] @n.xcsa.xinn.nsg13_lv_nmos[gm]
+let m_ = abs(@n.xcsa.xscp.nsg13_lv_pmos[vds]) - abs(@n.xcsa.xscp.nsg13_lv_pmos[vdss])
+print @n.xcsa.xscp.nsg13_lv_pmos[vgs] @n.xcsa.xscp.nsg13_lv_pmos[vds] @n.xcsa.xscp.nsg13_lv_pmos[vdss] m_ @n.xcsa.xscp.nsg13_lv_pmos[ids] @n.xcsa.xscp.nsg13_lv_pmos[gm]
+let m_ = abs(@n.xcsa.xscn.nsg13_lv_nmos[vds]) - abs(@n.xcsa.xscn.nsg13_lv_nmos[vdss])
+print @n.xcsa.xscn.nsg13_lv_nmos[vgs] @n.xcsa.xscn.nsg13_lv_nmos[vds] @n.xcsa.xscn.nsg13_lv_nmos[vdss] m_ @n.xcsa.xscn.nsg13_lv_nmos[ids] @n.xcsa.xscn.nsg13_lv_nmos[gm]
+let m_ = abs(@n.xcsa.xchl.nsg13_lv_nmos[vds]) - abs(@n.xcsa.xchl.nsg13_lv_nmos[vdss])
+print @n.xcsa.xchl.nsg13_lv_nmos[vgs] @n.xcsa.xchl.nsg13_lv_nmos[vds] @n.xcsa.xchl.nsg13_lv_nmos[vdss] m_ @n.xcsa.xchl.nsg13_lv_nmos[ids] @n.xcsa.xchl.nsg13_lv_nmos[gm]
 .endc
 .end

@@ -17,11 +17,14 @@ Cl    out 0 10f
 .control
 op
 echo "--- INN = 0.70 V (baseline) ---"
-print v(ibd) v(xd.tail) v(xd.a) v(xd.b) v(xd.c) v(xd.o1) v(out)
+print v(ibd) v(xd.tail) v(xd.vc) v(xd.da) v(xd.db) v(xd.a) v(xd.b) v(xd.c) v(xd.o1) v(out)
 print @n.xd.xmb.nsg13_lv_nmos[ids] @n.xd.xmb.nsg13_lv_nmos[vds] @n.xd.xmb.nsg13_lv_nmos[vdss]
 print @n.xd.xmt.nsg13_lv_nmos[ids] @n.xd.xmt.nsg13_lv_nmos[vds] @n.xd.xmt.nsg13_lv_nmos[vdss]
 print @n.xd.xm1.nsg13_lv_nmos[ids] @n.xd.xm1.nsg13_lv_nmos[vds] @n.xd.xm1.nsg13_lv_nmos[vdss]
 print @n.xd.xm2.nsg13_lv_nmos[ids] @n.xd.xm2.nsg13_lv_nmos[vds] @n.xd.xm2.nsg13_lv_nmos[vdss]
+print @n.xd.xmc1.nsg13_lv_nmos[ids] @n.xd.xmc1.nsg13_lv_nmos[vds] @n.xd.xmc1.nsg13_lv_nmos[vdss]
+print @n.xd.xmc2.nsg13_lv_nmos[ids] @n.xd.xmc2.nsg13_lv_nmos[vds] @n.xd.xmc2.nsg13_lv_nmos[vdss]
+print @n.xd.xmv.nsg13_lv_nmos[ids] @n.xd.xmv.nsg13_lv_nmos[vgs]
 print @n.xd.xm9.nsg13_lv_nmos[ids] @n.xd.xm9.nsg13_lv_nmos[vds] @n.xd.xm9.nsg13_lv_nmos[vdss]
 print @n.xd.xmd1.nsg13_lv_pmos[ids] @n.xd.xmd1.nsg13_lv_pmos[vds] @n.xd.xmd1.nsg13_lv_pmos[vdss]
 print @n.xd.xmd2.nsg13_lv_pmos[ids] @n.xd.xmd2.nsg13_lv_pmos[vds] @n.xd.xmd2.nsg13_lv_pmos[vdss]
@@ -32,9 +35,11 @@ print @n.xd.xm8.nsg13_lv_pmos[ids] @n.xd.xm8.nsg13_lv_pmos[vds] @n.xd.xm8.nsg13_
 alter Vinn dc=0.48
 op
 echo "--- INN = 0.48 V (hit) ---"
-print v(ibd) v(xd.tail) v(xd.a) v(xd.b) v(xd.c) v(xd.o1) v(out)
+print v(ibd) v(xd.tail) v(xd.vc) v(xd.da) v(xd.db) v(xd.a) v(xd.b) v(xd.c) v(xd.o1) v(out)
 print @n.xd.xmt.nsg13_lv_nmos[ids] @n.xd.xmt.nsg13_lv_nmos[vds] @n.xd.xmt.nsg13_lv_nmos[vdss]
 print @n.xd.xm1.nsg13_lv_nmos[ids] @n.xd.xm1.nsg13_lv_nmos[vds] @n.xd.xm1.nsg13_lv_nmos[vdss]
 print @n.xd.xm2.nsg13_lv_nmos[ids] @n.xd.xm2.nsg13_lv_nmos[vds] @n.xd.xm2.nsg13_lv_nmos[vdss]
+print @n.xd.xmc1.nsg13_lv_nmos[ids] @n.xd.xmc1.nsg13_lv_nmos[vds] @n.xd.xmc1.nsg13_lv_nmos[vdss]
+print @n.xd.xmc2.nsg13_lv_nmos[ids] @n.xd.xmc2.nsg13_lv_nmos[vds] @n.xd.xmc2.nsg13_lv_nmos[vdss]
 .endc
 .end

@@ -5,7 +5,7 @@
 * settle time (peak to the last instant outside +/-5% of the peak around the baseline),
 * overshoot above the baseline (% of peak), supply current at rest.
 * Corner: change the include below (corner_tt / ss_cold / ss_hot / ff_cold / ff_hot).
-* Range B size: .param vstep=7.5m.
+* Range B size: .param vstep=7.5m. Heavier discriminator load: .param cl=40f.
 .include /work/main/benches/hand/corner_tt.inc
 .include /work/main/ip/kabrel_shaper.spice
 .param vstep=30m
@@ -33,8 +33,9 @@ EIN ins 0 q2 0 1
 VDC ins0 ins 0.5
 RIN ins0 in 50
 XDUT in out out vref ib vdd 0 kabrel_shaper
-* discriminator input gate + its wiring
-CL out 0 15f
+* discriminator input and its wiring: 15 fF (target) to 40 fF (first-cut discriminator)
+.param cl=15f
+CL out 0 {cl}
 .save v(out) v(in) i(VDD)
 .tran 10p 46n 0 20p
 .control
