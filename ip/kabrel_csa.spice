@@ -6,9 +6,9 @@
 *   M2 NMOS sink at X (3 x 37 uA), M3 NMOS common-gate cascode X -> LOOP,
 *     regulated by the booster MGB (X -> vc3), which fixes X near 0.3 V
 *   M4 PMOS load at LOOP (10 uA), so M1 carries ~112 - 10 = ~102 uA
-*   MF NMOS source follower LOOP -> OUT (drives the shaper's ~120 fF input C + wiring)
+*   MF NMOS source follower LOOP -> OUT at 25 uA (drives the shaper's ~190 fF input C + wiring)
 *   C_F = 1 cmim unit IN-FB (range A) + 3 units IN-fs switched to FB (range B)
-*   range B only: a ~78 fF cmim switched onto FB (lead-lag compensation of the 4x faster
+*   range B only: a ~100 fF cmim switched onto FB (lead-lag compensation of the 4x faster
 *     range-B loop); in range A LOOP carries no switched capacitor, only small switches
 *   R_F = long PMOS FB (source on a hit) -> IN, gate from a replica at IN's DC level
 * Why a PMOS input: IN rests at VDD - Vsg(M1) (0.52 V at ss_cold .. 0.98 V at ff_hot),
@@ -22,9 +22,9 @@
 *   LOOP  gain node that drives the feedback   FB    return of C_F / R_F (channel: FB = LOOP)
 *   RANGE 0 = range A (C_F 1 unit), 1 = range B (4 units); static 0/VDD logic
 *   IB    10 uA sourced in by kabrel_bias       VDD, VSS supply
-* Supply current from VDD at tt: ~156 uA (M1 101, M4 11, follower 13, booster 11,
+* Supply current from VDD at tt: ~181 uA (M1 101, M4 10, follower 20, booster 20,
 *   bias diodes 10 + 5, replicas 4); the 10 uA into IB comes from the bias block.
-* Speed: every fF on LOOP costs ~2% of the range-A loop bandwidth (LOOP ~35 fF), every fF on IN
+* Speed: every fF on LOOP costs ~2% of the range-A loop bandwidth (LOOP ~40 fF), every fF on IN
 *   ~1% (IN ~100 fF); hence the light load, the small range switch and the 10 uA cascode branch.
 
 .subckt kabrel_csa IN OUT LOOP FB RANGE IB VDD VSS
@@ -36,8 +36,8 @@ XM2b  x    vbn  VSS  VSS sg13_lv_nmos w=6u l=1u ng=4      $ fold sink 2/3: 40 uA
 XM2c  x    vbn  VSS  VSS sg13_lv_nmos w=6u l=1u ng=4      $ fold sink 3/3; total ~112 uA = M1 ~102 + M4 10
 XM3   LOOP vc3  x    VSS sg13_lv_nmos w=4u l=0.3u ng=1     $ cascode: 10 uA; L=0.3u: ~4 fF less gate on X than 5u/0.5u, X pole up (+4 deg PM, +10% speed); W=4u keeps Vds,sat 0.12 V (64 mV margin at ss_cold)
 XM4   LOOP vbpf VDD  VDD sg13_lv_pmos w=12u l=1.5u ng=2    $ load: 10 uA = 1 x MPB: half the drain cap on LOOP of a 20 uA load, ro ~2 MOhm (A0 x1.8), M1 gets the 10 uA; W/L=8 as MPB, Vsd,sat ~0.2 V
-XMF   VDD  LOOP OUT  VSS sg13_lv_nmos w=10u l=0.5u ng=2    $ follower: 10 uA; L=0.5u has ~0.12 V lower Vt than min L (reverse short-channel), so OUT ~0.2 V at ss_cold
-XMFS  OUT  vbw  VSS  VSS sg13_lv_nmos w=40u l=1u ng=4      $ follower sink: 10 uA = 2 x MBW (weak inversion, Vds,sat ~0.1 V)
+XMF   VDD  LOOP OUT  VSS sg13_lv_nmos w=25u l=0.5u ng=5    $ follower: 25 uA, output ~1.8 kOhm (tt): the shaper's C1 (~190 fF) draws current while its summing node settles, and at 10 uA that current times the ~5 kOhm output let OUT creep 15-20% for ~10 ns; 30 uA pushed the ff_hot range ratio to 0.2755; L=0.5u: ~0.12 V lower Vt than min L, OUT ~0.2 V at ss_cold
+XMFS  OUT  vbf  VSS  VSS sg13_lv_nmos w=100u l=1u ng=10     $ follower sink: 25 uA = 5 x MBW at MBW's density (weak inversion, Vds,sat ~0.1 V); gate on its own filtered node vbf
 
 * ---------------- feedback: C_F and range switch ----------------
 XCF1  IN   FB   cap_cmim w=1.8u l=1.8u                      $ C_F unit 1 (range A): 5.15 fF, 1000 e- -> ~31 mV; top plate on IN
@@ -46,11 +46,12 @@ XCF3  IN   fs   cap_cmim w=1.8u l=1.8u                      $ C_F unit 3 (range 
 XCF4  IN   fs   cap_cmim w=1.8u l=1.8u                      $ C_F unit 4 (range B only)
 XSWN  fs   RANGE FB  VSS sg13_lv_nmos w=3u l=0.13u ng=1    $ range switch NMOS, on in range B; 3u (was 12u): its junction + overlap on FB/LOOP is ~2.5 fF; the range-B margin it used to buy now comes from XCC
 XSWP  fs   rb   FB   VDD sg13_lv_pmos w=6u l=0.13u ng=1    $ range switch PMOS: carries the TG where FB sits high (ff corners, FB ~0.95 V); 6u, ~4.5 fF on LOOP
-XCC   fc   VSS  cap_cmim w=7u l=7u                          $ range-B compensation, ~78 fF: slows the range-B loop to ~260 MHz (PM 65-72 deg) and matches its ballistic deficit to range A (ratio 0.26); on fs instead of FB it spoiled range B's feedback (ratio 0.32)
+XCC   fc   VSS  cap_cmim w=8u l=8u                          $ range-B compensation, ~100 fF: slows the range-B loop to ~220-280 MHz (PM 71-76 deg) and matches its ballistic deficit to range A (ratio 0.243-0.265 with the faster follower; 78 fF gave 0.268 at ff_hot with a 20 uA follower); on fs instead of FB it spoiled range B's feedback (ratio 0.32)
 XSCN  fc   RANGE FB  VSS sg13_lv_nmos w=4u l=0.13u ng=1    $ XCC switch NMOS, on in range B; its on-resistance (a few kOhm) with XCC is the lead zero; 2u/4u left 42 deg at ss_cold
 XSCP  fc   rb   FB   VDD sg13_lv_pmos w=8u l=0.13u ng=1    $ XCC switch PMOS (FB high at ff corners); 4u/8u pair puts ~9 fF on LOOP in range A
 XCHL  fc   rb   vr   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   $ range A: holds fc at vr (IN's DC level) so the off XCC switch sees ~0 V and leaks nothing from LOOP
-XHLD  fs   rb   vr   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   $ range A: holds fs at vr (IN's DC level) so the off switch sees ~0 V and leaks nothing from LOOP (holding at VSS halved A0 and leaked nA at ff_hot); narrow: it passes less of vr's noise to IN
+XHLD  fs   rb   nh   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   $ range A: connects fs to the high-R holder XHLR (off in range B); holding fs at vr keeps the off switch at ~0 V, no leakage from LOOP (holding at VSS halved A0)
+XHLR  nh   vgf  vr   vr  sg13_lv_pmos w=0.2u l=2u ng=1     $ fs holder resistance: an R_F copy (30-800 MOhm, gate from the R_F replica): fs's RC corner falls far below the signal band, so its thermal noise no longer reaches IN through the 3 spare units (the bare 0.3u switch, tens of kOhm, was 8% of the noise)
 XINP  rb   RANGE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   $ RANGE inverter pull-up (static pin, minimum size)
 XINN  rb   RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   $ RANGE inverter pull-down
 
@@ -65,8 +66,8 @@ XM1RS vr   vbw  VSS  VSS sg13_lv_nmos w=10u l=1u ng=1       $ IN replica sink: 2
 XMB0  IB   IB   VSS  VSS sg13_lv_nmos w=1.5u l=1u ng=1       $ IB diode: 10 uA unit, W/L=1.5 strong inversion, master of M2 (through the XRFN/XCFN filter)
 XMB1  vbp  IB   VSS  VSS sg13_lv_nmos w=1.5u l=1u ng=1       $ 1 unit: 10 uA into the PMOS load diode
 XMPB  vbp  vbp  VDD  VDD sg13_lv_pmos w=12u l=1.5u ng=2   $ PMOS diode, 10 uA at M4's density; M4 = 1 x this
-XMPC  vc3  vbpf VDD  VDD sg13_lv_pmos w=12u l=1.5u ng=2   $ booster load: 10 uA = MPB, sets the booster gm (its pole must sit well above the range-B crossover)
-XMGB  vc3  x    VSS  VSS sg13_lv_nmos w=12u l=0.5u ng=2    $ cascode gain boost: CS amp X->vc3 at 10 uA holds X at its Vgs (~0.33 V at ss_cold); 12u (was 16u): less gate on X, X +20 mV for M2's margin; L=0.3u would cost M3 its ss_cold margin
+XMPC  vc3  vbpf VDD  VDD sg13_lv_pmos w=24u l=1.5u ng=4   $ booster load: 20 uA = 2 x MPB: MGB's gm up ~1.6x, so its noise and this load's, referred to X, fall ~40% (at ff_hot, where the fold sink M2 sits near triode and X's conductance is high, the booster was 30% of the noise at 10 uA)
+XMGB  vc3  x    VSS  VSS sg13_lv_nmos w=18u l=0.5u ng=3    $ cascode gain boost: CS amp X->vc3 at 20 uA holds X at its Vgs (0.30-0.34 V at ss_cold); 18u at 20 uA is 12u/10 uA's density less ~15 mV: M3 keeps 51 mV at ss_cold with 10 uA in (12u left 31 mV); L=0.3u would cost M3 its ss_cold margin
 XMPW  vbw  vbp  VDD  VDD sg13_lv_pmos w=6u l=1.5u ng=1    $ 5 uA into the weak-inversion diode
 XMBW  vbw  vbw  VSS  VSS sg13_lv_nmos w=20u l=1u ng=2       $ weak-inversion NMOS diode, 5 uA: low-Vdsat master for the follower and replica sinks
 
@@ -75,6 +76,8 @@ XMBW  vbw  vbw  VSS  VSS sg13_lv_nmos w=20u l=1u ng=2       $ weak-inversion NMO
 * ENC term); each mirror gate is fed through an rhigh resistor and a cmim to its rail.
 XRFN  IB   vbn  VSS rhigh w=0.5u l=135u                    $ filter R ~400 kOhm (rhigh, ~1.36 kOhm/sq, no DC current): with XCFN pole ~2 MHz, far below the ~100 MHz signal band
 XCFN  vbn  VSS  cap_cmim w=12u l=12u                        $ filter C ~210 fF: also holds the M2 gates against X's kick-back through Cgd
+XRFW  vbw  vbf  VSS rhigh w=0.5u l=135u                    $ follower-sink gate filter R ~400 kOhm: isolates vbw (R_F and IN replicas) from the sink's Cgd kick; on the shared vbw the kick decayed over ~5 ns and made OUT creep
+XCFW  vbf  VSS  cap_cmim w=25u l=25u                        $ filter C ~0.9 pF: holds the sink gate, so the Cgd kick of a hit is ~2% of the step and decays only over ~0.5 us (a plain gain loss, no creep); 0 pF lost 9% of the step
 XRFP  vbp  vbpf VSS rhigh w=0.5u l=135u                    $ filter R ~400 kOhm for the M4 / booster-load gate (a triode MOS here turned off at ss_cold and let LOOP pull M4's gate: A0 halved)
 XCFP  VDD  vbpf cap_cmim w=12u l=12u                        $ filter C ~210 fF to VDD: decouples M4's gate at the loop crossover as well
 

@@ -1,21 +1,22 @@
 * kabrel_shaper: active band-pass shaper of the kabrel readout channel, IHP SG13G2, 1.2 V.
 * Inverting: a rising CSA step on IN gives a negative pulse on OUT below VREF.
-* Signal path: C1 (34 cmim units) from IN to the OTA's - input; C2 (1 unit) || R2 (rhigh) from
+* Signal path: C1 (43 cmim units) from IN to the OTA's - input; C2 (1 unit) || R2 (rhigh) from
 * FB to that input; + input at VREF; the channel joins OUT to FB. C1 is the only input path, so the
 * CSA's DC level (0.2-0.9 V) never reaches the baseline: OUT rests at VREF + OTA offset.
 *   H(s) ~ -(C1/C2) * s*tauHP / (1 + s*tauHP*(1 + N/A) + s^2*N*tauHP/wu)
-*   tauHP = R2*C2 ~1.15 ns, N = noise gain ~42 (C1, C2, input pair and wiring at the - input),
-*   wu = OTA GBW, A = in-band OTA gain gm*Rd.
-* With A large the two poles are complex (zeta ~0.55 at GBW ~3 GHz: a 10-15% overshoot that
-* breaks the 5% recovery); Rd + Cd on OUT give an in-band loss A ~85 that lifts zeta to ~0.75 and
-* has no DC path; sized for 15-20 fF of discriminator on OUT, ~5% overshoot at 40 fF
-* (zeta falls as 1/sqrt(C_OUT)).
+*   tauHP = R2*C2 ~0.87 ns (1.26 ns ss_cold, 0.52 ns ff_hot), N = noise gain ~51 (C1, C2, input
+*   pair and wiring at the - input), wu = OTA GBW, A = in-band OTA gain gm*Rd.
+* With A large the two poles are complex (zeta ~0.5); Rd + Cd on OUT give an in-band loss A ~68
+* that lifts the damping and has no DC path; sized with the live discriminator (25-30 fF) on OUT.
+* tauHP is short because the shaper has no pole-zero cancellation: the CSA's discharge slope
+* dV/dt (range A, tau ~85 ns at ff) comes out as a positive tail C1/C2*tauHP*dV/dt, ~3.7% of the
+* peak at ff_cold; a longer tauHP pushes that tail and its hump past the 5% recovery band.
 * Rd and R2 are rhigh and the OTA gm comes from the rhigh beta multiplier
 * (weak inversion, gm ~ 1/R), so tauLP, tauHP and gm*Rd track over corners.
 * OTA: NMOS-input folded cascode, single ended through a low-voltage cascode NMOS mirror,
 * cascode gates from replica-diode + triode-replica stacks that follow the corner.
 * Ports (fixed order): IN OUT FB VREF IB VDD VSS.
-*   IN   : CSA follower output (AC coupled through C1 only)
+*   IN   : CSA follower output (AC coupled through C1 only; ~245 fF load incl. bottom plate)
 *   OUT  : shaper output (baseline VREF), drives the discriminator; the channel joins OUT to FB
 *   FB   : feedback network return (R2 || C2 to the summing node)
 *   VREF : OTA + input, 0.70 V; gate only, no DC current
@@ -25,48 +26,57 @@
 .subckt kabrel_shaper IN OUT FB VREF IB VDD VSS
 
 * ---------------- feedback network ----------------
-* C1: 34 equal units (1.8x1.8 um = 5.15 fF each, separate instances so each
+* C1: 43 equal units (1.8x1.8 um = 5.15 fF each, separate instances so each
 * has its own mismatch draw); bottom plate (MINUS) on the driven IN side.
-XC1_01 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 1/34: 5.15 fF, same unit as C2 so C1/C2 = 34 by count (pulse gain ~9 on the real CSA's 2-3 ns rise); separate instances, own mismatch draw
-XC1_02 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 2/34
-XC1_03 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 3/34
-XC1_04 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 4/34
-XC1_05 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 5/34
-XC1_06 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 6/34
-XC1_07 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 7/34
-XC1_08 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 8/34
-XC1_09 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 9/34
-XC1_10 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 10/34
-XC1_11 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 11/34
-XC1_12 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 12/34
-XC1_13 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 13/34
-XC1_14 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 14/34
-XC1_15 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 15/34
-XC1_16 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 16/34
-XC1_17 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 17/34
-XC1_18 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 18/34
-XC1_19 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 19/34
-XC1_20 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 20/34
-XC1_21 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 21/34
-XC1_22 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 22/34
-XC1_23 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 23/34
-XC1_24 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 24/34
-XC1_25 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 25/34
-XC1_26 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 26/34
-XC1_27 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 27/34
-XC1_28 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 28/34
-XC1_29 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 29/34
-XC1_30 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 30/34
-XC1_31 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 31/34
-XC1_32 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 32/34
-XC1_33 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 33/34
-XC1_34 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 34/34
+XC1_01 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 1/43: 5.15 fF, same unit as C2 so C1/C2 = 43 by count (pulse gain ~9 with tauHP 0.87 ns on the CSA's ~1.5 ns rise); separate instances, own mismatch draw
+XC1_02 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 2/43
+XC1_03 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 3/43
+XC1_04 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 4/43
+XC1_05 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 5/43
+XC1_06 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 6/43
+XC1_07 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 7/43
+XC1_08 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 8/43
+XC1_09 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 9/43
+XC1_10 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 10/43
+XC1_11 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 11/43
+XC1_12 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 12/43
+XC1_13 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 13/43
+XC1_14 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 14/43
+XC1_15 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 15/43
+XC1_16 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 16/43
+XC1_17 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 17/43
+XC1_18 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 18/43
+XC1_19 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 19/43
+XC1_20 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 20/43
+XC1_21 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 21/43
+XC1_22 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 22/43
+XC1_23 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 23/43
+XC1_24 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 24/43
+XC1_25 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 25/43
+XC1_26 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 26/43
+XC1_27 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 27/43
+XC1_28 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 28/43
+XC1_29 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 29/43
+XC1_30 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 30/43
+XC1_31 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 31/43
+XC1_32 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 32/43
+XC1_33 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 33/43
+XC1_34 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 34/43
+XC1_35 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 35/43
+XC1_36 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 36/43
+XC1_37 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 37/43
+XC1_38 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 38/43
+XC1_39 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 39/43
+XC1_40 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 40/43
+XC1_41 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 41/43
+XC1_42 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 42/43
+XC1_43 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 43/43
 XC2    inm FB cap_cmim w=1.8u l=1.8u  $ C2: one unit, 5.15 fF; bottom plate on the low-Z FB side
-XR2    inm FB VSS rhigh w=0.5u l=75u  $ R2 ~220 kOhm (1360 ohm/sq): tauHP = R2*C2 ~1.15 ns (1.5 ns at ss_cold), short so the tail and the CSA's slow settling clear 5% in ~9 ns at ss_cold
+XR2    inm FB VSS rhigh w=0.5u l=52u  $ R2 169 kOhm at tt (224k ss_cold, 111k ff_hot): tauHP = R2*C2 = 0.87 ns, short so the CSA's range-A discharge slope (tail ~ C1/C2*tauHP*dV/dt) stays under 4% of the peak at ff_cold
 
 * ---------------- output damping (lossy integrator at signal frequencies) ----------------
-XRD    OUT nd VSS rhigh w=0.5u l=16u     $ Rd ~48 kOhm: in-band loss gm*Rd ~85 damps the band-pass poles (~5% overshoot with 40 fF on OUT, short tail with 15-20 fF); rhigh so gm*Rd holds over corners
-XCD    nd VSS cap_cmim w=20u l=20u       $ Cd ~0.63 pF: blocks DC (no current from OUT at rest); Rd*Cd ~28 ns keeps the doublet it makes small and slow
+XRD    OUT nd VSS rhigh w=0.5u l=11.5u  $ Rd 37.6 kOhm at tt: in-band loss gm*Rd ~68 damps the band-pass poles (4.8-5.2% overshoot at tt with the channel CSA and discriminator); rhigh so gm*Rd holds over corners
+XCD    nd VSS cap_cmim w=28u l=28u    $ Cd 1.18 pF: blocks DC (no current from OUT at rest); Rd*Cd ~44 ns keeps the doublet small and slow (0.63 pF left 0.2-0.4 ns more settling at ff_cold)
 
 * ---------------- bias from IB ----------------
 XMB0  IB   IB   VSS  VSS sg13_lv_nmos w=4u l=0.5u ng=1     $ IB diode, 10 uA: unit NMOS (4/0.5) for all NMOS mirrors, L=0.5 for ro and matching
@@ -93,8 +103,8 @@ XMN5  na   cb   VSS  VSS sg13_lv_nmos w=6u l=0.5u ng=2     $ mirror output, ~25 
 XMN6  nb   cb   VSS  VSS sg13_lv_nmos w=6u l=0.5u ng=2     $ mirror input (diode through XMN4): matched to XMN5
 
 * ---------------- estimated wire loads ----------------
-Cw_inm inm VSS 8f    $ summing node: C1/C2 top-plate routing over the 35-unit array + R2 end, ~80 um of M3/M4
-Cw_in  IN  VSS 18f   $ C1 bottom-plate parasitic (~10% of 175 fF) + input route
+Cw_inm inm VSS 9f    $ summing node: C1/C2 top-plate routing over the 44-unit array + R2 end, ~90 um of M3/M4
+Cw_in  IN  VSS 23f   $ C1 bottom-plate parasitic (~10% of 221 fF) + input route
 Cw_fb  FB  VSS 2f    $ C2 bottom plate + R2 end routing
 Cw_out OUT VSS 4f    $ output route to FB, Rd and the discriminator
 Cw_nd  nd  VSS 1f    $ Rd-Cd joint, a short M2 strap
@@ -102,6 +112,5 @@ Cw_xa  xa  VSS 2f    $ fold node A routing (pair drain to cascode source)
 Cw_xb  xb  VSS 2f    $ fold node B routing
 Cw_ta  ta  VSS 2f    $ tail node routing of the common-centroid pair
 
+
 .ends kabrel_shaper
-
-

@@ -16,7 +16,7 @@ Netlist: `ip/kabrel_csa.spice` (hand-written SPICE, kit devices only).
 | pin | dir | function |
 |---|---|---|
 | IN | in | detector node (50 fF pixel + hit current); DC level VDD − Vsg(M1) |
-| OUT | out | source-follower output to the shaper input capacitor (23 cmim units, ~120 fF, + wiring; CSA benches use 100 fF) |
+| OUT | out | source-follower output (25 µA) to the shaper input capacitor (34 cmim units, ~175 fF, + ~18 fF wiring; CSA block benches use 100 fF) |
 | LOOP | out | gain node that drives the feedback; the channel ties LOOP to FB |
 | FB | in | return of C_F and R_F |
 | RANGE | in | static logic: 0 = range A (C_F = 1 unit, 5.15 fF), 1 = range B (4 units); 0/VDD levels; the inverter is inside the block |
@@ -28,25 +28,38 @@ Netlist: `ip/kabrel_csa.spice` (hand-written SPICE, kit devices only).
 ```
             VDD            VDD                VDD
              |              |                  |
-  IN --> gate M1 (PMOS)  M4 (PMOS load,     MF (NMOS follower) --> OUT
+  IN --> gate M1 (PMOS)  M4 (PMOS load,     MF (NMOS follower, 25 uA) --> OUT
              |              |  10 uA, filtered  |                    |
-             X -------- M3 (NMOS cascode) --- LOOP ---> FB (channel)  MFS (sink, 10 uA)
+             X -------- M3 (NMOS cascode) --- LOOP ---> FB (channel)  MFS (sink, gate filtered: vbf)
              |   \         | gate vc3            |
-            M2   MGB ---> vc3 (gain boost:       +-- C_F unit 1 --+-- IN
-      (sink 112 uA,        holds X ~0.3 V)       +-- TG 3u/6u --fs-- 3 units --+-- IN
-       filtered mirror)                          +-- TG 4u/8u --fc-- XCC ~78 fF -- VSS  (range B only)
+            M2   MGB ---> vc3 (gain boost,       +-- C_F unit 1 --+-- IN
+      (sink 112 uA,        20 uA: X ~0.3 V)      +-- TG 3u/6u --fs-- 3 units --+-- IN
+       filtered mirror)                          +-- TG 4u/8u --fc-- XCC ~100 fF -- VSS  (range B only)
                                                  +-- R_F (PMOS, source FB, drain IN)
 ```
 
 * Folded cascode with PMOS input: M1 (30 µm / 0.13 µm, ~101 µA) works into the fold
   node X; M2 sinks 3 × ~37 µA; M3 carries the 10 µA that M4 supplies; LOOP is the only
-  high-impedance node. MGB regulates M3 (gain boost): X is held at MGB's Vgs (0.19–0.33 V).
+  high-impedance node. MGB regulates M3 (gain boost) at 20 µA: X is held at MGB's Vgs
+  (0.32 V at ss_cold, 0.24 V at ff_hot in the channel).
 * Speed budget of the range-A loop: f_u ≈ β·gm1 / (2π·C_LOOP), β = C_F / C_IN. IN carries
   about 100 fF (50 fF detector, ~33 fF M1 gate and overlap, ~5 fF of the spare units
-  through their floating node, C_F, wiring), LOOP about 35 fF. Each fF on LOOP costs
-  about 2 % of f_u, each fF on IN about 1 %. Hence: the load M4 runs at 10 µA (half the
-  drain capacitance, and M1 gets the 10 µA), the range switch is small, M3 is 4 µm / 0.3 µm,
-  and the range-B compensation capacitor is switched on only in range B.
+  through their floating node, C_F, wiring), LOOP about 40 fF (the 25 µm follower gate is
+  bootstrapped). Each fF on LOOP costs about 2 % of f_u, each fF on IN about 1 %. Hence the
+  10 µA load M4, the small range switch, M3 at 4 µm / 0.3 µm, and the range-B
+  compensation capacitor switched on only in range B.
+* Output follower: MF drives the shaper's input capacitor C1 (~175 fF) into the shaper's
+  summing node, which is not a perfect virtual ground: after a hit it rises by ~8 mV and
+  relaxes over ~5 ns. C1 then draws a current from OUT, and OUT drops by that current times
+  the follower's output resistance. At 10 µA (6.3 µA at ss_cold from the bias block, ~5 kΩ)
+  this made OUT creep up by 15–20 % of its step for ~10 ns after LOOP had settled; the
+  shaper's recovery followed that creep. The follower now runs at 25 µA (output resistance
+  ~2.5× lower); at 30 µA range B gained more speed than range A and the ff_hot range ratio
+  reached 0.2755. The second cause was the sink's gate: its Cgd coupled the OUT step onto the
+  shared weak-inversion bias vbw (~10 kΩ, ~0.7 pF), which relaxed over ~5 ns and moved the
+  sink current with it. The sink gate now sits on its own node vbf behind a 400 kΩ rhigh
+  with 0.9 pF: the kick is ~2 % of the step and decays over ~0.5 µs (a plain, constant gain
+  loss), and vbw (which also biases the R_F and IN replicas) no longer moves.
 * Why PMOS input: IN sits at VDD − Vsg(M1) (0.52 V at ss_cold, 0.97 V at ff_hot). LOOP
   rests at IN's level, so the NMOS follower still leaves OUT ≥ 0.16 V at ss_cold. With an
   NMOS input, IN and LOOP would sit near 0.45 V, and no follower of either type fits at
@@ -55,24 +68,32 @@ Netlist: `ip/kabrel_csa.spice` (hand-written SPICE, kit devices only).
   shift. A telescopic PMOS pair does not fit at ff_hot, where Vsg(M1) is 0.35 V.
 * LOOP is the gain node: the follower output sits one Vgs below IN and cannot feed back.
 * Range switch: a transmission gate (3 µm N / 6 µm P) joins the three spare units' node
-  fs to FB in range B. In range A, fs is held at vr (IN's DC level) by a narrow NMOS,
-  so the off switch sees about 0 V and passes no leakage from LOOP; the narrow holder
-  leaves fs floating at signal frequencies, so the spare units add only ~5 fF to IN.
+  fs to FB in range B. In range A, fs is held at vr (IN's DC level) through XHLD (0.3 µm
+  NMOS, off in range B) in series with XHLR, a copy of R_F (30–800 MΩ). The off switch sees
+  about 0 V and passes no leakage from LOOP, and fs floats at signal frequencies, so the
+  spare units add only ~5 fF to IN. With XHLD alone (tens of kΩ) fs's RC corner sat inside
+  the signal band and its thermal noise reached IN through the three units (8 % of the
+  channel noise).
 * Range-B compensation: range B has a 4× larger feedback factor, so its loop would cross
   at ~480 MHz with 45° margin once the switch is small. A second small TG (4 µm / 8 µm)
-  puts XCC (~78 fF cmim, node fc) on FB in range B only; the TG's on-resistance and XCC
-  form a lead-lag load. Range B then crosses at 250–300 MHz with 65–72° margin, and its
-  ballistic deficit matches range A's, which brings the channel's range ratio to ~0.25.
+  puts XCC (~100 fF cmim, node fc) on FB in range B only; the TG's on-resistance and XCC
+  form a lead-lag load. Range B then crosses at 180–340 MHz with 68–76° margin, and its
+  ballistic deficit matches range A's, which brings the channel's range ratio to 0.243–0.265.
   In range A, fc is held at vr like fs. XCC must not sit on fs: there it shunts the spare
   units' feedback through the switch resistance and raised the channel ratio to 0.32.
 * R_F: PMOS 0.2 µm / 2 µm in weak inversion. FB is its source when it discharges a hit;
   its well sits on vr, so no junction is drawn between IN and FB. Its gate vgf comes
-  from a 200× wider replica (XRFR, ~60 nA). The replica's source is vr, the output of an
+  from a 200× wider replica (XRFR, ~40–150 nA). The replica's source is vr, the output of an
   IN replica (XM1R, a diode at 1/3 of M1's density, so that it offsets M1's DIBL).
 * Bias: all currents come from IB (NMOS diode XMB0). The M2 and M4 gates are fed through
   rhigh + cmim filters (~400 kΩ / 210 fF, ~2 MHz), because the diodes' noise would
   otherwise enter X multiplied by the 12:1 mirror. A second diode in weak inversion (XMBW)
-  biases the follower sink and the replica sinks with a low Vdsat.
+  biases the follower sink (through its own filter) and the replica sinks with a low Vdsat.
+* Booster at 20 µA (XMPC = 2 × MPB): the booster's voltage noise appears at X and enters
+  the fold as (gds1 + gds2)·v_X. At ff_hot (IB 19.4 µA) M2 sits near triode and gds2 is
+  ~6× its tt value, so at 10 µA the booster and its load were 30 % of the channel noise.
+  Twice the current raises MGB's gm and lifts X by ~20 mV at ff_hot (MGB widened from 12 to
+  18 µm, so that M3 keeps 51 mV at ss_cold with 10 µA in); the booster is now 18 % at ff_hot.
 * Wire loads: Cw_in 3 fF, Cw_loop 3 fF, Cw_x 2 fF, Cw_out 4 fF, Cw_fb 2 fF (estimates).
 
 The reason for each device's size is given in the comment beside it in the netlist.
@@ -82,112 +103,99 @@ The reason for each device's size is given in the comment beside it in the netli
 Hand benches in `benches/hand/`; run folder `/tmp/kabrel_run_csa` with the kit `spiceinit`
 copied to `.spiceinit` (num_threads=1). Each bench includes `corner_tt.inc`; the other
 corners are run with `sed "s/corner_tt.inc/corner_<c>.inc/" csa_<b>.sp > <b>_<c>.sp;
-ngspice -b <b>_<c>.sp`. Date of all runs: 2026-12-22, ngspice 45, transistor level, no
-extraction.
+ngspice -b <b>_<c>.sp`. Date of all runs: 2026-12-22 (23:37), ngspice 45, transistor level,
+no extraction. IB = 10 µA from an ideal source at every corner in these block benches.
 
 | what | tt | ss_cold | ss_hot | ff_cold | ff_hot | spec | bench |
 |---|---|---|---|---|---|---|---|
-| OUT step, range A, 1000 e- (mV) | 25.9 | 23.6 | 23.1 | 28.7 | 28.3 | — | csa_step.sp |
-| LOOP step, range A (mV) | 31.2 | 28.6 | 28.7 | 34.3 | 34.3 | ~Q/C_F | csa_step.sp |
-| OUT step, range B (mV) | 6.51 | 5.91 | 5.79 | 7.28 | 7.14 | — | csa_step.sp |
-| step ratio B/A | 0.252 | 0.251 | 0.251 | 0.253 | 0.253 | 0.225–0.275 | csa_step.sp |
-| OUT 10–90 % rise, range A (ns; input pulse 1.8 ns) | 2.04 | 2.06 | 2.20 | 1.94 | 2.21 | — | csa_step.sp |
-| LOOP DC (V) | 0.732 | 0.512 | 0.570 | 0.909 | 0.976 | — | csa_step.sp |
-| OUT DC (V) | 0.405 | 0.163 | 0.260 | 0.583 | 0.684 | — | csa_step.sp |
-| amplifier gain A0 = v(loop)/v(in), 10 kHz | 1479 | 1752 | 1406 | 1315 | 786 | ≥300 (≥600 ss_cold) | csa_loop.sp |
-| loop unity-gain freq., range A (MHz) | 211 | 233 | 193 | 210 | 157 | — | csa_loop.sp |
-| closed-loop time constant, range A = 1/(2π f_u) (ns) | 0.75 | 0.68 | 0.82 | 0.76 | 1.01 | ≤0.25 (≤0.5) | csa_loop.sp |
-| phase margin, range A (deg) | 69.0 | 67.9 | 67.3 | 70.8 | 69.5 | ≥45 (aim 60) | csa_loop.sp |
-| loop unity-gain freq., range B (MHz) | 257 | 349 | 244 | 266 | 202 | — | csa_loop.sp |
-| phase margin, range B (deg) | 69.0 | 64.9 | 69.5 | 70.1 | 66.6 | ≥45 (aim 60) | csa_loop.sp |
-| R_F small-signal at rest (MΩ) | 157 | 771 | 510 | 26.6 | 34.2 | — | csa_rf.sp |
-| tau_F = R_F × C_F unit at the corner (ns) | 807 | 4342 | 2872 | 124 | 159 | ≥100 | csa_rf.sp |
-| FB − IN shift carrying 4.8 nA (mV) | 94 | 126 | 144 | 48 | 62 | ≤150 | csa_rf.sp |
-| R_F current at FB − IN = 150 mV (nA) | 24.0 | 10.7 | 5.7 | 76.6 | 41.9 | — | csa_rf.sp |
-| IN–FB capacitance beyond C_F, range A (fF) | −0.010 | −0.001 | −0.002 | −0.056 | −0.045 | \|·\| ≤ 0.1 | csa_stray.sp |
-| range-B IN–FB capacitance / unit | 3.997 | 3.920 | 3.983 | 3.987 | 3.990 | 4 | csa_stray.sp |
-| ENC, CSA alone behind an ideal CR-RC (1.6 / 0.9 ns) (e- rms) | 64.9 | 61.4 | 73.5 | 61.2 | 78.9 | channel ≤80 (CSA target ≤55 tt) | csa_noise.sp |
-| supply current from VDD, block only (µA) | 156 | 150 | 150 | 162 | 157 | ≤200 at tt | csa_op.sp |
+| OUT step, range A, 1000 e- (mV) | 25.3 | 23.2 | 22.8 | 28.0 | 27.5 | — | csa_step.sp |
+| LOOP step, range A (mV) | 30.7 | 28.2 | 28.2 | 33.6 | 33.4 | ~Q/C_F | csa_step.sp |
+| OUT step, range B (mV) | 6.39 | 5.80 | 5.73 | 7.11 | 7.02 | — | csa_step.sp |
+| step ratio B/A | 0.252 | 0.250 | 0.251 | 0.254 | 0.255 | 0.225–0.275 | csa_step.sp |
+| OUT 10–90 % rise, range A (ns; input pulse 1.8 ns) | 1.95 | 1.88 | 2.04 | 1.94 | 2.19 | — | csa_step.sp |
+| LOOP DC (V) | 0.731 | 0.511 | 0.568 | 0.908 | 0.973 | — | csa_step.sp |
+| OUT DC (V) | 0.404 | 0.162 | 0.259 | 0.582 | 0.682 | — | csa_step.sp |
+| amplifier gain A0 = v(loop)/v(in), 10 kHz | 1479 | 1709 | 1411 | 1319 | 842 | ≥300 (≥600 ss_cold) | csa_loop.sp |
+| loop unity-gain freq., range A (MHz) | 176 | 196 | 164 | 173 | 136 | — | csa_loop.sp |
+| closed-loop time constant, range A = 1/(2π f_u) (ns) | 0.90 | 0.81 | 0.97 | 0.92 | 1.17 | ≤0.25 (≤0.5) | csa_loop.sp |
+| phase margin, range A (deg) | 72.0 | 70.2 | 69.9 | 74.1 | 73.4 | ≥45 (aim 60) | csa_loop.sp |
+| loop unity-gain freq., range B (MHz) | 218 | 325 | 214 | 223 | 178 | — | csa_loop.sp |
+| phase margin, range B (deg) | 73.6 | 68.7 | 75.8 | 74.1 | 71.9 | ≥45 (aim 60) | csa_loop.sp |
+| R_F small-signal at rest (MΩ) | 163 | 800 | 530 | 27.6 | 36.6 | — | csa_rf.sp |
+| tau_F = R_F × C_F unit at the corner (ns) | 838 | 4507 | 2988 | 129 | 171 | ≥100 | csa_rf.sp |
+| FB − IN shift carrying 4.8 nA (mV) | 95 | 127 | 145 | 49 | 64 | ≤150 | csa_rf.sp |
+| R_F current at FB − IN = 150 mV (nA) | 23.4 | 10.4 | 5.5 | 75.3 | 40.2 | — | csa_rf.sp |
+| IN–FB capacitance beyond C_F, range A (fF) | −0.009 | −0.000 | −0.001 | −0.054 | −0.042 | \|·\| ≤ 0.1 | csa_stray.sp |
+| range-B IN–FB capacitance / unit | 3.997 | 3.923 | 3.983 | 3.988 | 3.990 | 4 | csa_stray.sp |
+| ENC, CSA alone behind an ideal CR-RC (1.6 / 0.9 ns) (e- rms) | 62.3 | 59.3 | 70.1 | 58.8 | 71.6 | channel ≤80 (CSA target ≤55 tt) | csa_noise.sp |
+| supply current from VDD, block only (µA) | 187 | 173 | 177 | 198 | 197 | ≤200 at tt | csa_op.sp |
 
-R_F I-V (csa_rf.sp, `.dc` of FB − IN with IN held at the CSA's own operating point;
-current from FB to IN in nA). The expansive shape is intended: conduction grows with the
-pile-up shift, so the mean signal current is carried with a bounded baseline shift.
+The supply current is the VDD current printed by csa_op.sp minus the bench's 10 µA IB
+source. In the channel the bias block delivers 6.3 µA (ss_cold) to 19.4 µA (ff_hot), and
+the CSA's currents scale with it. The phase margins come from Tian's method with the loop
+broken between LOOP and FB (two excitation copies in one AC run; 50 fF detector on IN,
+100 fF on OUT). R_F's I-V keeps the expansive shape of the previous release (conduction
+grows with the pile-up shift, so the mean signal current is carried with a bounded shift).
 
-| FB − IN (mV) | 0 | 25 | 50 | 100 | 150 | 200 |
-|---|---|---|---|---|---|---|
-| tt | −0.001 | 0.25 | 0.90 | 5.8 | 24.0 | 67.5 |
-| ss_cold | −0.001 | 0.055 | 0.21 | 1.8 | 10.7 | 40.2 |
-| ss_hot | −0.037 | 0.035 | 0.19 | 1.27 | 5.7 | 19.9 |
-| ff_cold | 0.002 | 1.51 | 5.1 | 25.9 | 76.6 | 167 |
-| ff_hot | −0.018 | 1.04 | 3.2 | 14.3 | 41.9 | 94.3 |
+### Channel figures with this CSA (hand runs, 2026-12-22, 23:40)
 
-(The tens of pA at 0 mV at 85 °C are junction and gate leakage at IN, not R_F current.)
+Command: `python3 tools/hand_run.py <bench> <corner> <folder> kabrel_csa=<netlist>`, with the
+live ip/ files of the other three blocks (shaper 23:35, disc 22:58, bias 21:05). "before" is
+the 22:46 CSA netlist run against the same three files, so the difference is the CSA's alone.
 
-The phase margins come from Tian's method with the loop broken between LOOP and FB
-(two excitation copies in one AC run; 50 fF detector on IN, 100 fF on OUT). The supply
-current is the VDD current printed by csa_op.sp minus the bench's 10 µA IB source.
+| channel figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | before (tt / ss_cold / ss_hot / ff_cold / ff_hot) | row |
+|---|---|---|---|---|---|---|---|
+| range-A shaper peak (mV) | 229.7 | 220.8 | 199.0 | 240.4 | 208.0 | 215.0 / 199.7 / 180.7 / 232.0 / 200.5 | ≥180 |
+| range-B shaper peak (mV) | 59.2 | 55.2 | 48.7 | 63.0 | 55.4 | 54.7 / 49.7 / 44.5 / 59.4 / 52.5 | — |
+| range ratio B/A | 0.258 | 0.250 | 0.245 | 0.262 | 0.266 | 0.255 / 0.249 / 0.246 / 0.256 / 0.262 | 0.225–0.275 |
+| recovery, range A (ns) | 7.92 | 7.22 | 6.72 | 8.34 | 7.06 | 5.72 / 9.15 / 8.29 / 9.14 / 7.03 | ≤10 (target 8.5) |
+| recovery, range B (ns) | 4.90 | 7.86 | 6.83 | 6.06 | 5.87 | 6.01 / 9.97 / 8.43 / 3.96 / 3.54 | ≤10 (target 8.5) |
+| CSA step at OUT, range A (mV) | 25.2 | 23.0 | 22.6 | 27.5 | 27.3 | 25.9 / 22.9 / 22.7 / 28.0 / 27.9 | — |
+| ENC, range A (e- rms, noise bench) | 58.2 | 51.9 | — | — | 71.9 | — / — / — / — / 80.8 | ≤80 (stretch 60) |
+| CSA A0 (loops bench) | 1377 | 1587 | — | — | 730 | — | ≥300 (aim ≥600 ss_cold) |
+| CSA loop f_u A (MHz) / PM (deg) | 170 / 74.3 | 146 / 72.8 | — | — | 189 / 74.0 | — | PM ≥45 (aim 60) |
+| CSA loop f_u B (MHz) / PM (deg) | 216 / 74.6 | 251 / 69.0 | — | — | 261 / 70.8 | — | PM ≥45 (aim 60) |
+| frames: wrong frames (lead-in wrong) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | — | 0 |
+| CSA pile-up shift, frames bench (mV) | 88 | 114 | 130 | 48 | 63 | — | ≤150 |
+| startup: wrong frames | 0 | 0 | 0 | 0 | 0 | — / 0 / — / — / — | 0 |
+| channel power, frames bench (mW) | 0.658 | 0.343 | 0.563 | 0.928 | 1.432 | 0.62 at tt | ≤1.4 at tt |
 
-### Channel figures with this CSA (hand runs, 2026-12-22)
+The slow component of the CSA output is smaller: at ss_cold in the channel OUT reaches 95 %
+of its final value 5 ns after the hit and creeps by 5 % of its step over the next 9 ns
+(before: 87 %, then +13 %); LOOP itself is flat from 4 ns on. With this CSA every recovery
+is within 8.5 ns (worst 8.34 ns, ff_cold, A; before 9.97 ns, ss_cold, B). At tt, range A
+recovers later than before (7.92 against 5.72 ns): the creep used to cancel part of the
+shaper's own overshoot. The same runs with the 22:51 shaper gave recoveries of 7.3–9.6 ns (A)
+and 5.4–8.4 ns (B), and ENC 56.0 / 50.2 / 69.0 e- at tt / ss_cold / ff_hot (before: 59.1 /
+53.0 / 78.2). The ss_cold startup bench now has no wrong frame with either CSA.
 
-Command: `python3 tools/hand_run.py pulse <corner> <folder>` (and `loops`, `noise`, `frames`),
-with the live ip/ files of all four blocks at 22:45. The "previous CSA" column is the
-round-1 CSA netlist run against the same shaper, discriminator and bias files, so the
-difference is the CSA's alone.
-
-| channel figure | tt | ss_cold | ff_hot | previous CSA (tt / ss_cold / ff_hot) | row |
-|---|---|---|---|---|---|
-| range-A shaper peak (mV) | 237.9 | 222.4 | 225.0 | 220.4 / 209.0 / 201.6 | ≥180 |
-| range-B shaper peak (mV) | 60.3 | 55.1 | 58.6 | — | — |
-| range ratio B/A | 0.253 | 0.248 | 0.260 | 0.275 / 0.271 / 0.293 | 0.225–0.275 |
-| recovery, range A (ns) | 6.36 | 9.83 | 8.87 | 6.45 / 9.94 / 9.77 | ≤10 |
-| recovery, range B (ns) | 6.65 | 10.46 | 3.99 | 6.67 / 10.34 / 3.99 | ≤10 |
-| CSA step at OUT, range A (mV) | 25.9 | 23.3 | 27.9 | 24.8 / 22.4 / 26.2 | — |
-| CSA A0 (loops bench) | 1383 | 1615 | 676 | 737 / 860 / 334 | ≥300 (aim ≥600 ss_cold) |
-| CSA loop f_u, range A (MHz) / PM (deg) | 210 / 71.1 | 177 / 69.7 | 222 / 70.1 | 159 / 78.9 ; 135 / 77.9 ; 158 / 78.0 | PM ≥45 (aim 60) |
-| CSA loop f_u, range B (MHz) / PM (deg) | 257 / 69.9 | 269 / 65.1 | 295 / 64.9 | 335 / 62.5 ; 295 / 53.3 ; 339 / 59.4 | PM ≥45 (aim 60) |
-| ENC, range A (e- rms, noise bench) | 58.6 | — | — | 61.0 | ≤80 (stretch 60) |
-
-Also at ss_hot / ff_cold: range-A peak 202 / 257 mV, ratio 0.245 / 0.254 (pulse bench,
-22:44). Frames bench (30 % occupancy): no wrong frame at tt and ff_hot; at ss_cold one
-wrong frame and 4 wrong lead-in frames, the same count as with the previous CSA (the
-CSA's pile-up shift there is 114 mV against 125 mV before).
-
-### Operating point at ss_cold (1.08 V, 0 °C, wcs), at rest, range A
+### Operating point at ss_cold (1.08 V, 0 °C, wcs), at rest, range A, IB = 10 µA
 
 Command: `sed s/corner_tt/corner_ss_cold/ benches/hand/csa_op.sp > op_ss_cold.sp; ngspice -b op_ss_cold.sp`.
-margin = |Vds| − Vdsat (the model's vdss). Nodes: IN 0.516, LOOP 0.512, OUT 0.163,
-X 0.326, vr 0.563, vgf (R_F gate) 0.259, vc3 0.799 V.
+margin = |Vds| − Vdsat (the model's vdss). Nodes: IN 0.515, LOOP 0.511, OUT 0.162,
+X 0.338, vr 0.563, vgf (R_F gate) 0.259, vc3 0.813 V.
 
-| device | role | Vgs (V) | Vds (V) | Vdsat (V) | margin (V) | Id (µA) | gm (µS) |
-|---|---|---|---|---|---|---|---|
-| XM1 | input PMOS | 0.564 | 0.754 | 0.141 | 0.613 | 102.4 | 1662 |
-| XM2a/b/c | fold sink (each) | 0.504 | 0.326 | 0.186 | 0.140 | 37.5 | 369 |
-| XM3 | cascode | 0.473 | 0.186 | 0.122 | 0.064 | 10.0 | 195 |
-| XM4 | PMOS load | 0.568 | 0.568 | 0.170 | 0.398 | 10.0 | 109 |
-| XMGB | cascode booster | 0.326 | 0.799 | 0.105 | 0.694 | 9.75 | 244 |
-| XMPC | booster load | 0.568 | 0.281 | 0.170 | 0.110 | 9.75 | 106 |
-| XMF | follower | 0.349 | 0.917 | 0.105 | 0.812 | 8.94 | 220 |
-| XMFS | follower sink | 0.276 | 0.163 | 0.105 | 0.058 | 8.94 | 249 |
-| XMB0 | IB diode | 0.504 | 0.504 | 0.186 | 0.317 | 10.0 | 96 |
-| XMB1 | mirror to PMOS diode | 0.504 | 0.512 | 0.186 | 0.326 | 10.0 | 97 |
-| XMPB | PMOS diode | 0.568 | 0.568 | 0.170 | 0.397 | 10.0 | 109 |
-| XMPW | to weak diode | 0.568 | 0.804 | 0.170 | 0.633 | 5.07 | 55 |
-| XMBW | weak NMOS diode | 0.276 | 0.276 | 0.105 | 0.172 | 5.07 | 139 |
-| XM1R | IN replica diode | 0.517 | 0.517 | 0.122 | 0.395 | 3.31 | 75 |
-| XM1RS | IN replica sink | 0.276 | 0.563 | 0.105 | 0.458 | 3.25 | 86 |
-| XRFR | R_F replica diode | 0.304 | 0.304 | 0.093 | 0.211 | 0.057 | 2.0 |
-| XRFS | R_F replica sink | 0.276 | 0.259 | 0.105 | 0.155 | 0.057 | 1.5 |
-| XRF | R_F (resistor, Vds ≈ 0 by design) | 0.257 | 0.004 | — | — | 0 | — |
-| XSWN/XSWP, XSCN/XSCP, XHLD, XCHL, XINP/XINN | switches, inverter | — | — | — | — | 0 | — |
+| device | role | Id (µA) | margin (V) |
+|---|---|---|---|
+| XM1 | input PMOS | 103.0 | 0.601 |
+| XM2a/b/c | fold sink (each) | 37.7 | 0.151 |
+| XM3 | cascode | 10.0 | 0.051 |
+| XM4 | PMOS load | 10.0 | 0.399 |
+| XMGB | cascode booster | 19.5 | 0.705 |
+| XMPC | booster load | 19.5 | 0.097 |
+| XMF | follower | 22.3 | 0.813 |
+| XMFS | follower sink | 22.3 | 0.057 |
+| XMB0 / XMB1 | IB diode / mirror | 10.0 | 0.317 / 0.326 |
+| XMPB / XMPW | PMOS diode / to weak diode | 10.0 / 5.1 | 0.397 / 0.633 |
+| XMBW | weak NMOS diode | 5.1 | 0.172 |
+| XM1R / XM1RS | IN replica / sink | 3.3 | 0.395 / 0.458 |
+| XRFR / XRFS | R_F replica / sink | 0.06 | 0.211 / 0.155 |
 
-With the 4.8 nA pile-up current drawn from IN (`.param ipile=4.8n`), LOOP moves to 0.642 V
-(+130 mV). The margins then are M4 0.267, M3 0.198 and MFS 0.168 V. A hit adds about
-30 mV on LOOP, which takes M4 to about 0.24 V and only widens the others. At rest the
-smallest margin is 58 mV (MFS), then 64 mV (M3), so every device keeps more than 50 mV
-at ss_cold. Outside ss_cold, the fold sink M2 is the tight device, because the booster's
-Vgs falls with temperature and process faster than M2's Vdsat. Its margin is 64 mV at
-tt, 30 mV at ss_hot and 59 mV at ff_cold. At ff_hot it is in triode by 49 mV
-(X = 0.19 V), and A0 there is still 786.
+Smallest margins: M3 51 mV, MFS 57 mV. In the channel at ss_cold the bias block gives
+6.3 µA, and the margins there are M3 104 mV and MFS 97 mV. With the 4.8 nA pile-up current
+LOOP rises by ~130 mV and M3's margin grows by as much. The fold sink M2 is the tight device
+at the hot corners: in the channel its margin is 44 mV at ss_hot (29 mV before), and at ff_hot (IB 19.4 µA,
+X 0.24 V) it is in triode by 57 mV (75 mV before); A0 there is 730 (channel) / 842 (block).
 
 ## Integration notes
 
@@ -197,27 +205,34 @@ tt, 30 mV at ss_hot and 59 mV at ff_cold. At ff_hot it is in triode by 49 mV
   must see only the FB connection and its wiring, because every fF there costs about 2 %
   of the range-A loop bandwidth.
   IB must stay below about VDD − 0.2 V at the bias block's output (XMB0 Vgs 0.45–0.50 V).
-* Pile-up: with 30 % occupancy the CSA baseline (LOOP/OUT) rises by 48–144 mV, depending
-  on the corner. The shaper sees this shift only as a slow step.
+* Pile-up: with 30 % occupancy the CSA baseline (LOOP/OUT) rises by 48–131 mV in the channel
+  (49–145 mV block bench), depending on the corner. The shaper sees this shift only as a slow step.
 * Layout: XCC's bottom plate goes to VSS and its top plate to fc; the C_F units keep their
   top plates on IN. The bottom-plate parasitics of the C_F units land on FB/LOOP and are
   not in the kit model; keep them and the FB route short.
 
 ## Open items (this release)
 
-* The closed-loop time constant in range A is 0.68–1.0 ns (block bench; 0.72–0.9 ns in
-  the channel loops bench), against the 0.25 ns target and the 0.5 ns floor. The next
-  pole is the fold node X (M1 drain, three M2 drains, M3 source, MGB gate, ~70 fF)
-  with M3 at 10 µA: faster loops lose range-A phase margin below 60°. A fourth fold-sink
-  unit (M1 at ~140 µA) gave +12 % speed but costs the ss_cold headroom of M3 and MFS.
-  Further steps: a smaller booster input (level-shifted), or M1's current raised together
-  with a lower-Vt follower level.
-* ENC of the CSA alone is 61–79 e- (ideal CR-RC weighting), against the ≤55 e- tt target;
-  the channel noise bench gives 58.6 e- at tt. M1 alone accounts for ~50 e-.
-* Range-B recovery at ss_cold is 10.5 ns in the channel (row ≤10 ns); it was 10.3 ns with
-  the previous CSA. The range-B compensation (XCC) adds ~0.1 ns; a 57 fF XCC gives
-  ~0.1 ns less but a range ratio ~0.01 higher.
-* The channel range ratio at ff_hot is 0.260 (target 0.25 ± 0.015 met, row met).
-* The fold-sink headroom tracks poorly over the corners (M2 in triode by 49 mV at ff_hot).
-  The fix is to level-shift the booster input or give M2 a lower Vdsat, at some noise cost.
+* The closed-loop time constant in range A is 0.76–1.08 ns (block bench), against the
+  0.25 ns target and the 0.5 ns floor. The next pole is the fold node X (M1 drain, three
+  M2 drains, M3 source, MGB gate, ~75 fF) with M3 at 10 µA: faster loops lose range-A phase
+  margin below 60°. The 25 µA follower cost ~15 % of f_u (its gate on LOOP).
+* ENC at ff_hot is 71.9 e- in the channel with the 23:35 shaper (69.0 with the 22:51 one;
+  target ≤65, stretch 60); M1 alone is half of the
+  noise power there, the booster and its load 18 %, the fold sink 17 %. The booster's level
+  (X = Vgs of MGB) does not track the fold sink's Vdsat: at ff_hot M2 is still in triode
+  and X's conductance multiplies the booster noise. A booster whose level follows M2
+  (a triode replica of M2 in its source, or a level-shifted input) is the next step.
+* Channel recovery is within 8.5 ns with the 23:35 shaper; with the 22:51 shaper it was
+  9.19 ns at tt and 9.61 ns at ff_cold in range A. Both came from the shaper's tail (its
+  own ~5 % overshoot at tt) plus, at ff_cold, R_F's discharge of the CSA output
+  (~0.3 mV/ns at ff_cold, where R_F conducts 14–40× more than at ss_hot). A 250× R_F
+  replica gave 8.65 / 8.93 ns but 154 mV pile-up at ss_hot (block bench, row 150). The
+  spread of R_F over the corners comes from the replica current (it follows IB, 6.3–19.4 µA)
+  and from the IN replica's offset (vr − IN is 16 mV at ff_cold, 50 mV at ss_hot).
+* A residual slow component remains on OUT (5 % of the step over ~9 ns at ss_cold in the
+  channel): the shaper's C1 current through the follower's output resistance (~2.8 kΩ at
+  ss_cold). A 30 µA follower gives 7.7 / 8.1 ns recovery at ss_cold, but raised the ff_hot
+  range ratio to 0.2755 (row 0.275).
+* The fold-sink headroom tracks poorly over the corners (M2 in triode by 57 mV at ff_hot).
 * Not yet drawn or extracted.

@@ -3,9 +3,10 @@
 Second stage of the kabrel charge readout channel (IHP SG13G2, 1.2 V, 1.08–1.32 V, 0–85 °C).
 It takes the CSA output step (+Q/C_F, about +25 mV for 1000 e⁻ in range A), removes the CSA's DC
 level and slow tail, and gives the discriminator a negative pulse below VREF. In the channel, with
-the present CSA and discriminator, a 1000 e⁻ range-A hit gives 234 mV at tt, peaking 4.6 ns after
-the hit starts and back within ±5 % of the peak 5.9 ns later. It is sized for 15–20 fF of
-discriminator input on OUT and keeps about 5 % overshoot with 40 fF. Netlist: `kabrel_shaper.spice` (hand-written SPICE, kit devices only).
+the present CSA and discriminator, a 1000 e⁻ range-A hit gives 230 mV at tt, peaking 4.4 ns after
+the hit starts. At every locked corner it is back within ±5 % of the peak 8.4 ns after the peak in
+range A and 7.9 ns after it in range B. Netlist: `kabrel_shaper.spice` (hand-written SPICE,
+kit devices only).
 
 ## Ports (fixed order)
 
@@ -13,7 +14,7 @@ discriminator input on OUT and keeps about 5 % overshoot with 40 fF. Netlist: `k
 
 | Pin | Dir | Description |
 |---|---|---|
-| IN | in | CSA follower output. DC level anywhere in 0.2–0.9 V; it reaches the OTA only through C1 |
+| IN | in | CSA follower output. DC level anywhere in 0.2–0.9 V; it reaches the OTA only through C1 (load about 245 fF: 221 fF of C1 and its bottom plate) |
 | OUT | out | Shaper output. Rests at VREF (+ offset); a hit drives it down. Load: discriminator input, 15–40 fF |
 | FB | in | Return of the feedback network (C2 ∥ R2 to the summing node). The channel joins OUT to FB |
 | VREF | in | Baseline reference, 0.70 V (1 kΩ source). Drives a gate only, so it takes no DC current |
@@ -22,11 +23,11 @@ discriminator input on OUT and keeps about 5 % overshoot with 40 fF. Netlist: `k
 
 ## Topology
 
-- **Band-pass.** C1 is 34 equal cap_cmim units (1.8 × 1.8 µm, 5.15 fF each, separate instances).
-  It runs from IN to the OTA's − input. C2 is one unit of the same cap, in parallel with R2 (rhigh,
-  w 0.5 µm, l 75 µm, about 220 kΩ), from FB to the same node. The + input is at VREF. Only C1
-  connects IN to the OTA, and there is no pole-zero network. The CSA's DC level and drift therefore
-  never reach the baseline, which is VREF plus the OTA offset.
+- **Band-pass.** C1 is 43 equal cap_cmim units (1.8 × 1.8 µm, 5.15 fF each, separate instances,
+  221 fF). It runs from IN to the OTA's − input. C2 is one unit of the same cap, in parallel with
+  R2 (rhigh, w 0.5 µm, l 52 µm, 169 kΩ at tt), from FB to the same node. The + input is at VREF.
+  Only C1 connects IN to the OTA, and there is no pole-zero network. The CSA's DC level and drift
+  therefore never reach the baseline, which is VREF plus the OTA offset.
 - **OTA.** NMOS-input folded cascode with a single-ended output through a low-voltage cascode NMOS
   mirror. OUT is the only high-impedance node.
   - Tail: 16 units, 160 µA at tt.
@@ -37,92 +38,111 @@ discriminator input on OUT and keeps about 5 % overshoot with 40 fF. Netlist: `k
     XMNCB/XMNCT). These keep the headroom split across the corners.
   - All bias currents are mirrored from IB. The beta multiplier sets IB to n·U_T·ln K/R_rhigh, so
     the pair's gm follows 1/R, the same law as R2.
-- **Damping network.** Rd (rhigh, w 0.5 µm, l 16 µm, about 48 kΩ) in series with Cd (cap_cmim
-  20 × 20 µm, about 0.63 pF) from OUT to VSS. Cd blocks DC, so no current flows at rest. Inside the pulse band Rd
-  loads the OTA output to an in-band gain gm·Rd of about 85 (see the sizing reasons below). Rd is
-  rhigh, so gm·Rd does not change across the corners.
+- **Damping network.** Rd (rhigh, w 0.5 µm, l 11.5 µm, 37.6 kΩ at tt) in series with Cd (cap_cmim
+  28 × 28 µm, 1.18 pF) from OUT to VSS. Cd blocks DC, so no current flows at rest. Inside the pulse
+  band Rd loads the OTA output to an in-band gain gm·Rd of about 68 (see the sizing reasons below).
+  Rd is rhigh, so gm·Rd does not change across the corners.
 - **Wire loads.** Estimated wire loads Cw_* are on inm, IN, FB, OUT, nd, xa, xb and ta. They
-  total 39 fF and come out once the block is drawn (Cw_in 18 fF: C1's bottom plate, about 10 % of
-  175 fF, loads the CSA output).
+  total 45 fF and come out once the block is drawn (Cw_in 23 fF: C1's bottom plate, about 10 % of
+  221 fF, loads the CSA output).
 
 Transfer function, including the loss:
 
 H(s) ≈ −(C1/C2)·sτ_HP / (1 + sτ_HP(1 + N/A) + s²Nτ_HP/ω_u)
 
 where:
-- τ_HP = R2·C2 ≈ 1.15 ns (about 1.5 ns at ss_cold, 0.75 ns at ff_hot);
-- N ≈ 42 is the noise gain, set by C1, C2, the pair's Cgg of about 28 fF and the wiring;
+- τ_HP = R2·C2 ≈ 0.87 ns (1.26 ns at ss_cold, 0.52 ns at ff_hot; kit values of R2 and C2);
+- N ≈ 51 is the noise gain, set by C1, C2, the pair's Cgg of about 28 fF and the wiring;
 - ω_u = gm/C_OUT is the OTA's GBW with the load on OUT (discriminator, wiring, C2);
 - A = gm·Rd.
 
 ## Sizing reasons
 
-- **Recovery.** Without the damping network (A ≈ 300) the two poles are complex, with
-  ζ ≈ ½·√(ω_c·τ_HP) ≈ 0.55. That shows as 8–15 % overshoot and recovery times of 9–13 ns
-  (docs/failures-shaper.txt). With the loss, ζ ≈ ½·(1 + N/A)·√(gm·τ_HP/(N·C_OUT)): the damping
-  falls as 1/√C_OUT, so the discriminator's input sets how much loss is needed.
-- **Load range 15–40 fF.** Rd is chosen so that 40 fF on OUT gives about 5 % overshoot at tt with
-  the present CSA while 15 fF keeps the tail short. Less loss (Rd l 19–20 µm) overshoots 6–6.5 %
-  with 40 fF; more loss (l 11–14 µm) costs 7–10 % of the peak and stretches the tail to about
-  τ_HP·(1 + N/A). The tail current went 120 → 160 µA for the same
-  reason: ζ grows as √gm, and gm sets how far OUT can be loaded.
-- **Pulse gain.** The CSA's range-A rise (a closed-loop pole near 1 ns in the first cut) costs
-  ballistic deficit against τ_HP. C1/C2 = 34 gives a pulse gain of 9.0 on the present CSA at tt
-  (10.9 on the bench's 0.25 ns CSA model), and still 8.4 on the first-cut CSA (2.9 ns rise).
-- **Why τ_HP ≈ 1.15 ns and rhigh.** rhigh spreads ±25 % by corner and has a −2300 ppm/K TC, so
-  τ_HP is about 1.33× at ss_cold and 0.65× at ff_hot. R2 l 75 µm with C1/C2 = 34 settles 0.5–0.6 ns
-  sooner than l 85 µm with C1/C2 = 32 at tt, ss_cold, ss_hot and ff_cold for 2–3 % of the peak;
-  l 70–72 µm gains little more at ss_cold and loses phase margin with 40 fF on OUT (6 % overshoot). An rppd R2 (about 480 µm) holds
-  τ_HP over corners, but its end capacitance (about 20 fF at each end) adds to N and to C_OUT, and
-  at ff_hot the CSA's own decay is faster, which a corner-fixed τ_HP turns into a 7–8 % undershoot
-  (docs/failures-shaper.txt). rhigh's short τ_HP at ff_hot follows the CSA's decay.
+- **Recovery sets τ_HP.** The shaper has no pole-zero cancellation (a resistor across C1 would
+  carry the CSA's 0.2–0.9 V DC level onto the baseline). The CSA's range-A discharge (time
+  constant about 85 ns at ff corners, µs elsewhere) is a slope dV/dt on IN, and the band-pass turns
+  a slope into a positive tail C1/C2·τ_HP·dV/dt that sits under the pulse's own overshoot. At
+  ff_cold that tail was 4.4 % of the peak with τ_HP = 1.15 ns and the range-A settle 9.5–10.8 ns.
+  τ_HP 0.87 ns brings the tail to about 3.7 % and the settle to 8.4 ns. C1/C2 went 34 → 43 to buy
+  back the peak lost to the shorter τ_HP.
+- **Damping.** Without the damping network (A ≈ 300) the two poles are complex, with
+  ζ ≈ ½·√(ω_u·τ_HP/N) ≈ 0.5. With the loss, ζ ≈ ½·(1 + N/A)·√(ω_u·τ_HP/N). The present CSA rises
+  in about 1.5 ns at tt, fast enough to excite the poles: at tt the old sizing (A ≈ 85) overshot
+  5.3 % and settled in 9.0 ns. A ≈ 68 (Rd l 11.5 µm) brings tt to 4.8–5.2 % (settle 4.9–7.9 ns, depending on the CSA revision). More loss lowers the
+  overshoot further but lengthens the tail (it scales as τ_HP·(1 + N/A)) and costs peak: Rd l
+  12–13 µm with the old τ_HP settled in 10.5–11.3 ns at ff_cold (docs/failures-shaper.txt).
+- **Cd.** Rd·Cd ≈ 44 ns. Below 1/(Rd·Cd) the loss is gone, and the Rd–Cd doublet adds a slow
+  component of the same sign as the tail. 1.18 pF settles 0.2–0.4 ns sooner at ff_cold than
+  0.63 pF; 0.31 pF was 1.3 ns slower. Larger than 1.2 pF gains less than 0.1 ns.
+- **Pulse gain.** The CSA's range-A rise costs ballistic deficit against τ_HP. With the shorter τ_HP,
+  C1/C2 = 43 gives a pulse gain of 9.1 at tt (7.7 at ff_hot, 9.5 at ss_cold). The smallest peak is
+  198 mV at ss_hot (row 180).
+- **Noise cost.** The shorter τ_HP and the lighter loss widen the noise band: the channel's ENC at
+  ff_hot goes from 69.3 to 72.2 e⁻ with the same CSA (row 80); 71.9 e⁻ with the CSA of 23:39. The shaper's own output noise is
+  about 3.6 mV rms at ff_hot, and R2's thermal noise (about kT/C2 at OUT) is its largest single part.
+- **Why rhigh.** rhigh spreads ±25 % by corner and has a −2300 ppm/K TC, so τ_HP is about 1.45× at
+  ss_cold and 0.6× at ff_hot. The pair's gm follows the same resistor, so gm·Rd (the damping) holds.
+  An rppd R2 (about 480 µm) holds τ_HP over corners, but its end capacitance (about 20 fF at each
+  end) adds to N and to C_OUT (docs/failures-shaper.txt).
 - **Input pair.** W/L = 48/0.28 (8 fingers) gives weak inversion for gm. Its WL of 13.4 µm² gives
   σΔVt ≈ 1.5 mV across the pair. The mirror (6/0.5 ×2) and the fold sources (90/0.35) are sized so
   that each adds less than 1 mV referred to the input.
 - **Headroom at 1.08 V.** The PMOS fold source plus cascode must fit in VDD − VREF = 0.38 V.
   Both run wide, at Vdsat 0.12–0.17 V. The triode replica XMPCT splits the remaining margin.
 - **Tail.** Saturated at ss_cold with the inputs at VREF: Vds 0.30 V, Vdsat 0.12 V.
-- **Output swing.** OUT swings down to 0.35 V linearly at 1.08 V: the 30 mV bench step at ss_cold
-  (peak 353 mV) gives a gain of 11.76, against 11.67 at 7.5 mV.
+- **Output swing.** OUT swings down to about 0.35 V linearly at 1.08 V. The 30 mV bench step at
+  ss_cold (peak 342 mV) gives a gain of 11.40; the 7.5 mV step gives 11.32.
 
-## Channel figures (project pulse bench, hand run, 2026-12-22)
+## Channel figures (project pulse bench, hand run, 2026-12-22 23:43)
 
-`python3 tools/hand_run.py pulse <corner> <folder>`: the whole channel (live bias, CSA and
-discriminator as of 22:45, this shaper) at each corner; one 1000 e⁻ hit per range. Settle is from
-the peak to the last instant outside ±5 % of the peak around the baseline.
+`python3 tools/hand_run.py pulse <corner> <folder>`: the whole channel at each corner, with this
+shaper and the live bias, CSA (as of 23:39) and discriminator (as of 22:58). There is one 1000 e⁻
+hit per range. Settle runs from the peak to the last instant outside ±5 % of the peak around the
+baseline.
 
 | corner | peak A (mV) | peak B (mV) | B/A | settle A (ns) | settle B (ns) | overshoot A / B (% of peak) | CSA step A / B (mV) | pulse gain A / B |
 |---|---|---|---|---|---|---|---|---|
-| tt | 233.9 | 59.3 | 0.254 | 5.91 | 6.25 | 3.5 / 1.9 | 25.9 / 6.6 | 9.02 / 9.05 |
-| ss_cold | 218.4 | 54.2 | 0.248 | 9.21 | 9.87 | 1.3 / 0.7 | 23.2 / 5.8 | 9.41 / 9.28 |
-| ss_hot | 198.5 | 48.7 | 0.246 | 8.45 | 8.60 | 1.8 / 1.4 | 23.0 / 5.8 | 8.64 / 8.44 |
-| ff_cold | 252.5 | 64.4 | 0.255 | 10.79 | 4.22 | 9.7 / 4.0 | 27.9 / 7.3 | 9.04 / 8.82 |
-| ff_hot | 220.3 | 57.5 | 0.261 | 8.33 | 3.73 | 8.6 / 4.9 | 27.9 / 7.2 | 7.89 / 7.98 |
+| tt | 229.7 | 59.2 | 0.258 | 7.92 | 4.90 | 5.2 / 3.4 | 25.2 / 6.4 | 9.11 / 9.26 |
+| ss_cold | 220.8 | 55.2 | 0.250 | 7.22 | 7.86 | 2.6 / 1.4 | 23.0 / 5.8 | 9.59 / 9.51 |
+| ss_hot | 199.0 | 48.7 | 0.245 | 6.72 | 6.83 | 3.0 / 2.9 | 22.6 / 5.7 | 8.80 / 8.52 |
+| ff_cold | 240.4 | 63.0 | 0.262 | 8.34 | 6.06 | 11.4 / 5.9 | 27.5 / 7.1 | 8.73 / 8.88 |
+| ff_hot | 208.0 | 55.4 | 0.266 | 7.06 | 5.87 | 10.2 / 7.1 | 27.3 / 7.0 | 7.63 / 7.91 |
 
-With the same CSA and discriminator, the previous shaper (C1/C2 = 23, 120 µA tail, R2 l 85 µm,
-Rd 45 kΩ) gives: tt 174.0 mV, B/A 0.258, settle 6.55 / 6.53 ns; ss_cold 165.8 mV, 0.249,
-9.99 / 10.23 ns; ff_hot 164.8 mV, 0.263, 8.59 / 3.92 ns. Other channel benches with this version:
-loops at tt, shaper PM 74.0° (crossing 84 MHz); noise at tt, ENC 59.4 e⁻; frames (30 % occupancy),
-wrong frames 0 at tt, ff_cold and ff_hot, 1 at ss_cold and ss_hot (the third of three consecutive
-hits, see the limits); channel power 0.62 mW at tt.
+With the same bias, CSA and discriminator, the previous shaper (C1/C2 = 34, R2 l 75 µm, Rd l
+16 µm, Cd 0.63 pF) gives the figures below.
 
-The discriminator's input is part of the load: with a plain capacitor in its place (same bench,
-same CSA) the figures are
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| settle A (ns) | 9.19 | 7.87 | 7.31 | 9.61 | 7.91 |
+| settle B (ns) | 5.39 | 8.43 | 7.40 | 6.97 | 6.74 |
+| peak A (mV) | 245.2 | 236.3 | 213.8 | 257.3 | 224.6 |
+| B/A | 0.256 | 0.248 | 0.243 | 0.260 | 0.265 |
 
-| corner | load on OUT | peak A (mV) | peak B (mV) | B/A | settle A / B (ns) | overshoot A / B (% of peak) |
-|---|---|---|---|---|---|---|
-| tt | 15 fF | 241.4 | 60.4 | 0.250 | 6.31 / 6.62 | 1.8 / 0.8 |
-| tt | 40 fF | 231.1 | 57.8 | 0.250 | 10.31 / 6.15 | 5.4 / 4.1 |
-| ss_cold | 15 fF | 225.8 | 54.9 | 0.243 | 9.85 / 10.43 | 0.7 / 0.3 |
-| ss_hot | 15 fF | 205.8 | 50.2 | 0.244 | 8.76 / 9.29 | 0.6 / 0.3 |
-| ff_hot | 15 fF | 225.9 | 58.9 | 0.261 | 3.66 / 3.90 | 4.9 / 1.9 |
+At tt the range-A overshoot, 5.2 %, sits just past the 5 % band, so the settle is the end of the
+overshoot hump (7.9 ns). With the CSA of 23:25 (a 20 µA follower) it was 4.8 % and the settle was
+4.9 ns.
 
-At ss corners the tail is the CSA's: after its fast rise its output creeps up by a further 15–20 %
-of the step over about 10 ns, and the shaper passes that on as a slow return. At ff corners the
-range-A overshoot with the live discriminator (8.6–9.7 %) falls to 4.9 % at ff_hot with a plain
-15 fF in its place (its input's kick on release).
+At ff corners the range-A overshoot (10–11 %) has two parts:
+- About 3.7 % is the tail of the CSA's discharge slope. It decays with the CSA's own time constant
+  (about 85 ns) and stays inside the 5 % band.
+- The rest is the band-pass's ringing hump, which has decayed into the band 8.3 ns after the peak.
 
-## Results (hand benches, 2026-12-22)
+In range B the CSA discharges about 4× more slowly, so the tail is under 1 %.
+
+Other channel benches with this version (hand runs 23:40–23:42, live blocks):
+
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| frames: wrong frames (30 % occupancy) | 0 | 0 | 0 | 0 | 0 |
+| startup: wrong frames | 0 | 0 | 0 | 0 | 0 |
+| loops: shaper PM (°) / crossing (MHz) | 70.2 / 82 | 73.6 / 58 | – | – | 64.3 / 113 |
+| loops: CSA PM A / B (°) | 74.3 / 74.6 | 72.8 / 69.0 | – | – | 74.0 / 70.8 |
+| noise: ENC (e⁻) | 58.2 | 51.9 | – | – | 71.9 |
+
+Channel power is 0.66 mW at tt (frames bench). The shaper's current did not change. With the
+previous shaper and the CSA of 23:25, the ENC at ff_hot was 69.3 e⁻.
+
+## Results (hand benches, 2026-12-22, this version)
 
 Benches are in `benches/hand/`, run in a run folder with `.spiceinit` copied from
 `benches/hand/spiceinit`: `ngspice -b <deck> > log`. To run another corner, change the
@@ -142,43 +162,42 @@ How the benches drive the block:
 
 | corner | baseline (mV) | peak below baseline (mV) | pulse gain | t_peak after hit start (ns) | settle (ns) | overshoot (% of peak) | I(VDD) incl. IB (µA) |
 |---|---|---|---|---|---|---|---|
-| tt | 699.3 | 328.4 | 10.95 | 3.39 | 4.84 | 4.6 | 257.5 |
-| ss_cold | 699.4 | 353.2 | 11.77 | 4.03 | 6.76 | 4.6 | 156.7 |
-| ss_hot | 699.0 | 323.1 | 10.77 | 3.75 | 6.04 | 3.8 | 258.1 |
-| ff_cold | 699.4 | 305.7 | 10.19 | 2.99 | 6.60 | 5.5 | 317.0 |
-| ff_hot | 698.7 | 268.6 | 8.95 | 2.89 | 6.04 | 6.0 | 492.1 |
+| tt | 699.3 | 316.3 | 10.54 | 3.23 | 4.26 | 4.6 | 257.5 |
+| ss_cold | 699.4 | 341.9 | 11.40 | 3.83 | 5.96 | 4.5 | 156.7 |
+| ss_hot | 699.0 | 310.7 | 10.36 | 3.57 | 5.36 | 3.6 | 258.1 |
+| ff_cold | 699.4 | 291.9 | 9.73 | 2.87 | 5.70 | 5.6 | 317.0 |
+| ff_hot | 698.7 | 253.9 | 8.46 | 2.77 | 5.20 | 5.9 | 492.1 |
 
-The overshoot includes the bench CSA's τ_F = 150 ns tail, about 3.5 % of the peak at this gain
-(the CSA's τ_F is 100–130 ns at ff and 0.9–6 µs elsewhere; `.param tf=900n` gives the tt case).
-This bench's fast CSA model (0.25 ns pole) and 15 fF load are the best case; the channel figures
-above are the ones that count. Heavier load: `.param cl=40f` (tt: 304.0 mV, 10.6 % overshoot with
-τ_F = 150 ns; 307.0 mV, 8.2 % with τ_F = 900 ns; 20 fF and τ_F = 900 ns: 325.9 mV, 3.6 %, 5.1 ns).
+The overshoot includes the tail from the bench CSA's τ_F = 150 ns. At this gain that tail is
+about 2.5 % of the peak. The CSA's τ_F is about 85 ns at ff and 0.9–6 µs elsewhere; `.param tf=900n`
+gives the tt case. This bench's fast CSA model (0.25 ns pole) and 15 fF load are the best case.
+The channel figures above are the ones that count.
 
 ### Range B size (+7.5 mV) and linearity
 
 | corner | peak (mV) | gain | B/A peak ratio | settle (ns) |
 |---|---|---|---|---|
-| tt | 81.69 | 10.89 | 0.249 | 4.86 |
-| ss_cold | 87.62 | 11.68 | 0.248 | 6.80 |
-| ss_hot | 79.37 | 10.58 | 0.246 | 6.24 |
-| ff_cold | 76.22 | 10.16 | 0.249 | 6.58 |
-| ff_hot | 68.04 | 9.07 | 0.253 | 5.92 |
-
-The range-A step at ss_cold takes OUT to 0.35 V (1.08 V supply) with the same gain as range B
-within 0.8 %.
+| tt | 78.68 | 10.49 | 0.249 | 4.24 |
+| ss_cold | 84.89 | 11.32 | 0.248 | 5.94 |
+| ss_hot | 76.34 | 10.18 | 0.246 | 5.50 |
+| ff_cold | 72.79 | 9.71 | 0.249 | 5.68 |
+| ff_hot | 64.01 | 8.54 | 0.252 | 5.10 |
 
 ### Loop (`shaper_loop.sp`)
 
 The loop is broken between OUT and FB by Middlebrook double injection (voltage, then current), so
-the loads stay in place on both sides. IN is driven through 50 Ω.
+the loads stay in place on both sides. IN is driven through 50 Ω; OUT carries 15 fF.
 
 | corner | loop gain at 1 kHz (dB) | unity-gain frequency (MHz) | phase margin (°) | gain margin (dB) |
 |---|---|---|---|---|
-| tt | 51.9 | 87.6 | 69.1 | 31.1 |
-| ss_cold | 52.2 | 65.0 | 71.3 | 31.1 |
-| ff_hot | 50.8 | 120.4 | 64.8 | 32.7 |
+| tt | 51.9 | 86.5 | 68.9 | 31.9 |
+| ss_cold | 52.2 | 63.1 | 71.0 | 32.0 |
+| ss_hot | 46.2 | 66.1 | 73.5 | 33.4 |
+| ff_cold | 53.5 | 114.3 | 65.7 | 31.1 |
+| ff_hot | 50.8 | 121.1 | 65.2 | 33.2 |
 
-Channel loops bench at tt (live discriminator on OUT): shaper PM 74.0°.
+With the live discriminator on OUT, the channel loops bench gives a shaper PM of 71.5° at tt,
+75.1° at ss_cold and 65.4° at ff_hot.
 
 ### Offset (`shaper_offset.sp`)
 
@@ -192,7 +211,8 @@ for N = 1…20. One sample per run; the samples differ, and XM1's Vth differs fr
 | range | −2.75 … +2.61 mV |
 
 The nominal (no mismatch) offset is −0.69 mV at tt and −0.57 mV at ss_cold. It comes from the
-pair's Vds difference across the mirror.
+pair's Vds difference across the mirror. The channel offset bench (one sample, ss_cold) gives
+−9.90 mV, the same as with the previous shaper (the DC circuit is unchanged).
 
 ### Noise (`shaper_noise.sp`)
 
@@ -200,12 +220,16 @@ This is the shaper's own output noise, with IN held by 50 Ω, integrated from 10
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| output noise (mV rms) | 3.40 | 2.98 | 3.36 | 3.45 | 3.98 |
-| referred to a hit (e⁻, bench) | 14.4 | 12.6 | 14.2 | 14.6 | 16.9 |
+| output noise (mV rms) | 3.15 | 2.77 | 3.08 | 3.19 | 3.58 |
+| referred to a hit (e⁻; channel tt peak, 229.8 mV per 1000 e⁻) | 13.7 | 12.0 | 13.4 | 13.9 | 15.6 |
 
-It adds in quadrature to the CSA's ENC. The channel noise bench gives 59.4 e⁻ at tt.
+It adds in quadrature to the CSA's ENC. The channel noise bench gives 58.2 e⁻ at tt and 71.9 e⁻
+at ff_hot.
 
 ### Operating points (`shaper_op.sp`)
+
+The bias and OTA devices are the same as in the previous version, so these operating points still
+apply (the changes are in C1, R2, Rd and Cd, which carry no DC current).
 
 At rest, inputs at VREF, loop closed. Margin = |Vds| − Vdsat (V). XMPCT and XMNCT are triode by
 design.
@@ -229,7 +253,7 @@ At ss_hot (1.08 V, 85 °C) XMP1 has 29 mV and XMP3 27 mV of margin.
 Supply current at tt is 247.5 µA from VDD (the bench's 257.5 µA includes the 10 µA IB), within
 the 250 µA budget.
 
-### Crossings (step bench, range A, +30 mV, 2026-12-22)
+### Crossings (step bench, range A, +30 mV, 2026-12-22, previous version: C1/C2 = 34, R2 l 75 µm, Rd l 16 µm)
 
 Each deck is `shaper_step.sp` with the corner include replaced by the kit sections listed.
 
@@ -244,25 +268,26 @@ Each deck is `shaper_step.sp` with the corner include replaced by the kit sectio
 
 ## Known limits of this version
 
-- **Recovery at ss and ff_cold.** In the channel the settle is 9.2–9.9 ns at ss_cold (row 10,
-  target 8.5) and 8.5–8.6 ns at ss_hot; the CSA's slow settling (a further 15–20 % of its step over
-  about 10 ns) sets it, with τ_HP at 1.33× on top. Range A at ff_cold settles in 10.8 ns with the
-  live discriminator (9.7 % overshoot from its input's kick).
-- **Heavy load with a fast CSA.** With 40 fF on OUT the overshoot is 5.4 % at tt (present CSA) and
-  more with a faster CSA (bench model: 8.2 % with τ_F = 900 ns, against 3.6 % with 20 fF). The design
-  load is 15–20 fF; holding 40 fF with a fast CSA takes more loss (Rd l 14 µm: 4.9 %) at 8–10 % of
-  the peak and a longer ss_cold tail.
-- **Pile-up (frames at ss_cold, ss_hot).** A CR-RC shaper without pole-zero cancellation turns
-  the CSA's discharge slope into a baseline shift of C1/C2·τ_HP·dV/dt: +30 to +100 mV after bursts
-  at 30 % occupancy at ss corners. The third of three consecutive hits then gives a pulse that
-  reaches −127 mV for about 2 ns, too short for the discriminator at ss_cold (2.5 ns delay), and
-  the CSA's step is down to 12–16 mV there.
-- **Range ratio at ff_hot.** 0.261 (target 0.25 ± 0.015); the shaper's own B/A gain ratio is
-  0.246–0.253.
+- **Overshoot at ff corners.** In range A the overshoot is 10.2–11.4 % at ff_hot and ff_cold. About
+  3.7 % of it is the tail of the CSA's discharge slope, which a band-pass without pole-zero
+  cancellation cannot remove. The settle is still 7.0–8.4 ns. Overshoot below 4 % would need the
+  CSA's range-A discharge to be slower than about 150 ns at ff, or a pole-zero network that tracks
+  the CSA's feedback device.
+- **tt overshoot at the band edge.** The range-A overshoot at tt is 5.2 % with the present CSA, so the
+  tt settle is 7.9 ns, not 4.9 ns. Rd l 11 µm brings it to 4.7 % (4.9 ns), but ff_cold then
+  settles in 8.5 ns and the ss_hot peak drops by about 4 mV.
+- **ENC cost.** The shorter τ_HP raises the channel's ENC at ff_hot from 69.3 to about 72 e⁻ (row
+  80, stretch 60).
+- **CSA load.** C1 is 221 fF, plus about 23 fF of bottom plate, on the CSA output (was 175 + 18 fF).
+- **Pile-up.** A CR-RC shaper without pole-zero cancellation turns the CSA's discharge slope into a
+  baseline shift of C1/C2·τ_HP·dV/dt. The shorter τ_HP makes that shift smaller than before. The
+  frames bench gives 0 wrong frames at every corner.
+- **Range ratio at ff_hot.** 0.266 (row 0.225–0.275; 0.265 with the previous shaper). The shaper's own B/A gain ratio is
+  0.246–0.252.
 - **Thin headroom margins.** XMP1/XMP2 have 20–33 mV over Vdsat at tt, ss_cold and ss_hot; XMP3
-  27 mV at ss_hot. XMN4 (the diode side of the low-voltage mirror) sits at the triode edge at tt;
-  that only lowers the mirror's accuracy.
+  has 27 mV at ss_hot. XMN4 (the diode side of the low-voltage mirror) sits at the triode edge at
+  tt; that only lowers the mirror's accuracy.
 - **Supply current.** 247.5 µA at tt, 2.5 µA under the budget.
-- **CSA load.** C1 is 175 fF plus about 18 fF of bottom plate on the CSA output.
-- **Rd–Cd doublet.** A slow (about 28 ns) component of 1–2 % of the peak.
-- **Not yet run.** The extracted view.
+- **Rd–Cd doublet.** A slow component (about 44 ns) of the same sign as the CSA-slope tail. It was not measured apart from that tail.
+- **Area.** Cd (28 × 28 µm) is the largest device; it can sit over the OTA.
+- **Not yet run.** The extracted view. The crossings table above was run on the previous version.
