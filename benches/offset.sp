@@ -6,7 +6,8 @@ kabrel offset: shaper baseline plus discriminator offset, referred to the shaper
 *              threshold. signoff takes its sigma over fixed-seed mismatch samples.
 * VTH: 50 ns at VREF - 30 mV (DOUT must start low), then up to VREF + 30 mV in 400 ns
 * (0.15 mV/ns: the discriminator's delay near its trip point adds the same small lag to every
-* sample, so the sigma is unaffected).
+* sample, so the sigma is unaffected). Steps of at most 0.2 ns: with 1 ns the solver stalled at the
+* bias node in 2 of 60 mismatch samples as the discriminator flipped.
 
 .param vref=0.70
 
@@ -25,7 +26,7 @@ Cload dout 0 10f
 
 .options method=gear reltol=1e-4
 .save v(dout) v(vth) v(vref) v(vdd) v(xch.sh_out)
-.tran 100p 450n 0 1n
+.tran 100p 450n 0 0.2n
 
 .control
 set wr_vecnames
