@@ -1,0 +1,152 @@
+# Hand runs outside CI
+
+Runs made by hand on this machine (8 cores, ngspice 45, IHP SG13G2 0.3.0 models), schematic view
+with estimated wire loads, on 2026-12-23 between 00:14 and 00:17 UTC, with the netlists of commit
+"README results from the whole run; pending rows updated". They are records, not sign-off figures.
+
+## Pulse bench at the five corners (design review R4: range ratio and peak; R1: pulse gain)
+
+Command: `make pulse-corners` (that is, `signoff sim signoff/kabrel.toml pulse --corner C` for each
+locked corner C). One 1000-electron hit per range; figures as the pulse bench defines them.
+
+| corner | peak A (mV) | peak B (mV) | B/A | settle A (ns) | settle B (ns) | CSA step A (mV) | CSA step B (mV) | pulse gain A | pulse gain B | baseline - VREF (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 232 | 59.5 | 0.2565 | 4.895 | 4.893 | 25.19 | 6.393 | 9.213 | 9.307 | -0.6936 |
+| ss_cold | 223.4 | 55.84 | 0.25 | 7.253 | 7.983 | 23.06 | 5.811 | 9.69 | 9.611 | -0.5658 |
+| ss_hot | 201.3 | 49.75 | 0.2472 | 6.479 | 6.9 | 22.64 | 5.721 | 8.893 | 8.697 | -0.9433 |
+| ff_cold | 242.5 | 63.15 | 0.2604 | 8.27 | 5.492 | 27.55 | 7.087 | 8.802 | 8.91 | -0.6467 |
+| ff_hot | 210.2 | 55.67 | 0.2648 | 6.931 | 5.761 | 27.3 | 6.998 | 7.702 | 7.955 | -1.328 |
+
+The range ratio stays within 0.247 to 0.265 (row 0.225 to 0.275). It follows the CSA's own step
+ratio (0.252 to 0.257, centred by the CSA's sizing: ip/kabrel_csa.md) within 3%: the shaper's pulse
+gain of range B differs from range A's by -2% (ss_hot) to +3% (ff_hot), as the two ranges' CSA
+loops rise at different speeds.
+
+## Operating point of every block at ss_cold (design review R5, R8)
+
+Command: `make op-ss-cold` (`python3 tools/op_table.py ss_cold`: the channel at rest, range A, with the
+hand corner header benches/hand/corner_ss_cold.inc: ss MOS, wcs passives, 1.08 V, 0 C). Margin =
+|Vds| - |Vds,sat| at rest; a hit adds about +25 mV at LOOP and -0.22 V at sh_out, and the pile-up
+of 30% occupancy up to +130 mV at the CSA output (frames bench, csa_shift_mv).
+
+### Operating point at ss_cold (channel at rest, range A)
+
+Supply current 322.6 uA. Nodes: xch.csa_out 0.200 V, xch.csa_loop 0.539 V, in 0.543 V, xch.sh_out 0.699 V, xch.ib_csa 0.462 V, xch.ib_sh 0.380 V, xch.ib_disc 0.390 V, dout 0.000 V.
+
+| device | type | Vgs (V) | Vds (V) | Vds,sat (V) | margin (mV) | Id (uA) | gm (uS) | |
+|---|---|---|---|---|---|---|---|---|
+| xbias.xm1 | nmos | 0.228 | 0.228 | 0.099 | 128 | 0.637 | 21.4 |  |
+| xbias.xm2 | nmos | 0.166 | 0.512 | 0.098 | 414 | 0.627 | 22 |  |
+| xbias.xm3 | pmos | 0.506 | 0.852 | 0.139 | 714 | 0.637 | 9.32 |  |
+| xbias.xm4 | pmos | 0.506 | 0.506 | 0.139 | 368 | 0.627 | 9.18 |  |
+| xbias.xmo1 | pmos | 0.506 | 0.618 | 0.139 | 480 | 6.31 | 92.4 |  |
+| xbias.xmo2 | pmos | 0.506 | 0.700 | 0.139 | 562 | 6.33 | 92.7 |  |
+| xbias.xmo3 | pmos | 0.506 | 0.690 | 0.139 | 552 | 6.33 | 92.6 |  |
+| xbias.xmsd | pmos | 0.377 | 0.377 | 0.094 | 283 | 0.000329 | 0.0111 |  |
+| xbias.xms1 | pmos | 0.476 | 0.703 | 0.100 | 603 | 0.000329 | 0.00937 |  |
+| xbias.xms2 | nmos | 0.228 | 0.000 | 0.099 | -99 | 0.000329 | 0.0112 | under 50 mV |
+| xbias.xms3 | nmos | -0.228 | 0.346 | 0.099 | 248 | 4.33e-10 | -6.05e-08 |  |
+| xcsa.xm1 | pmos | 0.537 | 0.758 | 0.131 | 627 | 64.7 | 1.23e+03 |  |
+| xcsa.xm2a | nmos | 0.462 | 0.322 | 0.162 | 159 | 23.7 | 281 |  |
+| xcsa.xm2b | nmos | 0.462 | 0.322 | 0.162 | 159 | 23.7 | 281 |  |
+| xcsa.xm2c | nmos | 0.462 | 0.322 | 0.162 | 159 | 23.7 | 281 |  |
+| xcsa.xm3 | nmos | 0.449 | 0.218 | 0.114 | 104 | 6.53 | 143 |  |
+| xcsa.xm4 | pmos | 0.531 | 0.541 | 0.150 | 390 | 6.53 | 84.4 |  |
+| xcsa.xmf | nmos | 0.340 | 0.880 | 0.103 | 777 | 15.4 | 416 |  |
+| xcsa.xmfs | nmos | 0.262 | 0.200 | 0.103 | 97 | 15.4 | 456 |  |
+| xcsa.xswn | nmos | -0.539 | 0.039 | 0.105 | -66 | 3.11e-16 | -2.28e-07 | under 50 mV |
+| xcsa.xswp | pmos | -0.501 | 0.039 | 0.107 | -68 | 5.74e-15 | -7.34e-07 | under 50 mV |
+| xcsa.xscn | nmos | -0.539 | 0.039 | 0.105 | -66 | 4.78e-16 | -3.03e-07 | under 50 mV |
+| xcsa.xscp | pmos | -0.501 | 0.039 | 0.107 | -68 | 7.29e-15 | -9.8e-07 | under 50 mV |
+| xcsa.xchl | nmos | 0.501 | 0.000 | 0.105 | -105 | 2.49e-07 | 8.16e-06 | under 50 mV |
+| xcsa.xhld | nmos | 0.501 | 0.000 | 0.105 | -105 | 1.88e-07 | 6.14e-06 | under 50 mV |
+| xcsa.xhlr | pmos | 0.293 | 0.000 | 0.093 | -93 | 1.84e-07 | 6.47e-06 | under 50 mV |
+| xcsa.xinp | pmos | 1.080 | 0.000 | 0.449 | -449 | 2e-06 | 4.93e-07 | under 50 mV |
+| xcsa.xinn | nmos | 0.000 | 1.080 | 0.104 | 976 | 2.67e-08 | 6.82e-07 |  |
+| xcsa.xrf | pmos | 0.257 | 0.003 | 0.093 | -90 | 3.84e-06 | 0.000137 | under 50 mV |
+| xcsa.xrfr | pmos | 0.293 | 0.293 | 0.093 | 200 | 0.0385 | 1.35 |  |
+| xcsa.xrfs | nmos | 0.262 | 0.286 | 0.102 | 184 | 0.0385 | 1.11 |  |
+| xcsa.xm1r | pmos | 0.501 | 0.501 | 0.118 | 383 | 2.25 | 55.2 |  |
+| xcsa.xm1rs | nmos | 0.262 | 0.579 | 0.103 | 476 | 2.21 | 63.2 |  |
+| xcsa.xmb0 | nmos | 0.462 | 0.462 | 0.162 | 299 | 6.31 | 73.2 |  |
+| xcsa.xmb1 | nmos | 0.462 | 0.549 | 0.162 | 386 | 6.52 | 74.7 |  |
+| xcsa.xmpb | pmos | 0.531 | 0.531 | 0.150 | 381 | 6.52 | 84.4 |  |
+| xcsa.xmpc | pmos | 0.531 | 0.309 | 0.150 | 159 | 12.8 | 165 |  |
+| xcsa.xmgb | nmos | 0.322 | 0.771 | 0.105 | 666 | 12.8 | 329 |  |
+| xcsa.xmpw | pmos | 0.531 | 0.818 | 0.150 | 668 | 3.31 | 42.8 |  |
+| xcsa.xmbw | nmos | 0.262 | 0.262 | 0.103 | 159 | 3.31 | 97.3 |  |
+| xsh.xmb0 | nmos | 0.380 | 0.380 | 0.116 | 264 | 6.33 | 127 |  |
+| xsh.xmr1 | nmos | 0.380 | 0.594 | 0.116 | 478 | 7.52 | 144 |  |
+| xsh.xmr2 | nmos | 0.380 | 0.439 | 0.116 | 323 | 6.67 | 132 |  |
+| xsh.xmpb | pmos | 0.486 | 0.486 | 0.122 | 364 | 7.52 | 142 |  |
+| xsh.xmpcb | pmos | 0.510 | 0.510 | 0.122 | 388 | 6.67 | 130 |  |
+| xsh.xmpct | pmos | 0.641 | 0.131 | 0.204 | -72 | 6.67 | 50.5 | under 50 mV |
+| xsh.xmpr3 | pmos | 0.486 | 0.450 | 0.122 | 328 | 7.46 | 140 |  |
+| xsh.xmncb | nmos | 0.446 | 0.446 | 0.115 | 332 | 7.46 | 149 |  |
+| xsh.xmnct | nmos | 0.630 | 0.184 | 0.235 | -51 | 7.46 | 50.6 | under 50 mV |
+| xsh.xmt | nmos | 0.380 | 0.302 | 0.116 | 186 | 94 | 1.93e+03 |  |
+| xsh.xm1 | nmos | 0.397 | 0.638 | 0.105 | 533 | 46.8 | 1.22e+03 |  |
+| xsh.xm2 | nmos | 0.398 | 0.633 | 0.105 | 528 | 47.2 | 1.23e+03 |  |
+| xsh.xmp1 | pmos | 0.486 | 0.140 | 0.122 | 18 | 58.9 | 1.09e+03 | under 50 mV |
+| xsh.xmp2 | pmos | 0.486 | 0.145 | 0.122 | 23 | 59.2 | 1.1e+03 | under 50 mV |
+| xsh.xmp3 | pmos | 0.501 | 0.241 | 0.118 | 123 | 12.2 | 251 |  |
+| xsh.xmp4 | pmos | 0.496 | 0.528 | 0.116 | 412 | 12 | 258 |  |
+| xsh.xmn3 | nmos | 0.422 | 0.491 | 0.109 | 382 | 12.2 | 276 |  |
+| xsh.xmn4 | nmos | 0.436 | 0.213 | 0.113 | 100 | 12 | 271 |  |
+| xsh.xmn5 | nmos | 0.407 | 0.208 | 0.123 | 85 | 12.2 | 226 |  |
+| xsh.xmn6 | nmos | 0.407 | 0.194 | 0.123 | 70 | 12 | 223 |  |
+| xdisc.xmb | nmos | 0.390 | 0.390 | 0.129 | 261 | 6.33 | 105 |  |
+| xdisc.xmt | nmos | 0.390 | 0.270 | 0.127 | 143 | 22.2 | 384 |  |
+| xdisc.xmv | nmos | 0.643 | 0.643 | 0.292 | 351 | 1.04 | 6.1 |  |
+| xdisc.xm1 | nmos | 0.340 | 0.226 | 0.101 | 125 | 2.08 | 66.2 |  |
+| xdisc.xm2 | nmos | 0.429 | 0.134 | 0.118 | 16 | 19.1 | 398 | under 50 mV |
+| xdisc.xmc1 | nmos | 0.417 | 0.542 | 0.102 | 440 | 2.08 | 67.4 |  |
+| xdisc.xmc2 | nmos | 0.510 | 0.259 | 0.116 | 143 | 19.1 | 394 |  |
+| xdisc.xmhd | nmos | 0.404 | 0.404 | 0.132 | 272 | 1.74 | 27.8 |  |
+| xdisc.xmh | nmos | 0.404 | 0.479 | 0.132 | 347 | 1.92 | 30.2 |  |
+| xdisc.xs1 | nmos | -0.479 | 0.560 | 0.105 | 455 | 1.99e-15 | -4.81e-07 |  |
+| xdisc.xs2 | nmos | 0.601 | 0.185 | 0.120 | 65 | 1.92 | 41.1 |  |
+| xdisc.xmt2 | nmos | 0.390 | 0.380 | 0.132 | 248 | 12.8 | 204 |  |
+| xdisc.xm21 | nmos | 0.283 | 0.349 | 0.100 | 249 | 0.0262 | 0.919 |  |
+| xdisc.xm22 | nmos | 0.658 | 0.014 | 0.208 | -193 | 12.8 | 73.8 | under 50 mV |
+| xdisc.xd21 | pmos | 0.351 | 0.351 | 0.098 | 252 | 0.0262 | 0.864 |  |
+| xdisc.xd22 | pmos | 0.685 | 0.685 | 0.229 | 456 | 12.8 | 96.4 |  |
+| xdisc.xm8 | pmos | 0.351 | 1.080 | 0.099 | 981 | 0.029 | 0.965 |  |
+| xdisc.xm7 | pmos | 0.685 | 0.492 | 0.229 | 263 | 12.4 | 93.6 |  |
+| xdisc.xm9 | nmos | 0.588 | 0.588 | 0.185 | 402 | 12.4 | 117 |  |
+| xdisc.xm10 | nmos | 0.588 | 0.000 | 0.185 | -185 | 0.029 | 0.193 | under 50 mV |
+| xdisc.xi1n | nmos | 0.000 | 1.080 | 0.105 | 975 | 6.16e-08 | 1.7e-06 |  |
+| xdisc.xi1p | pmos | 1.080 | 0.000 | 0.451 | -451 | 5.67e-06 | 3.96e-06 | under 50 mV |
+| xdisc.xi2n | nmos | 1.080 | 0.000 | 0.380 | -380 | 2.64e-06 | -3.97e-06 | under 50 mV |
+| xdisc.xi2p | pmos | 0.000 | 1.080 | 0.108 | 972 | 7.66e-07 | 2.21e-05 |  |
+| xdisc.xi3n | nmos | 1.080 | 0.000 | 0.370 | -370 | 7.75e-07 | -6.03e-08 | under 50 mV |
+| xdisc.xi3p | pmos | 0.000 | 1.080 | 0.111 | 969 | 2.69e-07 | 7.54e-06 |  |
+
+20 of 86 devices under 50 mV of margin at rest (switches, diodes, cascode-gate and replica devices are not meant to be saturated).
+
+Devices under 50 mV at rest, by kind: off switches and holders (the CSA's range switches XSWN,
+XSWP, XSCN, XSCP, the holders XCHL, XHLD, XHLR, the RANGE inverter's off device XINP); R_F (XRF, a
+resistor at near-zero Vds by design); the start-up branch's off device XMS2; the shaper's triode
+replicas XMPCT and XMNCT (triode by design); the discriminator's steered-off second-stage side
+(XM22, XM10) and its inverters at a rail (XI1P, XI2N, XI3N); and XM2, the discriminator's pair device
+on INN, which carries the whole tail at rest (16 mV). Signal-path devices that miss the plan's
+50 mV rule at ss_cold: the shaper's PMOS fold sources XMP1 and XMP2 (18 and 23 mV); listed in
+signoff/pending as headroom_ss.
+
+## Run time of each bench at tt (design review R12)
+
+Command: `make bench-times` (each bench by `signoff sim signoff/kabrel.toml BENCH --corner tt`,
+wall-clock seconds on this 8-core machine; the offset bench runs its 60 mismatch samples side by
+side, the frames bench runs at 10 ns and at 7.5 ns frames).
+
+| bench | runs at tt | seconds |
+|---|---|---|
+| frames | 2 (10 ns and 7.5 ns frames) | 31 |
+| pulse | 1 | 7 |
+| noise | 1 | 4 |
+| offset | 60 (30 samples, 0 and 85 C, 1.08 V) | 41 |
+| loops | 1 | 7 |
+| startup | 1 | 5 |
+
+The whole `signoff run signoff/kabrel.toml` (every bench at the five corners, and fault 1) took
+2 min 26 s on this machine at 00:11 UTC; CI prints its own times.
