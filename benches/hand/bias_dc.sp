@@ -3,8 +3,8 @@
 * Other corners: sed "s/corner_tt/corner_ss_cold/" bias_dc.sp > c_ss_cold.sp (ss_hot, ff_cold, ff_hot likewise).
 * Prints IB_DISC at VDD = 0.8, 0.9, 1.0, 1.08, 1.2, 1.32 V, the block's own current and the start-up
 * branch current (VDD_SU) at the corner's vdd; writes the sweep to bias_dc.txt.
-.include /work/main/benches/hand/corner_tt.inc
-.include /work/main/ip/kabrel_bias.spice
+.include corner_tt.inc
+.include ../../ip/kabrel_bias.spice
 Vdd  vdd  0 {vdd}
 Vsu  vdd  vsu 0                                         ; ammeter into VDD_SU (tied to VDD as in the channel)
 Vm1  o1 d1 0

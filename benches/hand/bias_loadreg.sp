@@ -3,8 +3,8 @@
 * Other corners: sed "s/corner_tt/corner_ss_cold/" bias_loadreg.sp > r_ss_cold.sp (likewise).
 * The other two outputs keep their NMOS-diode loads. Prints I(IB_DISC) at 0.3/0.45/0.6/0.8 V and the
 * change 0.3 -> 0.8 V in percent (the client diodes sit at 0.35-0.6 V).
-.include /work/main/benches/hand/corner_tt.inc
-.include /work/main/ip/kabrel_bias.spice
+.include corner_tt.inc
+.include ../../ip/kabrel_bias.spice
 Vdd  vdd  0 {vdd}
 Vm1  o1 d1 0
 Vm2  o2 d2 0

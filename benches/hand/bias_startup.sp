@@ -5,8 +5,8 @@
 * Ramp time: .param tramp (10 us; the 100 ns ramp: sed "s/tramp=10u/tramp=100n/", same 20 us stop).
 * Prints: i_csa/i_sh/i_disc (uA) at the end, i_su (nA) start-up branch residue through VDD_SU,
 *         i_own (uA) block current without the three outputs, t_up (us) when IB_DISC first reaches 90 % of its final value.
-.include /work/main/benches/hand/corner_tt.inc
-.include /work/main/ip/kabrel_bias.spice
+.include corner_tt.inc
+.include ../../ip/kabrel_bias.spice
 .param tramp=10u
 Vdd  vdd  0 pwl(0 0 {tramp} {vdd})
 Vsu  vdd  vsu 0                                         ; ammeter into VDD_SU (tied to VDD as in the channel)

@@ -6,8 +6,8 @@
 * Prints per range: a0 = |v(loop)/v(in)| at 10 kHz (amplifier gain with real loading),
 *   fu = loop unity-gain frequency (Hz), pm = phase margin (deg).
 * Run (corner: edit the include): ngspice -b csa_loop.sp
-.include /work/main/benches/hand/corner_tt.inc
-.include /work/main/ip/kabrel_csa.spice
+.include corner_tt.inc
+.include ../../ip/kabrel_csa.spice
 .options method=gear reltol=1e-4
 VDD vdd 0 {vdd}
 VRB rb 0 {vdd}
@@ -68,6 +68,6 @@ echo "loop.pm_a_deg = $&pm_a"
 echo "loop.a0_b = $&a0_b"
 echo "loop.fu_b_hz = $&fu_b"
 echo "loop.pm_b_deg = $&pm_b"
-wrdata /tmp/kabrel_run_csa/loop_bode.txt maga phma magb phmb
+wrdata loop_bode.txt maga phma magb phmb
 .endc
 .end

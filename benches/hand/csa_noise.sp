@@ -4,8 +4,8 @@
 * ENC = rms noise at the weighting output (ngspice onoise_total is V rms) / (peak of a 1000 e- hit there / 1000).
 * Prints noise.vrms_uv, noise.peak_1000e_mv, noise.enc_csa_e.
 * Run (corner: edit the include): ngspice -b csa_noise.sp
-.include /work/main/benches/hand/corner_tt.inc
-.include /work/main/ip/kabrel_csa.spice
+.include corner_tt.inc
+.include ../../ip/kabrel_csa.spice
 .options method=gear reltol=1e-4
 VDD vdd 0 {vdd}
 IIB vdd ib 10u

@@ -2,8 +2,8 @@
 * ipile: DC current pulled out of IN (0 = at rest; 4.8n = 30% occupancy pile-up, the mean
 * signal current that R_F carries). A hit adds ~30 mV on LOOP/OUT on top.
 * Run: cp benches/hand/spiceinit RUN/.spiceinit; ngspice -b csa_op.sp (corner: edit the include)
-.include /work/main/benches/hand/corner_tt.inc
-.include /work/main/ip/kabrel_csa.spice
+.include corner_tt.inc
+.include ../../ip/kabrel_csa.spice
 .options method=gear reltol=1e-4
 VDD vdd 0 {vdd}
 IIB vdd ib 10u

@@ -6,8 +6,8 @@
 *   rf.i_150mv_na (current at FB-IN = 150 mV), rf.dv_4n8_mv (shift that carries
 *   the 4.8 nA mean signal current of 30% occupancy).
 * Run (corner: edit the include): ngspice -b csa_rf.sp
-.include /work/main/benches/hand/corner_tt.inc
-.include /work/main/ip/kabrel_csa.spice
+.include corner_tt.inc
+.include ../../ip/kabrel_csa.spice
 .options method=gear reltol=1e-4
 VDD vdd 0 {vdd}
 * closed-loop copy: finds IN's operating point
@@ -47,6 +47,6 @@ let tauf = r0*1e6*$cuv*1e-15*1e9
 echo "rf.tau_f_ns = $&tauf"
 echo "rf.i_150mv_na = $&i150n"
 echo "rf.dv_4n8_mv = $&dvm"
-wrdata /tmp/kabrel_run_csa/rf_iv.txt irf
+wrdata rf_iv.txt irf
 .endc
 .end

@@ -5,8 +5,8 @@
 * Prints: step.out_a_mv / step.out_b_mv (OUT peak over baseline within 6 ns),
 *   step.ratio (B/A), step.loop_dc_v, step.loop_a_mv (LOOP step, range A), step.out_dc_v, step.t10_90_a_ns (OUT rise, range A).
 * Run (corner: edit the include): ngspice -b csa_step.sp
-.include /work/main/benches/hand/corner_tt.inc
-.include /work/main/ip/kabrel_csa.spice
+.include corner_tt.inc
+.include ../../ip/kabrel_csa.spice
 .options method=gear reltol=1e-4
 VDD vdd 0 {vdd}
 VRB rb 0 {vdd}
@@ -45,6 +45,6 @@ echo "step.loop_dc_v = $&loopdc"
 echo "step.loop_a_mv = $&la"
 echo "step.out_dc_v = $&base_a"
 echo "step.t10_90_a_ns = $&trise"
-wrdata /tmp/kabrel_run_csa/step_wave.txt v(outa) v(outb)
+wrdata step_wave.txt v(outa) v(outb)
 .endc
 .end

@@ -3,8 +3,8 @@
 * signal; the current into IN's source gives the IN-FB transcapacitance, from which a
 * stand-alone C_F unit (same cap_cmim, same bias) is subtracted. Range B shown for reference.
 * Run (corner: edit the include): ngspice -b csa_stray.sp
-.include /work/main/benches/hand/corner_tt.inc
-.include /work/main/ip/kabrel_csa.spice
+.include corner_tt.inc
+.include ../../ip/kabrel_csa.spice
 .options method=gear reltol=1e-4
 VDD vdd 0 {vdd}
 VRB rb 0 {vdd}

@@ -5,9 +5,9 @@
 * (OUT rises: the firing edge) and back at 15 ns (OUT falls). Delay from the step midpoint to OUT = VDD/2.
 * IB: 10 uA from kabrel_bias (as in the channel, so it follows the bias corner).
 * Prints tpd_rise / tpd_fall (ns) and the block's static supply current in both states (uA).
-.include /work/main/benches/hand/corner_tt.inc
-.include /work/main/ip/kabrel_bias.spice
-.include /work/main/ip/kabrel_disc.spice
+.include corner_tt.inc
+.include ../../ip/kabrel_bias.spice
+.include ../../ip/kabrel_disc.spice
 .param vod=0.02
 Vdd   vdd 0 {vdd}
 Vdb   vdd vdd_d 0                                ; ammeter: disc supply only

@@ -4,9 +4,9 @@
 * INP = VTH = 0.61 V through 1 kOhm, INN swept 0.65 -> 0.57 V (falling: OUT rises at trip_fall)
 * and back 0.57 -> 0.65 V (rising: OUT falls at trip_rise). IB from kabrel_bias (as in the channel).
 * Prints trip points as INN - INP in mV, hysteresis width and centre (offset of the nominal design).
-.include /work/main/benches/hand/corner_tt.inc
-.include /work/main/ip/kabrel_bias.spice
-.include /work/main/ip/kabrel_disc.spice
+.include corner_tt.inc
+.include ../../ip/kabrel_bias.spice
+.include ../../ip/kabrel_disc.spice
 Vdd   vdd 0 {vdd}
 Vth   vth 0 0.61
 Rth   vth inp 1k                                 ; bench source impedance of VTH

@@ -10,8 +10,8 @@
 .temp 0
 .param vdd=1.08
 .option seed=1
-.include /work/main/ip/kabrel_bias.spice
-.include /work/main/ip/kabrel_disc.spice
+.include ../../ip/kabrel_bias.spice
+.include ../../ip/kabrel_disc.spice
 Vdd   vdd 0 {vdd}
 Vth   vth 0 0.61
 Rth   vth inp 1k                                 ; bench source impedance of VTH

@@ -2,9 +2,9 @@
 * Run in the run folder (.spiceinit from benches/hand/spiceinit):  ngspice -b disc_op.sp > log 2>&1
 * INP = VTH = 0.61 V, INN = sh_out baseline 0.70 V (OUT low), then INN = 0.48 V (hit peak, OUT high).
 * Prints node voltages and, per analog device, ids / vds / vdss (saturation needs |vds| > |vdss|).
-.include /work/main/benches/hand/corner_ss_cold.inc
-.include /work/main/ip/kabrel_bias.spice
-.include /work/main/ip/kabrel_disc.spice
+.include corner_ss_cold.inc
+.include ../../ip/kabrel_bias.spice
+.include ../../ip/kabrel_disc.spice
 Vdd   vdd 0 {vdd}
 Vth   vth 0 0.61
 Rth   vth inp 1k

@@ -5,8 +5,8 @@
 * T = (Tv*Ti - 1)/(Tv + Ti + 2). Prints the DC loop gain, unity-gain frequency, phase margin.
 * IN is driven from a low impedance (50 Ohm), as the CSA follower does.
 * Corner: change the include below.
-.include /work/main/benches/hand/corner_tt.inc
-.include /work/main/ip/kabrel_shaper.spice
+.include corner_tt.inc
+.include ../../ip/kabrel_shaper.spice
 VDD vdd 0 {vdd}
 * IB as kabrel_bias gives it: a beta multiplier on rhigh sources I = n*UT*ln(K)/R, i.e.
 * 10 uA at tt scaled by T/300.15 K and by 1/R of rhigh at the corner (sensed on a bench rhigh).

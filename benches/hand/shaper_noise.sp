@@ -2,8 +2,8 @@
 * integrated 10 kHz - 10 GHz, and referred to electrons of a range-A hit with the tt pulse
 * gain (channel range-A peak per 1000 e- at tt, 229.8 mV). Devices and resistors (rhigh thermal noise) all included.
 * Corner: change the include below.
-.include /work/main/benches/hand/corner_tt.inc
-.include /work/main/ip/kabrel_shaper.spice
+.include corner_tt.inc
+.include ../../ip/kabrel_shaper.spice
 .param peak_per_1000e=0.2298
 .csparam ppk={peak_per_1000e}
 VDD vdd 0 {vdd}

@@ -8,7 +8,7 @@
 .temp 0
 .param vdd=1.08
 .options seed=1
-.include /work/main/ip/kabrel_shaper.spice
+.include ../../ip/kabrel_shaper.spice
 VDD vdd 0 {vdd}
 * IB as kabrel_bias gives it: 10 uA at tt scaled by T/300.15 K and 1/R of rhigh
 VRB rb 0 0.1

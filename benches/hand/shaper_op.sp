@@ -1,8 +1,8 @@
 * shaper_op: operating-point table of kabrel_shaper at rest (inputs at VREF, loop closed).
 * Columns: device, Id (uA), |Vgs|, |Vds|, Vdsat (V), margin Vds - Vdsat (V), gm (uS), gm/Id (1/V).
 * Corner: change the include below.
-.include /work/main/benches/hand/corner_tt.inc
-.include /work/main/ip/kabrel_shaper.spice
+.include corner_tt.inc
+.include ../../ip/kabrel_shaper.spice
 VDD vdd 0 {vdd}
 * IB as kabrel_bias gives it: a beta multiplier on rhigh sources I = n*UT*ln(K)/R, i.e.
 * 10 uA at tt scaled by T/300.15 K and by 1/R of rhigh at the corner (sensed on a bench rhigh).

@@ -6,8 +6,8 @@
 * overshoot above the baseline (% of peak), supply current at rest.
 * Corner: change the include below (corner_tt / ss_cold / ss_hot / ff_cold / ff_hot).
 * Range B size: .param vstep=7.5m. Heavier discriminator load: .param cl=40f.
-.include /work/main/benches/hand/corner_tt.inc
-.include /work/main/ip/kabrel_shaper.spice
+.include corner_tt.inc
+.include ../../ip/kabrel_shaper.spice
 .param vstep=30m
 .csparam vstep_v={vstep}
 .param tf=150n

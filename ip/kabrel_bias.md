@@ -96,12 +96,10 @@ IB_DISC is forced from 0.3 V to 0.8 V. Currents in uA:
 | ff_cold | 0.162 V | 0.864 V |
 | ff_hot | 0.104 V | 0.842 V |
 
-Commands: run from the run folder with `.spiceinit` copied from `benches/hand/spiceinit`.
-- Run `ngspice -b bias_startup.sp` (likewise `bias_dc.sp`, `bias_loadreg.sp`).
-- For corners, apply `sed "s/corner_tt/corner_<c>/"`.
+Commands: `python3 tools/hand_deck.py benches/hand/DECK.sp CORNER FOLDER` (it makes the deck's relative includes absolute, swaps corner_tt.inc for the corner's header, copies benches/hand/spiceinit to FOLDER/.spiceinit and runs ngspice in FOLDER), with DECK bias_startup, bias_dc or bias_loadreg.
 - For the 100 ns ramp, apply `sed "s/tramp=10u/tramp=100n/"`.
 
-## What the integrator must know
+## Notes for the channel
 
 - **The output current follows n·U_T/R by design, not a constant:**
   - range over the corners: 6.3 uA (ss_cold) to 19.4 uA (ff_hot);

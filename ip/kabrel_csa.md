@@ -100,10 +100,7 @@ The reason for each device's size is given in the comment beside it in the netli
 
 ## Figures
 
-Hand benches in `benches/hand/`; run folder `/tmp/kabrel_run_csa` with the kit `spiceinit`
-copied to `.spiceinit` (num_threads=1). Each bench includes `corner_tt.inc`; the other
-corners are run with `sed "s/corner_tt.inc/corner_<c>.inc/" csa_<b>.sp > <b>_<c>.sp;
-ngspice -b <b>_<c>.sp`. Date of all runs: 2026-12-22 (23:37), ngspice 45, transistor level,
+Hand benches in `benches/hand/`, run by `python3 tools/hand_deck.py benches/hand/DECK.sp CORNER FOLDER` (it makes the deck's relative includes absolute, swaps corner_tt.inc for the corner's header, copies benches/hand/spiceinit to FOLDER/.spiceinit and runs ngspice in FOLDER). Date of all runs: 2026-12-22 (23:37), ngspice 45, transistor level,
 no extraction. IB = 10 µA from an ideal source at every corner in these block benches.
 
 | what | tt | ss_cold | ss_hot | ff_cold | ff_hot | spec | bench |
@@ -171,7 +168,7 @@ and 5.4–8.4 ns (B), and ENC 56.0 / 50.2 / 69.0 e- at tt / ss_cold / ff_hot (be
 
 ### Operating point at ss_cold (1.08 V, 0 °C, wcs), at rest, range A, IB = 10 µA
 
-Command: `sed s/corner_tt/corner_ss_cold/ benches/hand/csa_op.sp > op_ss_cold.sp; ngspice -b op_ss_cold.sp`.
+Command: `python3 tools/hand_deck.py benches/hand/csa_op.sp ss_cold FOLDER`.
 margin = |Vds| − Vdsat (the model's vdss). Nodes: IN 0.515, LOOP 0.511, OUT 0.162,
 X 0.338, vr 0.563, vgf (R_F gate) 0.259, vc3 0.813 V.
 

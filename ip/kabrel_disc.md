@@ -95,8 +95,7 @@ Static current at tt is 84.4 uA from VDD plus the 10 uA IB, which makes **94.4 u
 
 This is at or below the previous design: 25.2 / 25.8 / 26.5 fF at tt, and 37 fF at ss_cold, 0.70 V.
 
-Commands: run from the run folder with `.spiceinit` copied from `benches/hand/spiceinit`:
-`ngspice -b disc_delay.sp`, and likewise for `disc_hyst.sp`, `disc_op.sp` and `disc_offset.sp`. For other corners, use `sed "s/corner_tt/corner_<c>/"`.
+Commands: `python3 tools/hand_deck.py benches/hand/DECK.sp CORNER FOLDER` (it makes the deck's relative includes absolute, swaps corner_tt.inc for the corner's header, copies benches/hand/spiceinit to FOLDER/.spiceinit and runs ngspice in FOLDER), with DECK disc_delay, disc_hyst, disc_op or disc_offset.
 
 ## What misses and why
 

@@ -1,0 +1,139 @@
+# Design failures met, with cause and fix
+
+Each entry: what failed, its cause, and the fix (or that it is still open, with its pending row).
+Channel-level entries first, then each block's. Figures are from hand runs or `signoff sim` runs
+on 2026-12-22 at the corner named.
+
+## Channel and benches
+
+1. **Hole collection could not carry the pile-up current** (plan review, second round, case 1).
+   Cause: with +Q hits the PMOS R_F has IN as its source while discharging and saturates near
+   U_T/R_F. Fix: electron collection (FB is R_F's source), VREF 0.70 V, VTH = VREF - 90 mV;
+   project row csa_pileup_shift (<= 150 mV; 47-130 mV over corners).
+2. **First whole-channel run at tt: range-A peak 145 mV, recovery 13.8 ns, 2 missed hits in the
+   frames bench** (`signoff sim signoff/kabrel.toml pulse --corner tt`). Causes, found by swapping
+   blocks for ideal ones in hand runs: the CSA's range-A loop was slow (10-90% rise 2.9 ns: with an
+   ideal CSA the peak was 248 mV), and the discriminator's input kicked sh_out by ~15 mV each time
+   its latch flipped (with a plain 15 fF load instead: 162 mV, 7.2 ns). Fixes: a lighter LOOP node
+   in the CSA, C1/C2 34 and more OTA current in the shaper, a cascoded input pair in the
+   discriminator. Result: 234 mV, 6.0 ns, ratio 0.253, no missed hit at any corner.
+3. **A hit right after another was missed** (frames at tt, first cut): it started from the previous
+   pulse's overshoot above VREF and did not get below VTH less half the hysteresis. Fix: as 2
+   (faster recovery and a larger peak).
+4. **Two adjacent hits at ss_cold gave one edge** (startup bench; frame_7p5ns stretch at ss_cold):
+   between them sh_out rises past the discriminator's reset trip for only ~1.5 ns, and the latch
+   needs longer at small overdrive (its off-side latch node sat near VDD and slewed 0.45 V on a
+   few uA). Fix: a two-stage discriminator (resistor-loaded first stage, current-switched
+   hysteresis); startup and the 7.5 ns frames have no wrong frame at any corner.
+5. **Bench mechanics.** .noise with a `.save` list saves no noise vectors ("no data saved for Noise
+   analysis"): the noise deck now saves per analysis in its control section. Control-section
+   commands take no `{}` expressions (the noise transient stopped with "TSTOP is invalid"): literal
+   times there. A record ending exactly at the last frame's end failed the window check by
+   rounding: the transients run 1 ns past it and the window check has a relative slack of 1e-9.
+   A pulse of the wrong sign read as a tiny positive peak: the measure now requires the pulse
+   below baseline to exceed any excursion above it.
+6. **A mismatch sample of the offset bench stopped ngspice** ("Timestep too small" at the bias
+   block's VN as the discriminator flipped; 1 and then another of 60 samples). Fix: the offset
+   bench limits its step to 0.2 ns (it was 1 ns). A 0.1 pF capacitor on VN was tried first: that
+   sample then ran, another one stalled, and the capacitor was taken out again.
+7. **The channel's offset sigma moved from 3.8 to 5.6 mV between two whole runs** whose only
+   difference was one added instance (the capacitor of 6): the kit draws mismatch in instance
+   order, so one more device gives every sample other draws. 30 samples fix sigma only to about
+   +-13%, and the discriminator's 4.6 mV (its budget is 2.5) leaves the 6 mV row a thin margin.
+   Open: pending row disc_offset_sigma.
+
+## kabrel_csa
+
+- Fold sink M2 in triode, A0 ~110: the cascode gate diode set X = 0.11 V (M3 at L=0.5u has a lower Vt than assumed). Fix: gain-boosted cascode (MGB holds X at its own Vgs, ~0.3 V).
+- A0 ~225 with a plain cascode: ro of M1 at minimum L (~12 kOhm) times gm3*ro3 (~17) is too low. Fix: booster on M3 (A0 x4, 650-1020 over corners); the boosted X also removes the Miller multiplication of M1's Cgd.
+- OUT 0.12 V at ss_cold, follower sink at the edge of triode: the min-L follower had Vgs 0.44 V. Fix: follower at L=0.5u (reverse short-channel effect: ~0.12 V lower Vt), OUT now 0.17 V.
+- Range-B phase margin 19-33 deg at ss_cold: a ~55 fF decoupling cap slowed the booster's vc3 node, and a small range switch (2u/4u) added a lagging pole to the 15 fF spare units. Fix: no cap on vc3, smaller M3/booster gates, switch 12u/24u: 51 deg at ss_cold, 60-66 deg elsewhere.
+- tau_F 10-50 ns at ff corners: the IN replica (one narrow min-L finger at M1's density) sat 45-75 mV below IN, because M1 works at Vsd 0.75 V (DIBL) and the diode at Vsd 0.5 V. Fix: replica at 1/3 of M1's density (vr within +40/-5 mV of IN) and a 267x R_F replica; tau_F >= 100 ns, pile-up shift <= 156 mV.
+- ENC 90 e- (CSA alone behind an ideal CR-RC): the IB diode's noise reached X times the 12:1 mirror. Fix: rhigh + cmim filter on the M2 and M4 gates (67 e- at tt). A triode-MOS filter resistor cut off at ss_cold and let LOOP pull M4's gate (A0 halved), hence rhigh.
+- Holding the spare C_F node at VSS instead of the replica level leaked nA from LOOP through the off switch and halved A0 at ss_cold. Fix: hold at vr (IN's DC level).
+- Range-A loop too slow (tau ~1 ns, channel range-A peak low and range ratio 0.28-0.30): LOOP carried ~53 fF, 21 fF of it the range switch's junctions and overlap (12u/24u TG on FB) and 14 fF the 20 uA load M4. Fix: 10 uA load (M4 12u, M1 gets the 10 uA), TG 3u/6u, cascode M3 4u/0.3u, booster MGB 12u: f_u 160 -> 210 MHz at tt, A0 x1.9, channel peak +8-12%, ratio 0.25-0.26.
+- With the small range switch, range B lost its margin (PM 30-45 deg at f_u ~480 MHz): its feedback factor is 4x range A's and the fold node X (M3 now at 10 uA) is the next pole. Fix: a ~78 fF cmim switched onto FB in range B only by its own 4u/8u TG (lead-lag load): PM 65-72 deg at every corner. A 2u/4u switch for it left 42 deg at ss_cold (too much on-resistance with FB at mid-rail).
+- The compensation cap first hung on the spare units' node fs (no extra switch on LOOP): it shunted the spare units' feedback through the range switch's resistance, so range B first settled at a lower C_F, and the channel ratio rose to 0.32 at ss_cold. Fix: own switch from FB.
+- A 0.3u-long booster MGB (more phase margin) raised X and left the cascode M3 35 mV of margin at ss_cold. Fix: MGB back to L=0.5u, M3 widened to 4u (64 mV).
+- With M1 at 102 uA, IN sat ~8 mV lower against the unchanged IN replica and the pile-up shift at ss_hot reached 166 mV. Fix: R_F 0.2u wide (replica ratio 200): 144 mV at ss_hot, tau_F still >= 124 ns at ff_cold.
+- CSA output crept up 15-20% of its step for ~10 ns after LOOP had settled (ss_cold, channel), stretching the shaper's recovery to 9.9 ns: (1) the 10 uA follower (6.3 uA at ss_cold from the bias block, ~5 kOhm out) carried the current the shaper's C1 draws while the shaper's summing node relaxes; (2) the sink's Cgd kicked the shared weak-inversion bias vbw (~10 kOhm, ~0.7 pF), which relaxed over ~5 ns. Fix: follower at 25 uA; sink gate on its own node behind 400 kOhm rhigh + 0.9 pF cmim (the kick becomes a ~2% constant gain loss). Without that cmim the held kick cost 9% of the step.
+- A 30 uA follower settled best but raised the range-B speed more than range A's: channel ratio 0.2755 at ff_hot (row 0.275). Fix: 25 uA follower and XCC 78 -> 100 fF (ratio 0.243-0.265).
+- Holder of the spare-unit node fs (0.3u switch, tens of kOhm) put fs's RC corner inside the signal band: its thermal noise reached IN through the 3 spare units (8% of the channel noise). A 4u-long switch made it worse (corner still in band, more R). Fix: switch in series with an R_F copy (30-800 MOhm): corner far below the band.
+- ENC 78 e- at ff_hot: with IB 19.4 uA the fold sink M2 is in triode (X 0.22 V), and X's high conductance turned the booster's noise into 30% of the total. Fix: booster at 20 uA (gm up, X +20 mV); 12u booster then left M3 31 mV at ss_cold with 10 uA in, so MGB widened to 18u (51 mV). ENC 69 e-.
+- Once the creep was gone, range-A recovery at tt rose from 6.0 to 9.2 ns: the creep had been cancelling part of the shaper's own ~5% overshoot. Not fixed in the CSA (weaker R_F helps, 250x replica: 8.65 ns, but pile-up 154 mV at ss_hot, row 150).
+
+## kabrel_shaper
+
+1. PM 45 deg, 18% overshoot, GBW 1.8 GHz. Cause: 10 uA x8 tail, fold sources in triode, mirror 6/1.5 (pole ~280 MHz). Fix: 120 uA tail, replica-biased cascodes, mirror L 0.5.
+2. Loop crossing close to 1/tauHP. Cause: beta(s) has a pole at 1/(N*tauHP) and a zero at 1/tauHP, so PM ~ atan(wx*tauHP). Fix: damping loss (see 4), PM now 68-75 deg.
+3. Peak 154-185 mV at hot corners. Cause: bench IB fixed at 10 uA (gm fell with UT) and rhigh -34% at ff_hot shortens tauHP. Fix: bench IB ~ T/R as the beta multiplier; C1/C2 raised to 23.
+4. Recovery 9-13 ns with 8-15% overshoot at PM ~60. Cause: integrator OTA in the C1/C2/R2 loop gives zeta = sqrt(wc*tauHP)/2 ~ 0.55, not real poles. Fix: Rd+Cd on OUT (in-band gain gm*Rd ~60, no DC path); zeta ~0.8.
+5. Series R1 with C1 tried for loop lead: peak fell 8%, recovery worse. Removed.
+6. Cascode-bias diodes (long-L, strong inversion) put NMOS cascodes in triode at ff_hot (vbn 1.0 V). Fix: replica diode on a triode replica, tracks each corner.
+7. Node-name clash (bias net named like fold node xb) collapsed the mirror. Fix: bias stack nets renamed ptr/ntr.
+8. Rd+Cd with Cd 0.2 pF left a 12 ns doublet that pushed overshoot over 5%. Fix: Cd 0.63 pF (Rd*Cd ~28 ns).
+9. XMP3 at 1.08 V/85 C had -10 mV margin, gain ~5% lower for small steps. Fix: cascode current 36 -> 21 uA, wider XMPCT; margin +23 mV, ratio error 1.8%.
+10. In the channel, range-A peak 145 mV, settle 13.8 ns, B/A 0.30. Cause: sized on a 0.25 ns CSA model with 15 fF on OUT; the real CSA rises in ~2.9 ns (ballistic deficit) and the discriminator puts 35-40 fF on OUT, which lowers zeta as 1/sqrt(C_OUT). Fix: C1/C2 23 -> 32, tail 120 -> 160 uA (zeta ~ sqrt(gm)), Rd 45 -> 51 kOhm; 208 mV at tt.
+11. Less damping (Rd l 19-20 um) or shorter R2 (l 72-78 um) to shorten the ss_cold tail: 6-6.5% overshoot and 10-11 ns settle at tt with 40 fF on OUT. Cause: PM ~ atan(wx*tauHP), and wx falls with C_OUT. Fix: kept Rd l 17 um, R2 l 85 um.
+12. R2 as rppd (480 um) to hold tauHP over corners: 7-8% undershoot and 13-19 ns settle at ff_hot. Cause: the CSA output decays faster at ff_hot, and a corner-fixed tauHP turns that slope into a longer undershoot; the ~20 fF end capacitance of the long rppd also adds to N and C_OUT. Fix: kept rhigh, whose short tauHP at ff_hot follows the CSA.
+13. R2 split rhigh + rppd in series: 13-17% overshoot. Cause: the rppd end capacitance at the mid node turns R2 into a T network that loses the feedback zero. Fix: single rhigh R2.
+14. C1/C2 = 32, R2 l 85 um: ss_cold settle 9.8-10.4 ns in the channel. Cause: tauHP 1.33x at wcs cold plus the CSA's slow settling. Fix: R2 l 75 um, C1/C2 = 34, Rd l 16 um (9.2-9.9 ns; the rest is the CSA).
+15. With the faster CSA (about 1.5 ns rise at tt), the range-A settle was 9.0 ns at tt (5.3% overshoot) and 9.5-10.8 ns at ff_cold (11-12%). There were two causes. The fast rise excites the band-pass's complex poles. At ff the CSA's range-A discharge (tau ~85 ns) leaves a tail C1/C2*tauHP*dV/dt, 4.4% of the peak, under the ringing hump. Fix: tauHP 1.15 -> 0.87 ns (R2 l 75 -> 52 um), C1/C2 34 -> 43 for the gain, Rd l 16 -> 11.5 um (loss 85 -> 68), Cd 0.63 -> 1.18 pF. The settle is now 4.9-8.4 ns (A) and 5.0-8.1 ns (B) at the five corners.
+16. More loss alone (Rd l 12-13 um, old tauHP) lowered the ff_cold overshoot to 8-9% but lengthened the ff_cold settle to 10.5-11.3 ns and the ss_cold range-B settle to 10.3 ns. Cause: the tail scales as tauHP*(1+N/A), and the loss cuts the peak it is measured against. Fix: shorten tauHP first, then add only the loss tt needs.
+17. Cd 0.31 pF (Rd*Cd ~14 ns): ff_cold settle 11.2 ns. Cause: the Rd-Cd doublet has the same sign as the CSA-slope tail and is larger when Rd*Cd is shorter. Fix: Cd 1.18 pF.
+18. Tail 170-180 uA from the same fold sources (cascode current down to 15-20 uA): ff overshoot rose (range B 6.3% at ff_hot) and the ss_hot peak came later. Cause: the higher gm*Rd weakens the loss damping, and the thin cascode current slows the fold node. Fix: kept 160 uA.
+19. R2 l 62 um with C1/C2 38 (before the CSA update): ENC 80.6 e- at ff_hot, over the row. Cause: a shorter tauHP widens the band over the CSA's series noise. Fix: with the lower-noise CSA, ENC at ff_hot is 72.2 e- with tauHP 0.87 ns; this has to be rechecked whenever the CSA's noise changes.
+
+## kabrel_disc and kabrel_bias
+
+1. disc hysteresis only 6-7 mV with alpha = W_MX/W_MD = 1.35 (expected ~20 mV from 2*n*U_T*ln(alpha)). Cause: DIBL of the
+   input pair, whose off-side drain sits near VDD, shifts each trip by ~6 mV toward zero. Fix: alpha = 1.6 (19.6 mV at tt).
+2. disc delay 6.0 ns at 20 mV overdrive (first cut: 4u/0.25u PMOS loads, 30 uA tail). Cause: node A ~65 fF swinging 0.5 V
+   on a ~5 uA excess current. Fix: minimum-L loads and output mirrors, 60 uA tail -> 2.7 ns. Still misses 1.5 ns (item 4).
+3. disc with a hysteresis current steered by O1/O2 into plain diode loads: trips asymmetric (-21/+4 mV, ~-9 mV systematic
+   offset). Cause: the output stage's finite gain (M8 vs M10 r_o at 30 uA) needs a large current imbalance to move O1.
+   Dropped; kept the cross-coupled load.
+4. disc delay at 20 mV overdrive stays 2.2-3.4 ns (budget 1.5 ns). Cause: 20 mV step is only 10 mV past a +/-10 mV trip;
+   the latch passes its fold point where the off-side node is high impedance (diode off) and crawls. A swing-limiting
+   resistor between A and B removed the hysteresis before it helped. Open: a low-gain fast pre-stage ahead of the
+   hysteresis load would need the hysteresis re-referred through its gain. At 100 mV overdrive: 0.64-1.65 ns.
+   Later: the two-stage design of 11 gives 1.6-2.3 ns; still open (pending: disc_delay_20mv).
+5. disc hysteresis 26.1 mV at ff_hot (window 15-25 mV). Cause: pair in weak inversion makes the trips ~n*U_T*ln(alpha),
+   PTAT (15.9 mV at ss_cold). Fixed later by 14 (16.5-23.8 mV).
+Second pass (2026-12-22): the load and kickback on sh_out
+6. disc kicked sh_out at each flip: in the channel, sh_out jumped ~15 mV up when DOUT fired and again at the reset, range-A
+   settle 12.3-15.8 ns and peak -6%. Cause: latch nodes A/B swing ~0.6 V on the pair drains, coupled into INN through
+   XM2's Cgd (Miller load up to 60 fF near the trip). A linear 20 fF load alone costs only ~2% of the peak. Fix: NMOS
+   cascodes XMC1/2 with VC = TAIL + Vgs(XMV) (XRV feed, XCV to hold VC): settle A 6.0 ns at tt, peak +15 mV.
+7. first cascode bias (VC diode 1u/1u, cascodes 8u/0.13u): pair pushed into triode (tail 0.08 V). Cause: the 0.13u
+   cascode's Vgs (halo/short-channel Vt) exceeded the VC diode's Vgs. Fix: cascode L=0.2u, VC diode 0.3u/6u (pair Vds ~0.2 V).
+8. with cascodes the hysteresis rose to 34 mV at alpha 1.6. Cause: the pair's DIBL no longer eats the trip points. Fix: alpha 1.32.
+9. shrinking the pair for load (16u/0.6u -> 12u/0.5u) brought offset sigma to 3.1 mV; split runs (mm_ok=0) showed the
+   0.13u loads alone gave 2.0 mV. Cause: the kit's 2 nm dL mismatch is 1.5% of a 0.13u length. Fix: loads at L=0.2u.
+   0.26u loads gave 2.8 mV but 4 ns delay, and the channel missed the 3rd of three back-to-back hits at ss_cold (a
+   ~1.5 ns dip 30 mV under VTH is too short for a slow latch). Kept 0.2u: 3.2 mV, 3.1 ns, no missed frame. Open: the
+   15 fF INN target and 2.5 mV sigma cannot both be met by a pair on INN with the kit's NMOS (Avt 3.9 mV*um, ~4-5 fF/um2 of
+   gate in every state); the INN load is 25-30 fF (20-26.5 fF after 11).
+10. channel startup bench at ss_cold: second of two adjacent hits gives no edge (new disc 1 frame, old disc 2). Cause:
+   between the hits sh_out rises above the reset trip (VTH + 8.5 mV) for only ~1.5 ns; the latch needs ~4 ns at small
+   overdrive and does not reset, so DOUT stays high. A 7 x IB tail gave only 6-8% speed. Open (latch speed at small
+   overdrive, or more shaper recovery before the next frame). Fixed later by 11.
+Third pass (2026-12-22): speed at small overdrive
+11. cross-coupled-load latch: 4.2 ns at 20 mV overdrive (ss_cold); the channel missed the 2nd/3rd of adjacent hits. Cause:
+   the off-side latch node sits near VDD (its cross-coupled PMOS in triode) and must slew ~0.45 V on the few uA of excess
+   pair current before the regeneration starts (2.6 ns), then 1.1 ns through the output mirror. Narrower cascodes and larger
+   output mirrors gained 4%. Fix: new topology - rhigh-loaded linear preamp (low swing, R*C ~0.2 ns), gain stage to a
+   rail-to-rail node, hysteresis by a current I_h steered by the output into one preamp load.
+12. first gain stage as a 5T OTA: centre of the trips +9 mV at tt. Cause: the preamp outputs sit near 1.05 V, the stage-2 tail
+   near 0.6 V, so O1 entered triode before reaching the inverter threshold (gain ~3 there). Fix: diode loads mirrored into
+   a rail-to-rail O1 (centre within +/-1.7 mV at all corners).
+13. startup bench stopped ('timestep too small') during the supply ramp. Cause: small internal nodes (switch source, stage-2
+   nodes, O3) without any capacitance. Fix: wire-load estimates on every internal node.
+14. hysteresis 15.6-27.2 mV over corners with I_h copied from IB (window 15-25). Cause: IB rises 3x from ss_cold to ff_hot
+   and I_h/gm1 grows with temperature and inversion level. Fix: I_h from (VDD - Vgs)/R (XRH, XMHD), which falls against IB
+   at hot and ff corners; pair 13u/0.45u (W/L 29, nearer weak inversion); tail 4 x IB: 16.5-23.8 mV.
+15. offset sigma 5.5 mV (ss_cold, 24 seeds) with 1u/0.2u stage-2 mirrors. Cause: mirror mismatch referred through a
+   preamp gain of only ~4.6 (I_tail*R is capped at ~0.6 V by the held side's headroom at ff_hot). 2u/0.4u mirrors: 4.1 mV
+   but 0.25 ns slower, and the third of three hits at 7.5 ns frames (ss_cold) fired past its frame. Kept 1.4u/0.3u: 4.6 mV,
+   0 wrong frames. Open: the 3.2 mV block target (channel row 6 mV: ~4.9 mV with the shaper).
+16. stage-2 tail 2 x IB: 101.5 uA static at tt (budget 100). Fix: 1.75 x IB.
