@@ -10,7 +10,8 @@ four units, a quarter of the gain). The shaper removes the CSA's tail and DC lev
 discriminator needs no autozero and has no deadtime.
 
 Status: **first cut, schematic view** (transistors with estimated wire loads), judged at the five
-locked corners. Nothing is signed off yet: `signoff run` ends in SIGNOFF OPEN while the rows and
+locked corners. Every transistor row of the specification is met at every corner on the
+schematic; the model rows, the layout and planted faults 2 and 3 are not built yet. Nothing is signed off yet: `signoff run` ends in SIGNOFF OPEN while the rows and
 parts in `signoff/pending` stand. The layout, the real-number model and its error-rate bench
 follow in later issues.
 
@@ -51,12 +52,17 @@ conducts more as the output shift grows, and it carries the 4.8 nA mean current 
 
 | node | level (tt / ss_cold, 1.08 V) | note |
 |---|---|---|
-| IN, LOOP, FB | about 0.74 V / 0.52 V | a PMOS source-follower-like level below VDD (PMOS input device) |
-| csa_out | about 0.41 V / 0.17 V at rest, + Q/C_F (≈ 25 mV range A) per hit | AC-coupled to the shaper, so its level (and its pile-up shift) is free |
+| IN, LOOP, FB | 0.73 V / 0.54 V | one PMOS V_SG below VDD (the CSA's PMOS input device) |
+| csa_out | 0.40 V / 0.20 V at rest, + Q/C_F (≈ 23-28 mV range A) per hit, + up to 130 mV of pile-up at 30% occupancy | AC-coupled to the shaper (C1 is its only input path), so its level is free |
 | VREF | 0.70 V from the chip, through 1 kOhm; takes no DC current | 0.10 V above the plan's 0.60 V so that the falling pulse keeps both NMOS pairs working at 1.08 V |
-| sh_out | baseline VREF; pulses **down** to about VREF - 0.2 V (range A) | inverting shaper |
+| sh_out | baseline VREF (within 1.4 mV); pulses **down** by 200-243 mV (range A, 1000 e-) | inverting shaper |
 | VTH | VREF - 90 mV = 0.61 V, through 1 kOhm | the threshold is 90 mV beyond the baseline in the pulse's direction |
 | DOUT | 0 / VDD, high while sh_out is below VTH (less half the hysteresis) | drives 10 fF (the counter's input and wire) |
+
+Levels at rest from `python3 tools/op_table.py tt` and `make op-ss-cold` (2026-12-23 00:14 UTC), pulse
+heights from `make pulse-corners` (docs/hand-runs.md), pile-up from the frames bench of the results run.
+The discriminator's hysteresis is 16.5 to 23.8 mV over the corners (ip/kabrel_disc.md), so a hit must
+take sh_out about 10 mV past VTH.
 
 ## Results
 

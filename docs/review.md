@@ -17,5 +17,5 @@ runs), **pending** (its part exists, the figure or run is open and listed in sig
 | R8 | VREF too low for the pairs | VREF 0.70 V with electron collection (README, voltage plan); NMOS pairs; operating points at ss_cold (`make op-ss-cold`) | covered |
 | R9 | offset at the wrong common mode or direction | offset bench: VTH rises slowly through the trip point at rest (the direction a hit drives sh_out against VTH with electron collection), 30 samples at 1.08 V, 0 and 85 C; signoff prints mean and sigma | covered |
 | R10 | model sigma silently zero; model_peak circular | model command bench with *_mismatch sections and a seed per sample, whole-channel transistor reference | not yet built (pending: model, kabrel:spec:error_rate, kabrel:spec:model_peak) |
-| R11 | planted fault 3 not caught | fault 3 far past every margin, fails = "spec:error_rate" | not yet built (pending: fault_3) |
+| R11 | planted fault 3 not caught | fault 3 far past every margin, fails = "spec:error_rate" | not yet built (pending: fault_3_error_rate) |
 | R12 | CI time | per-bench run times at tt (`make bench-times`, docs/hand-runs.md); .ci/run prints the time of each part and the total | covered |
