@@ -43,7 +43,8 @@ def main():
         if i not in listed:
             print(f"note: listed miss {i} did not fail; remove its line")
     passed = result.testsRun - len(failed)
-    print(f"{passed} passed, {len(hard)} failed, {len(listed)} listed misses")
+    print(f"listed misses (failing, listed in tests/known_misses.txt): {len(listed)}")
+    print(f"{passed} passed, {len(hard)} failed")
     if result.testsRun == 0:
         print("no tests ran")
         return 1
