@@ -11,10 +11,11 @@ files that the deck writes land there; its output goes to FOLDER/run.log and is 
 
 import os
 import re
-import subprocess
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from hand_run import run_ngspice  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
 
@@ -34,18 +35,9 @@ def main(argv):
                 sys.exit(f"hand_deck: {deck}: no {path}")
             line = f"{m.group(1)} {path}{m.group(3)}\n"
         out.append(line)
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.writelines(out)
-    with open(os.path.join(ROOT, "benches", "hand", "spiceinit")) as src, \
-            open(os.path.join(folder, ".spiceinit"), "w") as dst:
-        dst.write(src.read())
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(log)
+    returncode, log = run_ngspice(folder, "".join(out))
     print(log)
-    return result.returncode
+    return returncode
 
 
 if __name__ == "__main__":

@@ -20,6 +20,23 @@ POST = {"frames": "post_frames.py", "pulse": "post_pulse.py", "noise": "post_noi
         "offset": "post_offset.py", "loops": "post_loops.py", "startup": "post_startup.py"}
 
 
+def run_ngspice(folder, text, deck="run.sp", log="run.log"):
+    """Write text to FOLDER/deck with the hand start-up file (benches/hand/spiceinit, one thread)
+    as FOLDER/.spiceinit, run ngspice in batch mode there, and keep its output in FOLDER/log.
+    Returns ngspice's exit code and its output."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, deck), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(ROOT, "benches", "hand", "spiceinit")) as src, \
+            open(os.path.join(folder, ".spiceinit"), "w") as dst:
+        dst.write(src.read())
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, log), "w") as handle:
+        handle.write(output)
+    return result.returncode, output
+
+
 def main(argv):
     if len(argv) < 3:
         sys.exit(__doc__)
@@ -48,15 +65,8 @@ def main(argv):
     text = [lines[0], f".include {header}"] + [f".include {p}" for p in cells.values()]
     text += body[:-1] if body and body[-1].strip().lower() == ".end" else body
     text += [f".param {p}" for p in params] + [".end"]
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write("\n".join(text) + "\n")
-    with open(os.path.join(ROOT, "benches", "hand", "spiceinit")) as src, \
-            open(os.path.join(folder, ".spiceinit"), "w") as dst:
-        dst.write(src.read())
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
+    returncode, _ = run_ngspice(folder, "\n".join(text) + "\n")
+    if returncode != 0:
         sys.exit(f"hand_run: ngspice failed, see {folder}/run.log")
     post = subprocess.run([sys.executable, os.path.join(ROOT, "tools", POST[bench])],
                           env=dict(os.environ, SIGNOFF_DIR=os.path.abspath(folder)))

@@ -12,10 +12,11 @@ values ngspice cannot give, or an operating point that fell back to a transient 
 
 import os
 import re
-import subprocess
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from hand_run import ROOT, run_ngspice  # noqa: E402
+
 BLOCKS = [("xbias", "kabrel_bias"), ("xcsa", "kabrel_csa"), ("xsh", "kabrel_shaper"),
           ("xdisc", "kabrel_disc")]
 PARAMS = ["vgs", "vds", "vdss", "ids", "gm"]
@@ -64,18 +65,9 @@ def deck(corner):
 
 def run(corner):
     folder = os.path.join(ROOT, "build", "hand", f"op_{corner}")
-    os.makedirs(folder, exist_ok=True)
     text, order = deck(corner)
-    with open(os.path.join(folder, "op.sp"), "w") as handle:
-        handle.write(text)
-    with open(os.path.join(ROOT, "benches", "hand", "spiceinit")) as src, \
-            open(os.path.join(folder, ".spiceinit"), "w") as dst:
-        dst.write(src.read())
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "op.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or "Transient op" in log or "transient op" in log.lower():
+    returncode, log = run_ngspice(folder, text, deck="op.sp", log="op.log")
+    if returncode != 0 or "transient op" in log.lower():
         sys.exit(f"op_table: the operating point at {corner} failed or fell back to a transient one "
                  f"(see {folder}/op.log)")
     rows = {}
