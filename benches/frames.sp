@@ -4,9 +4,11 @@ kabrel frames: range-A hit pattern after a 30%-occupancy lead-in, one DOUT edge 
 *   power_mw      mean supply power over the counted frames
 *   csa_shift_mv  mean csa_out over the counted frames less its level at rest (R_F carrying the
 *                 30%-occupancy mean current; a project row bounds it)
+*   least_excursion_mv  least depth of sh_out below VREF in a counted hit frame (a project row bounds it)
+*   latest_fall_ns      latest DOUT fall after the start of its rising edge's frame (a project row bounds it)
 * Stimulus: the detector is 50 fF in parallel with the hit current (benches/inc/frames_hits.inc,
 * generated from tests/cases/frames_pattern.txt): 120 lead-in frames at 30% occupancy (at least
-* 3 tau_F, so the CSA output sits at its pile-up level), then the 20 counted frames.
+* 3 tau_F, so the CSA output sits at its pile-up level), then the 28 counted frames.
 * Electrons are collected: each hit pulls 160 aC out of IN; sh_out pulses below VREF and DOUT is
 * high while sh_out is below VTH = VREF - 90 mV. VREF, VTH and RANGE come through 1 kOhm; DOUT
 * drives 10 fF (the counter's input and wire).
@@ -33,13 +35,13 @@ Vtf tfmark 0 {tframe*1e9}
 Rtf tfmark 0 1meg
 
 .options method=gear reltol=1e-4
-.save v(dout) v(xch.sh_out) v(xch.csa_out) v(vdd) v(tfmark) i(vdd)
+.save v(dout) v(xch.sh_out) v(xch.csa_out) v(vdd) v(vref) v(tfmark) i(vdd)
 .tran 20p {nframes*tframe+1e-9} 0 100p
 
 .control
 set wr_vecnames
 set wr_singlescale
 run
-wrdata frames.dat v(dout) v(xch.sh_out) v(xch.csa_out) v(vdd) v(tfmark) i(vdd)
+wrdata frames.dat v(dout) v(xch.sh_out) v(xch.csa_out) v(vdd) v(vref) v(tfmark) i(vdd)
 .endc
 .end

@@ -12,6 +12,7 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
+import kabrel_margin as kmg  # noqa: E402
 import kabrel_measure as km  # noqa: E402
 import post_frames  # noqa: E402
 import post_loops  # noqa: E402
@@ -209,11 +210,17 @@ class Loops(unittest.TestCase):
 class Benches(unittest.TestCase):
     """The post scripts' figures from synthetic bench records."""
 
-    def frames_table(self, edges, tframe=10 * NS, frames=6, shift=0.1):
+    def frames_table(self, edges, tframe=10 * NS, frames=6, shift=0.1, depths=None):
         t = grid(frames * tframe, 0.05 * NS)
+        depths = depths or {}
+        sh = [0.70] * len(t)
+        for k, depth in depths.items():
+            sh = [y + (s_ - 0.70) for y, s_ in zip(sh, shaper_pulse(t, k * tframe + 1 * NS, depth))]
         return {
             "time": t,
             "v(dout)": dout_edges(t, edges, width=2 * NS),
+            "v(vref)": [0.70] * len(t),
+            "v(xch.sh_out)": sh,
             "v(vdd)": [1.2] * len(t),
             "v(tfmark)": [tframe / NS] * len(t),
             "v(xch.csa_out)": [0.5 + (shift if x > 2 * tframe else 0) for x in t],
@@ -237,6 +244,30 @@ class Benches(unittest.TestCase):
         # the hit in frame 4 missing
         table = self.frames_table([2.5 * NS, 33 * NS])
         self.assertEqual(post_frames.frames_figures(table, lead, counted)["wrong_frames"], 1)
+
+    def test_frames_excursion_and_fall_known_answer(self):
+        lead, counted = [1, 0], [0, 1, 1, 0]
+        # hits of 150 mV in frame 3 and 120 mV in frame 4 (on 2 mV of the first one's tail);
+        # DOUT high 2 ns from 33 and 43 ns
+        table = self.frames_table([2.5 * NS, 33 * NS, 43 * NS], depths={3: 0.150, 4: 0.120})
+        fig = post_frames.frames_figures(table, lead, counted)
+        self.assertAlmostEqual(fig["least_excursion_mv"], 122, delta=1.0)
+        self.assertAlmostEqual(fig["latest_fall_ns"], 5.0, delta=0.06)   # 45 ns, 5 ns into frame 4
+        self.assertAlmostEqual(fig["empty_excursion_mv"], 6.6, delta=0.3)   # frame 5 opens on the tail
+        # the other order: the smaller pulse first; a late fall 12 ns after its frame starts
+        table = self.frames_table([2.5 * NS, 33 * NS, 48 * NS], depths={3: 0.120, 4: 0.150})
+        table["v(dout)"] = dout_edges(table["time"], [2.5 * NS, 33 * NS], width=2 * NS)
+        table["v(dout)"] = [max(a, b) for a, b in zip(
+            table["v(dout)"], dout_edges(table["time"], [48 * NS], width=4 * NS))]
+        fig = post_frames.frames_figures(table, lead, counted)
+        self.assertAlmostEqual(fig["least_excursion_mv"], 120, delta=1.0)
+        self.assertAlmostEqual(fig["latest_fall_ns"], 12.0, delta=0.06)
+
+    def test_edge_that_never_falls(self):
+        t = grid(40 * NS, 0.1 * NS)
+        v = [1.2 if x > 21 * NS else 0.0 for x in t]
+        with self.assertRaises(km.MeasureError):
+            km.latest_fall(t, v, 0.6, 10 * NS, 2, 2)
 
     def test_frames_tframe_from_record(self):
         # the same edges in 7.5 ns frames land elsewhere: the frame length is read, not assumed
@@ -371,6 +402,53 @@ class BadInput(unittest.TestCase):
             km.emit("x", float("nan"))
 
 
+class Margin(unittest.TestCase):
+    """The Gaussian error estimate of tools/kabrel_margin.py."""
+
+    def test_known_answer(self):
+        # one hit exactly at the needed excursion misses half the time; one far past never
+        rate = kmg.errors_per_frame([100.0, 200.0], [1, 1], 100.0, 10.0)
+        self.assertAlmostEqual(rate, 0.25, places=9)
+        # a hit one sigma past the trip misses with P = 0.1587, one sigma short with 0.8413;
+        # an empty frame one sigma short of the trip fires with 0.1587
+        self.assertAlmostEqual(kmg.errors_per_frame([110.0], [1], 100.0, 10.0), 0.158655, places=5)
+        self.assertAlmostEqual(kmg.errors_per_frame([90.0], [1], 100.0, 10.0), 0.841345, places=5)
+        self.assertAlmostEqual(kmg.errors_per_frame([90.0], [0], 100.0, 10.0), 0.158655, places=5)
+
+    def test_offset_both_ways(self):
+        depth, hits = [130.0, 20.0, 140.0], [1, 0, 1]
+        out = kmg.both_ways(depth, hits, 90.0, -10.0, 4.0, 10.0)
+        self.assertAlmostEqual(out["needed_toward_mv"], 88.0)
+        self.assertAlmostEqual(out["needed_away_mv"], 112.0)
+        self.assertLess(out["toward"], out["away"])
+        self.assertEqual(out["worst"], out["away"])
+        # an empty frame near the trip makes 'toward' the worse one
+        out = kmg.both_ways([200.0, 85.0], [1, 0], 90.0, -10.0, 4.0, 10.0)
+        self.assertGreater(out["toward"], out["away"])
+        self.assertEqual(out["worst"], out["toward"])
+
+    def test_bad_input(self):
+        for args in (([100.0], [1, 0], 100.0, 10.0), ([100.0], [2], 100.0, 10.0),
+                     ([100.0], [1], 100.0, 0.0), ([float("nan")], [1], 100.0, 10.0),
+                     ([], [], 100.0, 10.0), (["x"], [1], 100.0, 10.0)):
+            with self.assertRaises(kmg.MarginError):
+                kmg.errors_per_frame(*args)
+
+    def test_sigma_interval(self):
+        samples = [1.0, -1.0] * 100
+        out = kmg.sigma_interval(samples)
+        self.assertAlmostEqual(out["sigma"], math.sqrt(200 / 199), places=9)
+        self.assertLess(out["low"], out["sigma"])
+        self.assertGreater(out["high"], out["sigma"])
+        # 200 samples: the 95% interval is about -9% / +11% of sigma
+        self.assertAlmostEqual(out["low"] / out["sigma"], 0.911, delta=0.005)
+        self.assertAlmostEqual(out["high"] / out["sigma"], 1.110, delta=0.005)
+        with self.assertRaises(kmg.MarginError):
+            kmg.sigma_interval([2.0] * 30)
+        with self.assertRaises(kmg.MarginError):
+            kmg.sigma_interval([1.0, 2.0])
+
+
 class Generated(unittest.TestCase):
     def test_hit_includes_are_current(self):
         result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "gen_hits.py"), "--check"],
@@ -384,7 +462,11 @@ class Generated(unittest.TestCase):
         self.assertEqual(sum(bits), 36)
         pattern = km.read_pattern(os.path.join(ROOT, "tests", "cases", "frames_pattern.txt"))
         self.assertEqual(pattern["leadin"], bits)
-        self.assertEqual(pattern["counted"], [0, 1, 0, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 0, 0, 0, 0])
+        self.assertEqual(pattern["counted"], [0, 1, 0, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 0, 0, 0, 0,
+                                              1, 1, 1, 1, 0, 1, 0, 0])
+        margin = km.read_pattern(os.path.join(ROOT, "tests", "cases", "margin_pattern.txt"))
+        self.assertEqual(margin["leadin"], bits)
+        self.assertEqual(margin["margin"], gen_hits.leadin(300, 2027))
 
 
 if __name__ == "__main__":

@@ -2,12 +2,16 @@
 """Run one project bench by hand, outside signoff, at a hand corner (benches/hand/corner_*.inc).
 
     python3 tools/hand_run.py BENCH CORNER FOLDER [CELL=PATH ...] [--param NAME=VALUE ...]
+                              [--hits INCLUDE] [--mismatch SEED] [--no-post]
 
-For block work and the crossings (ss with bcs passives, and so on), which the locked corners do
-not list. FOLDER gets run.sp (the corner header, the leaf cells from ip/ or from CELL=PATH
-overrides, then benches/BENCH.sp with $ROOT set to the project's root) and .spiceinit; ngspice
-runs there on one thread and the bench's post script prints its figures. The figures of a hand
-run are not sign-off figures. Exits non-zero if ngspice or the post script fails."""
+For block work, the margin runs and the crossings (ss with bcs passives, and so on), which the
+locked corners do not list. FOLDER gets run.sp (the corner header, the leaf cells from ip/ or
+from CELL=PATH overrides, then benches/BENCH.sp with $ROOT set to the project's root) and
+.spiceinit; ngspice runs there on one thread and the bench's post script prints its figures.
+--hits swaps the bench's generated hit include (benches/inc/*_hits.inc) for another one;
+--mismatch takes the kit's *_mismatch MOS section of the corner with .options seed=SEED.
+The figures of a hand run are not sign-off figures. Exits non-zero if ngspice or the post
+script fails."""
 
 import os
 import re
@@ -43,11 +47,22 @@ def main(argv):
     bench, corner, folder = argv[:3]
     cells = {c: os.path.join(ROOT, "ip", c + ".spice") for c in CELLS}
     params = []
+    hits = seed = None
+    post_wanted = True
     rest = argv[3:]
     while rest:
         item = rest.pop(0)
         if item == "--param":
             params.append(rest.pop(0))
+            continue
+        if item == "--hits":
+            hits = os.path.abspath(rest.pop(0))
+            continue
+        if item == "--mismatch":
+            seed = int(rest.pop(0))
+            continue
+        if item == "--no-post":
+            post_wanted = False
             continue
         name, _, path = item.partition("=")
         if name not in cells or not path:
@@ -58,16 +73,32 @@ def main(argv):
     for path in [header, deck] + list(cells.values()):
         if not os.path.isfile(path):
             sys.exit(f"hand_run: no {path}")
-    lines = open(deck).read().replace("$ROOT", ROOT).splitlines()
+    if hits and not os.path.isfile(hits):
+        sys.exit(f"hand_run: no {hits}")
+    text = open(deck).read()
+    if hits:
+        text, swapped = re.subn(r"\$ROOT/benches/inc/\w+_hits\.inc", hits, text)
+        if swapped != 1:
+            sys.exit(f"hand_run: {deck} has no single hit include to swap")
+    lines = text.replace("$ROOT", ROOT).splitlines()
     # drop the bench's includes of leaf cells: the chosen ones come first
     leaf = re.compile(r"^\.include\s+\S*/ip/(" + "|".join(CELLS) + r")\.spice\s*$", re.I)
     body = [line for line in lines[1:] if not leaf.match(line)]
-    text = [lines[0], f".include {header}"] + [f".include {p}" for p in cells.values()]
+    head = [f".include {header}"]
+    if seed is not None:
+        corner_text = open(header).read()
+        corner_text, swapped = re.subn(r"(cornerMOSlv\.lib\s+mos_\w\w)\b", r"\1_mismatch", corner_text)
+        if swapped != 1:
+            sys.exit(f"hand_run: {header} has no single MOS section to take the mismatch of")
+        head = [line for line in corner_text.splitlines() if line.strip()] + [f".options seed={seed}"]
+    text = [lines[0]] + head + [f".include {p}" for p in cells.values()]
     text += body[:-1] if body and body[-1].strip().lower() == ".end" else body
     text += [f".param {p}" for p in params] + [".end"]
     returncode, _ = run_ngspice(folder, "\n".join(text) + "\n")
     if returncode != 0:
         sys.exit(f"hand_run: ngspice failed, see {folder}/run.log")
+    if not post_wanted:
+        return 0
     post = subprocess.run([sys.executable, os.path.join(ROOT, "tools", POST[bench])],
                           env=dict(os.environ, SIGNOFF_DIR=os.path.abspath(folder)))
     return post.returncode

@@ -168,6 +168,46 @@ def wrong_frames(counts, hits):
     return sum(1 for n, hit in zip(counts, hits) if n != (1 if hit else 0))
 
 
+def frame_excursions(t, v, vref, tframe, first, count):
+    """Largest excursion of v below vref in each frame [k*tframe, (k+1)*tframe), k = first ..
+    first+count-1 (volts; negative where v stays above vref). With electron collection a hit
+    drives the shaper output down, towards VTH = VREF - 90 mV."""
+    if tframe <= 0:
+        raise MeasureError("tframe must be positive")
+    if t[-1] < (first + count) * tframe * (1 - 1e-9):
+        raise MeasureError(f"the record ends at {t[-1]:.4g} s, before frame {first + count - 1} ends")
+    _check_time(t)
+    found = [None] * count
+    for x, y in zip(t, v):
+        k = int(math.floor(x / tframe + 1e-12)) - first
+        if 0 <= k < count:
+            depth = vref - y
+            if found[k] is None or depth > found[k]:
+                found[k] = depth
+    if any(depth is None for depth in found):
+        raise MeasureError("a frame has no samples")
+    return found
+
+
+def latest_fall(t, v, level, tframe, first, count):
+    """For each rising crossing of level in frames first .. first+count-1, the next falling
+    crossing, measured from the start of the rising edge's frame; returns the latest (s), or
+    None when no edge rises in those frames. An edge that never falls fails."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    latest = None
+    for when in rises:
+        k = int(math.floor(when / tframe + 1e-12))
+        if not first <= k < first + count:
+            continue
+        after = [f for f in falls if f > when]
+        if not after:
+            raise MeasureError(f"the edge rising at {when:.4g} s never falls in the record")
+        spent = after[0] - k * tframe
+        latest = spent if latest is None else max(latest, spent)
+    return latest
+
+
 def mean_over(t, y, start, stop):
     """Time average of y over [start, stop], trapezoidal, with the ends interpolated."""
     if stop <= start:

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Post script of benches/frames.sp: reads frames.dat from the run folder and prints
-wrong_frames, power_mw and csa_shift_mv, with the lead-in's own count beside them."""
+wrong_frames, power_mw, csa_shift_mv, least_excursion_mv and latest_fall_ns, with the
+lead-in's own count and the empty frames' largest excursion beside them."""
 
 import os
 import sys
@@ -25,7 +26,20 @@ def frames_figures(table, leadin, counted):
     start, stop = first * tframe, (first + len(counted)) * tframe
     supply = [-vdd * i for i in idd]        # the source's current is negative while it delivers
     rest = km.mean_over(t, csa, t[0], t[0] + 0.5e-9)
+    vref = km.mean_over(t, km.column(table, "v(vref)"), t[0], t[-1])
+    depth = km.frame_excursions(t, km.column(table, "v(xch.sh_out)"), vref, tframe, first, len(counted))
+    hit_depth = [d for d, hit in zip(depth, counted) if hit]
+    empty_depth = [d for d, hit in zip(depth, counted) if not hit]
+    if not hit_depth or not empty_depth:
+        raise km.MeasureError("the counted pattern needs hit frames and empty frames")
+    fall = km.latest_fall(t, dout, vdd / 2, tframe, first, len(counted))
+    if fall is None:
+        raise km.MeasureError("no DOUT edge rises in the counted frames")
     return {
+        "excursions_mv": [1e3 * d for d in depth],
+        "least_excursion_mv": 1e3 * min(hit_depth),
+        "empty_excursion_mv": 1e3 * max(empty_depth),
+        "latest_fall_ns": 1e9 * fall,
         "wrong_frames": km.wrong_frames(counts, counted),
         "power_mw": 1e3 * km.mean_over(t, supply, start, stop),
         "csa_shift_mv": 1e3 * (km.mean_over(t, csa, start, stop) - rest),
@@ -42,7 +56,8 @@ def main():
     table = km.read_table(os.path.join(km.data_dir(), "frames.dat"))
     figures = frames_figures(table, pattern["leadin"], pattern["counted"])
     print("counted pattern: " + " ".join(map(str, pattern["counted"])))
-    for name in ("wrong_frames", "power_mw", "csa_shift_mv", "leadin_wrong_frames", "counted_edges"):
+    for name in ("wrong_frames", "power_mw", "csa_shift_mv", "least_excursion_mv", "empty_excursion_mv",
+                 "latest_fall_ns", "leadin_wrong_frames", "counted_edges"):
         km.emit(name, figures[name])
 
 
