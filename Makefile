@@ -3,14 +3,16 @@
 #   make check   everything CI runs: own tests, generated-file check, then signoff on the channel
 #   make test    the measurement scripts' tests only
 #   make hits    rewrite benches/inc/*_hits.inc from tests/cases/frames_pattern.txt
-#   make pulse-corners, make op-ss-cold, make bench-times   hand runs outside CI (docs/hand-runs.md)
+#   make pulse-corners, make op-ss-cold, make bench-times   hand runs outside CI (doc/hand-runs.md)
+#   make margin, make offset-200, make crossings               longer runs outside CI (doc/margin.md, doc/crossings.md)
 PYTHON ?= python3
 CONFIG := signoff/kabrel.toml
 
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+JOBS ?= 6
 BENCHES := frames pulse noise offset loops startup
 
-.PHONY: sim check test hits signoff pending pulse-corners op-ss-cold bench-times clean
+.PHONY: sim check test hits signoff pending pulse-corners op-ss-cold bench-times margin offset-200 crossings clean
 
 sim:
 	signoff sim $(CONFIG) frames --corner tt
@@ -47,6 +49,19 @@ op-ss-cold:
 bench-times:
 	@mkdir -p build; for b in $(BENCHES); do s=$$(date +%s); signoff sim $(CONFIG) $$b --corner tt > build/bench-$$b.log 2>&1 \
 	  || { echo "$$b failed (build/bench-$$b.log)"; exit 1; }; echo "$$b $$(( $$(date +%s) - s )) s"; done
+
+# the long seeded pattern at each corner, with a Gaussian error estimate (doc/margin.md)
+margin:
+	$(PYTHON) tools/margin.py -j $(JOBS)
+
+# the offset row's conditions with 200 samples, sigma with its 95% interval (doc/margin.md)
+offset-200:
+	signoff sim $(CONFIG) offset --corner tt --samples 200 -j $(JOBS) --out build/offset200
+	$(PYTHON) tools/offset_spread.py build/offset200
+
+# the crossings of the supply, temperature and passives ranges (doc/crossings.md)
+crossings:
+	signoff run crossings/kabrel_crossings.toml
 
 clean:
 	rm -rf build

@@ -11,7 +11,8 @@ kabrel frames: range-A hit pattern after a 30%-occupancy lead-in, one DOUT edge 
 * 3 tau_F, so the CSA output sits at its pile-up level), then the 28 counted frames.
 * Electrons are collected: each hit pulls 160 aC out of IN; sh_out pulses below VREF and DOUT is
 * high while sh_out is below VTH = VREF - 90 mV. VREF, VTH and RANGE come through 1 kOhm; DOUT
-* drives 10 fF (the counter's input and wire).
+* drives 10 fF (the counter's input and wire). The run goes one frame past the last one, so that
+* a pulse in the last frame is seen to end.
 
 .param tframe=10e-9
 .param qhit=160e-18 ihit={qhit/1.8e-9} thits=0
@@ -36,7 +37,7 @@ Rtf tfmark 0 1meg
 
 .options method=gear reltol=1e-4
 .save v(dout) v(xch.sh_out) v(xch.csa_out) v(vdd) v(vref) v(tfmark) i(vdd)
-.tran 20p {nframes*tframe+1e-9} 0 100p
+.tran 20p {(nframes+1)*tframe} 0 100p
 
 .control
 set wr_vecnames

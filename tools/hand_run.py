@@ -9,7 +9,8 @@ locked corners do not list. FOLDER gets run.sp (the corner header, the leaf cell
 from CELL=PATH overrides, then benches/BENCH.sp with $ROOT set to the project's root) and
 .spiceinit; ngspice runs there on one thread and the bench's post script prints its figures.
 --hits swaps the bench's generated hit include (benches/inc/*_hits.inc) for another one;
---mismatch takes the kit's *_mismatch MOS section of the corner with .options seed=SEED.
+--mismatch takes the kit's *_mismatch sections (MOS, resistors, capacitors) of the corner
+with .options seed=SEED, as signoff's mismatch samples do.
 The figures of a hand run are not sign-off figures. Exits non-zero if ngspice or the post
 script fails."""
 
@@ -87,9 +88,10 @@ def main(argv):
     head = [f".include {header}"]
     if seed is not None:
         corner_text = open(header).read()
-        corner_text, swapped = re.subn(r"(cornerMOSlv\.lib\s+mos_\w\w)\b", r"\1_mismatch", corner_text)
-        if swapped != 1:
-            sys.exit(f"hand_run: {header} has no single MOS section to take the mismatch of")
+        corner_text, swapped = re.subn(r"(corner(?:MOSlv|RES|CAP)\.lib\s+(?:mos|res|cap)_\w+)\b",
+                                       r"\1_mismatch", corner_text)
+        if swapped != 3:
+            sys.exit(f"hand_run: {header} lacks one of its MOS, RES and CAP sections to take the mismatch of")
         head = [line for line in corner_text.splitlines() if line.strip()] + [f".options seed={seed}"]
     text = [lines[0]] + head + [f".include {p}" for p in cells.values()]
     text += body[:-1] if body and body[-1].strip().lower() == ".end" else body

@@ -7,8 +7,8 @@ For each corner (default: the five locked ones, as benches/hand/corner_*.inc giv
 - the frames bench on the long seeded pattern of tests/cases/margin_pattern.txt (120 lead-in
   frames, then 300 margin frames at 30% occupancy), through benches/inc/margin_hits.inc;
 - the noise bench, for sigma_noise at sh_out (its vn_rms_mv);
-- the offset bench on N fixed-seed mismatch samples (seeds 1 to N, the kit's *_mismatch MOS
-  section of that corner), for the offset's mean and sigma.
+- the offset bench on N fixed-seed mismatch samples (seeds 1 to N, the kit's *_mismatch MOS,
+  resistor and capacitor sections of that corner), for the offset's mean and sigma.
 It prints, per corner, the wrong frames counted on transistors, the distribution of the hit
 excursions below VREF, the latest DOUT fall, and the Gaussian estimate of wrong frames per frame
 (tools/kabrel_margin.py) with the offset 3 sigma toward and away from VTH. Runs go to

@@ -3,8 +3,9 @@
 
     python3 tools/op_table.py ss_cold [tt ...]
 
-For each corner it writes build/hand/op_CORNER/op.sp: the whole channel at rest, as the frames
-bench wires it (range A, VREF 0.70 V, VTH 0.61 V, 50 fF detector, 10 fF on DOUT), with the hand
+For each corner it writes build/hand/op_CORNER/op.sp: the whole channel at rest, wired by the
+frames bench's own lines (benches/frames.sp without its hit include, analyses and output: range A,
+VREF 0.70 V, VTH 0.61 V, 50 fF detector, 10 fF on DOUT), with the hand
 corner header benches/hand/corner_CORNER.inc, runs ngspice's .op on one thread, and prints a
 markdown table: per device Vgs, Vds, Vds,sat, the margin |Vds| - |Vds,sat|, Id and gm, with the
 devices under 50 mV of margin marked. The devices are read from the ip/ files; a device whose
@@ -36,15 +37,30 @@ def devices(cell):
     return found
 
 
+def frames_wiring(path=os.path.join(ROOT, "benches", "frames.sp")):
+    """The frames bench's parameters, sources and channel instance: every line but its title,
+    includes, comments, analyses, saves and control section (at rest there are no hits)."""
+    kept, control = [], False
+    for raw in open(path).read().splitlines()[1:]:
+        line = raw.strip()
+        word = line.split()[0].lower() if line else ""
+        if word == ".control":
+            control = True
+        if control or not line or word.startswith("*") or word in (".include", ".save", ".tran", ".end"):
+            control = control and word != ".endc"
+            continue
+        kept.append(line)
+    if not any(line.lower().startswith("xch ") for line in kept):
+        sys.exit(f"op_table: {path} has no channel instance Xch")
+    return kept
+
+
 def deck(corner):
     lines = [f"kabrel channel operating point at {corner}",
              f".include {ROOT}/benches/hand/corner_{corner}.inc"]
     lines += [f".include {ROOT}/ip/{cell}.spice" for _, cell in BLOCKS]
-    lines += [f".include {ROOT}/ip/kabrel_channel.spice",
-              "VDD vdd 0 {vdd}", "Xch in range vref vth dout vdd vdd 0 kabrel_channel",
-              "Cdet in 0 50f", "Vref vref_s 0 0.70", "Rref vref_s vref 1k",
-              "Vth vth_s 0 0.61", "Rth vth_s vth 1k", "Vrange range 0 0", "Cload dout 0 10f",
-              ".options method=gear reltol=1e-4", ".control", "op"]
+    lines += [f".include {ROOT}/ip/kabrel_channel.spice"] + frames_wiring()
+    lines += [".control", "op"]
     order = []
     for inst, cell in BLOCKS:
         for dev, model in devices(cell):
