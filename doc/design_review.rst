@@ -1,42 +1,155 @@
-Design review of the kabrel plan: cases that held
-=================================================
+Design review findings and what covers them
+===========================================
 
-Cases found by reading the plan (second review round) that held for it, each with what the
-project did. Figures in this file are hand estimates from the plan's own numbers, not simulations;
-the runs that now cover each case are named in docs/review.md.
+Every finding of the design reviews of kabrel, in one table: the plan's review (R1 to R12), its
+second round (cases 1 and 2) and the review of the first cut (F1 to F5). Each row gives the case
+that fails, its severity, the fix or the reason for none, the test or run that covers it, and its
+status. Severity: **high** (a binding row fails or cannot be judged), **medium** (a row holds
+without margin, or a figure could be wrong unseen), **low** (form or cost). Status: **closed**
+(fixed, and the test or run exists and passes), **open** (the run exists and the figure is missed;
+listed in signoff/pending), **not built** (the part that covers it comes in a later issue; listed
+in signoff/pending).
 
-Case 1: hole collection starves the PMOS feedback resistor
-----------------------------------------------------------
+Runs named here are in doc/hand-runs.md, doc/margin.md and doc/crossings.md, with their commands
+and dates; CI runs `signoff run` on each configuration in signoff/.
 
-With hole collection a hit drives the CSA output down, so the PMOS R_F has IN as its source while
-it discharges the hit. Its current then saturates as the output shift grows: with R_F near 20 MOhm
-(tau_F = 100 ns at 5 fF) the 4.8 nA mean signal current of 30% occupancy needs about 0.2 V of
-overdrive and saturates only just above that current; at ss_cold the device sits below threshold
-and saturates near U_T / R_F, about 1.2 nA. A random excess of hits then walks the CSA output to its
-limit and hits are lost, and a smaller R_F that passes the typical corner misses recovery.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 24 26 16
 
-Done: the channel collects electrons. A hit pulls charge out of IN, the CSA output rises, and FB
-(the output side) is R_F's source, so R_F conducts more as the shift grows. The shaper stays
-inverting, so its pulse goes below VREF, and the discriminator fires while sh_out is below
-VTH = VREF - 90 mV. VREF moved from 0.60 V to 0.70 V so that the falling pulse keeps the shaper's
-and the discriminator's NMOS pairs in their range at 1.08 V. The frames bench leads in with 120
-frames at 30% occupancy (1.2 us, at least 3 tau_F) before the counted pattern, and the project
-row csa_pileup_shift bounds the CSA output's shift under that load to 150 mV at every corner.
-
-Case 2: pole-zero cancellation would pass the CSA's DC level into the baseline
-------------------------------------------------------------------------------
-
-The plan allowed pole-zero cancellation of the CSA tail when the undershoot exceeds 2% of the
-peak, and the plan's own budget (2% needs tau_F of about 174 ns, so a 35 MOhm R_F, and a shift of
-167 mV at the mean current, over the 150 mV bound) made cancellation certain. A cancellation
-network is a DC path from csa_out to the shaper's summing node: it moves the shaper's zero from DC
-to 1/tau_F and gives a DC gain of about 0.26 from csa_out to sh_out, so a CSA level 0.2 V away from
-VREF moves the baseline by some 50 mV towards a 90 mV threshold, differently at each corner and
-temperature. Neither the function row (no noise) nor the offset row (sigma only) would show it.
-
-Done: the shaper has no cancellation network; C1 is its only input path, so the CSA's DC level
-cannot reach the baseline. The 2% undershoot target is dropped: tau_F is sized so that the
-undershoot stays inside the 5% recovery rows at every corner, and the positive baseline shift
-that piled-up undershoots give at 30% occupancy is carried by the frames bench's lead-in (which
-runs the counted frames on top of it). The project row shaper_dc_rejection bounds the shaper's
-baseline against VREF at rest to +-10 mV at every corner.
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - R1
+     - Shaper sized by mid-band gain: the peak is about half of it, so no edge crosses 90 mV.
+     - high
+     - C1/C2 sized for a pulse gain of 7 to 10 (43 units today).
+     - pulse bench prints ``gain_a`` and ``gain_b`` beside ``peak_a_mv`` at every corner (row
+       peak_a).
+     - closed
+   * - R2
+     - Recovery budgeted at nominal poles: wcs passives at ss_cold stretch it past 10 ns.
+     - high
+     - tau_HP 0.87 ns at tt (1.26 ns at ss_cold), tau_LP from a bias that tracks R2's resistor.
+     - pulse bench at ss_cold and ss_hot (rows recovery_a and recovery_b, on the extracted
+       shaper); crossings ss with bcs and ff with wcs passives (``make crossings``).
+     - closed at the locked corners; crossings in doc/crossings.md
+   * - R3
+     - CSA tail undershoot; a last-crossing settle measure could report a wrong time.
+     - medium
+     - Settle reports the whole window when the output is still outside at its end; the pulse
+       runs to peak + 40 ns.
+     - tests/test_measure.py (undershooting pulse, both orders); pulse bench.
+     - closed
+   * - R4
+     - Range ratio pushed over 0.275 by finite gain, a slow range-A loop and IN-FB stray.
+     - high
+     - A0 >= 600 aimed, switch on the FB side with a quiet off node, ratio centred by sizing,
+       range-B lead-lag compensation.
+     - row range_ratio at every corner; ``make pulse-corners``; the extracted CSA once drawn.
+     - closed on the schematic; the CSA's extracted view is listed as pending while undrawn
+   * - R5
+     - CSA headroom and R_F's gate at 1.08 V.
+     - high
+     - LOOP port at the gain node, replica-biased R_F gate, folded cascode with a PMOS input.
+     - row csa_gain (loops bench); ``make op-ss-cold`` (every device's margin at ss_cold).
+     - closed; the shaper's fold sources keep 18 to 23 mV against the 50 mV rule (pending
+       headroom_ss)
+   * - R6
+     - R_F cannot carry the 30%-occupancy mean current: the CSA output walks to its rail.
+     - high
+     - Electron collection, so FB is R_F's source; 120 lead-in frames at 30% occupancy.
+     - project row csa_pileup_shift (frames bench) at every corner.
+     - closed for transistors; the model's R_F I-V comes with the model
+   * - R7
+     - Noise re-crosses the threshold on the falling edge: double edges.
+     - high
+     - 15 to 25 mV hysteresis by a steered current in the discriminator's preamp.
+     - ip/kabrel_disc.md (trip points at five corners); the model's error run counts double
+       edges.
+     - transistors closed; model not built
+   * - R8
+     - VREF 0.50 V starves the NMOS pairs at ss_cold.
+     - high
+     - VREF 0.70 V, NMOS pairs, stated input ranges.
+     - ``make op-ss-cold``; offset bench at the working common mode.
+     - closed
+   * - R9
+     - Offset measured at the wrong common mode or in the wrong direction.
+     - medium
+     - VTH rises slowly through the trip at rest (sh_out falling against it, as a hit drives
+       it with electron collection).
+     - row offset, 30 samples at 1.08 V, 0 and 85 C; ``make offset-200``.
+     - closed
+   * - R10
+     - The model's sigma silently zero; model_peak circular.
+     - high
+     - *_mismatch sections and a seed per sample, failing on equal samples; a whole-channel
+       transistor reference.
+     - the model bench (rows error_rate, model_peak).
+     - not built
+   * - R11
+     - Planted fault 3 inside every margin, so not caught.
+     - medium
+     - A slip far past every margin that moves a model parameter, fails = "spec:error_rate".
+     - fault 3 with the model.
+     - not built
+   * - R12
+     - CI too slow on two cores.
+     - medium
+     - Short offset bench, one fault on a short bench, per-bench run times recorded.
+     - ``make bench-times``; .ci/run prints each part's time and the total.
+     - closed
+   * - Case 1
+     - With hole collection the PMOS R_F has IN as its source and saturates near U_T/R_F;
+       a random excess of hits walks the output to its limit.
+     - high
+     - Electron collection, VREF 0.70 V, VTH = VREF - 90 mV.
+     - project row csa_pileup_shift; frames lead-in at 30% occupancy.
+     - closed
+   * - Case 2
+     - Pole-zero cancellation would carry the CSA's DC level onto the baseline.
+     - high
+     - No cancellation network: C1 is the shaper's only input path.
+     - project row shaper_dc_rejection (pulse bench, +-10 mV) at every corner.
+     - closed
+   * - F1
+     - Under 30% occupancy the least hit excursion is 116 to 128 mV at ss against a budget of
+       about 160 mV: the baseline follows the recent hit history through R_F's exponential
+       discharge; about 4600 ppm estimated at ss_hot.
+     - high
+     - See doc/failures.md (channel, entry 8) for the attempts; the CSA's discharge is the
+       lever.
+     - project row least_excursion (frames bench, burst of four); ``make margin`` (300 seeded
+       frames, Gaussian estimate with the offset both ways).
+     - open
+   * - F2
+     - At the slow corners a pulse runs into the next frame; DOUT falls at the boundary.
+     - high
+     - A shorter pulse at ss (faster CSA, shorter tau_HP) and a faster discriminator.
+     - project row latest_fall (frames bench); ``make margin`` prints the latest fall over 300
+       frames.
+     - open
+   * - F3
+     - The offset row holds by a thin margin; the discriminator misses its 2.5 mV budget.
+     - medium
+     - The discriminator's stage-1 gain and devices (ip/kabrel_disc.md).
+     - row offset (30 samples); ``make offset-200`` with the 95% interval.
+     - see doc/margin.md
+   * - F4
+     - A burst of four hits in 7.5 ns frames loses its last edge at ss_cold.
+     - medium
+     - With F1 and F2.
+     - the counted pattern's burst of four (rows function and function_tt); frame_7p5ns
+       stays a printed stretch row.
+     - open for 7.5 ns frames (stretch); 10 ns frames met
+   * - F5
+     - Documents split over two folders; netlists read as essays.
+     - low
+     - One doc/ folder with this table. Block files without headers come with the model's
+       issue (style).
+     - reading.
+     - doc/ merged; netlist headers open

@@ -60,7 +60,7 @@ conducts more as the output shift grows, and it carries the 4.8 nA mean current 
 | DOUT | 0 / VDD, high while sh_out is below VTH (less half the hysteresis) | drives 10 fF (the counter's input and wire) |
 
 Levels at rest from `python3 tools/op_table.py tt` and `make op-ss-cold` (2026-12-23 00:14 UTC), pulse
-heights from `make pulse-corners` (docs/hand-runs.md), pile-up from the frames bench of the results run.
+heights from `make pulse-corners` (doc/hand-runs.md), pile-up from the frames bench of the results run.
 The discriminator's hysteresis is 16.5 to 23.8 mV over the corners (ip/kabrel_disc.md), so a hit must
 take sh_out about 10 mV past VTH.
 
@@ -99,7 +99,7 @@ Run: `signoff run signoff/kabrel.toml` at the five locked corners (tt, ss_cold, 
 <!-- end of results -->
 
 Hand runs outside CI (the pulse bench at all five corners, the operating point of every block at
-ss_cold, per-bench run times) are in [docs/hand-runs.md](docs/hand-runs.md), each with the command
+ss_cold, per-bench run times) are in [doc/hand-runs.md](doc/hand-runs.md), each with the command
 and date that made it. Block-level figures are in each block's README.
 
 ## Tools this project needs
@@ -152,5 +152,4 @@ undershooting pulse, both orders, and missing or garbled records that must fail.
 | tools/ | measurement code, post scripts, generators, hand-run tools |
 | tests/ | tests of the measurement code; tests/cases/ the hit patterns; tests/faults/ planted faults |
 | signoff/ | kabrel.toml (kind models), kabrel.limits.toml (the lock's copy), pending |
-| doc/design_review.rst | review cases that held for the plan, and what was done |
-| docs/ | failures.md (design failures, cause and fix), review.md (R1 to R12), hand-runs.md |
+| doc/ | design_review.rst (every review finding, its fix, test and status), failures.md (design failures, cause and fix), hand-runs.md, margin.md, crossings.md |

@@ -2,7 +2,7 @@
 
 Each entry: what failed, its cause, and the fix (or that it is still open, with its pending row).
 Channel-level entries first, then each block's. Figures are from hand runs or `signoff sim` runs
-on 2026-12-22 at the corner named.
+on 2026-12-22 and 2026-12-23 at the corner named.
 
 ## Channel and benches
 
@@ -41,6 +41,31 @@ on 2026-12-22 at the corner named.
    order, so one more device gives every sample other draws. 30 samples fix sigma only to about
    +-13%, and the discriminator's 4.6 mV (its budget is 2.5) leaves the 6 mV row a thin margin.
    Open: pending row disc_offset_sigma.
+8. **The error-rate margin does not hold at the slow corners** (design review of the first cut,
+   F1, F2). Runs of 2026-12-23 01:25-01:38 UTC: `signoff sim signoff/kabrel.toml frames` on the
+   28 counted frames (now with a burst of four), and `python3 tools/margin.py` on 300 seeded
+   frames. Least hit excursion below VREF over the 300 frames 122 mV at ss_cold and ss_hot
+   (160 tt, 192 ff_cold, 169 ff_hot) against about 160 mV of budget; DOUT's latest fall 11.9 ns
+   after its frame's start at ss_cold, 10.6 ns at ss_hot and 9.4 ns at tt against 9 ns; the
+   Gaussian estimate is 1100 ppm (ss_cold) and 805 ppm (ss_hot) with the offset away from VTH,
+   and 8150 ppm at ss_cold with it toward VTH, from an empty frame that opens 89 mV below VREF on
+   the previous pulse's tail. Causes: the CSA's R_F discharges exponentially in the pile-up level
+   (F1), and at ss_cold the pulse is long because the CSA rises slowly (its peak comes 5.3 ns
+   after the hit start against 3.8 ns behind a 0.25 ns CSA model) and the rhigh-set time
+   constants grow by 45%.
+   Attempts on the time constants, hand runs at ss_cold, tt and ff_hot (2026-12-23 02:00-02:12):
+   - a: the bias block's R1 as rppd (IB 8.4 uA at ss_cold and 15.5 uA at ff_hot instead of 6.3
+     and 19.4 uA). ss_cold improved (least excursion 147 mV, latest fall 10.7 ns); ff_hot lost
+     its peak (191 mV) and least excursion (150 mV), because the OTA's gm fell against the
+     rhigh damping resistor.
+   - b: a, with R2 and Rd of the shaper as rppd (l 299 and 66 um). The long rppd's capacitance
+     cost gain (peak 208 mV at tt, 188 mV at ss_cold) and the tt settle rose to 9.0 ns. Dropped.
+   - c: tau_HP 0.87 -> 0.6 ns (R2 l 36 um) with C1 55 units to keep the peak, alone and with a.
+     tt now meets the fall (8.7 ns) and gains 10 mV of excursion; with a, ss_cold reaches 157 mV
+     and 10.3 ns, ss_hot 136 mV and 9.7 ns; ff_hot falls to a 186 mV peak with a range ratio of
+     0.269, and ENC rises to 61.5 e- (tt) and 74.6 e- (ff_hot).
+   Open: none of these meets the budget at ss; the remaining lever is the CSA's speed at the slow
+   corners with its discharge and noise. Pending rows least_excursion and latest_fall.
 
 ## kabrel_csa
 

@@ -70,7 +70,7 @@ where:
   in about 1.5 ns at tt, fast enough to excite the poles: at tt the old sizing (A ≈ 85) overshot
   5.3 % and settled in 9.0 ns. A ≈ 68 (Rd l 11.5 µm) brings tt to 4.8–5.2 % (settle 4.9–7.9 ns, depending on the CSA revision). More loss lowers the
   overshoot further but lengthens the tail (it scales as τ_HP·(1 + N/A)) and costs peak: Rd l
-  12–13 µm with the old τ_HP settled in 10.5–11.3 ns at ff_cold (docs/failures.md, kabrel_shaper).
+  12–13 µm with the old τ_HP settled in 10.5–11.3 ns at ff_cold (doc/failures.md, kabrel_shaper).
 - **Cd.** Rd·Cd ≈ 44 ns. Below 1/(Rd·Cd) the loss is gone, and the Rd–Cd doublet adds a slow
   component of the same sign as the tail. 1.18 pF settles 0.2–0.4 ns sooner at ff_cold than
   0.63 pF; 0.31 pF was 1.3 ns slower. Larger than 1.2 pF gains less than 0.1 ns.
@@ -83,7 +83,7 @@ where:
 - **Why rhigh.** rhigh spreads ±25 % by corner and has a −2300 ppm/K TC, so τ_HP is about 1.45× at
   ss_cold and 0.6× at ff_hot. The pair's gm follows the same resistor, so gm·Rd (the damping) holds.
   An rppd R2 (about 480 µm) holds τ_HP over corners, but its end capacitance (about 20 fF at each
-  end) adds to N and to C_OUT (docs/failures.md, kabrel_shaper).
+  end) adds to N and to C_OUT (doc/failures.md, kabrel_shaper).
 - **Input pair.** W/L = 48/0.28 (8 fingers) gives weak inversion for gm. Its WL of 13.4 µm² gives
   σΔVt ≈ 1.5 mV across the pair. The mirror (6/0.5 ×2) and the fold sources (90/0.35) are sized so
   that each adds less than 1 mV referred to the input.
