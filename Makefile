@@ -3,6 +3,7 @@
 #   make check   everything CI runs: own tests, generated-file check, then signoff on the channel
 #   make test    the measurement scripts' tests only
 #   make hits    rewrite benches/inc/*_hits.inc from tests/cases/frames_pattern.txt
+#   make layout  the shaper's GDS (build/layout/kabrel_shaper.gds), Magic in batch mode
 #   make pulse-corners, make op-ss-cold, make bench-times   hand runs outside CI (docs/hand-runs.md)
 PYTHON ?= python3
 CONFIG := signoff/kabrel.toml
@@ -10,7 +11,7 @@ CONFIG := signoff/kabrel.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 BENCHES := frames pulse noise offset loops startup
 
-.PHONY: sim check test hits signoff pending pulse-corners op-ss-cold bench-times clean
+.PHONY: sim check test hits signoff pending pulse-corners op-ss-cold bench-times layout clean
 
 sim:
 	signoff sim $(CONFIG) frames --corner tt
@@ -47,6 +48,16 @@ op-ss-cold:
 bench-times:
 	@mkdir -p build; for b in $(BENCHES); do s=$$(date +%s); signoff sim $(CONFIG) $$b --corner tt > build/bench-$$b.log 2>&1 \
 	  || { echo "$$b failed (build/bench-$$b.log)"; exit 1; }; echo "$$b $$(( $$(date +%s) - s )) s"; done
+
+# the shaper's layout: Magic in batch mode with the kit's magicrc (layout/kabrel_shaper.tcl)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_DIR := build/layout
+
+layout:
+	@mkdir -p $(LAYOUT_DIR); rm -f $(LAYOUT_DIR)/kabrel_shaper.gds
+	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/kabrel_shaper.tcl < /dev/null > magic.log 2>&1
+	@test -s $(LAYOUT_DIR)/kabrel_shaper.gds || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
+	@grep "bbox" $(LAYOUT_DIR)/magic.log
 
 clean:
 	rm -rf build

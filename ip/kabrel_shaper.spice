@@ -102,15 +102,4 @@ XMN4  cb   vbn  nb   VSS sg13_lv_nmos w=8u l=0.28u ng=2    $ NMOS cascode B: mat
 XMN5  na   cb   VSS  VSS sg13_lv_nmos w=6u l=0.5u ng=2     $ mirror output, ~25 uA: W/L 12 raises Vgs for the low-voltage cascode; WL 3 um2, pole ~1.3 GHz
 XMN6  nb   cb   VSS  VSS sg13_lv_nmos w=6u l=0.5u ng=2     $ mirror input (diode through XMN4): matched to XMN5
 
-* ---------------- estimated wire loads ----------------
-Cw_inm inm VSS 9f    $ summing node: C1/C2 top-plate routing over the 44-unit array + R2 end, ~90 um of M3/M4
-Cw_in  IN  VSS 23f   $ C1 bottom-plate parasitic (~10% of 221 fF) + input route
-Cw_fb  FB  VSS 2f    $ C2 bottom plate + R2 end routing
-Cw_out OUT VSS 4f    $ output route to FB, Rd and the discriminator
-Cw_nd  nd  VSS 1f    $ Rd-Cd joint, a short M2 strap
-Cw_xa  xa  VSS 2f    $ fold node A routing (pair drain to cascode source)
-Cw_xb  xb  VSS 2f    $ fold node B routing
-Cw_ta  ta  VSS 2f    $ tail node routing of the common-centroid pair
-
-
 .ends kabrel_shaper
