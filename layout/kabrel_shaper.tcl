@@ -141,9 +141,10 @@ for {set r 0} {$r < 6} {incr r} {
     }
 }
 
-# top plates: a TopMetal1 grid over the 44 active units (inm), a ring over the dummies (VSS)
+# top plates: TopMetal1 columns over the 44 active units joined by two inner rows (inm), a ring
+# over the dummies (VSS). No inm row runs beside the ring, which would add to inm's load.
 for {set c 1} {$c <= 11} {incr c} { vwire m6 [ucx $c] [ucx 1] [ucx 4] 1.64 }
-for {set r 1} {$r <= 4} {incr r} { hwire m6 [ucx 1] [ucx 11] [ucx $r] 1.64 }
+for {set r 2} {$r <= 3} {incr r} { hwire m6 [ucx 1] [ucx 11] [ucx $r] 1.64 }
 hwire m6 [ucx 0] [ucx 12] [ucx 0] 1.64
 hwire m6 [ucx 0] [ucx 12] [ucx 5] 1.64
 vwire m6 [ucx 0] [ucx 0] [ucx 5] 1.64
@@ -245,9 +246,10 @@ set row4 [mos_row p [lindex $row3 0] 0.5 0.8 [list \
     {xa xb OUT cb vbp1 vbn vbp2 ptr VDD} {vbp2 vbp1}]
 set top [lindex $row4 0]
 
-# OUTPUT DAMPING: Rd (rhigh, straight) right of the rows, Cd over the rows
+# OUTPUT DAMPING: Rd (rhigh, straight) left of rows 3 and 4, Cd over the rows
+# OUT keeps to the left, beside XMN3 and XMP3 and away from Cd's bottom plate.
 set out_y [dict get [lindex $row3 1] OUT]
-set rd_x 50.25
+set rd_x -3.0
 set rd_y [expr {$out_y + 0.6}]
 place rhigh XRD {w 0.5 l 11.5 bar 0 guard 0 doports 0} $rd_x $rd_y
 set rd_cx [expr {$rd_x + 0.25}]
@@ -261,7 +263,7 @@ via 5 $rd_cx $nd_y
 set cd_x 17.0
 set cd_y [expr {$top - 29.2}]
 place cap_cmim XCD {w 28 l 28 doports 0} $cd_x $cd_y
-hwire m6 [expr {$cd_x + 27.0}] [expr {$rd_cx + 0.8}] $nd_y 1.64
+hwire m6 [expr {$rd_cx - 0.8}] [expr {$cd_x + 2.0}] $nd_y 1.64
 set cd_tab_y [expr {$cd_y + 14.6}]
 rect m5 [expr {$cd_x + 29.0}] [expr {$cd_tab_y - 0.5}] [expr {$vss_x + 0.3}] [expr {$cd_tab_y + 0.5}]
 via 4 $vss_x $cd_tab_y
@@ -269,7 +271,7 @@ lappend vpoint(VSS) $cd_tab_y
 
 # TRACKS AND VERTICALS
 array set vx [list VSS $vss_x inm $inm_x VREF 3.0 ta 14.9 xa 9.6 xb 10.4 \
-    IB 24.0 cb 25.0 vbp1 26.0 vbp2 27.0 vbn 28.0 OUT 29.0]
+    IB 24.0 cb 25.0 vbp1 26.0 vbp2 27.0 vbn 28.0 OUT 6.2]
 set pins {VREF IB OUT VSS}
 foreach key [array names track] {
     lassign [split $key ,] net y
