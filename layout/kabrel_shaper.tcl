@@ -20,7 +20,7 @@ proc use_track {net y x} {
 # columns wired down; P rows have it below and their columns wired up.
 proc width_of {l nf} { expr {$nf * ($l + 0.38) + 0.30} }
 
-proc mos_row {kind y0 x0 gap devices strip_nets gate_nets} {
+proc mos_row {kind y0 x0 gap devices strip_nets gate_nets {cover 30}} {
     global track
     set maxw 0
     foreach d $devices { set maxw [expr {max($maxw, [lindex $d 2])}] }
@@ -47,10 +47,21 @@ proc mos_row {kind y0 x0 gap devices strip_nets gate_nets} {
     foreach d $devices {
         lassign $d name type w l nf even odd gate
         set pitch [expr {$l + 0.38}]
-        if {$kind eq "n"} {
-            place $type $name [list w $w l $l nf $nf topc 1 botc 0 conn_gates 1 viagate 0 guard 0 doports 0] $x [expr {$ay - 0.18}]
+        # Via1 only on the part of each column nearest its tracks: full Metal2 columns side by
+        # side would load OUT, xa and xb with their coupling.
+        if {$w < 1.0} {
+            set c 100
+        } elseif {$kind eq "n"} {
+            set c +$cover
         } else {
-            place $type $name [list w $w l $l nf $nf topc 0 botc 1 conn_gates 1 viagate 0 guard 0 doports 0] [expr {$x - 0.31}] [expr {$ay - 0.37}]
+            set c -$cover
+        }
+        if {$kind eq "n"} {
+            place $type $name [list w $w l $l nf $nf topc 1 botc 0 conn_gates 1 viagate 0 guard 0 doports 0 \
+                viasrc $c viadrn $c] $x [expr {$ay - 0.18}]
+        } else {
+            place $type $name [list w $w l $l nf $nf topc 0 botc 1 conn_gates 1 viagate 0 guard 0 doports 0 \
+                viasrc $c viadrn $c] [expr {$x - 0.31}] [expr {$ay - 0.37}]
         }
         for {set k 0} {$k <= $nf} {incr k} {
             set net [expr {$k % 2 == 0 ? $even : $odd}]
@@ -215,10 +226,10 @@ proc dev {name spec} { linsert $spec 0 $name }
 
 set row1 [mos_row n 24.0 0.5 0.8 [list \
     [dev XMD1 $D] [dev XM1a $A] [dev XM2a $B] [dev XM2b $B] [dev XM1b $A] [dev XMD2 $D] [dev XMTa $T]] \
-    {VSS ta xa xb} {inm VREF IB VSS}]
+    {VSS xa ta xb} {inm VREF IB VSS}]
 set row2 [mos_row n [lindex $row1 0] 0.5 0.8 [list \
     [dev XMD3 $D] [dev XM2c $B] [dev XM1c $A] [dev XM1d $A] [dev XM2d $B] [dev XMD4 $D] [dev XMTb $T]] \
-    {VSS ta xa xb} {inm VREF IB VSS}]
+    {VSS xa ta xb} {inm VREF IB VSS}]
 
 # row 3: NMOS mirror, cascodes and bias
 set row3 [mos_row n [lindex $row2 0] 0.5 0.8 [list \
@@ -270,7 +281,7 @@ via 4 $vss_x $cd_tab_y
 lappend vpoint(VSS) $cd_tab_y
 
 # TRACKS AND VERTICALS
-array set vx [list VSS $vss_x inm $inm_x VREF 3.0 ta 14.9 xa 9.6 xb 10.4 \
+array set vx [list VSS $vss_x inm $inm_x VREF 3.0 ta 14.9 xa 9.6 xb 19.0 \
     IB 24.0 cb 25.0 vbp1 26.0 vbp2 27.0 vbn 28.0 OUT 6.2]
 set pins {VREF IB OUT VSS}
 foreach key [array names track] {
