@@ -1,19 +1,22 @@
 kabrel_shaper alone: pulse gain for a 25 mV step on IN
-* IN steps +25 mV in 1 ns (the CSA's rise for 1000 e- in range A) through the follower's 50 Ohm.
-* IB is a 10 uA bench source with 10 MOhm across it, VREF 0.70 V through 1 kOhm, and OUT carries
-* the discriminator's 25 fF. OUT and FB are joined as in the channel.
-* Prints baseline_mv (OUT at rest), peak_mv (largest drop below it) and gain (peak / step).
-
 .param vstep=25m
 .csparam vstep_v={vstep}
 
+* SUPPLY AND BIAS
 VDD vdd 0 {vdd}
+* IB: bench current source with 10 MOhm across it
 IIB vdd ib 10u
 RIB vdd ib 10meg
 VREFS vrefs 0 0.70
 RREF vrefs vref 1k
+
+* INPUT
+* CSA follower: 50 Ohm, 1 ns rise (1000 e- in range A)
 VIN ins 0 PWL(0 0.5 1n 0.5 2n {0.5+vstep})
 RIN ins in 50
+
+* BLOCK AND LOAD
+* FB joined to OUT as in the channel; discriminator input 25 fF
 XDUT in out out vref ib vdd 0 kabrel_shaper
 CL out 0 25f
 
@@ -21,6 +24,7 @@ CL out 0 25f
 .save v(out)
 .tran 10p 30n 0 20p
 
+* MEASURE
 .control
 run
 meas tran base avg v(out) from=0.5n to=1n

@@ -1,5 +1,3 @@
-# Drawing helpers for the kabrel layouts (Magic, IHP SG13G2 kit generators), all in um.
-
 # GRID AND RECTANGLES
 proc um {v} {
     return [format %.3f [expr {round($v / 0.005) * 0.005}]]
@@ -25,7 +23,7 @@ proc vwire {layer x y1 y2 width} {
 }
 
 # VIAS
-# Vias 1 to 4 as the kit draws them (0.19 um cut, end caps along the wire); 5 is TopVia1, 6 TopVia2.
+# via n above metal n, by the kit's drawing procedures
 proc via {n x y {dir vert}} {
     switch $n {
         5 { set h 0.31 }
@@ -43,7 +41,7 @@ proc via {n x y {dir vert}} {
     units {*}$saved
 }
 
-# Vias from metal a up to metal b at one point, with the pads between.
+# via stack from metal a to metal b, with pads
 proc stack {a b x y} {
     for {set n $a} {$n < $b} {incr n} {
         via $n $x $y
@@ -53,8 +51,7 @@ proc stack {a b x y} {
 }
 
 # DEVICE PLACEMENT
-# Each generator cell is made once and then placed as often as needed, so that
-# equal devices share one cell. The lower left corner of the placed cell goes to (x, y).
+# one generator cell per parameter set, lower left corner at (x, y)
 array set gencells {}
 proc place {type name params x y {orient 0}} {
     global gencells
@@ -87,7 +84,7 @@ proc ptap {x1 x2 y} {
     rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
-# An n-tap strip 1 um wide (NBL.a in the kit's deck).
+# n-tap 1 um wide (NBL.a)
 proc ntap {x1 x2 y} {
     rect nsd $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
     rect nsc [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
@@ -95,8 +92,8 @@ proc ntap {x1 x2 y} {
 }
 
 # RHIGH IMPLANTS
-# Magic writes rhigh without nSD (7/0) and EXTBlock (111/0), and reads it back only with
-# both: copy each rhigh cell's pSD onto them, as the kit's PCell draws them.
+# Magic writes rhigh without nSD (7/0) and EXTBlock (111/0) and reads it back only with both.
+# Each rhigh cell's pSD is copied onto them, as the kit's PCell draws them.
 proc gds_rhigh_implants {gds} {
     set python python3
     if {[info exists ::env(PYTHON_EXE)]} { set python $::env(PYTHON_EXE) }

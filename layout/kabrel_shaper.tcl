@@ -1,4 +1,3 @@
-# kabrel_shaper layout: Magic batch script (make layout), IHP SG13G2 kit generators.
 source [file join [file dirname [info script]] common.tcl]
 
 set out kabrel_shaper.gds
@@ -6,7 +5,7 @@ cellname rename (UNNAMED) kabrel_shaper
 load kabrel_shaper
 
 # ROUTING BOOKKEEPING
-# Each row has one M3 track per net on each side; M4 verticals join a net's tracks.
+# One Metal3 track per net on each side of a row; Metal4 verticals join a net's tracks.
 array set track {}
 array set vpoint {}
 proc use_track {net y x} {
@@ -15,9 +14,8 @@ proc use_track {net y x} {
 }
 
 # MOS ROWS
-# Device: name kind w l nf even odd gate (w per finger; even and odd are the nets of the
-# source/drain columns counted from the left). N rows have the gate on top and their
-# columns wired down; P rows have it below and their columns wired up.
+# Device: name type w l nf even odd gate, w per finger, even and odd the nets of the
+# source/drain columns from the left. N rows: gates on top, columns wired down. P rows: the reverse.
 proc width_of {l nf} { expr {$nf * ($l + 0.38) + 0.30} }
 
 proc mos_row {kind y0 x0 gap devices strip_nets gate_nets {cover 30}} {
@@ -47,8 +45,8 @@ proc mos_row {kind y0 x0 gap devices strip_nets gate_nets {cover 30}} {
     foreach d $devices {
         lassign $d name type w l nf even odd gate
         set pitch [expr {$l + 0.38}]
-        # Via1 only on the part of each column nearest its tracks: full Metal2 columns side by
-        # side would load OUT, xa and xb with their coupling.
+        # Via1 on the track end of each column only: full Metal2 columns side by side loaded
+        # OUT, xa and xb with 12 fF more.
         if {$w < 1.0} {
             set c 100
         } elseif {$kind eq "n"} {
@@ -120,9 +118,8 @@ proc mos_row {kind y0 x0 gap devices strip_nets gate_nets {cover 30}} {
 }
 
 # CAPACITOR ARRAY
-# 13 x 6 units of 1.8 x 1.8 um at 3.62 um: 43 C1 units and C2 (column 6, row 2) inside a
-# ring of dummies whose plates both go to VSS. The pitch keeps the gap vias 0.81 um from
-# every MIM (MIM.i in Magic's rules).
+# 13 x 6 units of 1.8 x 1.8 um: 43 C1, C2 at column 6 row 2, a ring of dummies on VSS.
+# The 3.62 um pitch keeps vias in the gaps 0.81 um from every MIM (Magic's MIM.i).
 set pitch 3.62
 set unit {w 1.8 l 1.8 wmin 1.8 lmin 1.8 doports 0}
 proc unit_kind {c r} {
@@ -152,8 +149,8 @@ for {set r 0} {$r < 6} {incr r} {
     }
 }
 
-# top plates: TopMetal1 columns over the 44 active units joined by two inner rows (inm), a ring
-# over the dummies (VSS). No inm row runs beside the ring, which would add to inm's load.
+# top plates: inm grid, dummy ring
+# No inm row runs beside the dummy ring, which would load inm.
 for {set c 1} {$c <= 11} {incr c} { vwire m6 [ucx $c] [ucx 1] [ucx 4] 1.64 }
 for {set r 2} {$r <= 3} {incr r} { hwire m6 [ucx 1] [ucx 11] [ucx $r] 1.64 }
 hwire m6 [ucx 0] [ucx 12] [ucx 0] 1.64
@@ -161,7 +158,7 @@ hwire m6 [ucx 0] [ucx 12] [ucx 5] 1.64
 vwire m6 [ucx 0] [ucx 0] [ucx 5] 1.64
 vwire m6 [ucx 12] [ucx 0] [ucx 5] 1.64
 
-# dummy ring to VSS: TopVia1 beside the corner unit, Via4 in a ring tab
+# dummy ring to VSS
 hwire m6 [ucx 12] 49.3 [ucx 0] 1.64
 rect m5 46.3 [expr {[ucx 0] - 0.5}] 49.3 [expr {[ucx 0] + 0.5}]
 via 5 48.5 [ucx 0]
@@ -171,13 +168,13 @@ via 4 [ucx 12] $ring_y
 hwire m4 [ucx 12] $vss_x $ring_y 0.3
 lappend vpoint(VSS) $ring_y
 
-# IN: Via4 in the tab between units (1,1) and (2,1), Metal4 down to the pin
+# IN from a C1 tab
 set in_x [expr {($pitch + 3.0 + 2 * $pitch) / 2.0}]
 via 4 $in_x [ucx 1]
 vwire m4 $in_x -2.0 [ucx 1] 0.3
 label_pin IN m4 [expr {$in_x - 0.15}] -2.0 [expr {$in_x + 0.15}] -1.4
 
-# FB: C2's bottom plate through a corner tab, Metal4 out to the right edge
+# FB from a corner tab of C2
 set fb_x 54.0
 set c2_via_x 25.02
 set c2_via_y 10.45
@@ -185,7 +182,7 @@ rect m5 24.5 10.0 25.12 10.595
 via 4 $c2_via_x $c2_via_y
 hwire m4 $c2_via_x $fb_x $c2_via_y 0.3
 
-# inm: TopVia2 on unit (1,4), TopMetal2 over the dummy ring to a stack down to Metal4
+# inm over the dummy ring on TopMetal2
 set inm_x [ucx 1]
 set stack_y 24.6
 rect m6 [expr {$inm_x - 0.95}] [expr {[ucx 4] - 0.95}] [expr {$inm_x + 0.95}] [expr {[ucx 4] + 0.95}]
@@ -198,7 +195,7 @@ via 4 $inm_x $stack_y
 lappend vpoint(inm) $stack_y
 
 # FEEDBACK RESISTOR R2
-# rhigh 0.5 x 52 um, straight, under the OTA: inm end on the left, FB end on the right
+# straight, so LVS and the model see the drawn l
 set r2_x -1.0
 set r2_y 22.6
 place rhigh XR2 {w 0.5 l 52 bar 0 guard 0 doports 0} $r2_x $r2_y 90
@@ -216,8 +213,7 @@ vwire m4 $fb_x $c2_via_y $r2_cy 0.3
 label_pin FB m4 [expr {$fb_x - 0.15}] 20.0 [expr {$fb_x + 0.15}] 20.6
 
 # OTA ROWS
-# rows 1 and 2: the input pair as 2 x 4 units of 2 fingers, ABBA over BAAB, a dummy at each
-# row end, and one half of the tail beside it
+# rows 1 and 2: input pair ABBA over BAAB, end dummies, tail halves
 set A {sg13_lv_nmos 6 0.28 2 ta xa inm}
 set B {sg13_lv_nmos 6 0.28 2 ta xb VREF}
 set D {sg13_lv_nmos 6 0.28 2 VSS VSS VSS}
@@ -257,8 +253,8 @@ set row4 [mos_row p [lindex $row3 0] 0.5 0.8 [list \
     {xa xb OUT cb vbp1 vbn vbp2 ptr VDD} {vbp2 vbp1}]
 set top [lindex $row4 0]
 
-# OUTPUT DAMPING: Rd (rhigh, straight) left of rows 3 and 4, Cd over the rows
-# OUT keeps to the left, beside XMN3 and XMP3 and away from Cd's bottom plate.
+# OUTPUT DAMPING
+# Rd beside XMN3 and XMP3, so OUT stays short and clear of Cd's bottom plate.
 set out_y [dict get [lindex $row3 1] OUT]
 set rd_x -3.0
 set rd_y [expr {$out_y + 0.6}]
@@ -305,7 +301,7 @@ foreach net $pins {
 set vdd_y [dict get [lindex $row4 1] VDD]
 label_pin VDD m3 0.5 [expr {$vdd_y - 0.15}] 1.5 [expr {$vdd_y + 0.15}]
 
-# OUTPUT
+# GDS
 select top cell
 puts "kabrel_shaper bbox [box values]"
 gds write $out
