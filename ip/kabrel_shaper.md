@@ -42,9 +42,8 @@ kit devices only).
   28 × 28 µm, 1.18 pF) from OUT to VSS. Cd blocks DC, so no current flows at rest. Inside the pulse
   band Rd loads the OTA output to an in-band gain gm·Rd of about 68 (see the sizing reasons below).
   Rd is rhigh, so gm·Rd does not change across the corners.
-- **Wire loads.** Estimated wire loads Cw_* are on inm, IN, FB, OUT, nd, xa, xb and ta. They
-  total 45 fF and come out once the block is drawn (Cw_in 23 fF: C1's bottom plate, about 10 % of
-  221 fF, loads the CSA output).
+- **Wire loads.** The netlist has none. The block is drawn, and its extracted netlist carries the
+  wiring (280 fF in all, see Layout). The estimates it replaced (Cw_*, 45 fF) are compared there.
 
 Transfer function, including the loss:
 
@@ -143,6 +142,9 @@ Channel power is 0.66 mW at tt (frames bench). The shaper's current did not chan
 previous shaper and the CSA of 23:25, the ENC at ff_hot was 69.3 e⁻.
 
 ## Results (hand benches, 2026-12-22, this version)
+
+These runs had the estimated wire loads (Cw_*, 45 fF) in the netlist. The extracted view's figures
+are under Layout.
 
 Benches are in `benches/hand/`, run by `python3 tools/hand_deck.py benches/hand/DECK.sp CORNER FOLDER` (it makes the deck's relative includes absolute, swaps corner_tt.inc for the corner's header, copies benches/hand/spiceinit to FOLDER/.spiceinit and runs ngspice in FOLDER).
 The range-B step is `.param vstep=7.5m`.
@@ -264,6 +266,113 @@ Each deck is `shaper_step.sp` with the corner include replaced by the kit sectio
 | ff MOS, wcs passives, hot | mos_ff / wcs / wcs, 85 °C, 1.32 V | 348.5 | 11.62 | 5.56 | 4.0 |
 | ff MOS, wcs passives, cold | mos_ff / wcs / wcs, 0 °C, 1.32 V | 382.4 | 12.75 | 6.38 | 4.1 |
 
+## Layout
+
+`layout/kabrel_shaper.tcl` (helpers in `layout/common.tcl`) places the kit's sg13g2:: generator
+cells and wires them with metal and vias. `make layout` runs it in Magic in batch mode with the
+kit's magicrc and writes `build/layout/kabrel_shaper.gds`. The block is 57.7 × 82.1 µm (4737 µm²).
+Ports are labelled on Metal4 (IN at the bottom edge, FB on the right, VREF, IB, OUT and VSS at the
+top) and on the Metal3 VDD rail of the PMOS row.
+
+![kabrel_shaper layout](../doc/kabrel_shaper_layout.png)
+
+From the bottom up:
+
+- **Capacitor array.** 13 × 6 cap_cmim units of 1.8 × 1.8 µm at a 3.62 µm pitch. The 44 active
+  units (43 for C1, and C2 at column 6, row 2, well inside) are surrounded by a ring of 34 dummy
+  units. Both plates of each dummy go to VSS, so LVS drops them. The Metal5 bottom plates are joined
+  by tabs, C1 to C1 and dummy to dummy. C2's plate has no tab to its neighbours, and FB leaves it
+  through a corner tab on Metal4. A TopMetal1 grid joins the top plates (inm), and inm leaves the
+  array on TopMetal2 over the dummy ring. The pitch keeps every Via4 in a gap 0.81 µm from the MIMs.
+- **R2.** rhigh 0.5 × 52 µm, drawn straight, between the array and the OTA.
+- **OTA, rows 1 and 2.** The input pair is 8 units of 2 fingers (6/0.28 µm), ABBA over BAAB, with a
+  dummy unit (all terminals on VSS) at each row end. Half of the tail (8 fingers) sits beside each
+  row. The schematic keeps XM1, XM2 and XMT as single instances; LVS merges the units.
+- **OTA, rows 3 and 4.** Row 3 holds the NMOS mirror, cascodes and bias, row 4 all PMOS in one well.
+  Each row has one Metal3 track per net on each side, and Metal4 verticals join the tracks. Via1
+  covers only the track end of each finger column, so that Metal2 columns do not run side by side.
+- **Rd and Cd.** Rd (rhigh 0.5 × 11.5 µm, straight) stands left of rows 3 and 4, beside XMN3 and
+  XMP3, so that OUT stays short. Cd lies over rows 3 and 4, and its Metal5 bottom plate (VSS)
+  shields the OTA wiring.
+
+### Checks
+
+`signoff run signoff/kabrel_shaper.toml` (kind analog, corners tt, ss_cold and ff_hot), 2026-12-23:
+
+| check | result |
+|---|---|
+| DRC (kit KLayout deck; density and antenna rules not run) | no violation |
+| LVS | 67 devices and 7 ports match |
+| pex (parasitics "c") | 279.7 fF of wiring |
+| spec pulse_gain (block bench, extracted) | 7.88 at ff_hot, at least 7 |
+| planted fault 2 | caught by lvs |
+| verdict | SIGNOFF PASS |
+
+### Extracted wiring
+
+Each node's wiring capacitance to all other nets (extracted netlist), against the estimate that the
+netlist carried before.
+
+| node | extracted (fF) | largest parts (fF) | estimate Cw_* (fF) |
+|---|---|---|---|
+| inm | 32.2 | IN 14.6, VSS 12.3, VREF 1.9, xa 1.3, ta 1.2, FB 0.6 | 9 |
+| IN | 31.2 | inm 14.6, VSS 13.9, FB 2.6 | 23 |
+| OUT | 9.9 | xa 3.3, na 2.4, VSS 2.0 | 4 |
+| FB | 6.6 | VSS 3.3, IN 2.6, inm 0.6 | 2 |
+| nd | 10.3 | VSS 8.3 | 1 |
+| xa | 33.8 | VDD 11.9, ta 9.0, VSS 3.8, OUT 3.3, vbp1 2.3 | 2 |
+| xb | 40.7 | VDD 13.4, ta 11.4, VSS 5.9, cb 3.8, vbp1 2.5 | 2 |
+| ta | 37.4 | VSS 12.8, xb 11.4, xa 9.0 | 2 |
+
+- The 14.6 fF between inm and IN lies in parallel with C1 (221 fF), about 0.34 fF per unit. C2 sees
+  0.6 fF in parallel, so C1/C2 is 41.0 in place of 43, and τ_HP is 12 % longer. The two partly cancel
+  in the pulse gain.
+- The fold and tail nodes carry most of the wiring. Their finger columns (Metal1 on every contact)
+  run side by side with VDD, ta and VSS columns. OUT is the load that matters: 12 fF on OUT alone
+  costs 5° of phase margin in the schematic.
+
+### Extracted figures
+
+Block bench (`benches/shaper_block.sp`, the spec row): a 25 mV step on IN in 1 ns through 50 Ω,
+IB 10 µA from a bench source, VREF through 1 kΩ, 25 fF on OUT, FB joined to OUT.
+
+| corner | peak, extracted (mV) | gain, extracted | gain, schematic without wire loads |
+|---|---|---|---|
+| tt | 268.8 | 10.75 | 11.40 |
+| ss_cold | 314.5 | 12.58 | 13.38 |
+| ff_hot | 197.0 | 7.88 | 8.34 |
+
+Hand benches on the extracted netlist (`shaper_step.sp`, +30 mV, 15 fF; `shaper_loop.sp`), with the
+schematic figures of the Results section (estimated wire loads) in brackets:
+
+| corner | gain | settle (ns) | overshoot (%) | unity-gain (MHz) | phase margin (°) |
+|---|---|---|---|---|---|
+| tt | 10.43 (10.54) | 4.60 (4.26) | 4.7 (4.6) | 79.1 (86.5) | 68.6 (68.9) |
+| ss_cold | 11.16 (11.40) | 6.38 (5.96) | 4.7 (4.5) | 57.6 (63.1) | 70.2 (71.0) |
+| ss_hot | 10.16 (10.36) | 5.76 (5.36) | 3.8 (3.6) | 60.3 (66.1) | 72.9 (73.5) |
+| ff_cold | 9.74 (9.73) | 6.14 (5.70) | 5.4 (5.6) | 104.7 (114.3) | 65.8 (65.7) |
+| ff_hot | 8.50 (8.46) | 5.62 (5.20) | 5.7 (5.9) | 110.7 (121.1) | 65.5 (65.2) |
+
+### Planted fault 2
+
+`tests/faults/pair_unit_swapped.patch` draws unit XM1d of the common centroid with the B spec (gate
+VREF, drain xb). XM1 then has 3 units and XM2 5. signoff applies it to a copy, runs `make layout`,
+and lvs fails: XM1 is W = 48 µm in the schematic and 36 µm in the layout, XM2 48 and 60 µm.
+
+### Layout traps
+
+| trap | fix |
+|---|---|
+| The cap_cmim generator raises w and l to its own 2.0 µm minimum | wmin and lmin 1.8 given with the unit |
+| Magic writes rhigh without nSD (7/0) and EXTBlock (111/0), and reads it back as plain poly | each rhigh cell's pSD copied onto both layers in the GDS (KLayout, in the script) |
+| The kit's via drawing procedures read the box in internal units | units set to internal around each call |
+| One generator cell per call, named by a hash of its parameters | each parameter set generated once, then placed with getcell |
+| Minimum metal areas (M1.d to M4.d) at via stacks, short gate stubs, R2's end pads and the 0.4 µm wide XMNCT | pads of 0.4 × 0.4 µm, wider stubs, Metal1 extended below the narrow device |
+| Anchored via coverage (+100) on the 0.4 µm XMNCT grows its Metal1 into the gate pad (M1.b) | full, centred coverage on devices under 1 µm wide |
+| Tcl's expr turns the string "+30" into 30, which dropped the anchor and left the columns open (LVS) | coverage set outside expr |
+| OUT routed across the rows and under Cd's bottom plate: 28 fF, ff_hot block gain 7.40 | Rd and the OUT vertical moved beside XMN3/XMP3: 12.0 fF, gain 7.90 (9.9 fF with the partial Via1) |
+| inm rows of the TopMetal1 grid beside the dummy ring (inm 14.2 fF to VSS) | inner rows only (12.3 fF) |
+
 ## Known limits of this version
 
 - **Overshoot at ff corners.** In range A the overshoot is 10.2–11.4 % at ff_hot and ff_cold. About
@@ -287,5 +396,9 @@ Each deck is `shaper_step.sp` with the corner include replaced by the kit sectio
   tt; that only lowers the mirror's accuracy.
 - **Supply current.** 247.5 µA at tt, 2.5 µA under the budget.
 - **Rd–Cd doublet.** A slow component (about 44 ns) of the same sign as the CSA-slope tail. It was not measured apart from that tail.
-- **Area.** Cd (28 × 28 µm) is the largest device; it can sit over the OTA.
-- **Not yet run.** The extracted view. The crossings table above was run on the previous version.
+- **Area.** 4737 µm² drawn. Cd (28 × 28 µm) lies over the OTA; rows 1 to 3 leave about 25 µm of
+  width free beside them (under Cd), which a second pass could fold in.
+- **Extracted view.** The extracted block settles 0.3–0.4 ns later than the schematic with the
+  estimated wire loads, and its loop crosses 8–10 % lower (see Layout). The channel benches of
+  signoff/kabrel.toml still simulate the schematic, which now has no wire loads at all.
+- **Not yet run.** The crossings table above was run on the previous version.
