@@ -1,18 +1,22 @@
 # kabrel: charge readout channel IP, IHP SG13G2, 1.2 V.
 #   make sim     the frames bench at the typical corner, printing its figures
-#   make check   everything CI runs: own tests, generated-file check, then signoff on the channel
+#   make check   everything CI runs: own tests, generated-file check, the layouts, then signoff on
+#                each configuration in signoff/
 #   make test    the measurement scripts' tests only
-#   make hits    rewrite benches/inc/*_hits.inc from tests/cases/frames_pattern.txt
+#   make hits    rewrite benches/inc/*_hits.inc from the pattern files in tests/cases/
+#   make layout  the drawn blocks' GDS (build/layout/CELL.gds), Magic in batch mode
 #   make pulse-corners, make op-ss-cold, make bench-times   hand runs outside CI (doc/hand-runs.md)
 #   make margin, make offset-200, make crossings               longer runs outside CI (doc/margin.md, doc/crossings.md)
 PYTHON ?= python3
 CONFIG := signoff/kabrel.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := kabrel_shaper
 
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 JOBS ?= 6
 BENCHES := frames pulse noise offset loops startup
 
-.PHONY: sim check test hits signoff pending pulse-corners op-ss-cold bench-times margin offset-200 crossings clean
+.PHONY: sim check test hits signoff pending pulse-corners op-ss-cold bench-times layout margin offset-200 crossings clean
 
 sim:
 	signoff sim $(CONFIG) frames --corner tt
@@ -28,14 +32,28 @@ pending:
 	@echo "== signoff/pending: rows, cells and faults not met or not built yet"
 	@cat signoff/pending
 
+# every configuration in signoff/, each with its run time; the first that fails stops the rest
 signoff:
-	signoff run $(CONFIG)
+	@for c in $(CONFIGS); do s=$$(date +%s); signoff run $$c || exit 1; \
+	  echo "== signoff run $$c: $$(( $$(date +%s) - s )) s"; done
 
 # each part with its run time (CI prints them)
 check:
 	@s=$$(date +%s); $(MAKE) --no-print-directory test; echo "== own tests: $$(( $$(date +%s) - s )) s"
 	@$(MAKE) --no-print-directory pending
-	@s=$$(date +%s); $(MAKE) --no-print-directory signoff; echo "== signoff run $(CONFIG): $$(( $$(date +%s) - s )) s"
+	@s=$$(date +%s); $(MAKE) --no-print-directory layout; echo "== layout: $$(( $$(date +%s) - s )) s"
+	@$(MAKE) --no-print-directory signoff
+
+# the drawn blocks: Magic in batch mode with the kit's magicrc (layout/CELL.tcl)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_DIR := build/layout
+
+layout:
+	@mkdir -p $(LAYOUT_DIR)
+	@for cell in $(DRAWN); do rm -f $(LAYOUT_DIR)/$$cell.gds; \
+	  (cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$$cell.tcl < /dev/null > $$cell.magic.log 2>&1); \
+	  test -s $(LAYOUT_DIR)/$$cell.gds || { tail -20 $(LAYOUT_DIR)/$$cell.magic.log; exit 1; }; \
+	  grep "bbox" $(LAYOUT_DIR)/$$cell.magic.log; done
 
 # the pulse bench at all five corners (range ratio and peak, design review R4)
 pulse-corners:
