@@ -353,6 +353,23 @@ schematic figures of the Results section (estimated wire loads) in brackets:
 | ff_cold | 9.74 (9.73) | 6.14 (5.70) | 5.4 (5.6) | 104.7 (114.3) | 65.8 (65.7) |
 | ff_hot | 8.50 (8.46) | 5.62 (5.20) | 5.7 (5.9) | 110.7 (121.1) | 65.5 (65.2) |
 
+The channel's pulse and loops benches with this extracted netlist in place of the schematic
+(`python3 tools/hand_run.py pulse CORNER FOLDER kabrel_shaper=build/extracted/kabrel_shaper.spice`,
+live bias, CSA and discriminator), with the same benches on the schematic without wire loads
+(`signoff sim signoff/kabrel.toml`, 2026-12-23) in brackets:
+
+| corner | peak A (mV) | B/A | settle A (ns) | settle B (ns) | shaper PM (°) |
+|---|---|---|---|---|---|
+| tt | 229.3 (236.5) | 0.256 (0.257) | 8.07 (4.86) | 5.33 (4.93) | 72.8 (75.2) |
+| ss_cold | 218.5 (228.6) | 0.248 (0.252) | 7.83 (7.29) | 8.45 (8.14) | – (80.0) |
+| ss_hot | 197.1 (205.6) | 0.247 (0.248) | 6.99 (6.52) | 7.39 (6.99) | – (78.5) |
+| ff_cold | 242.5 (246.1) | 0.259 (0.261) | 9.15 (7.90) | 6.28 (3.36) | – (71.1) |
+| ff_hot | 210.8 (212.9) | 0.263 (0.266) | 7.63 (6.57) | 6.36 (4.91) | 65.7 (67.0) |
+
+Every pulse row still holds with the drawn shaper (peak A at least 180 mV, B/A 0.225–0.275, settle
+at most 10 ns), but the range-A settle at ff_cold is 9.15 ns, 0.85 ns inside the row. At tt the
+range-A overshoot is 5.0 %, at the edge of the band, so the settle is the end of the overshoot hump.
+
 ### Planted fault 2
 
 `tests/faults/pair_unit_swapped.patch` draws unit XM1d of the common centroid with the B spec (gate
