@@ -297,7 +297,7 @@ From the bottom up:
 
 ### Checks
 
-`signoff run signoff/kabrel_shaper.toml` (kind analog, corners tt, ss_cold and ff_hot), 2026-12-23:
+`signoff run signoff/kabrel_shaper.toml` (kind analog, corners tt, ss_cold and ff_hot), 2026-12-23 02:29 UTC:
 
 | check | result |
 |---|---|
