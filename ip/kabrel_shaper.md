@@ -369,6 +369,8 @@ live bias, CSA and discriminator), with the same benches on the schematic withou
 Every pulse row still holds with the drawn shaper (peak A at least 180 mV, B/A 0.225–0.275, settle
 at most 10 ns), but the range-A settle at ff_cold is 9.15 ns, 0.85 ns inside the row. At tt the
 range-A overshoot is 5.0 %, at the edge of the band, so the settle is the end of the overshoot hump.
+The frames bench with the extracted shaper gives 0 wrong frames at ff_cold and at ss_hot (hand
+runs, the other corners not run).
 
 ### Planted fault 2
 
