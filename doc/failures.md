@@ -109,6 +109,25 @@ on 2026-12-22 and 2026-12-23 at the corner named.
 18. Tail 170-180 uA from the same fold sources (cascode current down to 15-20 uA): ff overshoot rose (range B 6.3% at ff_hot) and the ss_hot peak came later. Cause: the higher gm*Rd weakens the loss damping, and the thin cascode current slows the fold node. Fix: kept 160 uA.
 19. R2 l 62 um with C1/C2 38 (before the CSA update): ENC 80.6 e- at ff_hot, over the row. Cause: a shorter tauHP widens the band over the CSA's series noise. Fix: with the lower-noise CSA, ENC at ff_hot is 72.2 e- with tauHP 0.87 ns; this has to be rechecked whenever the CSA's noise changes.
 
+## kabrel_shaper layout
+
+1. OUT routed across the rows and under Cd's bottom plate: 28 fF on OUT, block gain 7.40 at ff_hot
+   (the project row is 7). Fix: Rd and OUT beside XMN3/XMP3, 12 fF on OUT, gain 7.9.
+2. Full Metal2 finger columns loaded the fold node xa with 49 fF. Fix: Via1 on the track end of
+   each column only, xa and xb on separate tracks (33.8 fF).
+3. The xb vertical beside IB's coupled 3.1 fF between them; moved apart.
+4. The inm rows of the top-plate grid beside the dummy ring gave 14.2 fF to VSS; inner rows only
+   give 12.3 fF.
+5. Generator and tool traps: the cap_cmim generator raises w and l to 2.0 um unless given its
+   minimum (wmin, lmin 1.8); Magic writes rhigh without nSD and EXTBlock and does not read it back
+   as a resistor (the script copies pSD onto both in the GDS); the kit's via procedures read the
+   box in internal units; minimum-area pads at via stacks; Tcl's expr turned the string "+30" into
+   30 and dropped a via anchor (LVS failed until it was set outside expr).
+6. With the extracted shaper in the channel the range-A settle rose from 7.9 to 9.15 ns at ff_cold
+   and from 4.9 to 8.1 ns at tt (overshoot 5.0%, just past the band), from the fold and tail
+   nodes' wiring (34 to 41 fF each against 2 fF estimated). The rows still hold; the margin at
+   ff_cold is thin.
+
 ## kabrel_disc and kabrel_bias
 
 1. disc hysteresis only 6-7 mV with alpha = W_MX/W_MD = 1.35 (expected ~20 mV from 2*n*U_T*ln(alpha)). Cause: DIBL of the
