@@ -263,6 +263,14 @@ class Benches(unittest.TestCase):
         self.assertAlmostEqual(fig["least_excursion_mv"], 120, delta=1.0)
         self.assertAlmostEqual(fig["latest_fall_ns"], 12.0, delta=0.06)
 
+    def test_frames_without_any_edge(self):
+        # no DOUT edge at all: the missed hits are counted, and no fall time is made up
+        lead, counted = [1, 0], [0, 1, 1, 0]
+        table = self.frames_table([2.5 * NS], depths={3: 0.150, 4: 0.120})
+        fig = post_frames.frames_figures(table, lead, counted)
+        self.assertEqual(fig["wrong_frames"], 2)
+        self.assertIsNone(fig["latest_fall_ns"])
+
     def test_edge_that_never_falls(self):
         t = grid(40 * NS, 0.1 * NS)
         v = [1.2 if x > 21 * NS else 0.0 for x in t]

@@ -87,6 +87,8 @@ def main(argv):
     for c in corners:
         table = km.read_table(os.path.join(done[(c, "frames")], "frames.dat"))
         fig = post_frames.frames_figures(table, leadin, frames)
+        if fig["latest_fall_ns"] is None:
+            raise km.MeasureError(f"no DOUT edge rises in the margin frames at {c}")
         noise_dir = done[(c, "noise")]
         noise = post_noise.noise_figures(km.read_table(os.path.join(noise_dir, "noise_tran.dat")),
                                          km.read_table(os.path.join(noise_dir, "noise_spec.dat")))

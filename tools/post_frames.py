@@ -33,13 +33,11 @@ def frames_figures(table, leadin, counted):
     if not hit_depth or not empty_depth:
         raise km.MeasureError("the counted pattern needs hit frames and empty frames")
     fall = km.latest_fall(t, dout, vdd / 2, tframe, first, len(counted))
-    if fall is None:
-        raise km.MeasureError("no DOUT edge rises in the counted frames")
     return {
         "excursions_mv": [1e3 * d for d in depth],
         "least_excursion_mv": 1e3 * min(hit_depth),
         "empty_excursion_mv": 1e3 * max(empty_depth),
-        "latest_fall_ns": 1e9 * fall,
+        "latest_fall_ns": None if fall is None else 1e9 * fall,
         "wrong_frames": km.wrong_frames(counts, counted),
         "power_mw": 1e3 * km.mean_over(t, supply, start, stop),
         "csa_shift_mv": 1e3 * (km.mean_over(t, csa, start, stop) - rest),
@@ -58,6 +56,10 @@ def main():
     print("counted pattern: " + " ".join(map(str, pattern["counted"])))
     for name in ("wrong_frames", "power_mw", "csa_shift_mv", "least_excursion_mv", "empty_excursion_mv",
                  "latest_fall_ns", "leadin_wrong_frames", "counted_edges"):
+        if figures[name] is None:
+            # no edge rose: wrong_frames counts the missed hits, and the latest_fall row gets no value
+            print(f"{name} not measured: no DOUT edge rises in the counted frames")
+            continue
         km.emit(name, figures[name])
 
 
