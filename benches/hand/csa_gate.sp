@@ -29,11 +29,15 @@ let rg = 1/(@n.xa.xrg.nsg13_lv_nmos[gds] + @n.xa.xrg2.nsg13_lv_nmos[gds])/1e6
 echo "gate.rg_mohm = $&rg"
 ac lin 3 1e6 1e8
 let k = abs(v(xa.vgc))
-echo "gate.k_1mhz = $&k[0]"
-echo "gate.k_100mhz = $&k[2]"
 let cg = abs(imag(i(vcu)))/(2*pi*frequency)*1e15
-echo "gate.cg_ff = $&cg[0]"
 let load = cg*(1 - k)
-echo "gate.fb_load_100mhz_ff = $&load[2]"
+let k1 = k[0]
+let k100 = k[2]
+let cg1 = cg[0]
+let load100 = load[2]
+echo "gate.k_1mhz = $&k1"
+echo "gate.k_100mhz = $&k100"
+echo "gate.cg_ff = $&cg1"
+echo "gate.fb_load_100mhz_ff = $&load100"
 .endc
 .end

@@ -3,7 +3,9 @@
 First stage of the kabrel readout channel (IHP SG13G2, 1.2 V, 1.08–1.32 V, 0–85 °C).
 It integrates the charge that a pixel hit pulls out of IN on a switchable feedback
 capacitor C_F. The channel collects electrons, so a hit makes LOOP, FB and OUT rise by
-Q/C_F (about 31 mV for 1000 e- in range A). A long PMOS R_F discharges C_F.
+Q/C_F (about 31 mV for 1000 e- in range A). A long PMOS R_F discharges C_F. Its gate
+follows FB through a capacitor and returns slowly to its bias, so that the discharge current
+follows the recent hit history much less than a plain weak-inversion R_F would.
 
 Netlist: `ip/kabrel_csa.spice` (hand-written SPICE, kit devices only).
 
@@ -35,7 +37,8 @@ Netlist: `ip/kabrel_csa.spice` (hand-written SPICE, kit devices only).
             M2   MGB ---> vc3 (gain boost,       +-- C_F unit 1 --+-- IN
       (sink 112 uA,        20 uA: X ~0.3 V)      +-- TG 3u/6u --fs-- 3 units --+-- IN
        filtered mirror)                          +-- TG 4u/8u --fc-- XCC ~100 fF -- VSS  (range B only)
-                                                 +-- R_F (PMOS, source FB, drain IN)
+                                                 +-- R_F (XRF + XRFD, PMOS, source FB, drain IN)
+                                                 +-- XCG ~40 fF -- vgc (R_F's gate) -- pseudo-resistor -- vgf
 ```
 
 * Folded cascode with PMOS input: M1 (30 µm / 0.13 µm, ~101 µA) works into the fold
@@ -76,15 +79,39 @@ Netlist: `ip/kabrel_csa.spice` (hand-written SPICE, kit devices only).
   channel noise).
 * Range-B compensation: range B has a 4× larger feedback factor, so its loop would cross
   at ~480 MHz with 45° margin once the switch is small. A second small TG (4 µm / 8 µm)
-  puts XCC (~100 fF cmim, node fc) on FB in range B only; the TG's on-resistance and XCC
-  form a lead-lag load. Range B then crosses at 180–340 MHz with 68–76° margin, and its
-  ballistic deficit matches range A's, which brings the channel's range ratio to 0.243–0.265.
+  puts XCC (~125 fF cmim, node fc) on FB in range B only; the TG's on-resistance and XCC
+  form a lead-lag load. Range B then crosses at 159–320 MHz with 72–81° margin (block
+  bench), and its ballistic deficit matches range A's, which brings the channel's range ratio
+  to 0.242–0.263. XCC grew from 100 fF when the R_F gate network's ~2.2 fF on FB slowed
+  range A (ff_hot ratio 0.269 with 100 fF).
   In range A, fc is held at vr like fs. XCC must not sit on fs: there it shunts the spare
   units' feedback through the switch resistance and raised the channel ratio to 0.32.
-* R_F: PMOS 0.2 µm / 2 µm in weak inversion. FB is its source when it discharges a hit;
-  its well sits on vr, so no junction is drawn between IN and FB. Its gate vgf comes
-  from a 200× wider replica (XRFR, ~40–150 nA). The replica's source is vr, the output of an
-  IN replica (XM1R, a diode at 1/3 of M1's density, so that it offsets M1's DIBL).
+* R_F: XRF, PMOS 0.2 µm / 2 µm in weak inversion, in series with XRFD (0.6 µm / 0.3 µm,
+  20 times XRF's W/L, gate on the static vgf) on the IN side. FB is XRF's source when it
+  discharges a hit; the wells sit on vr, so no junction is drawn between IN and FB. The gate
+  bias vgf comes from a 170× wider replica (XRFR, ~40–150 nA). The replica's source is vr, the
+  output of an IN replica (XM1R, a diode at 1/3 of M1's density, so that it offsets M1's DIBL).
+  At DC the gate sits at vgf, and R_F carries the mean hit current with the same exponential
+  I–V as a plain weak-inversion R_F (the pile-up shift of the integration notes).
+* R_F gate coupling: at 30 % occupancy R_F carries the mean hit current (4.8 nA). A
+  weak-inversion device with a fixed gate and its source on FB has an incremental resistance of
+  U_T/I there, whatever its size, so the CSA level discharged with ~35 ns and the discharge
+  current (which the shaper turns into a baseline shift of C1·R2·I/C_F) followed every burst:
+  four hits in a row raised it about fourfold. XCG (~40 fF) makes XRF's gate vgc follow FB with
+  k ≈ 0.92–0.95, so a fast change of the level changes R_F's current by exp((1 − k/n)·ΔV/U_T)
+  instead of exp(ΔV/U_T). The incremental discharge at the operating point is two to three
+  times slower (table below), while the DC I–V, and so the mean shift, is unchanged.
+* The gate returns to vgf through XRG ∥ XRG2 (NMOS 0.15 µm / 2 µm). Each has its gate one PMOS
+  follower Vsg above one end (XRGF on vgc, XRGF2 on vgf, ~0.5 nA each from XPBD/XRGM), so the
+  pair conducts more as vgc and vgf part in either direction and never slews. A plain
+  weak-inversion device with a fixed gate saturates at its bias current once vgc is ~100 mV
+  away: the gate then lagged FB by a few microseconds at the start of a hit pattern and the CSA
+  output ran to its rail. The return is 23 MΩ at ss_hot and 1.4 MΩ at ff_cold, so the gate
+  time constant (~1 µs to ~60 ns) is longest at the slow corners, where the margin is short
+  and the CSA has the most headroom above its pile-up level.
+* The gate network loads FB with its own ~3 fF (vgc's capacitance in series with XCG). XRF's
+  gate–drain capacitance would couple the moving gate into IN (0.16 fF of IN–FB stray at
+  ff_cold, 3 % of C_F, when XRF's drain was on IN); XRFD keeps IN on a device with a static gate.
 * Bias: all currents come from IB (NMOS diode XMB0). The M2 and M4 gates are fed through
   rhigh + cmim filters (~400 kΩ / 210 fF, ~2 MHz), because the diodes' noise would
   otherwise enter X multiplied by the 12:1 mirror. A second diode in weak inversion (XMBW)
@@ -100,71 +127,93 @@ The reason for each device's size is given in the comment beside it in the netli
 
 ## Figures
 
-Hand benches in `benches/hand/`, run by `python3 tools/hand_deck.py benches/hand/DECK.sp CORNER FOLDER` (it makes the deck's relative includes absolute, swaps corner_tt.inc for the corner's header, copies benches/hand/spiceinit to FOLDER/.spiceinit and runs ngspice in FOLDER). Date of all runs: 2026-12-22 (23:37), ngspice 45, transistor level,
+Hand benches in `benches/hand/`, run by `python3 tools/hand_deck.py benches/hand/DECK.sp CORNER FOLDER` (it makes the deck's relative includes absolute, swaps corner_tt.inc for the corner's header, copies benches/hand/spiceinit to FOLDER/.spiceinit and runs ngspice in FOLDER). Date of all runs: 2026-12-23 (02:58 UTC), ngspice 45, transistor level,
 no extraction. IB = 10 µA from an ideal source at every corner in these block benches.
 
 | what | tt | ss_cold | ss_hot | ff_cold | ff_hot | spec | bench |
 |---|---|---|---|---|---|---|---|
-| OUT step, range A, 1000 e- (mV) | 25.3 | 23.2 | 22.8 | 28.0 | 27.5 | — | csa_step.sp |
-| LOOP step, range A (mV) | 30.7 | 28.2 | 28.2 | 33.6 | 33.4 | ~Q/C_F | csa_step.sp |
-| OUT step, range B (mV) | 6.39 | 5.80 | 5.73 | 7.11 | 7.02 | — | csa_step.sp |
-| step ratio B/A | 0.252 | 0.250 | 0.251 | 0.254 | 0.255 | 0.225–0.275 | csa_step.sp |
-| OUT 10–90 % rise, range A (ns; input pulse 1.8 ns) | 1.95 | 1.88 | 2.04 | 1.94 | 2.19 | — | csa_step.sp |
+| OUT step, range A, 1000 e- (mV) | 25.2 | 23.1 | 22.8 | 27.4 | 27.1 | — | csa_step.sp |
+| LOOP step, range A (mV) | 30.5 | 28.1 | 28.1 | 32.9 | 32.8 | ~Q/C_F | csa_step.sp |
+| OUT step, range B (mV) | 6.38 | 5.76 | 5.70 | 7.06 | 6.98 | — | csa_step.sp |
+| step ratio B/A | 0.253 | 0.249 | 0.251 | 0.258 | 0.258 | 0.225–0.275 | csa_step.sp |
+| OUT 10–90 % rise, range A (ns; input pulse 1.8 ns) | 1.99 | 1.91 | 2.07 | 1.98 | 2.22 | — | csa_step.sp |
 | LOOP DC (V) | 0.731 | 0.511 | 0.568 | 0.908 | 0.973 | — | csa_step.sp |
 | OUT DC (V) | 0.404 | 0.162 | 0.259 | 0.582 | 0.682 | — | csa_step.sp |
-| amplifier gain A0 = v(loop)/v(in), 10 kHz | 1479 | 1709 | 1411 | 1319 | 842 | ≥300 (≥600 ss_cold) | csa_loop.sp |
-| loop unity-gain freq., range A (MHz) | 176 | 196 | 164 | 173 | 136 | — | csa_loop.sp |
-| closed-loop time constant, range A = 1/(2π f_u) (ns) | 0.90 | 0.81 | 0.97 | 0.92 | 1.17 | ≤0.25 (≤0.5) | csa_loop.sp |
-| phase margin, range A (deg) | 72.0 | 70.2 | 69.9 | 74.1 | 73.4 | ≥45 (aim 60) | csa_loop.sp |
-| loop unity-gain freq., range B (MHz) | 218 | 325 | 214 | 223 | 178 | — | csa_loop.sp |
-| phase margin, range B (deg) | 73.6 | 68.7 | 75.8 | 74.1 | 71.9 | ≥45 (aim 60) | csa_loop.sp |
-| R_F small-signal at rest (MΩ) | 163 | 800 | 530 | 27.6 | 36.6 | — | csa_rf.sp |
-| tau_F = R_F × C_F unit at the corner (ns) | 838 | 4507 | 2988 | 129 | 171 | ≥100 | csa_rf.sp |
-| FB − IN shift carrying 4.8 nA (mV) | 95 | 127 | 145 | 49 | 64 | ≤150 | csa_rf.sp |
-| R_F current at FB − IN = 150 mV (nA) | 23.4 | 10.4 | 5.5 | 75.3 | 40.2 | — | csa_rf.sp |
-| IN–FB capacitance beyond C_F, range A (fF) | −0.009 | −0.000 | −0.001 | −0.054 | −0.042 | \|·\| ≤ 0.1 | csa_stray.sp |
-| range-B IN–FB capacitance / unit | 3.997 | 3.923 | 3.983 | 3.988 | 3.990 | 4 | csa_stray.sp |
-| ENC, CSA alone behind an ideal CR-RC (1.6 / 0.9 ns) (e- rms) | 62.3 | 59.3 | 70.1 | 58.8 | 71.6 | channel ≤80 (CSA target ≤55 tt) | csa_noise.sp |
+| amplifier gain A0 = v(loop)/v(in), 10 kHz | 1479 | 1708 | 1411 | 1319 | 842 | ≥300 (≥600 ss_cold) | csa_loop.sp |
+| loop unity-gain freq., range A (MHz) | 172 | 191 | 159 | 170 | 134 | — | csa_loop.sp |
+| phase margin, range A (deg) | 72.8 | 71.0 | 70.7 | 75.1 | 74.0 | ≥45 (aim 60) | csa_loop.sp |
+| loop unity-gain freq., range B (MHz) | 193 | 320 | 193 | 199 | 159 | — | csa_loop.sp |
+| phase margin, range B (deg) | 76.9 | 72.0 | 81.3 | 76.7 | 74.5 | ≥45 (aim 60) | csa_loop.sp |
+| R_F small-signal at rest (MΩ) | 155 | 745 | 488 | 29.5 | 36.1 | — | csa_rf.sp |
+| tau_F = R_F × C_F unit at the corner, at rest (ns) | 800 | 4200 | 2750 | 137 | 169 | ≥100 | csa_rf.sp |
+| FB − IN shift carrying 4.8 nA (mV) | 95 | 126 | 142 | 51 | 64 | ≤150 | csa_rf.sp |
+| R_F current at FB − IN = 150 mV (nA) | 23.1 | 10.7 | 5.9 | 66.8 | 38.7 | — | csa_rf.sp |
+| incremental discharge at 4.8 nA: 1/e of a 200 e- step (ns) | 70 | 85 | 124 | 36 | 56 | — | csa_tauinc.sp |
+| the same with the previous fixed-gate R_F (ns) | 27.5 | 28.5 | 36.8 | 19.6 | 25.7 | — | csa_tauinc.sp |
+| R_F gate return XRG ∥ XRG2 at rest (MΩ) | 5.1 | 7.8 | 22.7 | 1.4 | 5.2 | — | csa_gate.sp |
+| share of FB on R_F's gate, 1 MHz / 100 MHz | 0.77 / 0.94 | 0.87 / 0.95 | 0.94 / 0.95 | 0.33 / 0.93 | 0.74 / 0.94 | — | csa_gate.sp |
+| load of the gate network on FB, 100 MHz (fF) | 2.2 | 2.2 | 2.2 | 2.5 | 2.2 | — | csa_gate.sp |
+| IN–FB capacitance beyond C_F, range A (fF) | 0.005 | 0.004 | 0.005 | 0.012 | 0.014 | \|·\| ≤ 0.1 | csa_stray.sp |
+| range-B IN–FB capacitance / unit | 3.999 | 3.923 | 3.984 | 4.002 | 4.002 | 4 | csa_stray.sp |
+| ENC, CSA alone behind an ideal CR-RC (1.6 / 0.9 ns) (e- rms) | 62.8 | 59.3 | 70.3 | 59.7 | 73.1 | channel ≤80 (CSA target ≤55 tt) | csa_noise.sp |
 | supply current from VDD, block only (µA) | 187 | 173 | 177 | 198 | 197 | ≤200 at tt | csa_op.sp |
 
 The supply current is the VDD current printed by csa_op.sp minus the bench's 10 µA IB
 source. In the channel the bias block delivers 6.3 µA (ss_cold) to 19.4 µA (ff_hot), and
 the CSA's currents scale with it. The phase margins come from Tian's method with the loop
 broken between LOOP and FB (two excitation copies in one AC run; 50 fF detector on IN,
-100 fF on OUT). R_F's I-V keeps the expansive shape of the previous release (conduction
-grows with the pile-up shift, so the mean signal current is carried with a bounded shift).
+100 fF on OUT). csa_rf.sp takes R_F's DC I–V, where the gate sits at vgf, so its rows describe
+the mean pile-up shift and the discharge at rest. csa_tauinc.sp holds the closed-loop CSA at
+the 30 % operating point with a 4.8 nA sink on IN and gives a 200 e- step (32 aC); the decay is
+not a single exponential, because the gate's return adds a slower part of small amplitude.
+The fast part is set by the share of FB on the gate; at the fast corners the return is short
+(1.4 MΩ at ff_cold), so the gate lets go of FB after ~60 ns and the gain is smallest there.
 
-### Channel figures with this CSA (hand runs, 2026-12-22, 23:40)
+### Channel figures with this CSA (signoff sim, 2026-12-23)
 
-Command: `python3 tools/hand_run.py <bench> <corner> <folder> kabrel_csa=<netlist>`, with the
-live ip/ files of the other three blocks (shaper 23:35, disc 22:58, bias 21:05). "before" is
-the 22:46 CSA netlist run against the same three files, so the difference is the CSA's alone.
+Command: `signoff sim signoff/kabrel.toml frames pulse noise loops startup --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` (02:46 UTC), schematic of the four blocks. "before" is
+the previous CSA (commit 2d56671) against the same other three blocks, from `signoff sim`
+frames and pulse runs (tt, ss_cold, ff_cold, ss_hot frames) and hand runs (ff_hot) of
+01:32–01:51 UTC the same day.
 
 | channel figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | before (tt / ss_cold / ss_hot / ff_cold / ff_hot) | row |
 |---|---|---|---|---|---|---|---|
-| range-A shaper peak (mV) | 229.7 | 220.8 | 199.0 | 240.4 | 208.0 | 215.0 / 199.7 / 180.7 / 232.0 / 200.5 | ≥180 |
-| range-B shaper peak (mV) | 59.2 | 55.2 | 48.7 | 63.0 | 55.4 | 54.7 / 49.7 / 44.5 / 59.4 / 52.5 | — |
-| range ratio B/A | 0.258 | 0.250 | 0.245 | 0.262 | 0.266 | 0.255 / 0.249 / 0.246 / 0.256 / 0.262 | 0.225–0.275 |
-| recovery, range A (ns) | 7.92 | 7.22 | 6.72 | 8.34 | 7.06 | 5.72 / 9.15 / 8.29 / 9.14 / 7.03 | ≤10 (target 8.5) |
-| recovery, range B (ns) | 4.90 | 7.86 | 6.83 | 6.06 | 5.87 | 6.01 / 9.97 / 8.43 / 3.96 / 3.54 | ≤10 (target 8.5) |
-| CSA step at OUT, range A (mV) | 25.2 | 23.0 | 22.6 | 27.5 | 27.3 | 25.9 / 22.9 / 22.7 / 28.0 / 27.9 | — |
-| ENC, range A (e- rms, noise bench) | 58.2 | 51.9 | — | — | 71.9 | — / — / — / — / 80.8 | ≤80 (stretch 60) |
-| CSA A0 (loops bench) | 1377 | 1587 | — | — | 730 | — | ≥300 (aim ≥600 ss_cold) |
-| CSA loop f_u A (MHz) / PM (deg) | 170 / 74.3 | 146 / 72.8 | — | — | 189 / 74.0 | — | PM ≥45 (aim 60) |
-| CSA loop f_u B (MHz) / PM (deg) | 216 / 74.6 | 251 / 69.0 | — | — | 261 / 70.8 | — | PM ≥45 (aim 60) |
-| frames: wrong frames (lead-in wrong) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | — | 0 |
-| CSA pile-up shift, frames bench (mV) | 88 | 114 | 130 | 48 | 63 | — | ≤150 |
-| startup: wrong frames | 0 | 0 | 0 | 0 | 0 | — / 0 / — / — / — | 0 |
-| channel power, frames bench (mW) | 0.658 | 0.343 | 0.563 | 0.928 | 1.432 | 0.62 at tt | ≤1.4 at tt |
+| least hit excursion, 28 counted frames (mV) | 174.6 | 154.7 | 147.8 | 187.1 | 170.1 | 166.2 / 132.1 / 131.4 / 194.5 / 172.7 | — |
+| CSA pile-up shift, frames bench (mV) | 99.9 | 130.7 | 146.2 | 56.5 | 71.9 | 90.4 / 116.0 / 133.0 / 50.0 / 65.6 | ≤150 |
+| latest DOUT fall (ns) | 9.07 | 11.21 | 10.09 | 7.78 | 7.25 | 9.10 / 11.24 / 10.09 / 7.76 / 7.29 | — |
+| wrong frames (lead-in wrong) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 at every corner | 0 |
+| range-A shaper peak (mV) | 229.2 | 221.7 | 199.7 | 235.7 | 205.9 | 232.0 / 223.4 / — / 242.5 / 210.2 | ≥180 |
+| range ratio B/A | 0.253 | 0.245 | 0.242 | 0.260 | 0.263 | 0.256 / 0.250 / — / 0.260 / 0.265 | 0.225–0.275 |
+| recovery, range A / B (ns) | 4.93 / 4.99 | 7.31 / 8.29 | 6.49 / 7.06 | 6.92 / 3.48 | 6.51 / 5.76 | — | ≤10 |
+| ENC, range A (e- rms, noise bench) | 59.7 | 53.6 | 59.1 | 62.1 | 72.1 | 58.9 at tt, 70.6 at ff_hot | ≤80 (stretch 60) |
+| CSA A0 (loops bench) | 1383 | 1606 | 1247 | 1282 | 730 | — | ≥300 |
+| CSA loop f_u A (MHz) / PM (deg) | 165 / 75.0 | 142 / 73.6 | 157 / 72.9 | 182 / 76.6 | 185 / 74.5 | — | PM ≥45 (aim 60) |
+| CSA loop f_u B (MHz) / PM (deg) | 191 / 77.7 | 248 / 72.0 | 193 / 82.2 | 221 / 77.3 | 233 / 73.6 | — | PM ≥45 (aim 60) |
+| startup: wrong frames | 0 | 0 | 0 | 0 | 0 | — | 0 |
+| channel power, frames bench (mW) | 0.665 | 0.352 | 0.571 | 0.937 | 1.437 | 0.665 at tt | ≤1.4 at tt |
 
-The slow component of the CSA output is smaller: at ss_cold in the channel OUT reaches 95 %
-of its final value 5 ns after the hit and creeps by 5 % of its step over the next 9 ns
-(before: 87 %, then +13 %); LOOP itself is flat from 4 ns on. With this CSA every recovery
-is within 8.5 ns (worst 8.34 ns, ff_cold, A; before 9.97 ns, ss_cold, B). At tt, range A
-recovers later than before (7.92 against 5.72 ns): the creep used to cancel part of the
-shaper's own overshoot. The same runs with the 22:51 shaper gave recoveries of 7.3–9.6 ns (A)
-and 5.4–8.4 ns (B), and ENC 56.0 / 50.2 / 69.0 e- at tt / ss_cold / ff_hot (before: 59.1 /
-53.0 / 78.2). The ss_cold startup bench now has no wrong frame with either CSA.
+### Error-rate margin (margin run, 2026-12-23)
+
+Command: `python3 tools/margin.py tt ss_hot -j 2` and `python3 tools/margin.py ss_cold ff_cold
+ff_hot -j 2` (02:54 and 02:58 UTC): 300 seeded frames at 30 % occupancy after a 120-frame
+lead-in, the noise bench for σ_noise and 30 mismatch seeds of the offset bench per corner.
+margin.py stops at ss_cold, because DOUT's last edge (a hit 6 ns into the last frame) falls
+after the end of the frames bench's record; the ss_cold row was computed from the same run
+folders by the same functions with that one unfinished edge left out. "before" is the previous
+CSA, run the same way at 02:30 and 02:39 UTC.
+
+| corner | least hit excursion (mV) | 1 % / median hit excursion (mV) | deepest empty frame (mV) | errors per frame, offset toward / away (ppm) | before: least (mV), errors toward / away (ppm) |
+|---|---|---|---|---|---|
+| tt | 169.1 | 170.5 / 199.5 | 9.4 | 3.8e-5 / 0.045 | 159.7, 0.0011 / 0.93 |
+| ss_cold | 159.4 | 159.6 / 183.8 | 92.3 | 1.0e4 / 578 | 122.3, 8.2e3 / 1.1e3 |
+| ss_hot | 149.2 | 151.4 / 168.3 | 49.2 | 1.9 / 2.8 | 122.4, 9.3 / 805 |
+| ff_cold | 173.4 | 181.1 / 214.9 | −1.9 | 8.5e-5 / 0.050 | 191.7, 4.1e-6 / 4.0e-4 |
+| ff_hot | 162.4 | 163.4 / 187.0 | −1.2 | 0.015 / 3.2 | 168.9, 0.001 / 0.75 |
+
+At ss_cold the estimate is set by the empty frames: a hit late in a frame still holds sh_out
+92 mV below VREF in the next frame (the shaper's pulse outlasts the 10 ns frame there, review
+F2). With the previous CSA the deepest empty frame was 89.3 mV.
 
 ### Operating point at ss_cold (1.08 V, 0 °C, wcs), at rest, range A, IB = 10 µA
 
@@ -188,6 +237,10 @@ X 0.338, vr 0.563, vgf (R_F gate) 0.259, vc3 0.813 V.
 | XM1R / XM1RS | IN replica / sink | 3.3 | 0.395 / 0.458 |
 | XRFR / XRFS | R_F replica / sink | 0.06 | 0.211 / 0.155 |
 
+The main devices are unchanged by the R_F gate network (re-run 2026-12-23, 02:58 UTC: M3
+51.7 mV, MFS 57 mV). The gate network itself draws 73 nA in XPBD and 0.54 nA in each follower
+source (XRGM keeps 0.47 V above its Vdsat); vgc rests at vgf (0.255 V), ng at 0.513 V.
+
 Smallest margins: M3 51 mV, MFS 57 mV. In the channel at ss_cold the bias block gives
 6.3 µA, and the margins there are M3 104 mV and MFS 97 mV. With the 4.8 nA pile-up current
 LOOP rises by ~130 mV and M3's margin grows by as much. The fold sink M2 is the tight device
@@ -202,31 +255,44 @@ X 0.24 V) it is in triode by 57 mV (75 mV before); A0 there is 730 (channel) / 8
   must see only the FB connection and its wiring, because every fF there costs about 2 %
   of the range-A loop bandwidth.
   IB must stay below about VDD − 0.2 V at the bias block's output (XMB0 Vgs 0.45–0.50 V).
-* Pile-up: with 30 % occupancy the CSA baseline (LOOP/OUT) rises by 48–131 mV in the channel
-  (49–145 mV block bench), depending on the corner. The shaper sees this shift only as a slow step.
+* Pile-up: with 30 % occupancy the CSA baseline (LOOP/OUT) rises by 51–142 mV (block bench,
+  R_F's DC I–V), depending on the corner. On the frames bench's denser counted frames (46 %)
+  the mean level is 57–146 mV above rest: with the slower incremental discharge the level takes
+  up more of a short excess of hits before R_F's current follows. The shaper sees the level
+  only through its slope.
 * Layout: XCC's bottom plate goes to VSS and its top plate to fc; the C_F units keep their
   top plates on IN. The bottom-plate parasitics of the C_F units land on FB/LOOP and are
-  not in the kit model; keep them and the FB route short.
+  not in the kit model; keep them and the FB route short. XCG has its top plate on FB and its
+  bottom plate on vgc; vgc is a high-impedance node (MΩ) that must be kept short, shielded from
+  IN, and free of any other coupling: every 0.1 fF from vgc to IN is 2 % of C_F in range A.
 
 ## Open items (this release)
 
-* The closed-loop time constant in range A is 0.76–1.08 ns (block bench), against the
+* The closed-loop time constant in range A is 0.83–1.19 ns (block bench), against the
   0.25 ns target and the 0.5 ns floor. The next pole is the fold node X (M1 drain, three
   M2 drains, M3 source, MGB gate, ~75 fF) with M3 at 10 µA: faster loops lose range-A phase
   margin below 60°. The 25 µA follower cost ~15 % of f_u (its gate on LOOP).
-* ENC at ff_hot is 71.9 e- in the channel with the 23:35 shaper (69.0 with the 22:51 one;
-  target ≤65, stretch 60); M1 alone is half of the
-  noise power there, the booster and its load 18 %, the fold sink 17 %. The booster's level
+* Error-rate margin: the least hit excursion over the 300 margin frames is 149.2 mV at ss_hot
+  against a budget of about 155 mV (90 mV + 8.5 mV half hysteresis + 3σ_offset 9.6 mV +
+  4σ_noise 47 mV); the Gaussian estimate there is 2.8 ppm with the offset away from VTH. The
+  pile-up shift at ss_hot (146 mV on the frames bench, row 150) bounds how slow the
+  discharge may be made. Tried and dropped: R_F's well coupled to OUT as well as its gate
+  (+5 mV at ss_hot, but a 164 mV shift), and R_F's well on FB (DC shift 165 mV at ss_hot, 0.21 fF
+  IN–FB stray). What would widen the window: an IN replica that tracks IN over process
+  (vr − IN is 10 mV at ff_cold and 48 mV at ss_hot; a different density moves every corner alike),
+  so that R_F's corner spread, now set against tau_F ≥ 100 ns at ff_cold, shrinks.
+* At ss_cold the error estimate (578 ppm away, 1.0e4 ppm toward VTH) comes from empty frames
+  after a late hit (the shaper's pulse outlasts the frame, review F2), not from the pile-up.
+* ENC at ff_hot is 72.1 e- in the channel (70.6 before the R_F gate network; XRFD's gate on IN
+  and the network cost about 1 e-; a 0.3 µm / 0.15 µm XRFD cost less but weakened R_F at
+  ss_hot to a 150.2 mV shift). Target ≤65, stretch 60. M1 alone is half of the noise power
+  there, the booster and its load 18 %, the fold sink 17 %. The booster's level
   (X = Vgs of MGB) does not track the fold sink's Vdsat: at ff_hot M2 is still in triode
   and X's conductance multiplies the booster noise. A booster whose level follows M2
   (a triode replica of M2 in its source, or a level-shifted input) is the next step.
-* Channel recovery is within 8.5 ns with the 23:35 shaper; with the 22:51 shaper it was
-  9.19 ns at tt and 9.61 ns at ff_cold in range A. Both came from the shaper's tail (its
-  own ~5 % overshoot at tt) plus, at ff_cold, R_F's discharge of the CSA output
-  (~0.3 mV/ns at ff_cold, where R_F conducts 14–40× more than at ss_hot). A 250× R_F
-  replica gave 8.65 / 8.93 ns but 154 mV pile-up at ss_hot (block bench, row 150). The
-  spread of R_F over the corners comes from the replica current (it follows IB, 6.3–19.4 µA)
-  and from the IN replica's offset (vr − IN is 16 mV at ff_cold, 50 mV at ss_hot).
+* Channel recovery is 4.9–8.3 ns at every corner and range. The spread of R_F over the
+  corners comes from the replica current (it follows IB, 6.3–19.4 µA) and from the IN
+  replica's offset.
 * A residual slow component remains on OUT (5 % of the step over ~9 ns at ss_cold in the
   channel): the shaper's C1 current through the follower's output resistance (~2.8 kΩ at
   ss_cold). A 30 µA follower gives 7.7 / 8.1 ns recovery at ss_cold, but raised the ff_hot
