@@ -98,18 +98,18 @@ Netlist: `ip/kabrel_csa.spice` (hand-written SPICE, kit devices only).
   U_T/I there, whatever its size, so the CSA level discharged with ~35 ns and the discharge
   current (which the shaper turns into a baseline shift of C1·R2·I/C_F) followed every burst:
   four hits in a row raised it about fourfold. XCG (~40 fF) makes XRF's gate vgc follow FB with
-  k ≈ 0.92–0.95, so a fast change of the level changes R_F's current by exp((1 − k/n)·ΔV/U_T)
-  instead of exp(ΔV/U_T). The incremental discharge at the operating point is two to three
-  times slower (table below), while the DC I–V, and so the mean shift, is unchanged.
+  k ≈ 0.93–0.95 (100 MHz), so a fast change of the level changes R_F's current by exp((1 − k/n)·ΔV/U_T)
+  instead of exp(ΔV/U_T). The incremental discharge at the operating point is 1.9 (ff_cold) to
+  3.4 (ss_hot) times slower (table below), while the DC I–V, and so the mean shift, is unchanged.
 * The gate returns to vgf through XRG ∥ XRG2 (NMOS 0.15 µm / 2 µm). Each has its gate one PMOS
-  follower Vsg above one end (XRGF on vgc, XRGF2 on vgf, ~0.5 nA each from XPBD/XRGM), so the
+  follower Vsg above one end (XRGF on vgc, XRGF2 on vgf, 0.5–2.3 nA each from XPBD through XRGM/XRGM2), so the
   pair conducts more as vgc and vgf part in either direction and never slews. A plain
   weak-inversion device with a fixed gate saturates at its bias current once vgc is ~100 mV
   away: the gate then lagged FB by a few microseconds at the start of a hit pattern and the CSA
   output ran to its rail. The return is 23 MΩ at ss_hot and 1.4 MΩ at ff_cold, so the gate
   time constant (~1 µs to ~60 ns) is longest at the slow corners, where the margin is short
   and the CSA has the most headroom above its pile-up level.
-* The gate network loads FB with its own ~3 fF (vgc's capacitance in series with XCG). XRF's
+* The gate network loads FB with its own ~2.2–2.5 fF (vgc's capacitance in series with XCG). XRF's
   gate–drain capacitance would couple the moving gate into IN (0.16 fF of IN–FB stray at
   ff_cold, 3 % of C_F, when XRF's drain was on IN); XRFD keeps IN on a device with a static gate.
 * Bias: all currents come from IB (NMOS diode XMB0). The M2 and M4 gates are fed through
