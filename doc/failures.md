@@ -87,6 +87,39 @@ on 2026-12-22 and 2026-12-23 at the corner named.
 - ENC 78 e- at ff_hot: with IB 19.4 uA the fold sink M2 is in triode (X 0.22 V), and X's high conductance turned the booster's noise into 30% of the total. Fix: booster at 20 uA (gm up, X +20 mV); 12u booster then left M3 31 mV at ss_cold with 10 uA in, so MGB widened to 18u (51 mV). ENC 69 e-.
 - Once the creep was gone, range-A recovery at tt rose from 6.0 to 9.2 ns: the creep had been cancelling part of the shaper's own ~5% overshoot. Not fixed in the CSA (weaker R_F helps, 250x replica: 8.65 ns, but pile-up 154 mV at ss_hot, row 150).
 
+- Pile-up history moved the shaper's baseline (review F1): R_F, a weak-inversion PMOS with its
+  gate on the static vgf, has an incremental resistance of n*U_T/I at the 4.8 nA mean current of
+  30% occupancy whatever its size, so the incremental discharge took 20-37 ns over the corners
+  and each hit left a 20-30 mV shaper undershoot. Fix: R_F's gate follows FB through a 40 fF cmim
+  (XCG, share 0.93-0.95 at 100 MHz) and returns to vgf through a follower-bootstrapped NMOS
+  pseudo-resistor pair (XRG, XRG2: 1.4 MOhm at ff_cold to 23 MOhm at ss_hot), so the DC I-V and
+  the mean shift are as before while a fast level change moves R_F's current by
+  exp((1 - k/n) dV/U_T). Incremental discharge 36-124 ns; least hit excursion over 300 margin
+  frames 122 -> 149 mV at ss_hot and 122 -> 159 mV at ss_cold (runs of 2026-12-23 02:54-02:58 UTC).
+  Attempts on the way (2026-12-23):
+  - gate return through a PMOS at Vsg = 0: GOhm, the gate never relaxed, shift 293 mV at ss_hot;
+  - gate diode with a long narrow sink (0.15u/60u): 2-5 nA instead of 0.3 nA, gate 80 mV low;
+  - a tiny NMOS mirror (0.2-0.7 nA): its diode's Vgs collapsed to ~20 mV at the hot corners;
+  - a weak-inversion NMOS return with a fixed gate: it saturates 100 mV off and slews; the CSA
+    output ran to its rail during the lead-in, or the shift settled at 235-335 mV;
+  - a static-gate R_F in parallel at ~10%: 220 mV shift, 6 wrong frames at ss_hot;
+  - R_F's well on FB too: 186 mV least excursion at ss_cold, but a 165 mV shift at ss_hot and
+    0.21 fF of IN-FB stray;
+  - the bootstrap node coupled by a capacitor instead of a follower: relaxed within ~200 ns,
+    shift 224 mV;
+  - returns of 0.3u/1u (0.4-0.7 MOhm, no benefit) and lengthened to 10-30u (their capacitance
+    lowered the share k);
+  - XRF alone with its drain on IN: the moving gate coupled into IN (0.11-0.16 fF stray, range
+    ratio 0.272 at ff_hot). Fix: a drain half XRFD (0.6u/0.3u) with its gate on the static vgf
+    (stray 0.005-0.014 fF); a smaller XRFD (0.3u/0.15u) put the ss_hot shift at 150.2 mV;
+  - R_F's well coupled to OUT: +5 mV of excursion at ss_hot, but a 164 mV shift;
+  - a changed IN-replica density: every corner moved alike;
+  - a 150x replica for shift margin: 'timestep too small' at IN in the startup bench at
+    ff_cold; the 170x replica passes every corner. XCC went 100 -> 125 fF to re-centre the
+    range ratio (0.269 at ff_hot with 100 fF).
+  Still open: 149 mV at ss_hot against the budget, the ff corners lost 6-18 mV (162-173 mV),
+  and the ss_hot shift has 3.8 mV left under its 150 mV row.
+
 ## kabrel_shaper
 
 1. PM 45 deg, 18% overshoot, GBW 1.8 GHz. Cause: 10 uA x8 tail, fold sources in triode, mirror 6/1.5 (pole ~280 MHz). Fix: 120 uA tail, replica-biased cascodes, mirror L 0.5.
