@@ -1,12 +1,13 @@
 * disc_offset -- kabrel_disc input offset over mismatch, ss_cold (1.08 V, 0 C), fixed seeds
-* Run in the run folder (.spiceinit from benches/hand/spiceinit), one sample per seed:
-*   for s in $(seq 1 20); do sed "s/seed=1$/seed=$s/" disc_offset.sp > o_$s.sp; ngspice -b o_$s.sp > o_$s.log 2>&1; done
+* One sample per seed, in the run folder (.spiceinit from benches/hand/spiceinit):
+*   for s in $(seq 1 120); do sed "s/seed=1$/seed=$s/" disc_offset.sp > o_$s.sp; ngspice -b o_$s.sp > o_$s.log 2>&1; done
 *   grep -h centre_mV o_*.log     (sample offset = centre of the two trip points, INN - INP)
-* Kit mismatch sections (mos_ss_mismatch: per-instance agauss on Vt, mobility, W, L).
-* IB from kabrel_bias (its mismatch moves IB only); v_ib differs from seed to seed, showing that samples differ.
+* tt at 1.08 V: mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch, .temp 0 or 85.
+* Drop a sample whose log holds 'could not be simulated' (the bias block's operating point fails
+* in about 1 seed in 40; no trip is measured there).
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs_mismatch
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs_mismatch
 .temp 0
 .param vdd=1.08
 .option seed=1
@@ -26,14 +27,12 @@ Cl    out 0 10f                                  ; counter input + wire
 op
 let half = v(vdd)/2
 let vinp = v(inp)
-let ibv = v(ibd)
 set halfv = "$&half"
 set vinpv = "$&vinp"
-echo "v_ib = $&ibv"
-dc Vinn 0.67 0.55 -0.0001
+dc Vinn 0.68 0.54 -0.0001
 meas dc vf when v(out)=$halfv rise=1
 set vfv = "$&vf"
-dc Vinn 0.55 0.67 0.0001
+dc Vinn 0.54 0.68 0.0001
 meas dc vr when v(out)=$halfv fall=1
 let trip_fall = ($vfv - $vinpv)*1000
 let trip_rise = (vr - $vinpv)*1000
