@@ -3,12 +3,12 @@
 XMB  IB   IB   VSS  VSS sg13_lv_nmos w=4u l=1u ng=2      ; IB diode, 10 uA; L=1u for mirror accuracy
 XMT  TAIL IB   VSS  VSS sg13_lv_nmos w=16u l=1u ng=10    ; stage-1 tail, 4 x IB
 XRV  VDD  VC   VSS rhigh w=0.5u l=37u                    ; ~2 uA into the VC diode
-XMV  VC   VC   TAIL VSS sg13_lv_nmos w=0.3u l=6u ng=1    ; VC = TAIL + Vgs: pair Vds ~0.2 V at any corner
+XMV  VC   VC   TAIL VSS sg13_lv_nmos w=0.3u l=6u ng=1    ; VC = TAIL + Vgs: pair Vds 0.13-0.29 V when switched
 XCV  VC   TAIL cap_cmim w=4u l=4u                        ; holds VC on TAIL while A/B step
 
 * STAGE 1
 XM1  DA   INP  TAIL VSS sg13_lv_nmos w=13u l=0.45u ng=4  ; 5.85 um2: area capped by the load on sh_out
-XM2  DB   INN  TAIL VSS sg13_lv_nmos w=13u l=0.45u ng=4  ; matched to XM1; sh_out load 20-30 fF
+XM2  DB   INN  TAIL VSS sg13_lv_nmos w=13u l=0.45u ng=4  ; matched to XM1; sh_out load 17-30 fF
 XMC1 A    VC   DA   VSS sg13_lv_nmos w=8u l=0.2u ng=2    ; cascode: no kickback onto INP
 XMC2 B    VC   DB   VSS sg13_lv_nmos w=8u l=0.2u ng=2    ; cascode: no kickback onto INN; 3u starved XM2 of Vds
 XRA  VDD  A    VSS rhigh w=1.4u l=14u                    ; ~14 kOhm, 20 um2: load mismatch halved
