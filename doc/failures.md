@@ -214,3 +214,19 @@ Third pass (2026-12-22): speed at small overdrive
    but 0.25 ns slower, and the third of three hits at 7.5 ns frames (ss_cold) fired past its frame. Kept 1.4u/0.3u: 4.6 mV,
    0 wrong frames. Open: the 3.2 mV block target (channel row 6 mV: ~4.9 mV with the shaper).
 16. stage-2 tail 2 x IB: 101.5 uA static at tt (budget 100). Fix: 1.75 x IB.
+Fourth pass (2026-12-23): offset toward the 2.5 mV budget (review F3)
+17. Block offset sigma 3.2 mV at ss_cold with the kit's MOS, resistor and capacitor mismatch
+   (4.6 mV was MOS only, 24 seeds). Causes: the pair (about 2.3 mV at the largest gate area that
+   the sh_out load allows), the output NMOS mirror XM9/XM10 (2.3 mV) and the rhigh loads (1.0 mV,
+   rhigh matches poorly). Fix: loads 1.4u x 14u (same R, twice the area), XM9/XM10 1u/0.45u, first
+   inverter's PMOS 0.6u to win back the mirror's delay: 2.8-3.0 mV over the corners (120 seeds),
+   channel row 4.8 mV (0 C) and 5.2 mV (85 C). Still open: the 2.5 mV block budget and the 4 mV
+   channel target; the delay at 20 mV overdrive is 1.56-2.36 ns (up to 0.07 ns slower).
+   Attempts: a PMOS bleed into A/B with 2.8x R and an NMOS clamp (gain about 13) took 3.6 ns at
+   ss_cold, as the node time constant grows with the gain; 2.4x R with smaller cascodes 3.2 ns;
+   R x1.5 to x2 with a clamp 2.75-2.95 ns; the INP side as series-parallel copies of XM2 (pair
+   sigma 1.8-2.1 mV) moved the trip centre -4 to -12 mV with the corner; 3 parallel INP units
+   with 1:3 loads put 58 fF on INN; four larger pair shapes 40-47 fF on INN; hysteresis switches
+   from P1/P2 lost the hysteresis (loop gain under 1); cascodes 3u or R x1.2-1.43 let XM2 reach
+   triode when switched, 38-53 fF on INN at ff_hot.
+
