@@ -26,10 +26,10 @@ print @n.xd.xmc1.nsg13_lv_nmos[ids] @n.xd.xmc1.nsg13_lv_nmos[vds] @n.xd.xmc1.nsg
 print @n.xd.xmc2.nsg13_lv_nmos[ids] @n.xd.xmc2.nsg13_lv_nmos[vds] @n.xd.xmc2.nsg13_lv_nmos[vdss]
 print @n.xd.xmv.nsg13_lv_nmos[ids] @n.xd.xmv.nsg13_lv_nmos[vgs]
 print @n.xd.xm9.nsg13_lv_nmos[ids] @n.xd.xm9.nsg13_lv_nmos[vds] @n.xd.xm9.nsg13_lv_nmos[vdss]
-print @n.xd.xmd1.nsg13_lv_pmos[ids] @n.xd.xmd1.nsg13_lv_pmos[vds] @n.xd.xmd1.nsg13_lv_pmos[vdss]
-print @n.xd.xmd2.nsg13_lv_pmos[ids] @n.xd.xmd2.nsg13_lv_pmos[vds] @n.xd.xmd2.nsg13_lv_pmos[vdss]
-print @n.xd.xmx1.nsg13_lv_pmos[ids] @n.xd.xmx1.nsg13_lv_pmos[vds] @n.xd.xmx1.nsg13_lv_pmos[vdss]
-print @n.xd.xmx2.nsg13_lv_pmos[ids] @n.xd.xmx2.nsg13_lv_pmos[vds] @n.xd.xmx2.nsg13_lv_pmos[vdss]
+print @n.xd.xd21.nsg13_lv_pmos[ids] @n.xd.xd21.nsg13_lv_pmos[vds] @n.xd.xd21.nsg13_lv_pmos[vdss]
+print @n.xd.xd22.nsg13_lv_pmos[ids] @n.xd.xd22.nsg13_lv_pmos[vds] @n.xd.xd22.nsg13_lv_pmos[vdss]
+print @n.xd.xm21.nsg13_lv_nmos[ids] @n.xd.xm21.nsg13_lv_nmos[vds] @n.xd.xm21.nsg13_lv_nmos[vdss]
+print @n.xd.xm22.nsg13_lv_nmos[ids] @n.xd.xm22.nsg13_lv_nmos[vds] @n.xd.xm22.nsg13_lv_nmos[vdss]
 print @n.xd.xm7.nsg13_lv_pmos[ids] @n.xd.xm7.nsg13_lv_pmos[vds] @n.xd.xm7.nsg13_lv_pmos[vdss]
 print @n.xd.xm8.nsg13_lv_pmos[ids] @n.xd.xm8.nsg13_lv_pmos[vds] @n.xd.xm8.nsg13_lv_pmos[vdss]
 alter Vinn dc=0.48
