@@ -69,8 +69,10 @@ bench-times:
 	  || { echo "$$b failed (build/bench-$$b.log)"; exit 1; }; echo "$$b $$(( $$(date +%s) - s )) s"; done
 
 # the long seeded pattern at each corner, with a Gaussian error estimate (doc/margin.md)
-margin:
-	$(PYTHON) tools/margin.py -j $(JOBS)
+# (the drawn blocks from their extracted netlists)
+margin: layout
+	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	$(PYTHON) tools/margin.py -j $(JOBS) $(foreach c,$(DRAWN),$(c)=build/extracted/$(c).spice)
 
 # the offset row's conditions with 200 samples, sigma with its 95% interval (doc/margin.md)
 offset-200:

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Error-rate margin of the channel at the hand corners (make margin; a hand run outside CI).
 
-    python3 tools/margin.py [CORNER ...] [-j JOBS] [--samples N]
+    python3 tools/margin.py [CORNER ...] [-j JOBS] [--samples N] [CELL=PATH ...]
 
 For each corner (default: the five locked ones, as benches/hand/corner_*.inc gives them):
 - the frames bench on the long seeded pattern of tests/cases/margin_pattern.txt (120 lead-in
@@ -11,8 +11,9 @@ For each corner (default: the five locked ones, as benches/hand/corner_*.inc giv
   resistor and capacitor sections of that corner), for the offset's mean and sigma.
 It prints, per corner, the wrong frames counted on transistors, the distribution of the hit
 excursions below VREF, the latest DOUT fall, and the Gaussian estimate of wrong frames per frame
-(tools/kabrel_margin.py) with the offset 3 sigma toward and away from VTH. Runs go to
-build/margin/CORNER/. Any failed run fails the whole command."""
+(tools/kabrel_margin.py) with the offset 3 sigma toward and away from VTH. CELL=PATH takes a
+leaf cell from PATH (an extracted netlist, as `make margin` passes for the drawn blocks). Runs go
+to build/margin/CORNER/. Any failed run fails the whole command."""
 
 import os
 import subprocess
@@ -33,9 +34,12 @@ PATTERN = os.path.join(ROOT, "tests", "cases", "margin_pattern.txt")
 HITS = os.path.join(ROOT, "benches", "inc", "margin_hits.inc")
 
 
+CELLS = []
+
+
 def hand_run(bench, corner, folder, *extra):
     command = [sys.executable, os.path.join(ROOT, "tools", "hand_run.py"), bench, corner, folder,
-               "--no-post", *extra]
+               "--no-post", *CELLS, *extra]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise km.MeasureError(f"{bench} at {corner} failed: {result.stdout}{result.stderr}".strip())
@@ -57,6 +61,8 @@ def main(argv):
             samples = int(argv.pop(0))
         elif item in CORNERS:
             corners.append(item)
+        elif "=" in item:
+            CELLS.append(item)
         else:
             sys.exit(__doc__)
     corners = corners or CORNERS
@@ -79,7 +85,8 @@ def main(argv):
 
     print(f"Margin run: `python3 tools/margin.py {' '.join(corners)}`, margin pattern of "
           f"{len(frames)} frames ({sum(frames)} hits) after a {len(leadin)}-frame lead-in, "
-          f"offset from {samples} mismatch seeds per corner.\n")
+          f"offset from {samples} mismatch seeds per corner"
+          + (f"; cells from {', '.join(CELLS)}" if CELLS else "") + ".\n")
     print("| corner | wrong frames | least hit excursion (mV) | 1% / median hit excursion (mV) | "
           "deepest empty frame (mV) | latest DOUT fall (ns) | sigma_noise (mV) | offset mean / sigma (mV) | "
           "needed, offset toward / away (mV) | errors per frame, toward / away (ppm) |")
