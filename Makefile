@@ -10,7 +10,7 @@
 PYTHON ?= python3
 CONFIG := signoff/kabrel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := kabrel_shaper
+DRAWN := kabrel_shaper kabrel_csa
 
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 JOBS ?= 6

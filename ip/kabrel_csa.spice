@@ -46,7 +46,7 @@ XCF3  IN   fs   cap_cmim w=1.8u l=1.8u                      $ C_F unit 3 (range 
 XCF4  IN   fs   cap_cmim w=1.8u l=1.8u                      $ C_F unit 4 (range B only)
 XSWN  fs   RANGE FB  VSS sg13_lv_nmos w=3u l=0.13u ng=1    $ range switch NMOS, on in range B; 3u (was 12u): its junction + overlap on FB/LOOP is ~2.5 fF; the range-B margin it used to buy now comes from XCC
 XSWP  fs   rb   FB   VDD sg13_lv_pmos w=6u l=0.13u ng=1    $ range switch PMOS: carries the TG where FB sits high (ff corners, FB ~0.95 V); 6u, ~4.5 fF on LOOP
-XCC   fc   VSS  cap_cmim w=8u l=8u                          $ range-B compensation, ~100 fF: slows the range-B loop to ~220-280 MHz (PM 71-76 deg) and matches its ballistic deficit to range A (ratio 0.243-0.265 with the faster follower; 78 fF gave 0.268 at ff_hot with a 20 uA follower); on fs instead of FB it spoiled range B's feedback (ratio 0.32)
+XCC   fc   VSS  cap_cmim w=9u l=9u                          $ range-B compensation, ~125 fF (100 fF before R_F's gate coupling added ~0.15 fF of IN-FB stray to range A: ratio 0.272 at ff_hot): slows the range-B loop to ~220-280 MHz (PM 71-76 deg) and matches its ballistic deficit to range A (ratio 0.243-0.265 with the faster follower; 78 fF gave 0.268 at ff_hot with a 20 uA follower); on fs instead of FB it spoiled range B's feedback (ratio 0.32)
 XSCN  fc   RANGE FB  VSS sg13_lv_nmos w=4u l=0.13u ng=1    $ XCC switch NMOS, on in range B; its on-resistance (a few kOhm) with XCC is the lead zero; 2u/4u left 42 deg at ss_cold
 XSCP  fc   rb   FB   VDD sg13_lv_pmos w=8u l=0.13u ng=1    $ XCC switch PMOS (FB high at ff corners); 4u/8u pair puts ~9 fF on LOOP in range A
 XCHL  fc   rb   vr   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   $ range A: holds fc at vr (IN's DC level) so the off XCC switch sees ~0 V and leaks nothing from LOOP
@@ -56,11 +56,26 @@ XINP  rb   RANGE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   $ RANGE inverter pul
 XINN  rb   RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   $ RANGE inverter pull-down
 
 * ---------------- feedback: R_F and its replica bias ----------------
-XRF   IN   vgf  FB   vr  sg13_lv_pmos w=0.2u l=2u ng=1     $ R_F: weak-inversion PMOS, FB is source on a hit; well on vr (quiet, = IN DC) so no IN-FB junction stray; 0.2u: pile-up <= 144 mV (ss_hot), tau_F >= 124 ns (ff_cold)
-XRFR  vgf  vgf  vr   vr  sg13_lv_pmos w=40u l=2u ng=4       $ R_F replica: 200 x R_F width at ~60 nA -> R_F ~0.3 nA at Vsd,sat; K set between tau_F >= 100 ns (ff_cold) and pile-up <= ~150 mV (ss_hot)
+XRF   IN   vgc  FB   vr  sg13_lv_pmos w=0.2u l=2u ng=1     $ R_F: weak-inversion PMOS, FB is source on a hit; well on vr (quiet, = IN DC) so no IN-FB junction stray; gate vgc follows FB (see below), rests at vgf
+XRFR  vgf  vgf  vr   vr  sg13_lv_pmos w=36u l=2u ng=4       $ R_F replica: 180 x R_F width at ~60 nA; set between tau_F >= 100 ns (ff_cold, 117) and the pile-up shift <= 150 mV (ss_hot, 146 on the denser counted frames)
 XRFS  vgf  vbw  VSS  VSS sg13_lv_nmos w=0.8u l=4u ng=1      $ replica sink: ~50 nA (W/L 0.2 vs MBW 20 at 5 uA), deep weak inversion keeps vgf >= 0.15 V workable
 XM1R  vr   vr   VDD  VDD sg13_lv_pmos w=3u l=0.13u ng=1     $ IN replica: ~3 uA, 1/3 of M1's density: the lower density offsets the DIBL of M1 (Vsd 0.75 V vs 0.5 V here) so vr sits near IN
 XM1RS vr   vbw  VSS  VSS sg13_lv_nmos w=10u l=1u ng=1       $ IN replica sink: 2.5 uA = MBW/2
+
+* R_F GATE COUPLING AND ITS SLOW RETURN
+* XCG makes R_F's gate follow FB, so a pile-up step changes R_F's current by exp((1 - k/n)*dV/U_T)
+* instead of exp(dV/U_T): about 3x longer incremental discharge at the 30% operating point.
+* The gate returns to vgf through XRG || XRG2, a MOS pseudo-resistor whose gates ride one
+* follower Vsg above each end, so it conducts more as the ends part (no slew limit, no DC current).
+XCG   FB   vgc  cap_cmim w=5u l=5u                          $ ~40 fF against ~3 fF on vgc: k ~0.92 (ff_cold) to 0.95 (ss_hot); its load on FB is the ~3 fF in series
+XRG   vgc  ng   vgf  VSS sg13_lv_nmos w=0.15u l=2u ng=1     $ return, vgc above vgf: gate ng = vgc + Vsg, so it conducts more as vgc rises; short and narrow to keep vgc's capacitance low
+XRG2  vgf  ng0  vgc  VSS sg13_lv_nmos w=0.15u l=2u ng=1     $ return, vgc below vgf (mirror of XRG); together 23 MOhm (ss_hot) to 1.4 MOhm (ff_cold): gate time constant ~1 us to ~60 ns
+XRGF  VSS  vgc  ng   ng  sg13_lv_pmos w=1u l=1u ng=1        $ follower vgc -> ng, well on its source so Vsg has no body effect; wide for a low Vsg at ~0.5 nA (a weaker XRG without a long gate)
+XRGF2 VSS  vgf  ng0  ng0 sg13_lv_pmos w=1u l=1u ng=1        $ follower vgf -> ng0, same as XRGF
+XRGM  ng   vpb  VDD  VDD sg13_lv_pmos w=0.2u l=2u ng=1      $ follower current ~0.5 nA (1/100 of XPBD's density x width); from VDD because ng sits above vr at ss_cold
+XRGM2 ng0  vpb  VDD  VDD sg13_lv_pmos w=0.2u l=2u ng=1      $ follower current, as XRGM
+XPBD  vpb  vpb  VDD  VDD sg13_lv_pmos w=20u l=2u ng=2       $ VDD-side weak-inversion diode, ~60 nA: bias for the two follower sources (4x wider than 5u: 4x less follower current, R_g 4x up at ss_hot)
+XPBS  vpb  vbw  VSS  VSS sg13_lv_nmos w=0.8u l=4u ng=1      $ its sink: same device as XRFS
 
 * ---------------- bias from IB (10 uA in) ----------------
 XMB0  IB   IB   VSS  VSS sg13_lv_nmos w=1.5u l=1u ng=1       $ IB diode: 10 uA unit, W/L=1.5 strong inversion, master of M2 (through the XRFN/XCFN filter)
@@ -81,10 +96,4 @@ XCFW  vbf  VSS  cap_cmim w=25u l=25u                        $ filter C ~0.9 pF: 
 XRFP  vbp  vbpf VSS rhigh w=0.5u l=135u                    $ filter R ~400 kOhm for the M4 / booster-load gate (a triode MOS here turned off at ss_cold and let LOOP pull M4's gate: A0 halved)
 XCFP  VDD  vbpf cap_cmim w=12u l=12u                        $ filter C ~210 fF to VDD: decouples M4's gate at the loop crossover as well
 
-* ---------------- estimated wire loads ----------------
-Cw_in   IN   VSS 3f     $ IN route: input gate, C_F plates, R_F drain, pad-side wire
-Cw_loop LOOP VSS 3f     $ gain node: M3/M4 drains, follower gate
-Cw_x    x    VSS 2f     $ fold node, short
-Cw_out  OUT  VSS 4f     $ follower output to the block edge
-Cw_fb   FB   VSS 2f     $ FB: C_F bottom plates, switch, R_F source
 .ends kabrel_csa

@@ -1,0 +1,422 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set out kabrel_csa.gds
+cellname rename (UNNAMED) kabrel_csa
+load kabrel_csa
+
+# ROUTING BOOKKEEPING
+# One Metal3 track per net on each side of a row; Metal4 verticals (vx) join a net's tracks,
+# and Metal5 links join the capacitors and resistors of the right-hand column to them.
+array set track {}
+array set vpoint {}
+proc use_track {net y x} {
+    global track
+    lappend track($net,[um $y]) $x
+}
+
+# MOS ROWS
+# Device: name type w l nf even odd gate, w per finger, even and odd the nets of the
+# source/drain columns from the left. A row is a list of groups {well x0 devices}: each group
+# has its own tap strip (and for PMOS its own n-well) on the net well. N rows: gates on top,
+# devices aligned at the bottom. P rows: the reverse, devices aligned at the top, so that a
+# narrow device's drain column stays short.
+proc width_of {l nf} { expr {$nf * ($l + 0.38) + 0.30} }
+
+proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
+    set maxw 0
+    foreach g $groups {
+        foreach d [lindex $g 2] { set maxw [expr {max($maxw, [lindex $d 2])}] }
+    }
+    set strip_y [dict create]
+    set gate_y [dict create]
+    if {$kind eq "n"} {
+        set tap_y [expr {$y0 + 0.25}]
+        set y [expr {$y0 + 1.0}]
+        foreach net $strip_nets { dict set strip_y $net $y; set y [expr {$y + 0.6}] }
+        set ay [expr {$y + 0.2}]
+        set y [expr {$ay + $maxw + 1.1}]
+        foreach net $gate_nets { dict set gate_y $net $y; set y [expr {$y + 0.6}] }
+        set top [expr {$y - 0.1}]
+    } else {
+        set y [expr {$y0 + 0.5}]
+        foreach net $gate_nets { dict set gate_y $net $y; set y [expr {$y + 0.6}] }
+        set ay [expr {$y + 0.9}]
+        set y [expr {$ay + $maxw + 0.7}]
+        foreach net $strip_nets { dict set strip_y $net $y; set y [expr {$y + 0.6}] }
+        set tap_y [expr {$y + 0.5}]
+        set top [expr {$tap_y + 0.9}]
+    }
+    set right 0
+    foreach g $groups {
+        lassign $g well x0 devices
+        set x $x0
+        foreach d $devices {
+            lassign $d name type w l nf even odd gate
+            set pitch [expr {$l + 0.38}]
+            # Via1 on the track end of each column only (the shaper's lesson)
+            if {$w < 1.0} {
+                set c 100
+            } elseif {$kind eq "n"} {
+                set c +$cover
+            } else {
+                set c -$cover
+            }
+            # Under 0.3 um the generator's gate contact bar runs the gate's length 0.12 um from the
+            # source and drain pads (M1.b): such a device gets one gate contact of our own, centred.
+            set gx [expr {$x + 0.15 + $pitch / 2.0}]
+            if {$kind eq "n"} {
+                set dy $ay
+                if {$w < 0.3} {
+                    place $type $name [list w $w l $l nf $nf topc 0 botc 0 conn_gates 1 viagate 0 guard 0 doports 0 \
+                        viasrc $c viadrn $c] $x [expr {$dy - 0.18}]
+                    rect poly [expr {$gx - 0.25}] [expr {$dy + $w + 0.05}] [expr {$gx + 0.25}] [expr {$dy + $w + 0.6}]
+                    rect pc [expr {$gx - 0.08}] [expr {$dy + $w + 0.32}] [expr {$gx + 0.08}] [expr {$dy + $w + 0.48}]
+                } else {
+                    place $type $name [list w $w l $l nf $nf topc 1 botc 0 conn_gates 1 viagate 0 guard 0 doports 0 \
+                        viasrc $c viadrn $c] $x [expr {$dy - 0.18}]
+                }
+            } else {
+                set dy [expr {$ay + $maxw - $w}]
+                if {$w < 0.3} {
+                    place $type $name [list w $w l $l nf $nf topc 0 botc 0 conn_gates 1 viagate 0 guard 0 doports 0 \
+                        viasrc $c viadrn $c] [expr {$x - 0.31}] [expr {$dy - 0.36}]
+                    rect poly [expr {$gx - 0.25}] [expr {$dy - 0.6}] [expr {$gx + 0.25}] [expr {$dy - 0.05}]
+                    rect pc [expr {$gx - 0.08}] [expr {$dy - 0.48}] [expr {$gx + 0.08}] [expr {$dy - 0.32}]
+                } else {
+                    place $type $name [list w $w l $l nf $nf topc 0 botc 1 conn_gates 1 viagate 0 guard 0 doports 0 \
+                        viasrc $c viadrn $c] [expr {$x - 0.31}] [expr {$dy - 0.37}]
+                }
+            }
+            for {set k 0} {$k <= $nf} {incr k} {
+                set net [expr {$k % 2 == 0 ? $even : $odd}]
+                set cx [expr {$x + 0.15 + $k * $pitch}]
+                set ty [dict get $strip_y $net]
+                if {$kind eq "n"} {
+                    vwire m2 $cx $ty [expr {$dy + 0.2}] 0.2
+                    if {$w < 1.0 && $w >= 0.3} { vwire m1 $cx [expr {$dy - 0.25}] [expr {$dy + 0.2}] 0.3 }
+                    if {$w < 0.3} { vwire m1 $cx [expr {$dy - 0.33}] [expr {$dy + 0.18}] 0.3 }
+                } else {
+                    vwire m2 $cx [expr {$dy + $w - 0.2}] $ty 0.2
+                    if {$w < 0.3} { vwire m1 $cx $dy [expr {$dy + 0.5}] 0.3 }
+                }
+                via 2 $cx $ty
+                use_track $net $ty $cx
+                if {$net eq $well} {
+                    vwire m2 $cx $ty $tap_y 0.2
+                    via 1 $cx $tap_y
+                }
+            }
+            set gy [dict get $gate_y $gate]
+            if {$kind eq "n"} {
+                set yb [expr {$dy + $w + 0.22}]
+                vwire m1 $gx [expr {$yb - 0.08}] [expr {$yb + 0.55}] 0.2
+                via 1 $gx [expr {$yb + 0.5}]
+                vwire m2 $gx [expr {$yb + 0.3}] [expr {$gy + 0.2}] 0.26
+            } else {
+                set yb [expr {$dy - 0.22}]
+                vwire m1 $gx [expr {$yb - 0.55}] [expr {$yb + 0.08}] 0.2
+                via 1 $gx [expr {$yb - 0.5}]
+                vwire m2 $gx [expr {$gy - 0.2}] [expr {$yb - 0.3}] 0.26
+            }
+            via 2 $gx $gy
+            use_track $gate $gy $gx
+            set x [expr {$x + [width_of $l $nf] + 0.8}]
+        }
+        set x1 [expr {$x - 0.8}]
+        set right [expr {max($right, $x1 + 1.3)}]
+        if {$kind eq "n"} {
+            ptap [expr {$x0 - 0.8}] [expr {$x1 + 0.8}] $tap_y
+        } else {
+            ntap [expr {$x0 - 0.8}] [expr {$x1 + 0.8}] $tap_y
+            rect nwell [expr {$x0 - 1.3}] [expr {$ay - 0.6}] [expr {$x1 + 1.3}] [expr {$tap_y + 0.9}]
+        }
+        set wy [dict get $strip_y $well]
+        foreach tx [list [expr {$x0 - 0.5}] [expr {$x1 + 0.5}]] {
+            via 1 $tx $tap_y
+            vwire m2 $tx [expr {min($wy, $tap_y)}] [expr {max($wy, $tap_y)}] 0.2
+            via 2 $tx $wy
+            use_track $well $wy $tx
+        }
+    }
+    return [list $top $strip_y $gate_y $right]
+}
+
+# CONNECTIONS TO THE VERTICALS
+# A Metal5 link from x to the net's vertical at y, with Via4 onto the vertical.
+proc link {net x y {which 0}} {
+    global vx vpoint
+    set v [lindex $vx($net) $which]
+    hwire m5 $x $v $y 0.6
+    via 4 $v $y
+    lappend vpoint($net) $y
+}
+
+# MIM cap cell of side s (MIM s-1.2) at (x0, y0): top plate (TopMetal1) out to the left at ytop
+# through TopVia1 0.81 um or more from the MIM, bottom plate (Metal5) out to the left at ybot.
+proc cap_top_out {x0 ytop} {
+    hwire m6 [expr {$x0 - 2.2}] [expr {$x0 + 1.5}] $ytop 1.64
+    via 5 [expr {$x0 - 1.2}] $ytop
+    rect m5 [expr {$x0 - 1.6}] [expr {$ytop - 0.4}] [expr {$x0 - 0.8}] [expr {$ytop + 0.4}]
+    return [expr {$x0 - 1.2}]
+}
+proc cap_bot_out {x0 ybot} {
+    hwire m5 [expr {$x0 - 1.2}] [expr {$x0 + 0.5}] $ybot 0.6
+    return [expr {$x0 - 1.2}]
+}
+
+# RESISTOR CHAINS
+# A long rhigh drawn as straight segments in series (LVS merges them): nseg segments of length
+# seg at pitch p from x0, joined on Metal1 at alternate ends; returns the two terminal heads.
+proc rchain {name nseg seg x0 y0 p} {
+    set head_b [expr {$y0 + 0.19}]
+    set head_t [expr {$y0 + $seg + 0.86 - 0.19}]
+    for {set k 0} {$k < $nseg} {incr k} {
+        set x [expr {$x0 + $k * $p}]
+        place rhigh ${name}_[expr {$k + 1}] [list w 0.5 l $seg bar 0 guard 0 doports 0] $x $y0
+        if {$k > 0} {
+            set hy [expr {$k % 2 == 1 ? $head_t : $head_b}]
+            hwire m1 [expr {$x - $p + 0.25}] [expr {$x + 0.25}] $hy 0.36
+            hwire m2 [expr {$x - $p + 0.25}] [expr {$x + 0.25}] $hy 0.36
+        }
+    }
+    set last [expr {$x0 + ($nseg - 1) * $p + 0.25}]
+    set last_y [expr {$nseg % 2 == 1 ? $head_t : $head_b}]
+    return [list [expr {$x0 + 0.25}] $head_b $last $last_y]
+}
+
+# VERTICALS
+# The C_F row fixes FB, fs, IN and two VSS verticals (under their own plates or in a gap);
+# the others stand right of the C_F row.
+set pitch 3.62
+proc ucx {c} { expr {$c * $::pitch + 1.5} }
+array set vx [list \
+    VSS [list [ucx 0] [ucx 5] 48.0] FB [ucx 1] fs [ucx 2] IN [ucx 3] \
+    VDD [list 23.0 47.2] vgc 23.8 vgf 24.6 vr 25.4 nh 26.2 rb 27.0 RANGE 27.8 fc 28.6 \
+    ng 29.4 ng0 30.2 vpb 31.0 vbw 31.8 \
+    x 32.6 LOOP 33.4 vc3 34.2 OUT 35.0 vbn 35.8 vbpf 36.6 vbp 37.4 IB 38.2 vbf 39.0]
+
+# ======================================================================
+# FEEDBACK NETWORK
+# Rows F1 (NMOS) and F2 (PMOS) under the C_F row, XCC and XCG right of them. Everything between
+# IN, FB and the range switch, R_F and its bias, is drawn here and can be redrawn alone.
+# ======================================================================
+
+# row F1: range switches, holders, R_F gate return, replica sinks
+set f1 [mos_row n 0.0 [list [list VSS 1.0 {
+    {XSWN sg13_lv_nmos 3 0.13 1 fs FB RANGE}
+    {XSCN sg13_lv_nmos 4 0.13 1 FB fc RANGE}
+    {XCHL sg13_lv_nmos 0.3 0.13 1 fc vr rb}
+    {XHLD sg13_lv_nmos 0.3 0.13 1 fs nh rb}
+    {XINN sg13_lv_nmos 0.3 0.13 1 VSS rb RANGE}
+    {XRG sg13_lv_nmos 0.15 2 1 vgc vgf ng}
+    {XRG2 sg13_lv_nmos 0.15 2 1 vgf vgc ng0}
+    {XRFS sg13_lv_nmos 0.8 4 1 VSS vgf vbw}
+    {XPBS sg13_lv_nmos 0.8 4 1 VSS vpb vbw}
+    {XM1RS sg13_lv_nmos 10 1 1 VSS vr vbw}}]] \
+    {fs VSS fc vr nh vgc vgf vpb rb FB} {RANGE rb ng ng0 vbw}]
+
+# row F2: R_F and its replica in an n-well on vr, the gate followers in wells on their sources,
+# switch PMOS and bias on VDD. XRF's IN column lands under the IN vertical.
+set f2 [mos_row p [expr {[lindex $f1 0] + 1.0}] [list \
+    [list vr -0.79 {
+        {XRFR sg13_lv_pmos 9 2 4 vr vgf vgf}
+        {XRF sg13_lv_pmos 0.2 2 1 FB IN vgc}
+        {XHLR sg13_lv_pmos 0.2 2 1 vr nh vgf}}] \
+    [list ng 20.0 {{XRGF sg13_lv_pmos 1 1 1 VSS ng vgc}}] \
+    [list ng0 26.5 {{XRGF2 sg13_lv_pmos 1 1 1 VSS ng0 vgf}}] \
+    [list VDD 33.0 {
+        {XSWP sg13_lv_pmos 6 0.13 1 fs FB rb}
+        {XSCP sg13_lv_pmos 8 0.13 1 FB fc rb}
+        {XINP sg13_lv_pmos 0.6 0.13 1 VDD rb RANGE}
+        {XM1R sg13_lv_pmos 3 0.13 1 VDD vr vr}
+        {XRGM sg13_lv_pmos 0.2 2 1 VDD ng vpb}
+        {XRGM2 sg13_lv_pmos 0.2 2 1 VDD ng0 vpb}
+        {XPBD sg13_lv_pmos 10 2 2 VDD vpb vpb}}]] \
+    {FB VSS rb vgf vr ng ng0 vpb nh fc fs VDD IN} {vgc vgf rb RANGE vr vpb}]
+
+# C_F ROW
+# Dummy, C_F1 (FB), C_F2-4 (fs), dummy at a 3.62 um pitch (vias 0.81 um from every MIM).
+# IN joins the top plates on TopMetal1 and leaves above C_F3 (fs), so that no IN wire passes
+# by the FB plate; its vertical runs under C_F3 to R_F.
+set cf_y [expr {[lindex $f2 0] + 1.8}]
+set unit {w 1.8 l 1.8 wmin 1.8 lmin 1.8 doports 0}
+set names {XCFD1 XCF1 XCF2 XCF3 XCF4 XCFD2}
+for {set c 0} {$c < 6} {incr c} {
+    place cap_cmim [lindex $names $c] $unit [expr {$c * $pitch}] $cf_y
+}
+set cf_cy [expr {$cf_y + 1.5}]
+set pad_y [expr {$cf_y - 1.2}]
+
+# dummies: both plates to VSS below the unit
+foreach c {0 5} which {0 1} {
+    vwire m6 [ucx $c] $cf_cy [expr {$pad_y - 1.0}] 1.64
+    rect m5 [expr {[ucx $c] - 0.5}] [expr {$pad_y - 0.4}] [expr {[ucx $c] + 0.5}] [expr {$cf_y + 0.5}]
+    via 5 [ucx $c] $pad_y
+    via 4 [ucx $c] $pad_y
+    lappend vpoint(VSS) $pad_y
+}
+
+# bottom plates: C_F1 to FB, C_F2-4 joined by tabs to fs
+rect m5 [expr {[ucx 1] - 0.5}] [expr {$pad_y - 0.4}] [expr {[ucx 1] + 0.5}] [expr {$cf_y + 0.5}]
+via 4 [ucx 1] $pad_y
+lappend vpoint(FB) $pad_y
+foreach c {2 3} {
+    rect m5 [expr {$c * $pitch + 2.9}] [expr {$cf_cy - 0.5}] [expr {($c + 1) * $pitch + 0.1}] [expr {$cf_cy + 0.5}]
+}
+rect m5 [expr {[ucx 2] - 0.5}] [expr {$pad_y - 0.4}] [expr {[ucx 2] + 0.5}] [expr {$cf_y + 0.5}]
+via 4 [ucx 2] $pad_y
+lappend vpoint(fs) $pad_y
+
+# top plates: IN
+hwire m6 [ucx 1] [ucx 4] $cf_cy 1.64
+set in_x $vx(IN)
+set in_y [expr {$cf_y + 4.2}]
+vwire m6 $in_x $cf_cy [expr {$in_y + 1.0}] 1.64
+via 5 $in_x $in_y
+rect m5 [expr {$in_x - 0.4}] [expr {$in_y - 0.4}] [expr {$in_x + 0.4}] [expr {$in_y + 0.4}]
+via 4 $in_x $in_y
+lappend vpoint(IN) $in_y
+set cf_top [expr {$in_y + 0.6}]
+
+# ======================================================================
+# GAIN STAGE AND BIAS
+# ======================================================================
+
+# row G2: input device, load, bias PMOS; XM1's gate contact under the IN vertical
+set g2 [mos_row p $cf_top [list [list VDD 11.955 {
+    {XM1 sg13_lv_pmos 5 0.13 6 VDD x IN}
+    {XM4 sg13_lv_pmos 6 1.5 2 VDD LOOP vbpf}
+    {XMPC sg13_lv_pmos 6 1.5 4 VDD vc3 vbpf}
+    {XMPB sg13_lv_pmos 6 1.5 2 VDD vbp vbp}
+    {XMPW sg13_lv_pmos 6 1.5 1 VDD vbw vbp}}]] \
+    {x LOOP vc3 vbp vbw VDD} {IN vbpf vbp}]
+
+# row G1: fold sinks, cascode, booster, follower
+set g1 [mos_row n [expr {[lindex $g2 0] + 1.0}] [list [list VSS 10.0 {
+    {XM2a sg13_lv_nmos 1.5 1 4 VSS x vbn}
+    {XM2b sg13_lv_nmos 1.5 1 4 VSS x vbn}
+    {XM2c sg13_lv_nmos 1.5 1 4 VSS x vbn}
+    {XM3 sg13_lv_nmos 4 0.3 1 x LOOP vc3}
+    {XMGB sg13_lv_nmos 6 0.5 3 VSS vc3 x}
+    {XMF sg13_lv_nmos 5 0.5 5 VDD OUT LOOP}}]] \
+    {VSS x LOOP vc3 OUT VDD} {vbn vc3 x LOOP}]
+
+# row G3: follower sink and the IB mirror
+set g3 [mos_row n [lindex $g1 0] [list [list VSS 10.0 {
+    {XMFS sg13_lv_nmos 10 1 10 VSS OUT vbf}
+    {XMBW sg13_lv_nmos 10 1 2 VSS vbw vbw}
+    {XMB0 sg13_lv_nmos 1.5 1 1 VSS IB IB}
+    {XMB1 sg13_lv_nmos 1.5 1 1 VSS vbp IB}}]] \
+    {VSS OUT vbw IB vbp} {vbf vbw IB}]
+set top [lindex $g3 0]
+
+set rows_right 0
+foreach r [list $f1 $f2 $g2 $g1 $g3] { set rows_right [expr {max($rows_right, [lindex $r 3])}] }
+set xr [expr {$rows_right + 4.0}]
+
+# ======================================================================
+# FEEDBACK CAPACITORS (right of rows F1 and F2)
+# ======================================================================
+# XCC: fc on top, VSS below. XCG: FB on top, vgc below (kept clear of other wiring).
+set cc_y 1.0
+place cap_cmim XCC {w 9 l 9 doports 0} $xr $cc_y
+link fc [cap_top_out $xr [expr {$cc_y + 6.5}]] [expr {$cc_y + 6.5}]
+link VSS [cap_bot_out $xr [expr {$cc_y + 3.0}]] [expr {$cc_y + 3.0}] 2
+
+set cg_y [expr {$cc_y + 10.2 + 3.0}]
+place cap_cmim XCG {w 5 l 5 doports 0} $xr $cg_y
+link FB [cap_top_out $xr [expr {$cg_y + 4.3}]] [expr {$cg_y + 4.3}]
+link vgc [cap_bot_out $xr [expr {$cg_y + 1.2}]] [expr {$cg_y + 1.2}]
+
+# ======================================================================
+# BIAS FILTERS (right of the gain rows)
+# ======================================================================
+# Three rhigh 0.5 x 135 um, each 6 straight segments of 22.5 um; XCFW over them.
+set rf_y [expr {[lindex $g2 0] + 2.0}]
+set rp 1.4
+set k 0
+foreach name {XRFN XRFW XRFP} a {IB vbw vbp} b {vbn vbf vbpf} {
+    lassign [rchain $name 6 22.5 [expr {$xr + 0.5 + $k * 6 * $rp}] $rf_y $rp] ax ay bx by
+    set la [expr {$rf_y - 2.0 - 2 * $k * 1.2}]
+    set lb [expr {$la - 1.2}]
+    vwire m2 $ax $la $ay 0.3
+    stack 2 5 $ax $la
+    link $a $ax $la
+    vwire m2 $bx $lb $by 0.3
+    stack 2 5 $bx $lb
+    link $b $bx $lb
+    incr k
+}
+
+set cw_y [expr {$rf_y - 1.0}]
+place cap_cmim XCFW {w 25 l 25 doports 0} [expr {$xr + 1.5}] $cw_y
+# link at the top edge, above the resistor heads
+set cw_x [expr {$xr + 1.5}]
+link vbf [cap_top_out $cw_x [expr {$cw_y + 20.0}]] [expr {$cw_y + 20.0}]
+link VSS [cap_bot_out $cw_x [expr {$cw_y + 25.0}]] [expr {$cw_y + 25.0}] 2
+
+set cn_y [expr {$cw_y + 26.2 + 2.0}]
+place cap_cmim XCFN {w 12 l 12 doports 0} [expr {$xr + 1.5}] $cn_y
+link vbn [cap_top_out $cw_x [expr {$cn_y + 8.0}]] [expr {$cn_y + 8.0}]
+link VSS [cap_bot_out $cw_x [expr {$cn_y + 2.0}]] [expr {$cn_y + 2.0}] 2
+set cp_x [expr {$xr + 1.5 + 13.2 + 4.0}]
+place cap_cmim XCFP {w 12 l 12 doports 0} $cp_x $cn_y
+# XCFP: VDD on top, vbpf below; its links pass under XCFN's plate on Metal4
+set cp_t [expr {$cn_y + 5.0}]
+set cp_b [expr {$cn_y + 11.0}]
+cap_top_out $cp_x $cp_t
+via 4 [expr {$cp_x - 1.2}] $cp_t
+hwire m4 [expr {$cp_x - 1.2}] [expr {$cw_x - 2.5}] $cp_t 0.4
+via 4 [expr {$cw_x - 2.5}] $cp_t
+link VDD [expr {$cw_x - 2.5}] $cp_t 1
+cap_bot_out $cp_x $cp_b
+via 4 [expr {$cp_x - 1.2}] $cp_b
+hwire m4 [expr {$cp_x - 1.2}] [expr {$cw_x - 3.5}] $cp_b 0.4
+via 4 [expr {$cw_x - 3.5}] $cp_b
+link vbpf [expr {$cw_x - 3.5}] $cp_b
+
+# ======================================================================
+# TRACKS, VERTICALS AND PORTS
+# ======================================================================
+foreach key [array names track] {
+    lassign [split $key ,] net y
+    set xs $track($key)
+    if {[info exists vx($net)]} {
+        foreach v $vx($net) {
+            lappend xs $v
+            via 3 $v $y
+        }
+        lappend vpoint($net) $y
+    } else {
+        puts "no vertical for $net"
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+    set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.6)}]
+    hwire m3 $x1 $x2 $y 0.3
+}
+set pins {IN OUT LOOP FB RANGE IB VDD VSS}
+foreach net [array names vx] {
+    set ys $vpoint($net)
+    if {$net in {RANGE IB VDD VSS}} { lappend ys [expr {$top + 1.0}] }
+    foreach v $vx($net) {
+        vwire m4 $v [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
+    }
+}
+foreach net {RANGE IB VDD VSS} {
+    set v [lindex $vx($net) 0]
+    label_pin $net m4 [expr {$v - 0.15}] [expr {$top + 0.4}] [expr {$v + 0.15}] [expr {$top + 1.0}]
+}
+# LOOP and OUT labelled at the top of their own verticals (no extra wire on the loop)
+foreach net {LOOP OUT} {
+    set ymax [tcl::mathfunc::max {*}$vpoint($net)]
+    label_pin $net m4 [expr {$vx($net) - 0.15}] [expr {$ymax - 0.6}] [expr {$vx($net) + 0.15}] $ymax
+}
+label_pin IN m4 [expr {$in_x - 0.15}] [expr {$in_y + 0.3}] [expr {$in_x + 0.15}] [expr {$in_y + 0.9}]
+label_pin FB m4 [expr {[ucx 1] - 0.15}] [expr {$pad_y - 1.0}] [expr {[ucx 1] + 0.15}] [expr {$pad_y - 0.4}]
+
+# GDS
+select top cell
+puts "kabrel_csa bbox [box values]"
+gds write $out
+gds_rhigh_implants $out
+quit -noprompt
