@@ -51,10 +51,15 @@ proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
         lassign $g well x0 devices
         set x $x0
         foreach d $devices {
-            lassign $d name type w l nf even odd gate
+            lassign $d name type w l nf even odd gate opts
+            if {$opts eq ""} { set opts {cov 0 flip {}} }
+            set cov [dict get $opts cov]
+            set flip [dict get $opts flip]
             set pitch [expr {$l + 0.38}]
             # Via1 on the track end of each column only (the shaper's lesson)
-            if {$w < 1.0} {
+            if {$cov > 0} {
+                set c 1
+            } elseif {$w < 1.0} {
                 set c 100
             } elseif {$kind eq "n"} {
                 set c +$cover
@@ -73,7 +78,7 @@ proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
                     rect pc [expr {$gx - 0.08}] [expr {$dy + $w + 0.32}] [expr {$gx + 0.08}] [expr {$dy + $w + 0.48}]
                 } else {
                     place $type $name [list w $w l $l nf $nf topc 1 botc 0 conn_gates 1 viagate 0 guard 0 doports 0 \
-                        viasrc $c viadrn $c] $x [expr {$dy - 0.18}]
+                        viasrc $c viadrn $c diffcov [expr {$cov > 0 ? $cov : 100}]] $x [expr {$dy - 0.18}]
                 }
             } else {
                 set dy [expr {$ay + $maxw - $w}]
@@ -84,12 +89,25 @@ proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
                     rect pc [expr {$gx - 0.08}] [expr {$dy - 0.48}] [expr {$gx + 0.08}] [expr {$dy - 0.32}]
                 } else {
                     place $type $name [list w $w l $l nf $nf topc 0 botc 1 conn_gates 1 viagate 0 guard 0 doports 0 \
-                        viasrc $c viadrn $c] [expr {$x - 0.31}] [expr {$dy - 0.37}]
+                        viasrc $c viadrn $c diffcov [expr {$cov > 0 ? $cov : 100}]] [expr {$x - 0.31}] [expr {$dy - 0.37}]
                 }
             }
             for {set k 0} {$k <= $nf} {incr k} {
                 set net [expr {$k % 2 == 0 ? $even : $odd}]
                 set cx [expr {$x + 0.15 + $k * $pitch}]
+                if {$cov > 0} {
+                    # partial contacts, via in the middle: a flipped net leaves on the gate side
+                    set mid [expr {$dy + $w / 2.0}]
+                    if {$net in $flip} {
+                        set ty [dict get $gate_y $net]
+                    } else {
+                        set ty [dict get $strip_y $net]
+                    }
+                    vwire m2 $cx [expr {min($ty, $mid)}] [expr {max($ty, $mid)}] 0.2
+                    via 2 $cx $ty
+                    use_track $net $ty $cx
+                    continue
+                }
                 set ty [dict get $strip_y $net]
                 if {$kind eq "n"} {
                     vwire m2 $cx $ty [expr {$dy + 0.2}] 0.2
@@ -107,19 +125,23 @@ proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
                 }
             }
             set gy [dict get $gate_y $gate]
+            # with a flipped column the gate leaves on Metal1 to the left of the device
+            set gs [expr {$cov > 0 ? $x - 0.45 : $gx}]
             if {$kind eq "n"} {
                 set yb [expr {$dy + $w + 0.22}]
                 vwire m1 $gx [expr {$yb - 0.08}] [expr {$yb + 0.55}] 0.2
-                via 1 $gx [expr {$yb + 0.5}]
-                vwire m2 $gx [expr {$yb + 0.3}] [expr {$gy + 0.2}] 0.26
+                if {$cov > 0} { hwire m1 $gs $gx [expr {$yb + 0.45}] 0.2 }
+                via 1 $gs [expr {$yb + 0.5}]
+                vwire m2 $gs [expr {$yb + 0.3}] [expr {$gy + 0.2}] 0.26
             } else {
                 set yb [expr {$dy - 0.22}]
                 vwire m1 $gx [expr {$yb - 0.55}] [expr {$yb + 0.08}] 0.2
-                via 1 $gx [expr {$yb - 0.5}]
-                vwire m2 $gx [expr {$gy - 0.2}] [expr {$yb - 0.3}] 0.26
+                if {$cov > 0} { hwire m1 $gs $gx [expr {$yb - 0.45}] 0.2 }
+                via 1 $gs [expr {$yb - 0.5}]
+                vwire m2 $gs [expr {$gy - 0.2}] [expr {$yb - 0.3}] 0.26
             }
-            via 2 $gx $gy
-            use_track $gate $gy $gx
+            via 2 $gs $gy
+            use_track $gate $gy $gs
             set x [expr {$x + [width_of $l $nf] + 0.8}]
         }
         set x1 [expr {$x - 0.8}]
@@ -153,13 +175,26 @@ proc link {net x y {which 0}} {
 
 # MIM cap cell of side s (MIM s-1.2) at (x0, y0): top plate (TopMetal1) out to the left at ytop
 # through TopVia1 0.81 um or more from the MIM, bottom plate (Metal5) out to the left at ybot.
-proc cap_top_out {x0 ytop} {
+# With a cell side s the outlets leave to the right instead.
+proc cap_top_out {x0 ytop {s 0}} {
+    if {$s > 0} {
+        set e [expr {$x0 + $s}]
+        hwire m6 [expr {$e - 1.5}] [expr {$e + 2.2}] $ytop 1.64
+        via 5 [expr {$e + 1.2}] $ytop
+        rect m5 [expr {$e + 0.8}] [expr {$ytop - 0.4}] [expr {$e + 1.6}] [expr {$ytop + 0.4}]
+        return [expr {$e + 1.2}]
+    }
     hwire m6 [expr {$x0 - 2.2}] [expr {$x0 + 1.5}] $ytop 1.64
     via 5 [expr {$x0 - 1.2}] $ytop
     rect m5 [expr {$x0 - 1.6}] [expr {$ytop - 0.4}] [expr {$x0 - 0.8}] [expr {$ytop + 0.4}]
     return [expr {$x0 - 1.2}]
 }
-proc cap_bot_out {x0 ybot} {
+proc cap_bot_out {x0 ybot {s 0}} {
+    if {$s > 0} {
+        set e [expr {$x0 + $s}]
+        hwire m5 [expr {$e - 0.5}] [expr {$e + 1.2}] $ybot 0.6
+        return [expr {$e + 1.2}]
+    }
     hwire m5 [expr {$x0 - 1.2}] [expr {$x0 + 0.5}] $ybot 0.6
     return [expr {$x0 - 1.2}]
 }
@@ -185,26 +220,28 @@ proc rchain {name nseg seg x0 y0 p} {
 }
 
 # VERTICALS
-# The C_F row fixes FB, fs, IN and two VSS verticals (under their own plates or in a gap);
-# the others stand right of the C_F row.
-set pitch 3.62
+# The C_F row fixes FB, fs, IN and two VSS verticals (under their own plates or by a dummy).
+# Nets of the feedback rows alone (fc, vgc) and of the gain rows alone (x, LOOP, OUT, vc3) have
+# their verticals by their devices; the others stand right of the C_F row.
+set pitch 3.70
 proc ucx {c} { expr {$c * $::pitch + 1.5} }
 array set vx [list \
-    VSS [list [ucx 0] [ucx 5] 48.0] FB [ucx 1] fs [ucx 2] IN [ucx 3] \
-    VDD [list 23.0 47.2] vgc 23.8 vgf 24.6 vr 25.4 nh 26.2 rb 27.0 RANGE 27.8 fc 28.6 \
+    VSS [list [ucx 0] [ucx 5] 41.4] FB [ucx 1] fs [ucx 4] IN [ucx 3] fc -1.0 vgc 8.0 \
+    x 16.6 LOOP 21.0 OUT 24.0 vc3 22.6 \
+    VDD [list 23.4 40.6] vgf 24.6 vr 25.4 nh 26.2 rb 27.0 RANGE 27.8 \
     ng 29.4 ng0 30.2 vpb 31.0 vbw 31.8 \
-    x 32.6 LOOP 33.4 vc3 34.2 OUT 35.0 vbn 35.8 vbpf 36.6 vbp 37.4 IB 38.2 vbf 39.0]
+    vbn 35.8 vbpf 36.6 vbp 37.4 IB 38.2 vbf 39.0]
 
 # ======================================================================
 # FEEDBACK NETWORK
-# Rows F1 (NMOS) and F2 (PMOS) under the C_F row, XCC and XCG right of them. Everything between
+# Rows F1 (NMOS) and F2 (PMOS) under the C_F row, XCG left and XCC right of them. Everything between
 # IN, FB and the range switch, R_F and its bias, is drawn here and can be redrawn alone.
 # ======================================================================
 
 # row F1: range switches, holders, R_F gate return, replica sinks
 set f1 [mos_row n 0.0 [list [list VSS 1.0 {
-    {XSWN sg13_lv_nmos 3 0.13 1 fs FB RANGE}
-    {XSCN sg13_lv_nmos 4 0.13 1 FB fc RANGE}
+    {XSWN sg13_lv_nmos 3 0.13 1 fs FB RANGE {cov 20 flip FB}}
+    {XSCN sg13_lv_nmos 4 0.13 1 FB fc RANGE {cov 20 flip FB}}
     {XCHL sg13_lv_nmos 0.3 0.13 1 fc vr rb}
     {XHLD sg13_lv_nmos 0.3 0.13 1 fs nh rb}
     {XINN sg13_lv_nmos 0.3 0.13 1 VSS rb RANGE}
@@ -213,29 +250,30 @@ set f1 [mos_row n 0.0 [list [list VSS 1.0 {
     {XRFS sg13_lv_nmos 0.8 4 1 VSS vgf vbw}
     {XPBS sg13_lv_nmos 0.8 4 1 VSS vpb vbw}
     {XM1RS sg13_lv_nmos 10 1 1 VSS vr vbw}}]] \
-    {fs VSS fc vr nh vgc vgf vpb rb FB} {RANGE rb ng ng0 vbw}]
+    {fs VSS fc vr nh vgc vgf vpb rb} {FB RANGE rb ng ng0 vbw}]
 
 # row F2: R_F and its replica in an n-well on vr, the gate followers in wells on their sources,
-# switch PMOS and bias on VDD. XRF's IN column lands under the IN vertical.
+# switch PMOS (by the FB vertical) and bias on VDD. XRF's IN column lands under the IN vertical.
 set f2 [mos_row p [expr {[lindex $f1 0] + 1.0}] [list \
-    [list vr -0.79 {
-        {XRFR sg13_lv_pmos 9 2 4 vr vgf vgf}
+    [list VDD 3.0 {
+        {XSWP sg13_lv_pmos 6 0.13 1 fs FB rb {cov 20 flip FB}}
+        {XSCP sg13_lv_pmos 8 0.13 1 FB fc rb {cov 20 flip FB}}}] \
+    [list vr [expr {[ucx 3] - 2.53}] {
         {XRF sg13_lv_pmos 0.2 2 1 FB IN vgc}
-        {XHLR sg13_lv_pmos 0.2 2 1 vr nh vgf}}] \
-    [list ng 20.0 {{XRGF sg13_lv_pmos 1 1 1 VSS ng vgc}}] \
-    [list ng0 26.5 {{XRGF2 sg13_lv_pmos 1 1 1 VSS ng0 vgf}}] \
-    [list VDD 33.0 {
-        {XSWP sg13_lv_pmos 6 0.13 1 fs FB rb}
-        {XSCP sg13_lv_pmos 8 0.13 1 FB fc rb}
+        {XHLR sg13_lv_pmos 0.2 2 1 vr nh vgf}
+        {XRFR sg13_lv_pmos 9 2 4 vr vgf vgf}}] \
+    [list ng 31.4 {{XRGF sg13_lv_pmos 1 1 1 VSS ng vgc}}] \
+    [list ng0 37.7 {{XRGF2 sg13_lv_pmos 1 1 1 VSS ng0 vgf}}] \
+    [list VDD 44.0 {
         {XINP sg13_lv_pmos 0.6 0.13 1 VDD rb RANGE}
         {XM1R sg13_lv_pmos 3 0.13 1 VDD vr vr}
         {XRGM sg13_lv_pmos 0.2 2 1 VDD ng vpb}
         {XRGM2 sg13_lv_pmos 0.2 2 1 VDD ng0 vpb}
         {XPBD sg13_lv_pmos 10 2 2 VDD vpb vpb}}]] \
-    {FB VSS rb vgf vr ng ng0 vpb nh fc fs VDD IN} {vgc vgf rb RANGE vr vpb}]
+    {FB VSS rb vgf vr ng ng0 vpb nh fc fs VDD IN} {vgc vgf rb RANGE vr vpb FB}]
 
 # C_F ROW
-# Dummy, C_F1 (FB), C_F2-4 (fs), dummy at a 3.62 um pitch (vias 0.81 um from every MIM).
+# Dummy, C_F1 (FB), C_F2-4 (fs), dummy at a 3.70 um pitch (room for a Metal5 shield in a gap).
 # IN joins the top plates on TopMetal1 and leaves above C_F3 (fs), so that no IN wire passes
 # by the FB plate; its vertical runs under C_F3 to R_F.
 set cf_y [expr {[lindex $f2 0] + 1.8}]
@@ -263,9 +301,16 @@ lappend vpoint(FB) $pad_y
 foreach c {2 3} {
     rect m5 [expr {$c * $pitch + 2.9}] [expr {$cf_cy - 0.5}] [expr {($c + 1) * $pitch + 0.1}] [expr {$cf_cy + 0.5}]
 }
-rect m5 [expr {[ucx 2] - 0.5}] [expr {$pad_y - 0.4}] [expr {[ucx 2] + 0.5}] [expr {$cf_y + 0.5}]
-via 4 [ucx 2] $pad_y
+rect m5 [expr {[ucx 4] - 0.5}] [expr {$pad_y - 0.4}] [expr {[ucx 4] + 0.5}] [expr {$cf_y + 0.5}]
+via 4 [ucx 4] $pad_y
 lappend vpoint(fs) $pad_y
+
+# VSS shield on Metal5 between the C_F1 (FB) and C_F2 (fs) plates, joined to the first dummy
+# above the row: it takes the plate-to-plate coupling, which in range A adds to C_F
+set sh_x [expr {2 * $pitch - 0.35}]
+rect m5 [expr {$sh_x - 0.1}] [expr {$cf_y + 0.2}] [expr {$sh_x + 0.1}] [expr {$cf_y + 3.61}]
+rect m5 [ucx 0] [expr {$cf_y + 3.21}] [expr {$sh_x + 0.1}] [expr {$cf_y + 3.61}]
+rect m5 [expr {[ucx 0] - 0.5}] [expr {$cf_y + 2.5}] [expr {[ucx 0] + 0.5}] [expr {$cf_y + 3.61}]
 
 # top plates: IN
 hwire m6 [ucx 1] [ucx 4] $cf_cy 1.64
@@ -283,23 +328,25 @@ set cf_top [expr {$in_y + 0.6}]
 # ======================================================================
 
 # row G2: input device, load, bias PMOS; XM1's gate contact under the IN vertical
-set g2 [mos_row p $cf_top [list [list VDD 11.955 {
+set g2 [mos_row p $cf_top [list [list VDD [expr {[ucx 3] - 0.405}] {
     {XM1 sg13_lv_pmos 5 0.13 6 VDD x IN}
     {XM4 sg13_lv_pmos 6 1.5 2 VDD LOOP vbpf}
     {XMPC sg13_lv_pmos 6 1.5 4 VDD vc3 vbpf}
     {XMPB sg13_lv_pmos 6 1.5 2 VDD vbp vbp}
     {XMPW sg13_lv_pmos 6 1.5 1 VDD vbw vbp}}]] \
-    {x LOOP vc3 vbp vbw VDD} {IN vbpf vbp}]
+    {x VDD LOOP vc3 vbp vbw} {IN vbpf vbp}]
 
 # row G1: fold sinks, cascode, booster, follower
-set g1 [mos_row n [expr {[lindex $g2 0] + 1.0}] [list [list VSS 10.0 {
+# XMGB, XM3 and XMF stand over XM1 and XM4, so that x and LOOP are short; their tracks are
+# kept apart.
+set g1 [mos_row n [expr {[lindex $g2 0] + 1.0}] [list [list VSS -3.0 {
     {XM2a sg13_lv_nmos 1.5 1 4 VSS x vbn}
     {XM2b sg13_lv_nmos 1.5 1 4 VSS x vbn}
     {XM2c sg13_lv_nmos 1.5 1 4 VSS x vbn}
-    {XM3 sg13_lv_nmos 4 0.3 1 x LOOP vc3}
     {XMGB sg13_lv_nmos 6 0.5 3 VSS vc3 x}
+    {XM3 sg13_lv_nmos 4 0.3 1 x LOOP vc3}
     {XMF sg13_lv_nmos 5 0.5 5 VDD OUT LOOP}}]] \
-    {VSS x LOOP vc3 OUT VDD} {vbn vc3 x LOOP}]
+    {VSS x VDD LOOP OUT vc3} {x vbn vc3 LOOP}]
 
 # row G3: follower sink and the IB mirror
 set g3 [mos_row n [lindex $g1 0] [list [list VSS 10.0 {
@@ -310,23 +357,27 @@ set g3 [mos_row n [lindex $g1 0] [list [list VSS 10.0 {
     {VSS OUT vbw IB vbp} {vbf vbw IB}]
 set top [lindex $g3 0]
 
-set rows_right 0
-foreach r [list $f1 $f2 $g2 $g1 $g3] { set rows_right [expr {max($rows_right, [lindex $r 3])}] }
-set xr [expr {$rows_right + 4.0}]
+set f_right [expr {max([lindex $f1 3], [lindex $f2 3])}]
+set g_right 0
+foreach r [list $g2 $g1 $g3] { set g_right [expr {max($g_right, [lindex $r 3])}] }
+set xr [expr {max($g_right + 2.0, 44.0)}]
 
 # ======================================================================
-# FEEDBACK CAPACITORS (right of rows F1 and F2)
+# FEEDBACK CAPACITORS
 # ======================================================================
-# XCC: fc on top, VSS below. XCG: FB on top, vgc below (kept clear of other wiring).
+# XCG (FB on top, vgc below) left of F1, by the FB and vgc verticals; XCC (fc on top, VSS
+# below) right of F2, where fc is quiet (range A) or on FB through the switch (range B).
+set cg_x -10.5
+set cg_y 12.0
+place cap_cmim XCG {w 5 l 5 doports 0} $cg_x $cg_y
+link FB [cap_top_out $cg_x [expr {$cg_y + 4.3}] 6.2] [expr {$cg_y + 4.3}]
+link vgc [cap_bot_out $cg_x [expr {$cg_y + 1.2}] 6.2] [expr {$cg_y + 1.2}]
+
+set cc_x [expr {$f_right + 4.0}]
 set cc_y 1.0
-place cap_cmim XCC {w 9 l 9 doports 0} $xr $cc_y
-link fc [cap_top_out $xr [expr {$cc_y + 6.5}]] [expr {$cc_y + 6.5}]
-link VSS [cap_bot_out $xr [expr {$cc_y + 3.0}]] [expr {$cc_y + 3.0}] 2
-
-set cg_y [expr {$cc_y + 10.2 + 3.0}]
-place cap_cmim XCG {w 5 l 5 doports 0} $xr $cg_y
-link FB [cap_top_out $xr [expr {$cg_y + 4.3}]] [expr {$cg_y + 4.3}]
-link vgc [cap_bot_out $xr [expr {$cg_y + 1.2}]] [expr {$cg_y + 1.2}]
+place cap_cmim XCC {w 9 l 9 doports 0} $cc_x $cc_y
+link fc [cap_top_out $cc_x [expr {$cc_y + 6.5}]] [expr {$cc_y + 6.5}]
+link VSS [cap_bot_out $cc_x [expr {$cc_y + 3.0}]] [expr {$cc_y + 3.0}] 2
 
 # ======================================================================
 # BIAS FILTERS (right of the gain rows)
@@ -414,8 +465,19 @@ foreach net {LOOP OUT} {
 label_pin IN m4 [expr {$in_x - 0.15}] [expr {$in_y + 0.3}] [expr {$in_x + 0.15}] [expr {$in_y + 0.9}]
 label_pin FB m4 [expr {[ucx 1] - 0.15}] [expr {$pad_y - 1.0}] [expr {[ucx 1] + 0.15}] [expr {$pad_y - 0.4}]
 
+# DEBUG LABELS (KABREL_DEBUG_LABELS set): inner nets named for a hand extraction
+if {[info exists ::env(KABREL_DEBUG_LABELS)]} {
+    foreach net {fs fc vgc x vr vgf nh ng ng0 vpb rb vbw vbn vbp vbf vbpf vc3} {
+        set v [lindex $vx($net) 0]
+        set y [lindex $vpoint($net) 0]
+        box values [um [expr {$v - 0.1}]]um [um [expr {$y - 0.1}]]um [um [expr {$v + 0.1}]]um [um [expr {$y + 0.1}]]um
+        label $net c m4
+    }
+}
+
 # GDS
 select top cell
+puts "kabrel_csa rows F1 [lindex $f1 0] F2 [lindex $f2 0] CF $cf_y G2 [lindex $g2 0] G1 [lindex $g1 0] G3 $top xr $xr"
 puts "kabrel_csa bbox [box values]"
 gds write $out
 gds_rhigh_implants $out
