@@ -19,7 +19,8 @@ proc use_track {net y x} {
 # source/drain columns from the left. A row is a list of groups {well x0 devices}: each group
 # has its own tap strip (and for PMOS its own n-well) on the net well. N rows: gates on top,
 # devices aligned at the bottom. P rows: the reverse, devices aligned at the top, so that a
-# narrow device's drain column stays short.
+# narrow device's drain column stays short. A net named - is an empty track, which keeps a
+# sensitive net's track clear of its neighbours.
 proc width_of {l nf} { expr {$nf * ($l + 0.38) + 0.30} }
 
 proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
@@ -239,9 +240,10 @@ array set vx [list \
 # ======================================================================
 
 # row F1: range switches, holders, R_F gate return, replica sinks
-set f1 [mos_row n 0.0 [list [list VSS 1.0 {
-    {XSWN sg13_lv_nmos 3 0.13 1 fs FB RANGE {cov 20 flip FB}}
-    {XSCN sg13_lv_nmos 4 0.13 1 FB fc RANGE {cov 20 flip FB}}
+# The switches' FB columns are short, on the near side; fs and fc leave on the gate side.
+set f1 [mos_row n 0.0 [list [list VSS 2.2 {
+    {XSWN sg13_lv_nmos 3 0.13 1 fs FB RANGE {cov 20 flip fs}}
+    {XSCN sg13_lv_nmos 4 0.13 1 FB fc RANGE {cov 20 flip fc}}
     {XCHL sg13_lv_nmos 0.3 0.13 1 fc vr rb}
     {XHLD sg13_lv_nmos 0.3 0.13 1 fs nh rb}
     {XINN sg13_lv_nmos 0.3 0.13 1 VSS rb RANGE}
@@ -250,14 +252,14 @@ set f1 [mos_row n 0.0 [list [list VSS 1.0 {
     {XRFS sg13_lv_nmos 0.8 4 1 VSS vgf vbw}
     {XPBS sg13_lv_nmos 0.8 4 1 VSS vpb vbw}
     {XM1RS sg13_lv_nmos 10 1 1 VSS vr vbw}}]] \
-    {fs VSS fc vr nh vgc vgf vpb rb} {FB RANGE rb ng ng0 vbw}]
+    {fs VSS fc vr nh vgc vgf vpb rb - FB} {fs fc RANGE rb ng ng0 vbw}]
 
 # row F2: R_F and its replica in an n-well on vr, the gate followers in wells on their sources,
 # switch PMOS (by the FB vertical) and bias on VDD. XRF's IN column lands under the IN vertical.
 set f2 [mos_row p [expr {[lindex $f1 0] + 1.0}] [list \
     [list VDD 3.0 {
-        {XSWP sg13_lv_pmos 6 0.13 1 fs FB rb {cov 20 flip FB}}
-        {XSCP sg13_lv_pmos 8 0.13 1 FB fc rb {cov 20 flip FB}}}] \
+        {XSWP sg13_lv_pmos 6 0.13 1 fs FB rb {cov 20 flip fs}}
+        {XSCP sg13_lv_pmos 8 0.13 1 FB fc rb {cov 20 flip fc}}}] \
     [list vr [expr {[ucx 3] - 2.53}] {
         {XRF sg13_lv_pmos 0.2 2 1 FB IN vgc}
         {XHLR sg13_lv_pmos 0.2 2 1 vr nh vgf}
@@ -270,7 +272,7 @@ set f2 [mos_row p [expr {[lindex $f1 0] + 1.0}] [list \
         {XRGM sg13_lv_pmos 0.2 2 1 VDD ng vpb}
         {XRGM2 sg13_lv_pmos 0.2 2 1 VDD ng0 vpb}
         {XPBD sg13_lv_pmos 10 2 2 VDD vpb vpb}}]] \
-    {FB VSS rb vgf vr ng ng0 vpb nh fc fs VDD IN} {vgc vgf rb RANGE vr vpb FB}]
+    {FB - VSS rb vgf vr ng ng0 vpb nh VDD IN} {vgc vgf rb RANGE vr vpb fc fs}]
 
 # C_F ROW
 # Dummy, C_F1 (FB), C_F2-4 (fs), dummy at a 3.70 um pitch (room for a Metal5 shield in a gap).
@@ -308,9 +310,9 @@ lappend vpoint(fs) $pad_y
 # VSS shield on Metal5 between the C_F1 (FB) and C_F2 (fs) plates, joined to the first dummy
 # above the row: it takes the plate-to-plate coupling, which in range A adds to C_F
 set sh_x [expr {2 * $pitch - 0.35}]
-rect m5 [expr {$sh_x - 0.1}] [expr {$cf_y + 0.2}] [expr {$sh_x + 0.1}] [expr {$cf_y + 3.61}]
-rect m5 [ucx 0] [expr {$cf_y + 3.21}] [expr {$sh_x + 0.1}] [expr {$cf_y + 3.61}]
-rect m5 [expr {[ucx 0] - 0.5}] [expr {$cf_y + 2.5}] [expr {[ucx 0] + 0.5}] [expr {$cf_y + 3.61}]
+rect m5 [expr {$sh_x - 0.1}] [expr {$cf_y + 0.2}] [expr {$sh_x + 0.1}] [expr {$cf_y + 4.2}]
+rect m5 [ucx 0] [expr {$cf_y + 3.8}] [expr {$sh_x + 0.1}] [expr {$cf_y + 4.2}]
+rect m5 [expr {[ucx 0] - 0.5}] [expr {$cf_y + 2.5}] [expr {[ucx 0] + 0.5}] [expr {$cf_y + 4.2}]
 
 # top plates: IN
 hwire m6 [ucx 1] [ucx 4] $cf_cy 1.64
@@ -334,7 +336,7 @@ set g2 [mos_row p $cf_top [list [list VDD [expr {[ucx 3] - 0.405}] {
     {XMPC sg13_lv_pmos 6 1.5 4 VDD vc3 vbpf}
     {XMPB sg13_lv_pmos 6 1.5 2 VDD vbp vbp}
     {XMPW sg13_lv_pmos 6 1.5 1 VDD vbw vbp}}]] \
-    {x VDD LOOP vc3 vbp vbw} {IN vbpf vbp}]
+    {x - VDD - LOOP - vc3 vbp vbw} {IN vbpf vbp}]
 
 # row G1: fold sinks, cascode, booster, follower
 # XMGB, XM3 and XMF stand over XM1 and XM4, so that x and LOOP are short; their tracks are
@@ -346,7 +348,7 @@ set g1 [mos_row n [expr {[lindex $g2 0] + 1.0}] [list [list VSS -3.0 {
     {XMGB sg13_lv_nmos 6 0.5 3 VSS vc3 x}
     {XM3 sg13_lv_nmos 4 0.3 1 x LOOP vc3}
     {XMF sg13_lv_nmos 5 0.5 5 VDD OUT LOOP}}]] \
-    {VSS x VDD LOOP OUT vc3} {x vbn vc3 LOOP}]
+    {VSS - x - VDD - LOOP - OUT vc3} {x vbn vc3 LOOP}]
 
 # row G3: follower sink and the IB mirror
 set g3 [mos_row n [lindex $g1 0] [list [list VSS 10.0 {
