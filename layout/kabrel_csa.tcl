@@ -235,7 +235,7 @@ array set vx [list \
 
 # ======================================================================
 # FEEDBACK NETWORK
-# Rows F1 (NMOS) and F2 (PMOS) under the C_F row, XCG left and XCC right of them. Everything between
+# Rows F1 (NMOS) and F2 (PMOS) under the C_F row, XCG left of them, XCC over F1. Everything between
 # IN, FB and the range switch, R_F and its bias, is drawn here and can be redrawn alone.
 # ======================================================================
 
@@ -252,7 +252,7 @@ set f1 [mos_row n 0.0 [list [list VSS 2.2 {
     {XRFS sg13_lv_nmos 0.8 4 1 VSS vgf vbw}
     {XPBS sg13_lv_nmos 0.8 4 1 VSS vpb vbw}
     {XM1RS sg13_lv_nmos 10 1 1 VSS vr vbw}}]] \
-    {fs VSS fc vr nh vgc vgf vpb rb - FB} {fs fc RANGE rb ng ng0 vbw}]
+    {fs VSS fc vr nh - vgc - vgf vpb rb - FB} {fs fc RANGE rb ng ng0 vbw}]
 
 # row F2: R_F and its replica in an n-well on vr, the gate followers in wells on their sources,
 # switch PMOS (by the FB vertical) and bias on VDD. XRF's IN column lands under the IN vertical.
@@ -262,17 +262,17 @@ set f2 [mos_row p [expr {[lindex $f1 0] + 1.0}] [list \
         {XSCP sg13_lv_pmos 8 0.13 1 FB fc rb {cov 20 flip fc}}}] \
     [list vr [expr {[ucx 3] - 2.53}] {
         {XRF sg13_lv_pmos 0.2 2 1 FB IN vgc}
-        {XHLR sg13_lv_pmos 0.2 2 1 vr nh vgf}
-        {XRFR sg13_lv_pmos 9 2 4 vr vgf vgf}}] \
-    [list ng 31.4 {{XRGF sg13_lv_pmos 1 1 1 VSS ng vgc}}] \
-    [list ng0 37.7 {{XRGF2 sg13_lv_pmos 1 1 1 VSS ng0 vgf}}] \
-    [list VDD 44.0 {
+        {XHLR sg13_lv_pmos 0.2 2 1 vr nh vgf}}] \
+    [list ng 21.0 {{XRGF sg13_lv_pmos 1 1 1 VSS ng vgc}}] \
+    [list ng0 27.3 {{XRGF2 sg13_lv_pmos 1 1 1 VSS ng0 vgf}}] \
+    [list vr 33.6 {{XRFR sg13_lv_pmos 9 2 4 vr vgf vgf}}] \
+    [list VDD 48.3 {
         {XINP sg13_lv_pmos 0.6 0.13 1 VDD rb RANGE}
         {XM1R sg13_lv_pmos 3 0.13 1 VDD vr vr}
         {XRGM sg13_lv_pmos 0.2 2 1 VDD ng vpb}
         {XRGM2 sg13_lv_pmos 0.2 2 1 VDD ng0 vpb}
         {XPBD sg13_lv_pmos 10 2 2 VDD vpb vpb}}]] \
-    {FB - VSS rb vgf vr ng ng0 vpb nh VDD IN} {vgc vgf rb RANGE vr vpb fc fs}]
+    {FB - VSS rb vgf vr ng ng0 vpb nh VDD IN} {vgc - vgf rb RANGE vr vpb fc fs}]
 
 # C_F ROW
 # Dummy, C_F1 (FB), C_F2-4 (fs), dummy at a 3.70 um pitch (room for a Metal5 shield in a gap).
@@ -368,23 +368,24 @@ set xr [expr {max($g_right + 2.0, 44.0)}]
 # FEEDBACK CAPACITORS
 # ======================================================================
 # XCG (FB on top, vgc below) left of F1, by the FB and vgc verticals; XCC (fc on top, VSS
-# below) right of F2, where fc is quiet (range A) or on FB through the switch (range B).
+# below) over the right end of F1, where only bias tracks run.
 set cg_x -10.5
 set cg_y 12.0
 place cap_cmim XCG {w 5 l 5 doports 0} $cg_x $cg_y
 link FB [cap_top_out $cg_x [expr {$cg_y + 4.3}] 6.2] [expr {$cg_y + 4.3}]
 link vgc [cap_bot_out $cg_x [expr {$cg_y + 1.2}] 6.2] [expr {$cg_y + 1.2}]
 
-set cc_x [expr {$f_right + 4.0}]
+set cc_x [expr {[lindex $f1 3] + 3.2}]
 set cc_y 1.0
 place cap_cmim XCC {w 9 l 9 doports 0} $cc_x $cc_y
 link fc [cap_top_out $cc_x [expr {$cc_y + 6.5}]] [expr {$cc_y + 6.5}]
-link VSS [cap_bot_out $cc_x [expr {$cc_y + 3.0}]] [expr {$cc_y + 3.0}] 2
+link VSS [cap_bot_out $cc_x [expr {$cc_y + 3.0}]] [expr {$cc_y + 3.0}] 1
 
 # ======================================================================
 # BIAS FILTERS (right of the gain rows)
 # ======================================================================
-# Three rhigh 0.5 x 135 um, each 6 straight segments of 22.5 um; XCFW over them.
+# Three rhigh 0.5 x 135 um, each 6 straight segments of 22.5 um; XCFW over them, XCFN and
+# XCFP below.
 set rf_y [expr {[lindex $g2 0] + 2.0}]
 set rp 1.4
 set k 0
@@ -408,25 +409,16 @@ set cw_x [expr {$xr + 1.5}]
 link vbf [cap_top_out $cw_x [expr {$cw_y + 20.0}]] [expr {$cw_y + 20.0}]
 link VSS [cap_bot_out $cw_x [expr {$cw_y + 25.0}]] [expr {$cw_y + 25.0}] 2
 
-set cn_y [expr {$cw_y + 26.2 + 2.0}]
-place cap_cmim XCFN {w 12 l 12 doports 0} [expr {$xr + 1.5}] $cn_y
+# XCFP below the resistor links, right of G2; XCFN lower, over the right end of F2, which its
+# VSS plate shields
+set cp_y [expr {$rf_y - 8.0 - 1.5 - 13.2}]
+place cap_cmim XCFP {w 12 l 12 doports 0} $cw_x $cp_y
+link VDD [cap_top_out $cw_x [expr {$cp_y + 8.0}]] [expr {$cp_y + 8.0}] 1
+link vbpf [cap_bot_out $cw_x [expr {$cp_y + 2.0}]] [expr {$cp_y + 2.0}]
+set cn_y [expr {$cp_y - 13.2 - 2.0}]
+place cap_cmim XCFN {w 12 l 12 doports 0} $cw_x $cn_y
 link vbn [cap_top_out $cw_x [expr {$cn_y + 8.0}]] [expr {$cn_y + 8.0}]
 link VSS [cap_bot_out $cw_x [expr {$cn_y + 2.0}]] [expr {$cn_y + 2.0}] 2
-set cp_x [expr {$xr + 1.5 + 13.2 + 4.0}]
-place cap_cmim XCFP {w 12 l 12 doports 0} $cp_x $cn_y
-# XCFP: VDD on top, vbpf below; its links pass under XCFN's plate on Metal4
-set cp_t [expr {$cn_y + 5.0}]
-set cp_b [expr {$cn_y + 11.0}]
-cap_top_out $cp_x $cp_t
-via 4 [expr {$cp_x - 1.2}] $cp_t
-hwire m4 [expr {$cp_x - 1.2}] [expr {$cw_x - 2.5}] $cp_t 0.4
-via 4 [expr {$cw_x - 2.5}] $cp_t
-link VDD [expr {$cw_x - 2.5}] $cp_t 1
-cap_bot_out $cp_x $cp_b
-via 4 [expr {$cp_x - 1.2}] $cp_b
-hwire m4 [expr {$cp_x - 1.2}] [expr {$cw_x - 3.5}] $cp_b 0.4
-via 4 [expr {$cw_x - 3.5}] $cp_b
-link vbpf [expr {$cw_x - 3.5}] $cp_b
 
 # ======================================================================
 # TRACKS, VERTICALS AND PORTS
