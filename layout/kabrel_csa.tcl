@@ -51,11 +51,14 @@ proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
     foreach g $groups {
         lassign $g well x0 devices
         set x $x0
+        set prev_cov 0
         foreach d $devices {
             lassign $d name type w l nf even odd gate opts
             if {$opts eq ""} { set opts {cov 0 flip {}} }
             set cov [dict get $opts cov]
             set flip [dict get $opts flip]
+            # room for the stepped columns and the gate stub beside such a device
+            if {($cov > 0 || $prev_cov > 0) && $x > $x0} { set x [expr {$x + 1.0}] }
             set pitch [expr {$l + 0.38}]
             # Via1 on the track end of each column only (the shaper's lesson)
             if {$cov > 0} {
@@ -97,16 +100,19 @@ proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
                 set net [expr {$k % 2 == 0 ? $even : $odd}]
                 set cx [expr {$x + 0.15 + $k * $pitch}]
                 if {$cov > 0} {
-                    # partial contacts, via in the middle: a flipped net leaves on the gate side
+                    # partial contacts, via in the middle: a flipped net leaves on the gate side,
+                    # and each column steps 0.5 um outward before it leaves (one finger only)
                     set mid [expr {$dy + $w / 2.0}]
                     if {$net in $flip} {
                         set ty [dict get $gate_y $net]
                     } else {
                         set ty [dict get $strip_y $net]
                     }
-                    vwire m2 $cx [expr {min($ty, $mid)}] [expr {max($ty, $mid)}] 0.2
-                    via 2 $cx $ty
-                    use_track $net $ty $cx
+                    set jx [expr {$k == 0 ? $cx - 0.5 : $cx + 0.5}]
+                    hwire m2 [expr {min($cx, $jx) - 0.1}] [expr {max($cx, $jx) + 0.1}] $mid 0.2
+                    vwire m2 $jx [expr {min($ty, $mid) - 0.1}] [expr {max($ty, $mid) + 0.1}] 0.2
+                    via 2 $jx $ty
+                    use_track $net $ty $jx
                     continue
                 }
                 set ty [dict get $strip_y $net]
@@ -127,7 +133,7 @@ proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
             }
             set gy [dict get $gate_y $gate]
             # with a flipped column the gate leaves on Metal1 to the left of the device
-            set gs [expr {$cov > 0 ? $x - 0.45 : $gx}]
+            set gs [expr {$cov > 0 ? $x - 0.95 : $gx}]
             if {$kind eq "n"} {
                 set yb [expr {$dy + $w + 0.22}]
                 vwire m1 $gx [expr {$yb - 0.08}] [expr {$yb + 0.55}] 0.2
@@ -144,6 +150,7 @@ proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
             via 2 $gs $gy
             use_track $gate $gy $gs
             set x [expr {$x + [width_of $l $nf] + 0.8}]
+            set prev_cov $cov
         }
         set x1 [expr {$x - 0.8}]
         set right [expr {max($right, $x1 + 1.3)}]
@@ -257,7 +264,7 @@ set f1 [mos_row n 0.0 [list [list VSS 2.2 {
 # row F2: R_F and its replica in an n-well on vr, the gate followers in wells on their sources,
 # switch PMOS (by the FB vertical) and bias on VDD. XRF's IN column lands under the IN vertical.
 set f2 [mos_row p [expr {[lindex $f1 0] + 1.0}] [list \
-    [list VDD 3.0 {
+    [list VDD 1.8 {
         {XSWP sg13_lv_pmos 6 0.13 1 fs FB rb {cov 20 flip fs}}
         {XSCP sg13_lv_pmos 8 0.13 1 FB fc rb {cov 20 flip fc}}}] \
     [list vr [expr {[ucx 3] - 2.53}] {
