@@ -1,35 +1,6 @@
-* kabrel_csa: charge-sensitive amplifier, IHP SG13G2 1.2 V (1.08-1.32 V, 0-85 C).
-* Electrons are collected: a hit pulls Q out of IN, LOOP/FB/OUT rise by Q/C_F.
-*
-* Topology (one gain stage, one high-impedance node LOOP):
-*   M1 PMOS input (gate IN, source VDD) -> fold node X
-*   M2 NMOS sink at X (3 x 37 uA), M3 NMOS common-gate cascode X -> LOOP,
-*     regulated by the booster MGB (X -> vc3), which fixes X near 0.3 V
-*   M4 PMOS load at LOOP (10 uA), so M1 carries ~112 - 10 = ~102 uA
-*   MF NMOS source follower LOOP -> OUT at 25 uA (drives the shaper's ~190 fF input C + wiring)
-*   C_F = 1 cmim unit IN-FB (range A) + 3 units IN-fs switched to FB (range B)
-*   range B only: a ~100 fF cmim switched onto FB (lead-lag compensation of the 4x faster
-*     range-B loop); in range A LOOP carries no switched capacitor, only small switches
-*   R_F = long PMOS FB (source on a hit) -> IN, gate from a replica at IN's DC level
-* Why a PMOS input: IN rests at VDD - Vsg(M1) (0.52 V at ss_cold .. 0.98 V at ff_hot),
-*   high enough for the NMOS follower to keep OUT >= 0.16 V; an NMOS input would
-*   put IN and LOOP near 0.45 V and leave no room for any follower at 1.08 V. PMOS
-*   flicker noise is also lower. Folded (not telescopic): above LOOP only M4 has
-*   to fit in Vsg(M1) - (hit + pile-up); two stacked PMOS do not fit at ff_hot.
-* LOOP = the gain node (the follower output would sit a Vgs below IN).
-* Ports (fixed order):
-*   IN    detector node (charge input)         OUT   follower output to the shaper
-*   LOOP  gain node that drives the feedback   FB    return of C_F / R_F (channel: FB = LOOP)
-*   RANGE 0 = range A (C_F 1 unit), 1 = range B (4 units); static 0/VDD logic
-*   IB    10 uA sourced in by kabrel_bias       VDD, VSS supply
-* Supply current from VDD at tt: ~181 uA (M1 101, M4 10, follower 20, booster 20,
-*   bias diodes 10 + 5, replicas 4); the 10 uA into IB comes from the bias block.
-* Speed: every fF on LOOP costs ~2% of the range-A loop bandwidth (LOOP ~40 fF), every fF on IN
-*   ~1% (IN ~100 fF); hence the light load, the small range switch and the 10 uA cascode branch.
-
 .subckt kabrel_csa IN OUT LOOP FB RANGE IB VDD VSS
 
-* ---------------- gain stage ----------------
+* GAIN STAGE
 XM1   x    IN   VDD  VDD sg13_lv_pmos w=30u l=0.13u ng=6   $ input: gm ~1.57 mS at 101 uA (gm/Id ~15.5); min L, 30 um: gate + overlap ~33 fF, near the ENC and speed optimum next to the 50 fF detector (24 um: +2% speed, more noise)
 XM2a  x    vbn  VSS  VSS sg13_lv_nmos w=6u l=1u ng=4      $ fold sink 1/3: 4 fingers of the 1.5u/1u IB diode (~37 uA); strong inversion (Vov ~0.2) keeps gm2 well below gm1 for noise
 XM2b  x    vbn  VSS  VSS sg13_lv_nmos w=6u l=1u ng=4      $ fold sink 2/3: 40 uA, same finger as MB0 for an exact copy
@@ -39,14 +10,14 @@ XM4   LOOP vbpf VDD  VDD sg13_lv_pmos w=12u l=1.5u ng=2    $ load: 10 uA = 1 x M
 XMF   VDD  LOOP OUT  VSS sg13_lv_nmos w=25u l=0.5u ng=5    $ follower: 25 uA, output ~1.8 kOhm (tt): the shaper's C1 (~190 fF) draws current while its summing node settles, and at 10 uA that current times the ~5 kOhm output let OUT creep 15-20% for ~10 ns; 30 uA pushed the ff_hot range ratio to 0.2755; L=0.5u: ~0.12 V lower Vt than min L, OUT ~0.2 V at ss_cold
 XMFS  OUT  vbf  VSS  VSS sg13_lv_nmos w=100u l=1u ng=10     $ follower sink: 25 uA = 5 x MBW at MBW's density (weak inversion, Vds,sat ~0.1 V); gate on its own filtered node vbf
 
-* ---------------- feedback: C_F and range switch ----------------
+* FEEDBACK: C_F AND RANGE SWITCH
 XCF1  IN   FB   cap_cmim w=1.8u l=1.8u                      $ C_F unit 1 (range A): 5.15 fF, 1000 e- -> ~31 mV; top plate on IN
 XCF2  IN   fs   cap_cmim w=1.8u l=1.8u                      $ C_F unit 2 (range B only), same unit for a 4:1 ratio by count
 XCF3  IN   fs   cap_cmim w=1.8u l=1.8u                      $ C_F unit 3 (range B only)
 XCF4  IN   fs   cap_cmim w=1.8u l=1.8u                      $ C_F unit 4 (range B only)
 XSWN  fs   RANGE FB  VSS sg13_lv_nmos w=3u l=0.13u ng=1    $ range switch NMOS, on in range B; 3u (was 12u): its junction + overlap on FB/LOOP is ~2.5 fF; the range-B margin it used to buy now comes from XCC
 XSWP  fs   rb   FB   VDD sg13_lv_pmos w=6u l=0.13u ng=1    $ range switch PMOS: carries the TG where FB sits high (ff corners, FB ~0.95 V); 6u, ~4.5 fF on LOOP
-XCC   fc   VSS  cap_cmim w=9u l=9u                          $ range-B compensation, ~125 fF (100 fF before R_F's gate coupling added ~0.15 fF of IN-FB stray to range A: ratio 0.272 at ff_hot): slows the range-B loop to ~220-280 MHz (PM 71-76 deg) and matches its ballistic deficit to range A (ratio 0.243-0.265 with the faster follower; 78 fF gave 0.268 at ff_hot with a 20 uA follower); on fs instead of FB it spoiled range B's feedback (ratio 0.32)
+XCC   fc   VSS  cap_cmim w=9u l=9u                          $ range-B compensation, ~125 fF: slows the range-B loop and matches its ballistic deficit to range A; the R_F gate network's ~3 fF on FB slows range A, and 100 fF left the ff_hot ratio at 0.269; on fs instead of FB it spoiled range B's feedback (ratio 0.32)
 XSCN  fc   RANGE FB  VSS sg13_lv_nmos w=4u l=0.13u ng=1    $ XCC switch NMOS, on in range B; its on-resistance (a few kOhm) with XCC is the lead zero; 2u/4u left 42 deg at ss_cold
 XSCP  fc   rb   FB   VDD sg13_lv_pmos w=8u l=0.13u ng=1    $ XCC switch PMOS (FB high at ff corners); 4u/8u pair puts ~9 fF on LOOP in range A
 XCHL  fc   rb   vr   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   $ range A: holds fc at vr (IN's DC level) so the off XCC switch sees ~0 V and leaks nothing from LOOP
@@ -55,29 +26,30 @@ XHLR  nh   vgf  vr   vr  sg13_lv_pmos w=0.2u l=2u ng=1     $ fs holder resistanc
 XINP  rb   RANGE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   $ RANGE inverter pull-up (static pin, minimum size)
 XINN  rb   RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   $ RANGE inverter pull-down
 
-* ---------------- feedback: R_F and its replica bias ----------------
-XRF   IN   vgc  FB   vr  sg13_lv_pmos w=0.2u l=2u ng=1     $ R_F: weak-inversion PMOS, FB is source on a hit; well on vr (quiet, = IN DC) so no IN-FB junction stray; gate vgc follows FB (see below), rests at vgf
-XRFR  vgf  vgf  vr   vr  sg13_lv_pmos w=36u l=2u ng=4       $ R_F replica: 180 x R_F width at ~60 nA; set between tau_F >= 100 ns (ff_cold, 117) and the pile-up shift <= 150 mV (ss_hot, 146 on the denser counted frames)
+* FEEDBACK: R_F AND ITS REPLICA BIAS
+XRF   rm   vgc  FB   vr  sg13_lv_pmos w=0.2u l=2u ng=1     $ R_F: weak-inversion PMOS, FB is source on a hit; well on vr (quiet, = IN DC); gate vgc follows FB (R_F GATE COUPLING), rests at vgf
+XRFD  IN   vgf  rm   vr  sg13_lv_pmos w=0.6u l=0.3u ng=1   $ R_F's drain half on the static vgf: 20x XRF's W/L, so XRF sets the current; screens IN from the moving gate (IN-FB stray 0.16 fF at ff_cold without it)
+XRFR  vgf  vgf  vr   vr  sg13_lv_pmos w=34u l=2u ng=4       $ R_F replica: 170 x XRF's width at ~60 nA; set between tau_F >= 100 ns (ff_cold, 137) and the pile-up shift <= 150 mV (ss_hot, 146 on the denser counted frames)
 XRFS  vgf  vbw  VSS  VSS sg13_lv_nmos w=0.8u l=4u ng=1      $ replica sink: ~50 nA (W/L 0.2 vs MBW 20 at 5 uA), deep weak inversion keeps vgf >= 0.15 V workable
 XM1R  vr   vr   VDD  VDD sg13_lv_pmos w=3u l=0.13u ng=1     $ IN replica: ~3 uA, 1/3 of M1's density: the lower density offsets the DIBL of M1 (Vsd 0.75 V vs 0.5 V here) so vr sits near IN
 XM1RS vr   vbw  VSS  VSS sg13_lv_nmos w=10u l=1u ng=1       $ IN replica sink: 2.5 uA = MBW/2
 
 * R_F GATE COUPLING AND ITS SLOW RETURN
 * XCG makes R_F's gate follow FB, so a pile-up step changes R_F's current by exp((1 - k/n)*dV/U_T)
-* instead of exp(dV/U_T): about 3x longer incremental discharge at the 30% operating point.
+* instead of exp(dV/U_T): the incremental discharge at 30% occupancy is 1.9x (ff_cold) to 3.4x (ss_hot) slower.
 * The gate returns to vgf through XRG || XRG2, a MOS pseudo-resistor whose gates ride one
 * follower Vsg above each end, so it conducts more as the ends part (no slew limit, no DC current).
-XCG   FB   vgc  cap_cmim w=5u l=5u                          $ ~40 fF against ~3 fF on vgc: k ~0.92 (ff_cold) to 0.95 (ss_hot); its load on FB is the ~3 fF in series
+XCG   FB   vgc  cap_cmim w=5u l=5u                          $ 35-42 fF against ~2.5 fF on vgc: k 0.93-0.95 at 100 MHz; FB sees only the ~2.2-2.5 fF in series
 XRG   vgc  ng   vgf  VSS sg13_lv_nmos w=0.15u l=2u ng=1     $ return, vgc above vgf: gate ng = vgc + Vsg, so it conducts more as vgc rises; short and narrow to keep vgc's capacitance low
 XRG2  vgf  ng0  vgc  VSS sg13_lv_nmos w=0.15u l=2u ng=1     $ return, vgc below vgf (mirror of XRG); together 23 MOhm (ss_hot) to 1.4 MOhm (ff_cold): gate time constant ~1 us to ~60 ns
-XRGF  VSS  vgc  ng   ng  sg13_lv_pmos w=1u l=1u ng=1        $ follower vgc -> ng, well on its source so Vsg has no body effect; wide for a low Vsg at ~0.5 nA (a weaker XRG without a long gate)
+XRGF  VSS  vgc  ng   ng  sg13_lv_pmos w=1u l=1u ng=1        $ follower vgc -> ng, well on its source (no body effect); wide for a low Vsg, which makes XRG weak without a long gate on vgc
 XRGF2 VSS  vgf  ng0  ng0 sg13_lv_pmos w=1u l=1u ng=1        $ follower vgf -> ng0, same as XRGF
-XRGM  ng   vpb  VDD  VDD sg13_lv_pmos w=0.2u l=2u ng=1      $ follower current ~0.5 nA (1/100 of XPBD's density x width); from VDD because ng sits above vr at ss_cold
+XRGM  ng   vpb  VDD  VDD sg13_lv_pmos w=0.2u l=2u ng=1      $ follower current 0.5 nA (ss_cold) to 2.3 nA (ff_hot), 1/100 of XPBD's; from VDD because ng sits near vr at ss_cold
 XRGM2 ng0  vpb  VDD  VDD sg13_lv_pmos w=0.2u l=2u ng=1      $ follower current, as XRGM
-XPBD  vpb  vpb  VDD  VDD sg13_lv_pmos w=20u l=2u ng=2       $ VDD-side weak-inversion diode, ~60 nA: bias for the two follower sources (4x wider than 5u: 4x less follower current, R_g 4x up at ss_hot)
+XPBD  vpb  vpb  VDD  VDD sg13_lv_pmos w=20u l=2u ng=2       $ VDD-side weak-inversion diode, 70-100 nA, bias of the follower sources; 20u rather than 5u: 4x less follower current, return 4x higher at ss_hot
 XPBS  vpb  vbw  VSS  VSS sg13_lv_nmos w=0.8u l=4u ng=1      $ its sink: same device as XRFS
 
-* ---------------- bias from IB (10 uA in) ----------------
+* BIAS FROM IB (10 uA IN)
 XMB0  IB   IB   VSS  VSS sg13_lv_nmos w=1.5u l=1u ng=1       $ IB diode: 10 uA unit, W/L=1.5 strong inversion, master of M2 (through the XRFN/XCFN filter)
 XMB1  vbp  IB   VSS  VSS sg13_lv_nmos w=1.5u l=1u ng=1       $ 1 unit: 10 uA into the PMOS load diode
 XMPB  vbp  vbp  VDD  VDD sg13_lv_pmos w=12u l=1.5u ng=2   $ PMOS diode, 10 uA at M4's density; M4 = 1 x this
@@ -86,7 +58,7 @@ XMGB  vc3  x    VSS  VSS sg13_lv_nmos w=18u l=0.5u ng=3    $ cascode gain boost:
 XMPW  vbw  vbp  VDD  VDD sg13_lv_pmos w=6u l=1.5u ng=1    $ 5 uA into the weak-inversion diode
 XMBW  vbw  vbw  VSS  VSS sg13_lv_nmos w=20u l=1u ng=2       $ weak-inversion NMOS diode, 5 uA: low-Vdsat master for the follower and replica sinks
 
-* ---------------- bias noise filters ----------------
+* BIAS NOISE FILTERS
 * The IB diode's noise would reach X multiplied by the 12:1 mirror (it was the largest
 * ENC term); each mirror gate is fed through an rhigh resistor and a cmim to its rail.
 XRFN  IB   vbn  VSS rhigh w=0.5u l=135u                    $ filter R ~400 kOhm (rhigh, ~1.36 kOhm/sq, no DC current): with XCFN pole ~2 MHz, far below the ~100 MHz signal band
@@ -95,5 +67,4 @@ XRFW  vbw  vbf  VSS rhigh w=0.5u l=135u                    $ follower-sink gate 
 XCFW  vbf  VSS  cap_cmim w=25u l=25u                        $ filter C ~0.9 pF: holds the sink gate, so the Cgd kick of a hit is ~2% of the step and decays only over ~0.5 us (a plain gain loss, no creep); 0 pF lost 9% of the step
 XRFP  vbp  vbpf VSS rhigh w=0.5u l=135u                    $ filter R ~400 kOhm for the M4 / booster-load gate (a triode MOS here turned off at ss_cold and let LOOP pull M4's gate: A0 halved)
 XCFP  VDD  vbpf cap_cmim w=12u l=12u                        $ filter C ~210 fF to VDD: decouples M4's gate at the loop crossover as well
-
 .ends kabrel_csa

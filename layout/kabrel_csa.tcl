@@ -262,24 +262,25 @@ set f1 [mos_row n 0.0 [list [list VSS 2.2 {
     {fs VSS fc vr nh - vgc - vgf vpb rb - FB} {fs fc RANGE rb ng ng0 vbw}]
 
 # row F2: R_F and its replica in an n-well on vr, the gate followers in wells on their sources,
-# switch PMOS (by the FB vertical) and bias on VDD. XRF's IN column lands under the IN vertical.
+# switch PMOS (by the FB vertical) and bias on VDD. XRFD's IN column lands under the IN vertical.
 set f2 [mos_row p [expr {[lindex $f1 0] + 1.0}] [list \
     [list VDD 1.8 {
         {XSWP sg13_lv_pmos 6 0.13 1 fs FB rb {cov 20 flip fs}}
         {XSCP sg13_lv_pmos 8 0.13 1 FB fc rb {cov 20 flip fc}}}] \
-    [list vr [expr {[ucx 3] - 2.53}] {
-        {XRF sg13_lv_pmos 0.2 2 1 FB IN vgc}
+    [list vr [expr {[ucx 3] - 0.15}] {
+        {XRFD sg13_lv_pmos 0.6 0.3 1 IN rm vgf}
+        {XRF sg13_lv_pmos 0.2 2 1 rm FB vgc}
         {XHLR sg13_lv_pmos 0.2 2 1 vr nh vgf}}] \
-    [list ng 21.0 {{XRGF sg13_lv_pmos 1 1 1 VSS ng vgc}}] \
-    [list ng0 27.3 {{XRGF2 sg13_lv_pmos 1 1 1 VSS ng0 vgf}}] \
-    [list vr 33.6 {{XRFR sg13_lv_pmos 9 2 4 vr vgf vgf}}] \
-    [list VDD 48.3 {
+    [list ng 25.2 {{XRGF sg13_lv_pmos 1 1 1 VSS ng vgc}}] \
+    [list ng0 31.4 {{XRGF2 sg13_lv_pmos 1 1 1 VSS ng0 vgf}}] \
+    [list vr 37.6 {{XRFR sg13_lv_pmos 8.5 2 4 vr vgf vgf}}] \
+    [list VDD 51.9 {
         {XINP sg13_lv_pmos 0.6 0.13 1 VDD rb RANGE}
         {XM1R sg13_lv_pmos 3 0.13 1 VDD vr vr}
         {XRGM sg13_lv_pmos 0.2 2 1 VDD ng vpb}
         {XRGM2 sg13_lv_pmos 0.2 2 1 VDD ng0 vpb}
         {XPBD sg13_lv_pmos 10 2 2 VDD vpb vpb}}]] \
-    {FB - VSS rb vgf vr ng ng0 vpb nh VDD IN} {vgc - vgf rb RANGE vr vpb fc fs}]
+    {FB - VSS rb vgf vr ng ng0 vpb nh rm VDD IN} {vgc - vgf rb RANGE vr vpb fc fs}]
 
 # C_F ROW
 # Dummy, C_F1 (FB), C_F2-4 (fs), dummy at a 3.70 um pitch (room for a Metal5 shield in a gap).
@@ -439,7 +440,7 @@ foreach key [array names track] {
             via 3 $v $y
         }
         lappend vpoint($net) $y
-    } else {
+    } elseif {[llength [array names track $net,*]] > 1} {
         puts "no vertical for $net"
     }
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]

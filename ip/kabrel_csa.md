@@ -194,6 +194,141 @@ LOOP rises by ~130 mV and M3's margin grows by as much. The fold sink M2 is the 
 at the hot corners: in the channel its margin is 44 mV at ss_hot (29 mV before), and at ff_hot (IB 19.4 µA,
 X 0.24 V) it is in triode by 57 mV (75 mV before); A0 there is 730 (channel) / 842 (block).
 
+## Layout
+
+`layout/kabrel_csa.tcl` (helpers in `layout/common.tcl`) places the kit's sg13g2:: generator
+cells and wires them with metal and vias. `make layout` runs it in Magic in batch mode with the
+kit's magicrc and writes `build/layout/kabrel_csa.gds`. The block is 82.2 × 110.2 µm
+(9058 µm²). Ports are labelled on Metal4: FB under C_F1 and IN above C_F3 at the C_F row,
+LOOP and OUT at the top of their verticals in the gain rows, RANGE, IB, VDD and VSS at the top
+edge. The netlist drawn is `ip/kabrel_csa.spice` without its Cw_* wire loads; no device is split.
+
+![kabrel_csa layout](../doc/kabrel_csa_layout.png)
+
+From the bottom up:
+
+- **Feedback network** (its own section of the script). Row F1 holds the NMOS of the range
+  switches, the fs and fc holders, the RANGE inverter, R_F's gate return (XRG, XRG2) and the
+  replica sinks. Row F2 holds the switch PMOS (on VDD), R_F (XRFD and XRF) and XHLR in an n-well on vr, the
+  gate followers XRGF and XRGF2 each in a well on its own source, the R_F replica (a second vr
+  well) and the VDD-side bias. XCG stands left of the rows by the FB and vgc verticals, XCC
+  over the right end of F1. The rows leave room, so that this part can be redrawn alone.
+- **C_F row.** Six cap_cmim units of 1.8 × 1.8 µm at a 3.70 µm pitch: a dummy, C_F1 (FB),
+  C_F2–C_F4 (fs), a dummy. Both plates of each dummy go to VSS, so LVS drops them. A TopMetal1
+  wire joins the four top plates (IN), and IN leaves above C_F3, an fs unit, on a vertical
+  that runs under C_F3 down to XRFD's drain and up to M1's gate. A 0.2 µm Metal5 strip on VSS
+  stands in the gap between the C_F1 and C_F2 plates.
+- **Gain rows.** G2 holds M1 (its gate under the IN vertical), M4, the booster load and the
+  PMOS bias; G1 the three fold sinks, MGB, M3 and the follower, so that x and LOOP stay
+  short; G3 the follower sink and the IB mirror. Each row has one Metal3 track per net on each
+  side, and Metal4 verticals join the tracks. The x and LOOP tracks have an empty track on
+  each side.
+- **Bias filters.** The three rhigh resistors (0.5 × 135 µm) are drawn as 6 straight segments
+  of 22.5 µm each, in series on Metal1 and Metal2 (LVS merges them). XCFW lies over them,
+  XCFP below them, and XCFN over the right end of F2, which its VSS plate shields.
+- **Range switches.** Their source and drain contacts cover 20 % of the width, in the middle.
+  FB leaves on the near side, fs and fc on the gate side, and each column steps 0.5 µm
+  outward first. With full contacts and both columns on the same side, FB–fs was 3.2 fF and
+  the range-A step fell by 26 %.
+
+### Checks
+
+`signoff run signoff/kabrel_csa.toml` (kind analog, corners tt, ss_cold and ff_hot), DATE:
+
+| check | result |
+|---|---|
+| DRC (kit KLayout deck; density and antenna rules not run) | no violation |
+| LVS | 49 devices and 8 ports match |
+| pex (parasitics "c") | 424 fF of wiring |
+| spec step_a (block bench, extracted) | 20.37 mV at ss_cold, 18 to 40 mV |
+| verdict | SIGNOFF PASS |
+
+The block bench (`benches/csa_block.sp`) draws 160 aC out of IN in 1.8 ns with 50 fF of
+detector on IN, LOOP joined to FB, RANGE at 0, IB 10 µA from a bench source and 250 fF on OUT.
+
+| corner | OUT step, extracted (mV) | schematic without wire loads (mV) |
+|---|---|---|
+| tt | 22.09 | 25.14 |
+| ss_cold | 20.37 | 23.00 |
+| ff_hot | 23.67 | 27.09 |
+
+### Extracted wiring
+
+Each node's wiring capacitance to all other nets (extracted netlist), against the estimate that
+the netlist carried before.
+
+| node | extracted (fF) | largest parts (fF) | estimate Cw_* (fF) |
+|---|---|---|---|
+| IN | 6.44 | VSS 2.20, VDD 1.40, fs 1.22, vr 0.92, FB 0.26 | 3 |
+| LOOP | 9.89 | VSS 4.13, VDD 2.11, vc3 1.42, OUT 0.77, x 0.77 | 3 |
+| FB | 9.51 | VSS 5.19, vgc 1.20, fc 0.86, VDD 0.80, fs 0.58 | 2 |
+| OUT | 18.04 | VSS 8.49, VDD 4.78, vbf 3.70 | 4 |
+| x | 20.25 | VSS 9.32, VDD 7.64, vbn 1.19, vc3 0.95 | 2 |
+| fs | 16.81 | VSS 7.24, RANGE 1.72, fc 1.56, IN 1.22, rb 1.20 | – |
+| vgc | 10.86 | VSS 4.56, FB 1.20, vgf 1.12 | – |
+
+- IN–FB is 0.26 fF. About 0.18 fF of it lies between C_F1's own top plate and the margin of
+  its bottom plate, and every unit has the same (C_F4's top plate to fs: 0.19 fF), so it
+  scales both ranges alike. The wiring adds about 0.07 fF.
+- FB–fs is 0.58 fF, most of it inside the two range switches (contacts 0.51 µm apart). In
+  range A fs floats, so this coupling reaches IN through the three spare units: with fs's own
+  16.8 fF about half of it adds to C_F. On the schematic alone, 0.62 fF between FB and fs
+  raised the range ratio at ff_hot from 0.260 to 0.280 (`csa_step.sp`).
+- `csa_stray.sp` on the extracted netlist gives 0.74 fF of IN–FB capacitance beyond C_F in
+  range A at tt and ff_hot (0.11 and 0.16 fF on the schematic).
+- x and OUT carry most of the wiring: the drain strips of M1 and of the follower lie 0.51 and
+  0.88 µm from their sources. vgc carries 10.9 fF against the ~3 fF that XCG's division
+  (k ~0.92) assumed, so R_F's gate follows FB with k ~0.76.
+
+### Extracted figures
+
+Hand benches in `benches/hand/` on the extracted netlist
+(`build/signoff/kabrel_csa/netlists/kabrel_csa.spice`), with the schematic without wire loads in
+brackets (ngspice 45, 2026-12-23 03:10 UTC; 50 fF on IN, 100 fF on OUT):
+
+| corner | step A (mV) | B/A | f_u A (MHz) | PM A (°) | f_u B (MHz) | PM B (°) | bench |
+|---|---|---|---|---|---|---|---|
+| tt | 21.95 (24.86) | 0.268 (0.256) | 163 (193) | 72.4 (70.3) | 193 (204) | 73.9 (76.2) | csa_step, csa_loop |
+| ss_cold | 20.28 (22.86) | 0.264 (0.251) | 179 (212) | 70.7 (68.5) | 283 (347) | 65.8 (69.2) | csa_step, csa_loop |
+| ff_hot | 23.46 (26.69) | 0.273 (0.260) | 128 (152) | 73.4 (71.4) | 158 (169) | 71.7 (73.4) | csa_step, csa_loop |
+
+The channel's pulse and loops benches with the extracted CSA and the extracted shaper
+(`python3 tools/hand_run.py pulse CORNER FOLDER kabrel_csa=EXTRACTED kabrel_shaper=EXTRACTED`),
+with `signoff sim signoff/kabrel.toml pulse loops` (schematic CSA without wire loads, extracted
+shaper, same day) in brackets:
+
+| corner | peak A (mV) | B/A | settle A (ns) | settle B (ns) | CSA PM A / B (°) |
+|---|---|---|---|---|---|
+| tt | 196.7 (227.7) | 0.272 (0.253) | 5.34 (5.27) | 5.40 (5.37) | 74.3 / 74.7 (73.3 / 77.1) |
+| ss_cold | 189.4 (217.4) | 0.270 (0.243) | 7.90 (7.82) | 8.78 (8.70) | 73.1 / 66.5 (71.9 / 69.5) |
+| ss_hot | 171.1 (196.2) | 0.260 (0.242) | 7.08 (6.99) | 7.53 (7.54) | 72.3 / 76.7 (71.0 / 81.8) |
+| ff_cold | 203.0 (236.1) | 0.279 (0.260) | 7.58 (7.54) | 5.96 (6.08) | 75.6 / 74.7 (74.8 / 76.5) |
+| ff_hot | 179.1 (207.3) | 0.281 (0.262) | 6.98 (6.97) | 6.34 (6.34) | 73.2 / 70.4 (72.4 / 72.6) |
+
+With the drawn CSA, range A loses 12–13 % of its peak, and two locked rows are missed: peak A
+(at least 180 mV) at ss_hot and ff_hot, and the range ratio (at most 0.275) at ff_cold and
+ff_hot. Range A's feedback capacitance is 0.73 fF above C_F (the schematic's own 0.11–0.16 fF
+included), range B's 4.31 units (tt). The settling times and the phase margins hold. The
+circuit has to count these strays in C_F and in the range-B compensation.
+
+### Netlist edits for the drawn block
+
+- The five Cw_* wire-load capacitors (Cw_in, Cw_loop, Cw_x, Cw_out, Cw_fb) are removed.
+- No device is split.
+
+### Layout traps
+
+| trap | fix |
+|---|---|
+| Under 0.3 µm the MOS generator's gate contact bar runs the gate's length 0.12 µm from the source and drain pads (M1.b), which are too small (M1.d) | such devices are generated without gate contacts; the script draws one centred poly contact and grows the pads outward |
+| The TopMetal1 pad of TopVia1 reaches past a 1.64 µm stub that ends at the via (TM1.a) | stubs run 1 µm past the via |
+| A TopMetal1 outlet 1.4 µm from the next cap's plate (TM1.b, 1.64 µm) | 4 µm between XCFN and XCFP |
+| A Metal5 shield of 0.2 µm in the 0.62 µm gap between C_F plates breaks M5.e (0.24 µm beside runs over 1 µm) | 3.70 µm pitch (0.70 µm gap) |
+| M4 jumpers under a capacitor crossed the VDD and VSS verticals once the column moved left: LVS found VDD and VSS shorted | the right-hand verticals stand left of the capacitor column |
+| Short tracks (one column at its vertical) below the Metal3 minimum area (M3.d) | every track at least 0.6 µm long |
+| The rhigh heads not joined by a jumper or a terminal wire were below the Metal2 minimum area (M2.d) | jumpers on Metal1 and Metal2 |
+| Both switch columns on one side: FB–fs 3.2 fF, range-A step −26 % | see Range switches above |
+
 ## Integration notes
 
 * DC levels: LOOP/FB ≈ IN = 0.73 V at tt, 0.51 V at ss_cold, 0.98 V at ff_hot. OUT =
@@ -232,4 +367,5 @@ X 0.24 V) it is in triode by 57 mV (75 mV before); A0 there is 730 (channel) / 8
   ss_cold). A 30 µA follower gives 7.7 / 8.1 ns recovery at ss_cold, but raised the ff_hot
   range ratio to 0.2755 (row 0.275).
 * The fold-sink headroom tracks poorly over the corners (M2 in triode by 57 mV at ff_hot).
-* Not yet drawn or extracted.
+* Drawn and extracted (Layout above). With the extracted block the range ratio rises by about
+  0.02 (FB–fs coupling in the range switches, and the slower range-A loop).
