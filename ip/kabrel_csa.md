@@ -198,8 +198,8 @@ X 0.24 V) it is in triode by 57 mV (75 mV before); A0 there is 730 (channel) / 8
 
 `layout/kabrel_csa.tcl` (helpers in `layout/common.tcl`) places the kit's sg13g2:: generator
 cells and wires them with metal and vias. `make layout` runs it in Magic in batch mode with the
-kit's magicrc and writes `build/layout/kabrel_csa.gds`. The block is 82.2 × 110.2 µm
-(9058 µm²). Ports are labelled on Metal4: FB under C_F1 and IN above C_F3 at the C_F row,
+kit's magicrc and writes `build/layout/kabrel_csa.gds`. The block is 82.2 × 110.8 µm
+(9107 µm²). Ports are labelled on Metal4: FB under C_F1 and IN above C_F3 at the C_F row,
 LOOP and OUT at the top of their verticals in the gain rows, RANGE, IB, VDD and VSS at the top
 edge. The netlist drawn is `ip/kabrel_csa.spice` without its Cw_* wire loads; no device is split.
 
@@ -233,14 +233,14 @@ From the bottom up:
 
 ### Checks
 
-`signoff run signoff/kabrel_csa.toml` (kind analog, corners tt, ss_cold and ff_hot), DATE:
+`signoff run signoff/kabrel_csa.toml` (kind analog, corners tt, ss_cold and ff_hot), 2026-12-23 03:16 UTC:
 
 | check | result |
 |---|---|
 | DRC (kit KLayout deck; density and antenna rules not run) | no violation |
-| LVS | 49 devices and 8 ports match |
-| pex (parasitics "c") | 424 fF of wiring |
-| spec step_a (block bench, extracted) | 20.37 mV at ss_cold, 18 to 40 mV |
+| LVS | 50 devices and 8 ports match |
+| pex (parasitics "c") | 430 fF of wiring |
+| spec step_a (block bench, extracted) | 20.26 mV at ss_cold, 18 to 40 mV |
 | verdict | SIGNOFF PASS |
 
 The block bench (`benches/csa_block.sp`) draws 160 aC out of IN in 1.8 ns with 50 fF of
@@ -248,9 +248,9 @@ detector on IN, LOOP joined to FB, RANGE at 0, IB 10 µA from a bench source and
 
 | corner | OUT step, extracted (mV) | schematic without wire loads (mV) |
 |---|---|---|
-| tt | 22.09 | 25.14 |
-| ss_cold | 20.37 | 23.00 |
-| ff_hot | 23.67 | 27.09 |
+| tt | 21.98 | 25.54 |
+| ss_cold | 20.26 | 23.34 |
+| ff_hot | 23.62 | 27.62 |
 
 ### Extracted wiring
 
@@ -259,38 +259,41 @@ the netlist carried before.
 
 | node | extracted (fF) | largest parts (fF) | estimate Cw_* (fF) |
 |---|---|---|---|
-| IN | 6.44 | VSS 2.20, VDD 1.40, fs 1.22, vr 0.92, FB 0.26 | 3 |
+| IN | 7.15 | VSS 2.31, VDD 1.41, fs 1.23, vr 0.78, rm 0.72, FB 0.26 | 3 |
 | LOOP | 9.89 | VSS 4.13, VDD 2.11, vc3 1.42, OUT 0.77, x 0.77 | 3 |
-| FB | 9.51 | VSS 5.19, vgc 1.20, fc 0.86, VDD 0.80, fs 0.58 | 2 |
+| FB | 10.28 | VSS 5.76, vgc 1.19, fc 0.86, VDD 0.80, fs 0.62 | 2 |
 | OUT | 18.04 | VSS 8.49, VDD 4.78, vbf 3.70 | 4 |
 | x | 20.25 | VSS 9.32, VDD 7.64, vbn 1.19, vc3 0.95 | 2 |
-| fs | 16.81 | VSS 7.24, RANGE 1.72, fc 1.56, IN 1.22, rb 1.20 | – |
-| vgc | 10.86 | VSS 4.56, FB 1.20, vgf 1.12 | – |
+| fs | 16.87 | VSS 7.25, RANGE 1.72, fc 1.56, IN 1.23, rb 1.20 | – |
+| vgc | 11.59 | VSS 4.44, vgf 1.71, FB 1.19 | – |
+| rm | 1.78 | IN 0.72, vr 0.58 | – |
 
 - IN–FB is 0.26 fF. About 0.18 fF of it lies between C_F1's own top plate and the margin of
   its bottom plate, and every unit has the same (C_F4's top plate to fs: 0.19 fF), so it
   scales both ranges alike. The wiring adds about 0.07 fF.
-- FB–fs is 0.58 fF, most of it inside the two range switches (contacts 0.51 µm apart). In
+- FB–fs is 0.62 fF, most of it inside the two range switches (contacts 0.51 µm apart). In
   range A fs floats, so this coupling reaches IN through the three spare units: with fs's own
-  16.8 fF about half of it adds to C_F. On the schematic alone, 0.62 fF between FB and fs
+  16.9 fF about half of it adds to C_F. On the schematic alone, 0.62 fF between FB and fs
   raised the range ratio at ff_hot from 0.260 to 0.280 (`csa_step.sp`).
-- `csa_stray.sp` on the extracted netlist gives 0.74 fF of IN–FB capacitance beyond C_F in
-  range A at tt and ff_hot (0.11 and 0.16 fF on the schematic).
+- IN–rm (0.72 fF) lies across XRFD's own contacts; rm is a small node (1.8 fF), and its 0.09 fF
+  to FB puts about 0.04 fF more between IN and FB.
+- `csa_stray.sp` on the extracted netlist gives 0.73–0.77 fF of IN–FB capacitance beyond C_F in
+  range A (0.005–0.014 fF on the schematic), and range B 4.10–4.34 units.
 - x and OUT carry most of the wiring: the drain strips of M1 and of the follower lie 0.51 and
   0.88 µm from their sources. vgc carries 10.9 fF against the ~3 fF that XCG's division
-  (k ~0.92) assumed, so R_F's gate follows FB with k ~0.76.
+  (k ~0.92) assumed, so R_F's gate follows FB with k ~0.75.
 
 ### Extracted figures
 
 Hand benches in `benches/hand/` on the extracted netlist
 (`build/signoff/kabrel_csa/netlists/kabrel_csa.spice`), with the schematic without wire loads in
-brackets (ngspice 45, 2026-12-23 03:10 UTC; 50 fF on IN, 100 fF on OUT):
+brackets (ngspice 45, 2026-12-23 03:16 UTC; 50 fF on IN, 100 fF on OUT):
 
 | corner | step A (mV) | B/A | f_u A (MHz) | PM A (°) | f_u B (MHz) | PM B (°) | bench |
 |---|---|---|---|---|---|---|---|
-| tt | 21.95 (24.86) | 0.268 (0.256) | 163 (193) | 72.4 (70.3) | 193 (204) | 73.9 (76.2) | csa_step, csa_loop |
-| ss_cold | 20.28 (22.86) | 0.264 (0.251) | 179 (212) | 70.7 (68.5) | 283 (347) | 65.8 (69.2) | csa_step, csa_loop |
-| ff_hot | 23.46 (26.69) | 0.273 (0.260) | 128 (152) | 73.4 (71.4) | 158 (169) | 71.7 (73.4) | csa_step, csa_loop |
+| tt | 21.86 (25.26) | 0.270 (0.253) | 161 (189) | 73.0 (70.8) | 191 (202) | 74.2 (76.3) | csa_step, csa_loop |
+| ss_cold | 20.17 (23.19) | 0.265 (0.249) | 177 (209) | 71.3 (69.0) | 279 (344) | 66.5 (69.6) | csa_step, csa_loop |
+| ff_hot | 23.45 (27.22) | 0.273 (0.256) | 126 (147) | 74.2 (72.1) | 156 (167) | 72.1 (73.7) | csa_step, csa_loop |
 
 The channel's pulse and loops benches with the extracted CSA and the extracted shaper
 (`python3 tools/hand_run.py pulse CORNER FOLDER kabrel_csa=EXTRACTED kabrel_shaper=EXTRACTED`),
@@ -299,17 +302,18 @@ shaper, same day) in brackets:
 
 | corner | peak A (mV) | B/A | settle A (ns) | settle B (ns) | CSA PM A / B (°) |
 |---|---|---|---|---|---|
-| tt | 196.7 (227.7) | 0.272 (0.253) | 5.34 (5.27) | 5.40 (5.37) | 74.3 / 74.7 (73.3 / 77.1) |
-| ss_cold | 189.4 (217.4) | 0.270 (0.243) | 7.90 (7.82) | 8.78 (8.70) | 73.1 / 66.5 (71.9 / 69.5) |
-| ss_hot | 171.1 (196.2) | 0.260 (0.242) | 7.08 (6.99) | 7.53 (7.54) | 72.3 / 76.7 (71.0 / 81.8) |
-| ff_cold | 203.0 (236.1) | 0.279 (0.260) | 7.58 (7.54) | 5.96 (6.08) | 75.6 / 74.7 (74.8 / 76.5) |
-| ff_hot | 179.1 (207.3) | 0.281 (0.262) | 6.98 (6.97) | 6.34 (6.34) | 73.2 / 70.4 (72.4 / 72.6) |
+| tt | 194.9 (230.9) | 0.273 (0.250) | 5.36 (5.23) | 5.40 (5.38) | 74.8 / 75.0 (73.7 / 77.3) |
+| ss_cold | 187.7 (220.2) | 0.272 (0.241) | 7.89 (7.82) | 8.81 (8.70) | 73.6 / 67.1 (72.3 / 69.9) |
+| ss_hot | 169.6 (198.6) | 0.262 (0.240) | 7.10 (6.94) | 7.56 (7.50) | 72.8 / 77.0 (71.5 / 81.9) |
+| ff_cold | 202.0 (241.1) | 0.280 (0.256) | 7.32 (7.56) | 3.79 (6.08) | 76.2 / 75.0 (75.4 / 76.7) |
+| ff_hot | 177.9 (210.9) | 0.282 (0.259) | 6.90 (7.05) | 6.31 (6.39) | 73.8 / 70.8 (73.0 / 72.9) |
 
-With the drawn CSA, range A loses 12–13 % of its peak, and two locked rows are missed: peak A
+With the drawn CSA, range A loses 14–16 % of its peak, and two locked rows are missed: peak A
 (at least 180 mV) at ss_hot and ff_hot, and the range ratio (at most 0.275) at ff_cold and
-ff_hot. Range A's feedback capacitance is 0.73 fF above C_F (the schematic's own 0.11–0.16 fF
-included), range B's 4.31 units (tt). The settling times and the phase margins hold. The
-circuit has to count these strays in C_F and in the range-B compensation.
+ff_hot. Range A's feedback capacitance is 0.73–0.77 fF above C_F, of which about 0.18 fF is each
+unit's own plate fringe, about 0.3 fF comes from FB–fs through fs and about 0.1 fF from the
+wiring between IN and FB; range B's is 4.10–4.34 units. The settling times and the phase
+margins hold. The circuit has to count these strays in C_F and in the range-B compensation.
 
 ### Netlist edits for the drawn block
 
@@ -367,5 +371,6 @@ circuit has to count these strays in C_F and in the range-B compensation.
   ss_cold). A 30 µA follower gives 7.7 / 8.1 ns recovery at ss_cold, but raised the ff_hot
   range ratio to 0.2755 (row 0.275).
 * The fold-sink headroom tracks poorly over the corners (M2 in triode by 57 mV at ff_hot).
-* Drawn and extracted (Layout above). With the extracted block the range ratio rises by about
-  0.02 (FB–fs coupling in the range switches, and the slower range-A loop).
+* Drawn and extracted (Layout above). With the extracted block range A's peak falls by 14–16 %
+  and the range ratio rises by 0.02–0.03 (FB–fs coupling in the range switches, the units' plate
+  fringe, the slower range-A loop): peak_a and range_ratio are then missed at the hot or fast corners.
