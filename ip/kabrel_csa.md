@@ -209,9 +209,9 @@ From the bottom up:
 
 - **Feedback network** (its own section of the script). Row F1 holds the NMOS of the range
   switches, the fs and fc holders, the RANGE inverter, R_F's gate return (XRG, XRG2) and the
-  replica sinks. Row F2 holds the switch PMOS (on VDD), R_F (XRFD and XRF) and XHLR in an n-well on vr, the
-  gate followers XRGF and XRGF2 each in a well on its own source, the R_F replica (a second vr
-  well) and the VDD-side bias. XCG stands left of the rows by the FB and vgc verticals, XCC
+  replica sinks. Row F2 holds the switch PMOS (on VDD), R_F (XRFD and XRF) and XHLR in an
+  n-well on vr, the gate followers XRGF and XRGF2 each in a well on its own source, the R_F
+  replica (a second vr well) and the VDD-side bias. XCG stands left of the rows by the FB and vgc verticals, XCC
   over the right end of F1. The rows leave room, so that this part can be redrawn alone.
 - **C_F row.** Six cap_cmim units of 1.8 × 1.8 µm at a 3.70 µm pitch: a dummy, C_F1 (FB),
   C_F2–C_F4 (fs), a dummy. Both plates of each dummy go to VSS, so LVS drops them. A TopMetal1
@@ -270,7 +270,7 @@ the netlist carried before.
 
 - IN–FB is 0.26 fF. About 0.18 fF of it lies between C_F1's own top plate and the margin of
   its bottom plate, and every unit has the same (C_F4's top plate to fs: 0.19 fF), so it
-  scales both ranges alike. The wiring adds about 0.07 fF.
+  scales both ranges alike. The wiring adds about 0.08 fF.
 - FB–fs is 0.62 fF, most of it inside the two range switches (contacts 0.51 µm apart). In
   range A fs floats, so this coupling reaches IN through the three spare units: with fs's own
   16.9 fF about half of it adds to C_F. On the schematic alone, 0.62 fF between FB and fs
@@ -280,7 +280,7 @@ the netlist carried before.
 - `csa_stray.sp` on the extracted netlist gives 0.73–0.77 fF of IN–FB capacitance beyond C_F in
   range A (0.005–0.014 fF on the schematic), and range B 4.10–4.34 units.
 - x and OUT carry most of the wiring: the drain strips of M1 and of the follower lie 0.51 and
-  0.88 µm from their sources. vgc carries 10.9 fF against the ~3 fF that XCG's division
+  0.88 µm from their sources. vgc carries 11.6 fF against the ~3 fF that XCG's division
   (k ~0.92) assumed, so R_F's gate follows FB with k ~0.75.
 
 ### Extracted figures
@@ -312,7 +312,7 @@ With the drawn CSA, range A loses 14–16 % of its peak, and two locked rows are
 (at least 180 mV) at ss_hot and ff_hot, and the range ratio (at most 0.275) at ff_cold and
 ff_hot. Range A's feedback capacitance is 0.73–0.77 fF above C_F, of which about 0.18 fF is each
 unit's own plate fringe, about 0.3 fF comes from FB–fs through fs and about 0.1 fF from the
-wiring between IN and FB; range B's is 4.10–4.34 units. The settling times and the phase
+wiring between IN and FB and from XRFD's contacts; range B's is 4.10–4.34 units. The settling times and the phase
 margins hold. The circuit has to count these strays in C_F and in the range-B compensation.
 
 ### Netlist edits for the drawn block
@@ -326,9 +326,9 @@ margins hold. The circuit has to count these strays in C_F and in the range-B co
 |---|---|
 | Under 0.3 µm the MOS generator's gate contact bar runs the gate's length 0.12 µm from the source and drain pads (M1.b), which are too small (M1.d) | such devices are generated without gate contacts; the script draws one centred poly contact and grows the pads outward |
 | The TopMetal1 pad of TopVia1 reaches past a 1.64 µm stub that ends at the via (TM1.a) | stubs run 1 µm past the via |
-| A TopMetal1 outlet 1.4 µm from the next cap's plate (TM1.b, 1.64 µm) | 4 µm between XCFN and XCFP |
+| A TopMetal1 outlet 1.4 µm from a neighbouring cap's plate (TM1.b, 1.64 µm) | 4 µm between caps placed side by side |
 | A Metal5 shield of 0.2 µm in the 0.62 µm gap between C_F plates breaks M5.e (0.24 µm beside runs over 1 µm) | 3.70 µm pitch (0.70 µm gap) |
-| M4 jumpers under a capacitor crossed the VDD and VSS verticals once the column moved left: LVS found VDD and VSS shorted | the right-hand verticals stand left of the capacitor column |
+| Metal4 jumpers under a neighbouring capacitor crossed the VDD and VSS verticals once the capacitor column moved left: LVS found VDD and VSS shorted | the right-hand verticals stand left of the capacitor column, and each capacitor has its own Metal5 links |
 | Short tracks (one column at its vertical) below the Metal3 minimum area (M3.d) | every track at least 0.6 µm long |
 | The rhigh heads not joined by a jumper or a terminal wire were below the Metal2 minimum area (M2.d) | jumpers on Metal1 and Metal2 |
 | Both switch columns on one side: FB–fs 3.2 fF, range-A step −26 % | see Range switches above |
