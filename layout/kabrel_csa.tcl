@@ -15,8 +15,9 @@ proc use_track {net y x} {
 }
 
 # MOS ROWS
-# Device: name type w l nf even odd gate, w per finger, even and odd the nets of the
-# source/drain columns from the left. A row is a list of groups {well x0 devices}: each group
+# Device: name type w l nf even odd gate {cov 20 flip NETS}, w per finger, even and odd the nets
+# of the source/drain columns from the left; cov > 0 marks a range switch (one finger, drawn
+# here), whose flip nets leave on the gate side. A row is a list of groups {well x0 devices}: each group
 # has its own tap strip (and for PMOS its own n-well) on the net well. N rows: gates on top,
 # devices aligned at the bottom. P rows: the reverse, devices aligned at the top, so that a
 # narrow device's drain column stays short. A net named - is an empty track, which keeps a
@@ -57,13 +58,11 @@ proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
             if {$opts eq ""} { set opts {cov 0 flip {}} }
             set cov [dict get $opts cov]
             set flip [dict get $opts flip]
-            # room for the stepped columns and the gate stub beside such a device
+            # room for the gate stub beside a range switch
             if {($cov > 0 || $prev_cov > 0) && $x > $x0} { set x [expr {$x + 1.0}] }
             set pitch [expr {$l + 0.38}]
             # Via1 on the track end of each column only (the shaper's lesson)
-            if {$cov > 0} {
-                set c 1
-            } elseif {$w < 1.0} {
+            if {$w < 1.0} {
                 set c 100
             } elseif {$kind eq "n"} {
                 set c +$cover
@@ -73,7 +72,21 @@ proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
             # Under 0.3 um the generator's gate contact bar runs the gate's length 0.12 um from the
             # source and drain pads (M1.b): such a device gets one gate contact of our own, centred.
             set gx [expr {$x + 0.15 + $pitch / 2.0}]
-            if {$kind eq "n"} {
+            if {$cov > 0} {
+                # Range switch, drawn here: one finger with its source and drain contacts at
+                # opposite ends, so that the two nets' metals never face each other.
+                set dy [expr {$kind eq "n" ? $ay : $ay + $maxw - $w}]
+                rect [expr {$kind eq "n" ? "ndiff" : "pdiff"}] $x $dy [expr {$x + 0.81}] [expr {$dy + $w}]
+                if {$kind eq "n"} {
+                    rect poly [expr {$x + 0.34}] [expr {$dy - 0.18}] [expr {$x + 0.47}] [expr {$dy + $w + 0.1}]
+                    rect poly [expr {$gx - 0.25}] [expr {$dy + $w + 0.1}] [expr {$gx + 0.25}] [expr {$dy + $w + 0.6}]
+                    rect pc [expr {$gx - 0.08}] [expr {$dy + $w + 0.32}] [expr {$gx + 0.08}] [expr {$dy + $w + 0.48}]
+                } else {
+                    rect poly [expr {$x + 0.34}] [expr {$dy - 0.1}] [expr {$x + 0.47}] [expr {$dy + $w + 0.18}]
+                    rect poly [expr {$gx - 0.25}] [expr {$dy - 0.6}] [expr {$gx + 0.25}] [expr {$dy - 0.1}]
+                    rect pc [expr {$gx - 0.08}] [expr {$dy - 0.48}] [expr {$gx + 0.08}] [expr {$dy - 0.32}]
+                }
+            } elseif {$kind eq "n"} {
                 set dy $ay
                 if {$w < 0.3} {
                     place $type $name [list w $w l $l nf $nf topc 0 botc 0 conn_gates 1 viagate 0 guard 0 doports 0 \
@@ -82,7 +95,7 @@ proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
                     rect pc [expr {$gx - 0.08}] [expr {$dy + $w + 0.32}] [expr {$gx + 0.08}] [expr {$dy + $w + 0.48}]
                 } else {
                     place $type $name [list w $w l $l nf $nf topc 1 botc 0 conn_gates 1 viagate 0 guard 0 doports 0 \
-                        viasrc $c viadrn $c diffcov [expr {$cov > 0 ? $cov : 100}]] $x [expr {$dy - 0.18}]
+                        viasrc $c viadrn $c] $x [expr {$dy - 0.18}]
                 }
             } else {
                 set dy [expr {$ay + $maxw - $w}]
@@ -93,26 +106,27 @@ proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
                     rect pc [expr {$gx - 0.08}] [expr {$dy - 0.48}] [expr {$gx + 0.08}] [expr {$dy - 0.32}]
                 } else {
                     place $type $name [list w $w l $l nf $nf topc 0 botc 1 conn_gates 1 viagate 0 guard 0 doports 0 \
-                        viasrc $c viadrn $c diffcov [expr {$cov > 0 ? $cov : 100}]] [expr {$x - 0.31}] [expr {$dy - 0.37}]
+                        viasrc $c viadrn $c] [expr {$x - 0.31}] [expr {$dy - 0.37}]
                 }
             }
             for {set k 0} {$k <= $nf} {incr k} {
                 set net [expr {$k % 2 == 0 ? $even : $odd}]
                 set cx [expr {$x + 0.15 + $k * $pitch}]
                 if {$cov > 0} {
-                    # partial contacts, via in the middle: a flipped net leaves on the gate side,
-                    # and each column steps 0.5 um outward before it leaves (one finger only)
-                    set mid [expr {$dy + $w / 2.0}]
-                    if {$net in $flip} {
-                        set ty [dict get $gate_y $net]
+                    # a flipped net has its contacts at the gate end and leaves on the gate side
+                    set far [expr {$net in $flip}]
+                    if {$kind eq "n"} {
+                        set yc [expr {$far ? $dy + $w - 0.55 : $dy + 0.35}]
                     } else {
-                        set ty [dict get $strip_y $net]
+                        set yc [expr {$far ? $dy + 0.55 : $dy + $w - 0.35}]
                     }
-                    set jx [expr {$k == 0 ? $cx - 0.5 : $cx + 0.5}]
-                    hwire m2 [expr {min($cx, $jx) - 0.1}] [expr {max($cx, $jx) + 0.1}] $mid 0.2
-                    vwire m2 $jx [expr {min($ty, $mid) - 0.1}] [expr {max($ty, $mid) + 0.1}] 0.2
-                    via 2 $jx $ty
-                    use_track $net $ty $jx
+                    set ty [dict get [expr {$far ? $gate_y : $strip_y}] $net]
+                    rect [expr {$kind eq "n" ? "ndc" : "pdc"}] [expr {$cx - 0.08}] [expr {$yc - 0.25}] [expr {$cx + 0.08}] [expr {$yc + 0.25}]
+                    rect m1 [expr {$cx - 0.13}] [expr {$yc - 0.3}] [expr {$cx + 0.13}] [expr {$yc + 0.3}]
+                    via 1 $cx $yc
+                    vwire m2 $cx [expr {min($ty, $yc) - 0.1}] [expr {max($ty, $yc) + 0.1}] 0.2
+                    via 2 $cx $ty
+                    use_track $net $ty $cx
                     continue
                 }
                 set ty [dict get $strip_y $net]
