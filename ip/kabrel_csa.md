@@ -226,21 +226,23 @@ From the bottom up:
 - **Bias filters.** The three rhigh resistors (0.5 × 135 µm) are drawn as 6 straight segments
   of 22.5 µm each, in series on Metal1 and Metal2 (LVS merges them). XCFW lies over them,
   XCFP below them, and XCFN over the right end of F2, which its VSS plate shields.
-- **Range switches.** Their source and drain contacts cover 20 % of the width, in the middle.
-  FB leaves on the near side, fs and fc on the gate side, and each column steps 0.5 µm
-  outward first. With full contacts and both columns on the same side, FB–fs was 3.2 fF and
-  the range-A step fell by 26 %.
+- **Range switches.** The four switch devices are drawn in the script, not by the generator:
+  one finger with its source and drain contacts (two cuts each) at opposite ends of the
+  width. FB leaves on the near side, fs and fc at the gate end on the gate side, so the two
+  nets' metals never face each other. With the generator's full-width contacts and both
+  columns on one side, FB–fs was 3.2 fF and the range-A step fell by 26 %; with contacts on
+  20 % of the width, in the middle, it was 0.62 fF.
 
 ### Checks
 
-`signoff run signoff/kabrel_csa.toml` (kind analog, corners tt, ss_cold and ff_hot), 2026-12-23 03:16 UTC:
+`signoff run signoff/kabrel_csa.toml` (kind analog, corners tt, ss_cold and ff_hot), 2026-12-23 03:21 UTC:
 
 | check | result |
 |---|---|
 | DRC (kit KLayout deck; density and antenna rules not run) | no violation |
 | LVS | 50 devices and 8 ports match |
-| pex (parasitics "c") | 430 fF of wiring |
-| spec step_a (block bench, extracted) | 20.26 mV at ss_cold, 18 to 40 mV |
+| pex (parasitics "c") | 427 fF of wiring |
+| spec step_a (block bench, extracted) | 20.75 mV at ss_cold, 18 to 40 mV |
 | verdict | SIGNOFF PASS |
 
 The block bench (`benches/csa_block.sp`) draws 160 aC out of IN in 1.8 ns with 50 fF of
@@ -248,9 +250,9 @@ detector on IN, LOOP joined to FB, RANGE at 0, IB 10 µA from a bench source and
 
 | corner | OUT step, extracted (mV) | schematic without wire loads (mV) |
 |---|---|---|
-| tt | 21.98 | 25.54 |
-| ss_cold | 20.26 | 23.34 |
-| ff_hot | 23.62 | 27.62 |
+| tt | 22.53 | 25.54 |
+| ss_cold | 20.75 | 23.34 |
+| ff_hot | 24.22 | 27.62 |
 
 ### Extracted wiring
 
@@ -259,26 +261,25 @@ the netlist carried before.
 
 | node | extracted (fF) | largest parts (fF) | estimate Cw_* (fF) |
 |---|---|---|---|
-| IN | 7.15 | VSS 2.31, VDD 1.41, fs 1.23, vr 0.78, rm 0.72, FB 0.26 | 3 |
+| IN | 7.15 | VSS 2.29, VDD 1.41, fs 1.23, vr 0.78, rm 0.72, FB 0.27 | 3 |
 | LOOP | 9.89 | VSS 4.13, VDD 2.11, vc3 1.42, OUT 0.77, x 0.77 | 3 |
-| FB | 10.28 | VSS 5.76, vgc 1.19, fc 0.86, VDD 0.80, fs 0.62 | 2 |
+| FB | 9.02 | VSS 5.57, vgc 1.19, VDD 0.66, fc 0.37, IN 0.27, fs 0.24 | 2 |
 | OUT | 18.04 | VSS 8.49, VDD 4.78, vbf 3.70 | 4 |
 | x | 20.25 | VSS 9.32, VDD 7.64, vbn 1.19, vc3 0.95 | 2 |
-| fs | 16.87 | VSS 7.25, RANGE 1.72, fc 1.56, IN 1.23, rb 1.20 | – |
-| vgc | 11.59 | VSS 4.44, vgf 1.71, FB 1.19 | – |
+| fs | 15.09 | VSS 7.05, RANGE 1.25, IN 1.23, fc 1.22, vr 1.11 | – |
+| vgc | 11.58 | VSS 4.45, vgf 1.71, FB 1.19 | – |
 | rm | 1.78 | IN 0.72, vr 0.58 | – |
 
-- IN–FB is 0.26 fF. About 0.18 fF of it lies between C_F1's own top plate and the margin of
+- IN–FB is 0.27 fF. About 0.18 fF of it lies between C_F1's own top plate and the margin of
   its bottom plate, and every unit has the same (C_F4's top plate to fs: 0.19 fF), so it
   scales both ranges alike. The wiring adds about 0.08 fF.
-- FB–fs is 0.62 fF, most of it inside the two range switches (contacts 0.51 µm apart). In
-  range A fs floats, so this coupling reaches IN through the three spare units: with fs's own
-  16.9 fF about half of it adds to C_F. On the schematic alone, 0.62 fF between FB and fs
-  raised the range ratio at ff_hot from 0.260 to 0.280 (`csa_step.sp`).
+- FB–fs is 0.24 fF. In range A fs floats, so this coupling reaches IN through the three spare
+  units: with fs's own 15 fF about half of it adds to C_F. On the schematic alone, 0.62 fF
+  between FB and fs raised the range ratio at ff_hot from 0.260 to 0.280 (`csa_step.sp`).
 - IN–rm (0.72 fF) lies across XRFD's own contacts; rm is a small node (1.8 fF), and its 0.09 fF
   to FB puts about 0.04 fF more between IN and FB.
-- `csa_stray.sp` on the extracted netlist gives 0.73–0.77 fF of IN–FB capacitance beyond C_F in
-  range A (0.005–0.014 fF on the schematic), and range B 4.10–4.34 units.
+- `csa_stray.sp` on the extracted netlist gives 0.59–0.62 fF of IN–FB capacitance beyond C_F in
+  range A (0.005–0.014 fF on the schematic), and range B 4.12–4.34 units.
 - x and OUT carry most of the wiring: the drain strips of M1 and of the follower lie 0.51 and
   0.88 µm from their sources. vgc carries 11.6 fF against the ~3 fF that XCG's division
   (k ~0.92) assumed, so R_F's gate follows FB with k ~0.75.
@@ -287,13 +288,13 @@ the netlist carried before.
 
 Hand benches in `benches/hand/` on the extracted netlist
 (`build/signoff/kabrel_csa/netlists/kabrel_csa.spice`), with the schematic without wire loads in
-brackets (ngspice 45, 2026-12-23 03:16 UTC; 50 fF on IN, 100 fF on OUT):
+brackets (ngspice 45, 2026-12-23 03:21 UTC; 50 fF on IN, 100 fF on OUT):
 
 | corner | step A (mV) | B/A | f_u A (MHz) | PM A (°) | f_u B (MHz) | PM B (°) | bench |
 |---|---|---|---|---|---|---|---|
-| tt | 21.86 (25.26) | 0.270 (0.253) | 161 (189) | 73.0 (70.8) | 191 (202) | 74.2 (76.3) | csa_step, csa_loop |
-| ss_cold | 20.17 (23.19) | 0.265 (0.249) | 177 (209) | 71.3 (69.0) | 279 (344) | 66.5 (69.6) | csa_step, csa_loop |
-| ff_hot | 23.45 (27.22) | 0.273 (0.256) | 126 (147) | 74.2 (72.1) | 156 (167) | 72.1 (73.7) | csa_step, csa_loop |
+| tt | 22.40 (25.26) | 0.263 (0.253) | 159 (189) | 73.2 (70.8) | 192 (202) | 74.1 (76.3) | csa_step, csa_loop |
+| ss_cold | 20.65 (23.19) | 0.259 (0.249) | 176 (209) | 71.4 (69.0) | 284 (344) | 66.2 (69.6) | csa_step, csa_loop |
+| ff_hot | 24.03 (27.22) | 0.266 (0.256) | 125 (147) | 74.3 (72.1) | 157 (167) | 72.0 (73.7) | csa_step, csa_loop |
 
 The channel's pulse and loops benches with the extracted CSA and the extracted shaper
 (`python3 tools/hand_run.py pulse CORNER FOLDER kabrel_csa=EXTRACTED kabrel_shaper=EXTRACTED`),
@@ -302,18 +303,20 @@ shaper, same day) in brackets:
 
 | corner | peak A (mV) | B/A | settle A (ns) | settle B (ns) | CSA PM A / B (°) |
 |---|---|---|---|---|---|
-| tt | 194.9 (230.9) | 0.273 (0.250) | 5.36 (5.23) | 5.40 (5.38) | 74.8 / 75.0 (73.7 / 77.3) |
-| ss_cold | 187.7 (220.2) | 0.272 (0.241) | 7.89 (7.82) | 8.81 (8.70) | 73.6 / 67.1 (72.3 / 69.9) |
-| ss_hot | 169.6 (198.6) | 0.262 (0.240) | 7.10 (6.94) | 7.56 (7.50) | 72.8 / 77.0 (71.5 / 81.9) |
-| ff_cold | 202.0 (241.1) | 0.280 (0.256) | 7.32 (7.56) | 3.79 (6.08) | 76.2 / 75.0 (75.4 / 76.7) |
-| ff_hot | 177.9 (210.9) | 0.282 (0.259) | 6.90 (7.05) | 6.31 (6.39) | 73.8 / 70.8 (73.0 / 72.9) |
+| tt | 199.6 (230.9) | 0.267 (0.250) | 5.33 (5.23) | 5.42 (5.38) | 74.9 / 74.9 (73.7 / 77.3) |
+| ss_cold | 192.1 (220.2) | 0.265 (0.241) | 7.88 (7.82) | 8.77 (8.70) | 73.7 / 66.8 (72.3 / 69.9) |
+| ss_hot | 173.5 (198.6) | 0.256 (0.240) | 7.03 (6.94) | 7.55 (7.50) | 72.9 / 77.0 (71.5 / 81.9) |
+| ff_cold | 206.9 (241.1) | 0.274 (0.256) | 7.40 (7.56) | 3.78 (6.08) | 76.3 / 74.9 (75.4 / 76.7) |
+| ff_hot | 182.0 (210.9) | 0.276 (0.259) | 6.98 (7.05) | 6.29 (6.39) | 73.9 / 70.7 (73.0 / 72.9) |
 
-With the drawn CSA, range A loses 14–16 % of its peak, and two locked rows are missed: peak A
-(at least 180 mV) at ss_hot and ff_hot, and the range ratio (at most 0.275) at ff_cold and
-ff_hot. Range A's feedback capacitance is 0.73–0.77 fF above C_F, of which about 0.18 fF is each
-unit's own plate fringe, about 0.3 fF comes from FB–fs through fs and about 0.1 fF from the
-wiring between IN and FB and from XRFD's contacts; range B's is 4.10–4.34 units. The settling times and the phase
-margins hold. The circuit has to count these strays in C_F and in the range-B compensation.
+With the drawn CSA, range A loses 13–14 % of its peak, and two locked rows are missed: peak A
+(at least 180 mV) at ss_hot (173.5 mV), and the range ratio (at most 0.275) at ff_hot (0.276).
+Range A's feedback capacitance is 0.59–0.62 fF above C_F, of which about 0.18 fF is each unit's
+own plate fringe, about 0.12 fF comes from FB–fs through fs and about 0.1 fF from the wiring
+between IN and FB and from XRFD's contacts; range B's is 4.12–4.34 units. On the schematic at
+ff_hot, the wiring between IN and FB moves the block's ratio by +0.003, FB–fs by +0.005 and the
+wire loads on LOOP, FB, x, OUT and IN by +0.004. The settling times and the phase margins
+hold. The circuit has to count these strays in C_F and in the range-B compensation.
 
 ### Netlist edits for the drawn block
 
@@ -332,6 +335,7 @@ margins hold. The circuit has to count these strays in C_F and in the range-B co
 | Short tracks (one column at its vertical) below the Metal3 minimum area (M3.d) | every track at least 0.6 µm long |
 | The rhigh heads not joined by a jumper or a terminal wire were below the Metal2 minimum area (M2.d) | jumpers on Metal1 and Metal2 |
 | Both switch columns on one side: FB–fs 3.2 fF, range-A step −26 % | see Range switches above |
+| A poly pad 0.05 µm from the switch's Activ (Gat.d, 0.07 µm) | the pad starts 0.1 µm from it |
 
 ## Integration notes
 
@@ -371,6 +375,6 @@ margins hold. The circuit has to count these strays in C_F and in the range-B co
   ss_cold). A 30 µA follower gives 7.7 / 8.1 ns recovery at ss_cold, but raised the ff_hot
   range ratio to 0.2755 (row 0.275).
 * The fold-sink headroom tracks poorly over the corners (M2 in triode by 57 mV at ff_hot).
-* Drawn and extracted (Layout above). With the extracted block range A's peak falls by 14–16 %
-  and the range ratio rises by 0.02–0.03 (FB–fs coupling in the range switches, the units' plate
-  fringe, the slower range-A loop): peak_a and range_ratio are then missed at the hot or fast corners.
+* Drawn and extracted (Layout above). With the extracted block range A's peak falls by 13–14 %
+  and the range ratio rises by 0.016–0.024 (the strays on C_F and the slower range-A loop):
+  peak_a is then missed at ss_hot and range_ratio at ff_hot.
