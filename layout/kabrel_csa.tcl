@@ -15,10 +15,11 @@ proc use_track {net y x} {
 }
 
 # MOS ROWS
-# Device: name type w l nf even odd gate {cov 20 flip NETS}, w per finger, even and odd the nets
-# of the source/drain columns from the left; cov > 0 marks a range switch (one finger, drawn
-# here), whose flip nets leave on the gate side. A row is a list of groups {well x0 devices}: each group
-# has its own tap strip (and for PMOS its own n-well) on the net well. N rows: gates on top,
+# Device: name type w l nf even odd gate {switch 1 flip NETS}, w per finger, even and odd the
+# nets of the source/drain columns from the left; switch marks a range switch (one finger,
+# drawn here), whose flip nets leave on the gate side. A row is a list of groups
+# {well x0 devices}: each group has its own tap strip (and for PMOS its own n-well) on the net
+# well. N rows: gates on top,
 # devices aligned at the bottom. P rows: the reverse, devices aligned at the top, so that a
 # narrow device's drain column stays short. A net named - is an empty track, which keeps a
 # sensitive net's track clear of its neighbours.
@@ -52,14 +53,14 @@ proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
     foreach g $groups {
         lassign $g well x0 devices
         set x $x0
-        set prev_cov 0
+        set prev_sw 0
         foreach d $devices {
             lassign $d name type w l nf even odd gate opts
-            if {$opts eq ""} { set opts {cov 0 flip {}} }
-            set cov [dict get $opts cov]
+            if {$opts eq ""} { set opts {switch 0 flip {}} }
+            set sw [dict get $opts switch]
             set flip [dict get $opts flip]
             # room for the gate stub beside a range switch
-            if {($cov > 0 || $prev_cov > 0) && $x > $x0} { set x [expr {$x + 1.0}] }
+            if {($sw || $prev_sw) && $x > $x0} { set x [expr {$x + 1.0}] }
             set pitch [expr {$l + 0.38}]
             # Via1 on the track end of each column only (the shaper's lesson)
             if {$w < 1.0} {
@@ -72,7 +73,7 @@ proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
             # Under 0.3 um the generator's gate contact bar runs the gate's length 0.12 um from the
             # source and drain pads (M1.b): such a device gets one gate contact of our own, centred.
             set gx [expr {$x + 0.15 + $pitch / 2.0}]
-            if {$cov > 0} {
+            if {$sw} {
                 # Range switch, drawn here: one finger with its source and drain contacts at
                 # opposite ends, so that the two nets' metals never face each other.
                 set dy [expr {$kind eq "n" ? $ay : $ay + $maxw - $w}]
@@ -112,7 +113,7 @@ proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
             for {set k 0} {$k <= $nf} {incr k} {
                 set net [expr {$k % 2 == 0 ? $even : $odd}]
                 set cx [expr {$x + 0.15 + $k * $pitch}]
-                if {$cov > 0} {
+                if {$sw} {
                     # a flipped net has its contacts at the gate end and leaves on the gate side
                     set far [expr {$net in $flip}]
                     if {$kind eq "n"} {
@@ -147,24 +148,24 @@ proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
             }
             set gy [dict get $gate_y $gate]
             # with a flipped column the gate leaves on Metal1 to the left of the device
-            set gs [expr {$cov > 0 ? $x - 0.95 : $gx}]
+            set gs [expr {$sw ? $x - 0.95 : $gx}]
             if {$kind eq "n"} {
                 set yb [expr {$dy + $w + 0.22}]
                 vwire m1 $gx [expr {$yb - 0.08}] [expr {$yb + 0.55}] 0.2
-                if {$cov > 0} { hwire m1 $gs $gx [expr {$yb + 0.45}] 0.2 }
+                if {$sw} { hwire m1 $gs $gx [expr {$yb + 0.45}] 0.2 }
                 via 1 $gs [expr {$yb + 0.5}]
                 vwire m2 $gs [expr {$yb + 0.3}] [expr {$gy + 0.2}] 0.26
             } else {
                 set yb [expr {$dy - 0.22}]
                 vwire m1 $gx [expr {$yb - 0.55}] [expr {$yb + 0.08}] 0.2
-                if {$cov > 0} { hwire m1 $gs $gx [expr {$yb - 0.45}] 0.2 }
+                if {$sw} { hwire m1 $gs $gx [expr {$yb - 0.45}] 0.2 }
                 via 1 $gs [expr {$yb - 0.5}]
                 vwire m2 $gs [expr {$gy - 0.2}] [expr {$yb - 0.3}] 0.26
             }
             via 2 $gs $gy
             use_track $gate $gy $gs
             set x [expr {$x + [width_of $l $nf] + 0.8}]
-            set prev_cov $cov
+            set prev_sw $sw
         }
         set x1 [expr {$x - 0.8}]
         set right [expr {max($right, $x1 + 1.3)}]
@@ -263,8 +264,8 @@ array set vx [list \
 # row F1: range switches, holders, R_F gate return, replica sinks
 # The switches' FB columns are short, on the near side; fs and fc leave on the gate side.
 set f1 [mos_row n 0.0 [list [list VSS 2.2 {
-    {XSWN sg13_lv_nmos 3 0.13 1 fs FB RANGE {cov 20 flip fs}}
-    {XSCN sg13_lv_nmos 4 0.13 1 FB fc RANGE {cov 20 flip fc}}
+    {XSWN sg13_lv_nmos 3 0.13 1 fs FB RANGE {switch 1 flip fs}}
+    {XSCN sg13_lv_nmos 4 0.13 1 FB fc RANGE {switch 1 flip fc}}
     {XCHL sg13_lv_nmos 0.3 0.13 1 fc vr rb}
     {XHLD sg13_lv_nmos 0.3 0.13 1 fs nh rb}
     {XINN sg13_lv_nmos 0.3 0.13 1 VSS rb RANGE}
@@ -279,8 +280,8 @@ set f1 [mos_row n 0.0 [list [list VSS 2.2 {
 # switch PMOS (by the FB vertical) and bias on VDD. XRFD's IN column lands under the IN vertical.
 set f2 [mos_row p [expr {[lindex $f1 0] + 1.0}] [list \
     [list VDD 1.8 {
-        {XSWP sg13_lv_pmos 6 0.13 1 fs FB rb {cov 20 flip fs}}
-        {XSCP sg13_lv_pmos 8 0.13 1 FB fc rb {cov 20 flip fc}}}] \
+        {XSWP sg13_lv_pmos 6 0.13 1 fs FB rb {switch 1 flip fs}}
+        {XSCP sg13_lv_pmos 8 0.13 1 FB fc rb {switch 1 flip fc}}}] \
     [list vr [expr {[ucx 3] - 0.15}] {
         {XRFD sg13_lv_pmos 0.6 0.3 1 IN rm vgf}
         {XRF sg13_lv_pmos 0.2 2 1 rm FB vgc}
@@ -480,16 +481,6 @@ foreach net {LOOP OUT} {
 }
 label_pin IN m4 [expr {$in_x - 0.15}] [expr {$in_y + 0.3}] [expr {$in_x + 0.15}] [expr {$in_y + 0.9}]
 label_pin FB m4 [expr {[ucx 1] - 0.15}] [expr {$pad_y - 1.0}] [expr {[ucx 1] + 0.15}] [expr {$pad_y - 0.4}]
-
-# DEBUG LABELS (KABREL_DEBUG_LABELS set): inner nets named for a hand extraction
-if {[info exists ::env(KABREL_DEBUG_LABELS)]} {
-    foreach net {fs fc vgc x vr vgf nh ng ng0 vpb rb vbw vbn vbp vbf vbpf vc3} {
-        set v [lindex $vx($net) 0]
-        set y [lindex $vpoint($net) 0]
-        box values [um [expr {$v - 0.1}]]um [um [expr {$y - 0.1}]]um [um [expr {$v + 0.1}]]um [um [expr {$y + 0.1}]]um
-        label $net c m4
-    }
-}
 
 # GDS
 select top cell
