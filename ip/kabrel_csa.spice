@@ -67,11 +67,4 @@ XRFW  vbw  vbf  VSS rhigh w=0.5u l=135u                    $ follower-sink gate 
 XCFW  vbf  VSS  cap_cmim w=25u l=25u                        $ filter C ~0.9 pF: holds the sink gate, so the Cgd kick of a hit is ~2% of the step and decays only over ~0.5 us (a plain gain loss, no creep); 0 pF lost 9% of the step
 XRFP  vbp  vbpf VSS rhigh w=0.5u l=135u                    $ filter R ~400 kOhm for the M4 / booster-load gate (a triode MOS here turned off at ss_cold and let LOOP pull M4's gate: A0 halved)
 XCFP  VDD  vbpf cap_cmim w=12u l=12u                        $ filter C ~210 fF to VDD: decouples M4's gate at the loop crossover as well
-
-* ESTIMATED WIRE LOADS
-Cw_in   IN   VSS 3f     $ IN route: input gate, C_F plates, R_F drain, pad-side wire
-Cw_loop LOOP VSS 3f     $ gain node: M3/M4 drains, follower gate
-Cw_x    x    VSS 2f     $ fold node, short
-Cw_out  OUT  VSS 4f     $ follower output to the block edge
-Cw_fb   FB   VSS 2f     $ FB: C_F bottom plates, switch, R_F source
 .ends kabrel_csa
