@@ -161,6 +161,27 @@ on 2026-12-22 and 2026-12-23 at the corner named.
    nodes' wiring (34 to 41 fF each against 2 fF estimated). The rows still hold; the margin at
    ff_cold is thin.
 
+## kabrel_csa layout
+
+1. First cut: FB coupled 3.18 fF to fs (the spare units' node) through the range switches'
+   full-width contacts, both columns on one side; the block's step fell to 16.8 mV at ss_cold.
+   Fix: the four switches drawn in the script with their contacts at opposite ends of the width
+   (0.24 fF).
+2. FB sent out on the gate side picked up coupling to RANGE and rb (14.4 fF on FB). Fix: FB on the
+   near side, fs and fc out on the gate side (9.0 fF).
+3. A TopMetal2 bridge to C_F1's top plate raised IN-FB from 0.26 to 0.288 fF; reverted.
+4. DRC traps: the MOS generator's gate contact bar under 0.3 um sits 0.12 um from the pads (M1.b)
+   with pads under minimum area (the script draws one centred poly contact and grows the pads);
+   TopVia1 pads past short stubs (TM1.a); TopMetal1 outlets near a neighbouring cap (TM1.b, 4 um
+   between caps); a Metal5 shield between C_F plates (M5.e, pitch 3.70 um); Metal4 jumpers across
+   the supply verticals shorted VDD and VSS in LVS; short Metal3 tracks and resistor heads under
+   minimum area; a poly pad 0.05 um from the switch's active area (Gat.d).
+5. With the extracted CSA in the channel (hand runs, 2026-12-23 03:20 UTC) the range-A peak fell
+   13% (ss_hot 173.5 mV, row 180) and the range ratio rose to 0.276 at ff_hot (row 0.275): each
+   C_F unit carries about 0.18 fF of extracted fringe, FB-fs 0.24 fF reaches IN through the spare
+   units in range A only, OUT and the fold node x carry 18 and 20 fF against 4 and 2 fF
+   estimated, and R_F's gate node vgc 11.6 fF, so its coupling share falls from 0.92 to 0.75.
+
 ## kabrel_disc and kabrel_bias
 
 1. disc hysteresis only 6-7 mV with alpha = W_MX/W_MD = 1.35 (expected ~20 mV from 2*n*U_T*ln(alpha)). Cause: DIBL of the
