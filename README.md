@@ -109,19 +109,27 @@ and date that made it. Block-level figures are in each block's README.
   (signoff/kabrel.limits.toml, an unchanged copy of the specification's lock). Its last line is
   the verdict: **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that failed
   is listed in signoff/pending; SIGNOFF FAIL means something failed that is not.
-- ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (its OSDI models), Python 3 (standard
-  library only), GNU make. `.ci/run` installs make, git and python3 from Debian's packages where
-  they are missing.
+- `signoff run` takes each configuration in signoff/: kabrel.toml (the channel, kind models,
+  every locked row) and kabrel_shaper.toml and kabrel_csa.toml (the drawn blocks, kind analog:
+  DRC, LVS, extraction and one row on the block alone).
+- ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (its OSDI models), Magic (the layout
+  scripts, in batch mode), Netgen and KLayout (signoff's LVS and DRC), KLayout's Python module
+  (the layout scripts add two GDS layers with it), Python 3 (standard library only), GNU make.
+  `.ci/run` installs make, git and python3 from Debian's packages where they are missing and
+  fails at once if a machine tool is missing.
 
 ## Set-up commands
 
     make sim      # the frames bench at tt: the hit pattern after a 30%-occupancy lead-in, printing its figures
-    make check    # everything CI runs: own tests, generated-file check, signoff/pending, signoff run
+    make layout   # the drawn blocks' GDS in build/layout/ (Magic, batch mode)
+    make check    # everything CI runs: own tests, generated-file check, signoff/pending, layouts, signoff run on each configuration
 
 CI (`.ci/run`) calls `make check`, prints signoff/pending and the run time of each part.
 Other targets: `make test` (the measurement scripts' tests), `make hits` (rewrite the generated
 hit sources), `make pulse-corners`, `make op-ss-cold`, `make bench-times` (hand runs),
-`python3 tools/hand_run.py BENCH CORNER FOLDER` (any bench at a hand corner, crossings included).
+`make margin` (the 300-frame margin run with its error estimate, doc/margin.md), `make offset-200`
+(the offset row's conditions with 200 samples), `make crossings` (crossings/kabrel_crossings.toml,
+doc/crossings.md), `python3 tools/hand_run.py BENCH CORNER FOLDER` (any bench at a hand corner).
 
 ## Benches
 
@@ -131,7 +139,7 @@ prints its figures as `name = number`.
 
 | bench | rows | what it does |
 |---|---|---|
-| frames | function_tt, function, frame_7p5ns (stretch), power, csa_pileup_shift | 120 lead-in frames at 30% occupancy (1.2 us, at least 3 tau_F), then `0 1 0 0 1 1 0 0 1 1 1 0 0 1 0 1 0 0 0 0`; DOUT rising edges at VDD/2 per counted frame; mean supply power over the counted frames |
+| frames | function_tt, function, frame_7p5ns (stretch), power, csa_pileup_shift, least_excursion, latest_fall | 120 lead-in frames at 30% occupancy (1.2 us, at least 3 tau_F), then `0 1 0 0 1 1 0 0 1 1 1 0 0 1 0 1 0 0 0 0 1 1 1 1 0 1 0 0`; DOUT rising edges at VDD/2 per counted frame; mean supply power over the counted frames; least depth of sh_out below VREF in a hit frame; latest DOUT fall after its frame's start |
 | pulse | peak_a, range_ratio, recovery_a, recovery_b, shaper_dc_rejection | two channels, RANGE 0 and 1, one 1000 e- hit each; peak below the 2 ns baseline; settle = peak to the last instant outside ±5% of the peak in [peak, peak + 40 ns], the full 40 ns if still outside at its end |
 | noise | enc, enc_60 (stretch) | .noise at sh_out, 1 kHz to 20 GHz, 20 points a decade, no KLU, integrated; peak per electron from a transient in the same deck; an estimate |
 | offset | offset | at rest, VTH rises slowly through the trip point (sh_out falling against it, as a hit drives it); offset_mv = VREF - trip VTH; 30 fixed-seed samples at 1.08 V, 0 and 85 C |
@@ -147,9 +155,11 @@ undershooting pulse, both orders, and missing or garbled records that must fail.
 
 | path | contents |
 |---|---|
-| ip/ | the five netlists and the block READMEs |
+| ip/ | the five netlists and the block READMEs (layout sections in kabrel_csa.md and kabrel_shaper.md) |
 | benches/ | the sign-off benches; benches/inc/ generated hit sources; benches/hand/ block benches and hand corner headers |
-| tools/ | measurement code, post scripts, generators, hand-run tools |
-| tests/ | tests of the measurement code; tests/cases/ the hit patterns; tests/faults/ planted faults |
-| signoff/ | kabrel.toml (kind models), kabrel.limits.toml (the lock's copy), pending |
+| layout/ | Magic Tcl scripts of the drawn blocks (kabrel_csa, kabrel_shaper) and their shared helpers |
+| crossings/ | kabrel_crossings.toml: the supply, temperature and passives crossings (make crossings, outside CI) |
+| tools/ | measurement code, post scripts, generators, hand-run tools, the margin run and its error estimate |
+| tests/ | tests of the measurement code and the error estimate; tests/cases/ the hit patterns; tests/faults/ planted faults |
+| signoff/ | kabrel.toml (kind models), kabrel_csa.toml and kabrel_shaper.toml (kind analog), kabrel.limits.toml (the lock's copy), pending |
 | doc/ | design_review.rst (every review finding, its fix, test and status), failures.md (design failures, cause and fix), hand-runs.md, margin.md, crossings.md |
