@@ -1,31 +1,6 @@
-* kabrel_shaper: active band-pass shaper of the kabrel readout channel, IHP SG13G2, 1.2 V.
-* Inverting: a rising CSA step on IN gives a negative pulse on OUT below VREF.
-* Signal path: C1 (43 cmim units) from IN to the OTA's - input; C2 (1 unit) || R2 (rhigh) from
-* FB to that input; + input at VREF; the channel joins OUT to FB. C1 is the only input path, so the
-* CSA's DC level (0.2-0.9 V) never reaches the baseline: OUT rests at VREF + OTA offset.
-*   H(s) ~ -(C1/C2) * s*tauHP / (1 + s*tauHP*(1 + N/A) + s^2*N*tauHP/wu)
-*   tauHP = R2*C2 ~0.87 ns (1.26 ns ss_cold, 0.52 ns ff_hot), N = noise gain ~51 (C1, C2, input
-*   pair and wiring at the - input), wu = OTA GBW, A = in-band OTA gain gm*Rd.
-* With A large the two poles are complex (zeta ~0.5); Rd + Cd on OUT give an in-band loss A ~68
-* that lifts the damping and has no DC path; sized with the live discriminator (25-30 fF) on OUT.
-* tauHP is short because the shaper has no pole-zero cancellation: the CSA's discharge slope
-* dV/dt (range A, tau ~85 ns at ff) comes out as a positive tail C1/C2*tauHP*dV/dt, ~3.7% of the
-* peak at ff_cold; a longer tauHP pushes that tail and its hump past the 5% recovery band.
-* Rd and R2 are rhigh and the OTA gm comes from the rhigh beta multiplier
-* (weak inversion, gm ~ 1/R), so tauLP, tauHP and gm*Rd track over corners.
-* OTA: NMOS-input folded cascode, single ended through a low-voltage cascode NMOS mirror,
-* cascode gates from replica-diode + triode-replica stacks that follow the corner.
-* Ports (fixed order): IN OUT FB VREF IB VDD VSS.
-*   IN   : CSA follower output (AC coupled through C1 only; ~245 fF load incl. bottom plate)
-*   OUT  : shaper output (baseline VREF), drives the discriminator; the channel joins OUT to FB
-*   FB   : feedback network return (R2 || C2 to the summing node)
-*   VREF : OTA + input, 0.70 V; gate only, no DC current
-*   IB   : 10 uA sourced in by kabrel_bias; ends in an NMOS diode here
-* Supply current at tt, 1.2 V: 248 uA from VDD (IB's 10 uA is the bias block's).
-
 .subckt kabrel_shaper IN OUT FB VREF IB VDD VSS
 
-* ---------------- feedback network ----------------
+* FEEDBACK NETWORK
 * C1: 43 equal units (1.8x1.8 um = 5.15 fF each, separate instances so each
 * has its own mismatch draw); bottom plate (MINUS) on the driven IN side.
 XC1_01 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 1/43: 5.15 fF, same unit as C2 so C1/C2 = 43 by count (pulse gain ~9 with tauHP 0.87 ns on the CSA's ~1.5 ns rise); separate instances, own mismatch draw
@@ -72,34 +47,34 @@ XC1_41 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 41/43
 XC1_42 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 42/43
 XC1_43 inm IN cap_cmim w=1.8u l=1.8u  $ C1 unit 43/43
 XC2    inm FB cap_cmim w=1.8u l=1.8u  $ C2: one unit, 5.15 fF; bottom plate on the low-Z FB side
-XR2    inm FB VSS rhigh w=0.5u l=52u  $ R2 169 kOhm at tt (224k ss_cold, 111k ff_hot): tauHP = R2*C2 = 0.87 ns, short so the CSA's range-A discharge slope (tail ~ C1/C2*tauHP*dV/dt) stays under 4% of the peak at ff_cold
+XR2    inm FB VSS rhigh w=0.5u l=48u  $ R2 156 kOhm at tt: tauHP = R2*C2 = 0.80 ns (1.16 ns ss_cold, 0.48 ns ff_hot); shorter than 0.87 ns for a shorter pulse and less pile-up area at ss; l 44 cost 2 e- more ENC at ff_hot
 
-* ---------------- output damping (lossy integrator at signal frequencies) ----------------
-XRD    OUT nd VSS rhigh w=0.5u l=11.5u  $ Rd 37.6 kOhm at tt: in-band loss gm*Rd ~68 damps the band-pass poles (4.8-5.2% overshoot at tt with the channel CSA and discriminator); rhigh so gm*Rd holds over corners
+* OUTPUT DAMPING
+XRD    OUT nd VSS rhigh w=0.5u l=13u  $ Rd 42.5 kOhm at tt: in-band loss gm*Rd ~100 with the 1.5x OTA current; l 14.5 overshot past 5% at ss_cold; rhigh so gm*Rd holds over corners
 XCD    nd VSS cap_cmim w=28u l=28u    $ Cd 1.18 pF: blocks DC (no current from OUT at rest); Rd*Cd ~44 ns keeps the doublet small and slow (0.63 pF left 0.2-0.4 ns more settling at ff_cold)
 
-* ---------------- bias from IB ----------------
-XMB0  IB   IB   VSS  VSS sg13_lv_nmos w=4u l=0.5u ng=1     $ IB diode, 10 uA: unit NMOS (4/0.5) for all NMOS mirrors, L=0.5 for ro and matching
-XMR1  vbp1 IB   VSS  VSS sg13_lv_nmos w=4u l=0.5u ng=1     $ 1 unit: 10 uA into the PMOS reference diode
-XMR2  vbp2 IB   VSS  VSS sg13_lv_nmos w=4u l=0.5u ng=1     $ 1 unit: 10 uA into the PMOS cascode bias diode
+* BIAS FROM IB
+XMB0  IB   IB   VSS  VSS sg13_lv_nmos w=2.7u l=0.5u ng=1   $ IB diode, 10 uA: 2/3 of the unit NMOS (4/0.5), so every mirror runs 1.48x IB (gm, speed at ss); L=0.5 for ro and matching
+XMR1  vbp1 IB   VSS  VSS sg13_lv_nmos w=4u l=0.5u ng=1     $ 1 unit: 14.8 uA into the PMOS reference diode
+XMR2  vbp2 IB   VSS  VSS sg13_lv_nmos w=4u l=0.5u ng=1     $ 1 unit: 14.8 uA into the PMOS cascode bias diode
 XMPB  vbp1 vbp1 VDD  VDD sg13_lv_pmos w=10u l=0.35u ng=2   $ PMOS reference diode, 10 uA: unit PMOS (10/0.35), wide so the fold sources run at Vdsat ~0.13 V
-XMPCB vbp2 vbp2 ptr  VDD sg13_lv_pmos w=8u l=0.28u ng=2   $ cascode-bias diode: replica of XMP3 at 10 uA (20u ng=4 at ~25 uA), so vbp2 tracks the cascode Vsg
-XMPCT ptr  vbp2 VDD  VDD sg13_lv_pmos w=1.5u l=0.35u ng=1 $ triode replica of the fold source (~1/5 W/L): drops Vdsat + ~0.03 V, splitting the 0.38 V headroom at 1.08 V between fold source and cascode
-XMPR3 vbn  vbp1 VDD  VDD sg13_lv_pmos w=10u l=0.35u ng=2   $ 1 PMOS unit: 10 uA into the NMOS cascode bias diode
-XMNCB vbn  vbn  ntr  VSS sg13_lv_nmos w=3.2u l=0.28u ng=1 $ cascode-bias diode: replica of XMN3 at 10 uA (8u ng=2 at ~25 uA), so vbn tracks the cascode Vgs
+XMPCB vbp2 vbp2 ptr  VDD sg13_lv_pmos w=8u l=0.28u ng=2   $ cascode-bias diode: replica of XMP3 at 15 uA (20u ng=4 at ~37 uA), so vbp2 tracks the cascode Vsg
+XMPCT ptr  vbp2 VDD  VDD sg13_lv_pmos w=2u l=0.35u ng=1   $ triode replica of the fold source (~1/4 W/L): splits the 0.38 V headroom at 1.08 V between fold source and cascode (1.5u left XMP3 22 mV in triode at ss_hot with 1.5x current)
+XMPR3 vbn  vbp1 VDD  VDD sg13_lv_pmos w=10u l=0.35u ng=2   $ 1 PMOS unit: 15 uA into the NMOS cascode bias diode
+XMNCB vbn  vbn  ntr  VSS sg13_lv_nmos w=3.2u l=0.28u ng=1 $ cascode-bias diode: replica of XMN3 at 15 uA (8u ng=2 at ~37 uA), so vbn tracks the cascode Vgs
 XMNCT ntr  vbn  VSS  VSS sg13_lv_nmos w=0.4u l=0.5u ng=1 $ triode replica of the mirror at 1/4 W/L: holds the mirror Vds ~Vdsat + margin at every corner
 
-* ---------------- OTA core ----------------
-XMT   ta   IB   VSS  VSS sg13_lv_nmos w=64u l=0.5u ng=16   $ tail: 16 NMOS units = 160 uA: pair gm ~1.8 mS so the loop holds its damping with up to 40 fF of discriminator on OUT
+* OTA CORE
+XMT   ta   IB   VSS  VSS sg13_lv_nmos w=64u l=0.5u ng=16   $ tail: 16 NMOS units on the 2/3 diode = 237 uA: pair gm ~2.5 mS; 160 uA left the pulse 1.4x longer at ss_cold than at tt
 XM1   xa   inm  ta   VSS sg13_lv_nmos w=48u l=0.28u ng=8   $ input (-), 80 uA: W/L 171 in weak inversion (gm/Id ~22); WL 13.4 um2 -> sigma dVt ~1.1 mV per device
 XM2   xb   VREF ta   VSS sg13_lv_nmos w=48u l=0.28u ng=8   $ input (+): matched to XM1, separate instance (common centroid in layout)
-XMP1  xa   vbp1 VDD  VDD sg13_lv_pmos w=90u l=0.35u ng=18  $ fold source A: 9 PMOS units ~105 uA (80 to the pair, ~25 to the cascode); WL 31.5 um2 for offset
+XMP1  xa   vbp1 VDD  VDD sg13_lv_pmos w=90u l=0.35u ng=18  $ fold source A: 9 PMOS units ~155 uA (118 to the pair, ~37 to the cascode); WL 31.5 um2 for offset
 XMP2  xb   vbp1 VDD  VDD sg13_lv_pmos w=90u l=0.35u ng=18  $ fold source B: matched to XMP1
-XMP3  OUT  vbp2 xa   VDD sg13_lv_pmos w=20u l=0.28u ng=4   $ PMOS cascode A, ~25 uA: wide for Vdsat ~0.14 V (0.38 V headroom at 1.08 V), short L keeps the fold pole high
+XMP3  OUT  vbp2 xa   VDD sg13_lv_pmos w=20u l=0.28u ng=4   $ PMOS cascode A, ~37 uA: wide for a low Vdsat (0.38 V headroom at 1.08 V), short L keeps the fold pole high
 XMP4  cb   vbp2 xb   VDD sg13_lv_pmos w=20u l=0.28u ng=4   $ PMOS cascode B: matched to XMP3
-XMN3  OUT  vbn  na   VSS sg13_lv_nmos w=8u l=0.28u ng=2    $ NMOS cascode A, ~21 uA: Vdsat ~0.13 V so OUT swings linearly down to ~0.36 V at 1.08 V
+XMN3  OUT  vbn  na   VSS sg13_lv_nmos w=8u l=0.28u ng=2    $ NMOS cascode A, ~37 uA: Vdsat ~0.14 V so OUT swings linearly down to ~0.36 V at 1.08 V
 XMN4  cb   vbn  nb   VSS sg13_lv_nmos w=8u l=0.28u ng=2    $ NMOS cascode B: matched to XMN3
-XMN5  na   cb   VSS  VSS sg13_lv_nmos w=6u l=0.5u ng=2     $ mirror output, ~25 uA: W/L 12 raises Vgs for the low-voltage cascode; WL 3 um2, pole ~1.3 GHz
+XMN5  na   cb   VSS  VSS sg13_lv_nmos w=6u l=0.5u ng=2     $ mirror output, ~37 uA: W/L 12 raises Vgs for the low-voltage cascode; WL 3 um2, pole ~1.3 GHz
 XMN6  nb   cb   VSS  VSS sg13_lv_nmos w=6u l=0.5u ng=2     $ mirror input (diode through XMN4): matched to XMN5
 
 .ends kabrel_shaper

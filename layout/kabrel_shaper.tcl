@@ -198,10 +198,11 @@ lappend vpoint(inm) $stack_y
 # straight, so LVS and the model see the drawn l
 set r2_x -1.0
 set r2_y 22.6
-place rhigh XR2 {w 0.5 l 52 bar 0 guard 0 doports 0} $r2_x $r2_y 90
+set r2_l 48
+place rhigh XR2 [list w 0.5 l $r2_l bar 0 guard 0 doports 0] $r2_x $r2_y 90
 set r2_cy [expr {$r2_y + 0.25}]
 set r2_left [expr {$r2_x + 0.19}]
-set r2_right [expr {$r2_x + 52.86 - 0.19}]
+set r2_right [expr {$r2_x + $r2_l + 0.86 - 0.19}]
 stack 2 3 $r2_left $r2_cy
 hwire m3 $r2_left $inm_x $r2_cy 0.3
 via 3 $inm_x $r2_cy
@@ -235,14 +236,14 @@ set row3 [mos_row n [lindex $row2 0] 0.5 0.8 [list \
     {XMN5 sg13_lv_nmos 3 0.5 2 VSS na cb} \
     {XMN6 sg13_lv_nmos 3 0.5 2 VSS nb cb} \
     {XMN4 sg13_lv_nmos 4 0.28 2 nb cb vbn} \
-    {XMB0 sg13_lv_nmos 4 0.5 1 IB VSS IB} \
+    {XMB0 sg13_lv_nmos 2.7 0.5 1 IB VSS IB} \
     {XMR1 sg13_lv_nmos 4 0.5 1 vbp1 VSS IB} \
     {XMR2 sg13_lv_nmos 4 0.5 1 vbp2 VSS IB}] \
     {VSS OUT na nb cb IB vbp1 vbp2 vbn ntr} {vbn cb IB}]
 
 # row 4: PMOS fold sources, cascodes and bias in one well
 set row4 [mos_row p [lindex $row3 0] 0.5 0.8 [list \
-    {XMPCT sg13_lv_pmos 1.5 0.35 1 VDD ptr vbp2} \
+    {XMPCT sg13_lv_pmos 2 0.35 1 VDD ptr vbp2} \
     {XMPCB sg13_lv_pmos 4 0.28 2 ptr vbp2 vbp2} \
     {XMP3 sg13_lv_pmos 5 0.28 4 xa OUT vbp2} \
     {XMP1 sg13_lv_pmos 5 0.35 18 VDD xa vbp1} \
@@ -258,12 +259,13 @@ set top [lindex $row4 0]
 set out_y [dict get [lindex $row3 1] OUT]
 set rd_x -3.0
 set rd_y [expr {$out_y + 0.6}]
-place rhigh XRD {w 0.5 l 11.5 bar 0 guard 0 doports 0} $rd_x $rd_y
+set rd_l 13
+place rhigh XRD [list w 0.5 l $rd_l bar 0 guard 0 doports 0] $rd_x $rd_y
 set rd_cx [expr {$rd_x + 0.25}]
 vwire m2 $rd_cx $out_y [expr {$rd_y + 0.3}] 0.2
 via 2 $rd_cx $out_y
 use_track OUT $out_y $rd_cx
-set nd_y [expr {$rd_y + 12.36 - 0.19}]
+set nd_y [expr {$rd_y + $rd_l + 0.86 - 0.19}]
 stack 2 5 $rd_cx $nd_y
 via 5 $rd_cx $nd_y
 

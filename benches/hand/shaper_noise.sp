@@ -1,10 +1,10 @@
 * shaper_noise: output noise of kabrel_shaper alone (IN held by 50 Ohm, as the CSA follower),
 * integrated 10 kHz - 10 GHz, and referred to electrons of a range-A hit with the tt pulse
-* gain (channel range-A peak per 1000 e- at tt, 229.8 mV). Devices and resistors (rhigh thermal noise) all included.
+* gain (channel range-A peak per 1000 e- at tt, 245.6 mV). Devices and resistors (rhigh thermal noise) all included.
 * Corner: change the include below.
 .include corner_tt.inc
 .include ../../ip/kabrel_shaper.spice
-.param peak_per_1000e=0.2298
+.param peak_per_1000e=0.2456
 .csparam ppk={peak_per_1000e}
 VDD vdd 0 {vdd}
 VRB rb 0 0.1
