@@ -18,7 +18,7 @@ kit devices only).
 | OUT | out | Shaper output. Rests at VREF (+ offset); a hit drives it down. Load: discriminator input, 15–40 fF |
 | FB | in | Return of the feedback network (C2 ∥ R2 to the summing node). The channel joins OUT to FB |
 | VREF | in | Baseline reference, 0.70 V (1 kΩ source). Drives a gate only, so it takes no DC current |
-| IB | in | 10 µA sourced by kabrel_bias. It ends in an NMOS diode of 2/3 unit (about VGSIB V at tt) |
+| IB | in | 10 µA sourced by kabrel_bias. It ends in an NMOS diode of 2/3 unit (about 0.37 V at tt) |
 | VDD, VSS | supply | 1.2 V nominal |
 
 ## Topology
@@ -34,7 +34,7 @@ kit devices only).
     (see the sizing reasons).
   - Tail: 16 units, 237 µA at tt.
   - Input pair: XM1 and XM2, separate instances, drawn common-centroid. They run at the edge of
-    weak inversion at 118 µA each, with gm/Id of about GMIDPAIR (gm about GMPAIR mS).
+    weak inversion at 118 µA each, with gm/Id of about 18 (gm about 2.3 mS).
   - PMOS fold sources: 9 units, about 155 µA each. PMOS and NMOS cascodes carry about 37 µA.
   - The cascode gates come from stacks of a replica diode and a triode replica (XMPCB/XMPCT,
     XMNCB/XMNCT). These keep the headroom split across the corners.
@@ -151,8 +151,8 @@ The same run with the previous sizing (160 µA tail, R2 l 52 µm, Rd l 11.5 µm,
 | channel power (mW) | 0.67 | 0.35 | 0.57 | 0.94 | 1.44 |
 
 At ff corners the range-A overshoot (11–12 %) has two parts:
-- About 4 % is the tail of the CSA's discharge slope. It decays with the CSA's own time constant
-  (about 85 ns) and stays inside the 5 % band.
+- An estimated 3–4 % is the tail of the CSA's discharge slope (C1/C2·τ_HP·dV/dt). It decays with
+  the CSA's own time constant (about 85 ns) and stays inside the 5 % band.
 - The rest is the band-pass's ringing hump, which has decayed into the band 6.4–6.7 ns after the
   peak.
 
@@ -169,8 +169,8 @@ shaper's schematic, 2026-12-23 03:58 UTC) gives:
 With the previous sizing (same command on a copy of the previous commit, 03:59 UTC) the least hit
 excursion was 154.9 mV at ss_hot and 164.5 mV at ss_cold, the latest fall 10.39 and 11.72 ns, and
 the estimate 1.0 / 2.0 ppm (ss_hot) and 3540 / 48 ppm (ss_cold). The ss_cold figure came from an
-empty frame that opened 79.7 mV below VREF on the previous pulse's tail. With this sizing that
-frame reaches 42.9 mV.
+empty frame that opened 79.7 mV below VREF on the previous pulse's tail. With this sizing the
+deepest empty frame reaches 42.9 mV.
 
 Crossings of the channel's pulse bench (`signoff sim crossings/kabrel_crossings.toml pulse --corner
 ss_bcs_hot,ss_bcs_cold,ff_hot_lv`, shaper schematic, 2026-12-23 03:59 UTC):
@@ -181,7 +181,8 @@ ss_bcs_hot,ss_bcs_cold,ff_hot_lv`, shaper schematic, 2026-12-23 03:59 UTC):
 | ss MOS, bcs passives, 0 °C, 1.08 V | 221.7 | 0.263 | 5.24 / 3.58 |
 | ff MOS, bcs passives, 85 °C, 1.08 V | 190.2 | 0.240 | 3.17 / 3.62 |
 
-With the previous sizing the first case gave a range-A peak of 176 mV.
+With the previous sizing (same command on a copy of the previous commit) the three cases gave
+range-A peaks of 177.1, 204.9 and 184.3 mV.
 
 ## Results (hand benches, 2026-12-23 04:00 UTC, this version)
 
@@ -416,7 +417,7 @@ and lvs fails: XM1 is W = 48 µm in the schematic and 36 µm in the layout, XM2 
   ss_hot more OTA current no longer raises the peak (2× gave 187 mV against 213 mV at 1.48×),
   because the fold and cascode run out of headroom at 1.08 V and 85 °C.
 - **Overshoot.** In range A the overshoot is 11–12 % at ff_hot and ff_cold and 7.2 % at tt. At
-  ff about 4 % of it is the tail of the CSA's discharge slope, which a band-pass without pole-zero
+  ff an estimated 3–4 % of it is the tail of the CSA's discharge slope, which a band-pass without pole-zero
   cancellation cannot remove. The settle is still 8.0 ns at most (tt).
 - **ENC cost.** The 1.48× current and the shorter τ_HP raise the channel's ENC at ff_hot from 68.9
   to 75.8 e⁻ (row 80, stretch 60) and at tt from 57.1 to 60.4 e⁻.
