@@ -142,6 +142,22 @@ on 2026-12-22 and 2026-12-23 at the corner named.
 18. Tail 170-180 uA from the same fold sources (cascode current down to 15-20 uA): ff overshoot rose (range B 6.3% at ff_hot) and the ss_hot peak came later. Cause: the higher gm*Rd weakens the loss damping, and the thin cascode current slows the fold node. Fix: kept 160 uA.
 19. R2 l 62 um with C1/C2 38 (before the CSA update): ENC 80.6 e- at ff_hot, over the row. Cause: a shorter tauHP widens the band over the CSA's series noise. Fix: with the lower-noise CSA, ENC at ff_hot is 72.2 e- with tauHP 0.87 ns; this has to be rechecked whenever the CSA's noise changes.
 
+20. Slow-corner pulse (review F2) and least excursion (F1), 2026-12-23 03:13-04:16 UTC, hand runs
+    on the extracted netlist. Fix kept: OTA mirrors at 1.48 x IB (IB diode 2.7/0.5 um), tau_HP
+    0.87 -> 0.80 ns (R2 l 48 um), Rd l 13 um (gm*Rd about 105), XMPCT 2 um (at 1.5 um XMP3 sat
+    22 mV in triode at ss_hot): latest fall 11.8 -> 11.0 ns at ss_cold and 10.6 -> 10.0 ns at
+    ss_hot, least excursion 146 -> 169 and 140 -> 158 mV, the ss_bcs_hot crossing peak 177 ->
+    186 mV. Costs: ENC at ff_hot 68.9 -> 75.8 e-, shaper 374 uA at tt (budget 250), channel
+    0.82 mW at tt, range-A overshoot 7.2% at tt. Attempts: current x1.33 (too small a step);
+    x1.67 (ss_hot range ratio 0.229: range B's slower CSA rise loses more as the shaper gets
+    faster); R2 l 40 um alone (ss_cold recovery 10.03 ns, ff_hot peak 183.5 mV); x1.67 with R2
+    36 um (ff_hot ENC 82.6 e-, tau_HP 0.36 ns there); x2 with R2 36 um (ss_hot ratio 0.220, the
+    fold and cascode out of headroom at 1.08 V and 85 C); Rd l 14.5 um (ss_cold overshoot past
+    5%, recovery 10.01 ns); 46 C1 units (ss_hot 162.6 mV, but tt fall 9.07 ns and ss_cold
+    11.21 ns). Still open: latest_fall at ss_cold and ss_hot, least_excursion at ss_hot; the
+    shaper alone cannot take the remaining 2 ns at ss_cold without ENC at ff_hot or the range
+    ratio.
+
 ## kabrel_shaper layout
 
 1. OUT routed across the rows and under Cd's bottom plate: 28 fF on OUT, block gain 7.40 at ff_hot
