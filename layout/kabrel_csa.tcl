@@ -138,6 +138,8 @@ proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
                 } else {
                     vwire m2 $cx [expr {$dy + $w - 0.2}] $ty 0.2
                     if {$w < 0.3} { vwire m1 $cx $dy [expr {$dy + 0.5}] 0.3 }
+                    # a 0.4 um column is below the Metal1 minimum area (M1.d): grown toward the track
+                    if {$w >= 0.3 && $w < 0.5} { vwire m1 $cx [expr {$dy + $w - 0.2}] [expr {$dy + $w + 0.25}] 0.3 }
                 }
                 via 2 $cx $ty
                 use_track $net $ty $cx
@@ -252,7 +254,7 @@ array set vx [list \
     VSS [list [ucx 0] [ucx 5] 41.4] FB [ucx 1] fs [ucx 4] IN [ucx 3] fc -1.0 vgc 8.0 \
     x 16.6 LOOP 21.0 OUT 24.0 vc3 22.6 \
     VDD [list 23.4 40.6] vgf 24.6 vr 25.4 nh 26.2 rb 27.0 RANGE 27.8 \
-    ng 29.4 ng0 30.2 vpb 31.0 vbw 31.8 \
+    ng 29.4 ng0 35.0 vpb 31.0 vbw 31.8 \
     vbn 35.8 vbpf 36.6 vbp 37.4 IB 38.2 vbf 39.0]
 
 # ======================================================================
@@ -274,7 +276,7 @@ set f1 [mos_row n 0.0 [list [list VSS 2.2 {
     {XRFS sg13_lv_nmos 0.8 4 1 VSS vgf vbw}
     {XPBS sg13_lv_nmos 0.8 4 1 VSS vpb vbw}
     {XM1RS sg13_lv_nmos 10 1 1 VSS vr vbw}}]] \
-    {fs VSS fc vr nh - vgc - vgf vpb rb - FB} {fs fc RANGE rb ng ng0 vbw}]
+    {fs VSS fc vr nh - vgc - vgf vpb rb - FB} {fs fc RANGE rb - ng - ng0 - vbw}]
 
 # row F2: R_F and its replica in an n-well on vr, the gate followers in wells on their sources,
 # switch PMOS (by the FB vertical) and bias on VDD. XRFD's IN column lands under the IN vertical.
@@ -287,25 +289,26 @@ set f2 [mos_row p [expr {[lindex $f1 0] + 1.0}] [list \
         {XRF sg13_lv_pmos 0.2 2 1 rm FB vgc}
         {XHLR sg13_lv_pmos 0.2 2 1 vr nh vgf}}] \
     [list ng 25.2 {{XRGF sg13_lv_pmos 1 1 1 VSS ng vgc}}] \
-    [list ng0 31.4 {{XRGF2 sg13_lv_pmos 1 1 1 VSS ng0 vgf}}] \
-    [list vr 37.6 {{XRFR sg13_lv_pmos 8.5 2 4 vr vgf vgf}}] \
-    [list VDD 51.9 {
+    [list VDD 31.4 {
+        {XRGM sg13_lv_pmos 0.4 2 1 VDD ng vpb}
+        {XRGM2 sg13_lv_pmos 0.4 2 1 VDD ng0 vpb}}] \
+    [list ng0 42.1 {{XRGF2 sg13_lv_pmos 1 1 1 VSS ng0 vgf}}] \
+    [list vr 48.3 {{XRFR sg13_lv_pmos 8.5 2 4 vr vgf vgf}}] \
+    [list VDD 62.6 {
         {XINP sg13_lv_pmos 0.6 0.13 1 VDD rb RANGE}
         {XM1R sg13_lv_pmos 3 0.13 1 VDD vr vr}
-        {XRGM sg13_lv_pmos 0.2 2 1 VDD ng vpb}
-        {XRGM2 sg13_lv_pmos 0.2 2 1 VDD ng0 vpb}
         {XPBD sg13_lv_pmos 10 2 2 VDD vpb vpb}}]] \
-    {FB - VSS rb vgf vr ng ng0 vpb nh rm VDD IN} {vgc - vgf rb RANGE vr vpb fc fs}]
+    {FB - VSS rb vgf vr rm ng nh ng0 vpb VDD IN} {vgc - vgf rb RANGE vr vpb fc fs}]
 
 # C_F ROW
 # Dummy, C_F1 (FB), C_F2-4 (fs), dummy at a 3.70 um pitch (room for a Metal5 shield in a gap).
 # IN joins the top plates on TopMetal1 and leaves above C_F3 (fs), so that no IN wire passes
 # by the FB plate; its vertical runs under C_F3 to R_F.
 set cf_y [expr {[lindex $f2 0] + 1.8}]
-set unit {w 1.8 l 1.8 wmin 1.8 lmin 1.8 doports 0}
+set unit {w 1.65 l 1.65 wmin 1.65 lmin 1.65 doports 0}
 set names {XCFD1 XCF1 XCF2 XCF3 XCF4 XCFD2}
 for {set c 0} {$c < 6} {incr c} {
-    place cap_cmim [lindex $names $c] $unit [expr {$c * $pitch}] $cf_y
+    place cap_cmim [lindex $names $c] $unit [expr {$c * $pitch + 0.075}] [expr {$cf_y + 0.075}]
 }
 set cf_cy [expr {$cf_y + 1.5}]
 set pad_y [expr {$cf_y - 1.2}]
@@ -392,15 +395,15 @@ set xr [expr {max($g_right + 2.0, 44.0)}]
 # ======================================================================
 # XCG (FB on top, vgc below) left of F1, by the FB and vgc verticals; XCC (fc on top, VSS
 # below) over the right end of F1, where only bias tracks run.
-set cg_x -10.5
+set cg_x -12.5
 set cg_y 12.0
-place cap_cmim XCG {w 5 l 5 doports 0} $cg_x $cg_y
-link FB [cap_top_out $cg_x [expr {$cg_y + 4.3}] 6.2] [expr {$cg_y + 4.3}]
-link vgc [cap_bot_out $cg_x [expr {$cg_y + 1.2}] 6.2] [expr {$cg_y + 1.2}]
+place cap_cmim XCG {w 7 l 7 doports 0} $cg_x $cg_y
+link FB [cap_top_out $cg_x [expr {$cg_y + 4.3}] 8.2] [expr {$cg_y + 4.3}]
+link vgc [cap_bot_out $cg_x [expr {$cg_y + 1.2}] 8.2] [expr {$cg_y + 1.2}]
 
 set cc_x [expr {[lindex $f1 3] + 3.2}]
 set cc_y 1.0
-place cap_cmim XCC {w 9 l 9 doports 0} $cc_x $cc_y
+place cap_cmim XCC {w 11 l 11 doports 0} $cc_x $cc_y
 link fc [cap_top_out $cc_x [expr {$cc_y + 6.5}]] [expr {$cc_y + 6.5}]
 link VSS [cap_bot_out $cc_x [expr {$cc_y + 3.0}]] [expr {$cc_y + 3.0}] 1
 
