@@ -286,7 +286,7 @@ set f2 [mos_row p [expr {[lindex $f1 0] + 1.0}] [list \
         {XSCP sg13_lv_pmos 8 0.13 1 FB fc rb {switch 1 flip fc}}}] \
     [list vr [expr {[ucx 3] - 0.15}] {
         {XRFD sg13_lv_pmos 0.6 0.3 1 IN rm vgf}
-        {XRF sg13_lv_pmos 0.2 2 1 FB rm vgc}
+        {XRF sg13_lv_pmos 0.2 2 1 rm FB vgc}
         {XHLR sg13_lv_pmos 0.2 2 1 vr nh vgf}}] \
     [list ng 25.2 {{XRGF sg13_lv_pmos 1 1 1 VSS ng vgc}}] \
     [list VDD 31.4 {
