@@ -11,13 +11,13 @@ XMF   VDD  LOOP OUT  VSS sg13_lv_nmos w=25u l=0.5u ng=5    $ follower: 25 uA, ou
 XMFS  OUT  vbf  VSS  VSS sg13_lv_nmos w=100u l=1u ng=10     $ follower sink: 25 uA = 5 x MBW at MBW's density (weak inversion, Vds,sat ~0.1 V); gate on its own filtered node vbf
 
 * FEEDBACK: C_F AND RANGE SWITCH
-XCF1  IN   FB   cap_cmim w=1.65u l=1.65u                      $ C_F unit 1 (range A): 5.15 fF, 1000 e- -> ~31 mV; top plate on IN
-XCF2  IN   fs   cap_cmim w=1.65u l=1.65u                      $ C_F unit 2 (range B only), same unit for a 4:1 ratio by count
-XCF3  IN   fs   cap_cmim w=1.65u l=1.65u                      $ C_F unit 3 (range B only)
-XCF4  IN   fs   cap_cmim w=1.65u l=1.65u                      $ C_F unit 4 (range B only)
+XCF1  IN   FB   cap_cmim w=1.65u l=1.65u                    $ C_F unit 1 (range A): 4.35 fF; with its drawn plate fringe (~0.18 fF) and the FB-fs and IN-FB strays (~0.2 fF) ~4.75 fF, the 1.8u unit's schematic step (~26 mV in the channel at tt); top plate on IN
+XCF2  IN   fs   cap_cmim w=1.65u l=1.65u                    $ C_F unit 2 (range B only), same unit (same fringe) for a 4:1 ratio by count
+XCF3  IN   fs   cap_cmim w=1.65u l=1.65u                    $ C_F unit 3 (range B only)
+XCF4  IN   fs   cap_cmim w=1.65u l=1.65u                    $ C_F unit 4 (range B only)
 XSWN  fs   RANGE FB  VSS sg13_lv_nmos w=3u l=0.13u ng=1    $ range switch NMOS, on in range B; 3u (was 12u): its junction + overlap on FB/LOOP is ~2.5 fF; the range-B margin it used to buy now comes from XCC
 XSWP  fs   rb   FB   VDD sg13_lv_pmos w=6u l=0.13u ng=1    $ range switch PMOS: carries the TG where FB sits high (ff corners, FB ~0.95 V); 6u, ~4.5 fF on LOOP
-XCC   fc   VSS  cap_cmim w=11u l=11u                        $ range-B compensation, ~125 fF: slows the range-B loop and matches its ballistic deficit to range A; the R_F gate network's ~3 fF on FB slows range A, and 100 fF left the ff_hot ratio at 0.269; on fs instead of FB it spoiled range B's feedback (ratio 0.32)
+XCC   fc   VSS  cap_cmim w=11u l=11u                        $ range-B compensation, ~183 fF: slows the range-B loop and matches its ballistic deficit to range A, whose loop the drawn wiring slows; 125 fF left the extracted ff_hot ratio at ~0.28, 13u/13u put the ss_cold range-B recovery at 10.6 ns; on fs instead of FB it spoiled range B's feedback (ratio 0.32)
 XSCN  fc   RANGE FB  VSS sg13_lv_nmos w=4u l=0.13u ng=1    $ XCC switch NMOS, on in range B; its on-resistance (a few kOhm) with XCC is the lead zero; 2u/4u left 42 deg at ss_cold
 XSCP  fc   rb   FB   VDD sg13_lv_pmos w=8u l=0.13u ng=1    $ XCC switch PMOS (FB high at ff corners); 4u/8u pair puts ~9 fF on LOOP in range A
 XCHL  fc   rb   vr   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   $ range A: holds fc at vr (IN's DC level) so the off XCC switch sees ~0 V and leaks nothing from LOOP
@@ -39,12 +39,12 @@ XM1RS vr   vbw  VSS  VSS sg13_lv_nmos w=10u l=1u ng=1       $ IN replica sink: 2
 * instead of exp(dV/U_T): the incremental discharge at 30% occupancy is 1.9x (ff_cold) to 3.4x (ss_hot) slower.
 * The gate returns to vgf through XRG || XRG2, a MOS pseudo-resistor whose gates ride one
 * follower Vsg above each end, so it conducts more as the ends part (no slew limit, no DC current).
-XCG   FB   vgc  cap_cmim w=7u l=7u                          $ 35-42 fF against ~2.5 fF on vgc: k 0.93-0.95 at 100 MHz; FB sees only the ~2.2-2.5 fF in series
+XCG   FB   vgc  cap_cmim w=7u l=7u                          $ ~75 fF against ~15 fF on the drawn vgc (devices ~2.5, wiring ~12): k ~0.83; 9u/9u (k ~0.9) raised the ss_hot pile-up shift to 161 mV (row 150)
 XRG   vgc  ng   vgf  VSS sg13_lv_nmos w=0.15u l=2u ng=1     $ return, vgc above vgf: gate ng = vgc + Vsg, so it conducts more as vgc rises; short and narrow to keep vgc's capacitance low
 XRG2  vgf  ng0  vgc  VSS sg13_lv_nmos w=0.15u l=2u ng=1     $ return, vgc below vgf (mirror of XRG); together 23 MOhm (ss_hot) to 1.4 MOhm (ff_cold): gate time constant ~1 us to ~60 ns
 XRGF  VSS  vgc  ng   ng  sg13_lv_pmos w=1u l=1u ng=1        $ follower vgc -> ng, well on its source (no body effect); wide for a low Vsg, which makes XRG weak without a long gate on vgc
 XRGF2 VSS  vgf  ng0  ng0 sg13_lv_pmos w=1u l=1u ng=1        $ follower vgf -> ng0, same as XRGF
-XRGM  ng   vpb  VDD  VDD sg13_lv_pmos w=0.4u l=2u ng=1      $ follower current 0.5 nA (ss_cold) to 2.3 nA (ff_hot), 1/100 of XPBD's; from VDD because ng sits near vr at ss_cold
+XRGM  ng   vpb  VDD  VDD sg13_lv_pmos w=0.4u l=2u ng=1      $ follower current ~1 nA (ss_cold) to ~4.6 nA (ff_hot), 1/50 of XPBD's: ng's ~11 fF of wiring must follow vgc up (at 1/100 the lag raised the ss_hot shift to 185 mV); from VDD because ng sits near vr at ss_cold
 XRGM2 ng0  vpb  VDD  VDD sg13_lv_pmos w=0.4u l=2u ng=1      $ follower current, as XRGM
 XPBD  vpb  vpb  VDD  VDD sg13_lv_pmos w=20u l=2u ng=2       $ VDD-side weak-inversion diode, 70-100 nA, bias of the follower sources; 20u rather than 5u: 4x less follower current, return 4x higher at ss_hot
 XPBS  vpb  vbw  VSS  VSS sg13_lv_nmos w=0.8u l=4u ng=1      $ its sink: same device as XRFS
