@@ -41,7 +41,7 @@ XM1RS vr   vbw  VSS  VSS sg13_lv_nmos w=10u l=1u ng=1       $ IN replica sink: 2
 * follower Vsg above each end, so it conducts more as the ends part (no slew limit, no DC current).
 XCG   FB   vgc  cap_cmim w=7u l=7u                          $ ~75 fF against ~15 fF on the drawn vgc (devices ~2.5, wiring ~12): k ~0.83; 9u/9u (k ~0.9) raised the ss_hot pile-up shift to 161 mV (row 150)
 XRG   vgc  ng   vgf  VSS sg13_lv_nmos w=0.15u l=2u ng=1     $ return, vgc above vgf: gate ng = vgc + Vsg, so it conducts more as vgc rises; short and narrow to keep vgc's capacitance low
-XRG2  vgf  ng0  vgc  VSS sg13_lv_nmos w=0.15u l=2u ng=1     $ return, vgc below vgf (mirror of XRG); together 23 MOhm (ss_hot) to 1.4 MOhm (ff_cold): gate time constant ~1 us to ~60 ns
+XRG2  vgf  ng0  vgc  VSS sg13_lv_nmos w=0.15u l=2u ng=1     $ return, vgc below vgf (mirror of XRG); together 8 MOhm (ss_hot) to 1.05 MOhm (ff_cold) at the 1/50 follower current: with ~90 fF on the drawn vgc the gate time constant is ~0.7 us to ~95 ns
 XRGF  VSS  vgc  ng   ng  sg13_lv_pmos w=1u l=1u ng=1        $ follower vgc -> ng, well on its source (no body effect); wide for a low Vsg, which makes XRG weak without a long gate on vgc
 XRGF2 VSS  vgf  ng0  ng0 sg13_lv_pmos w=1u l=1u ng=1        $ follower vgf -> ng0, same as XRGF
 XRGM  ng   vpb  VDD  VDD sg13_lv_pmos w=0.4u l=2u ng=1      $ follower current ~1 nA (ss_cold) to ~4.6 nA (ff_hot), 1/50 of XPBD's: ng's ~11 fF of wiring must follow vgc up (at 1/100 the lag raised the ss_hot shift to 185 mV); from VDD because ng sits near vr at ss_cold

@@ -17,7 +17,7 @@ xa ina outa loopa fba 0 iba vdd 0 kabrel_csa
 
 * THE GATE CAPACITOR ALONE, FOR ITS VALUE AT THE CORNER
 VCU cu 0 dc 0 ac 1
-XCU cu 0 cap_cmim w=5u l=5u
+XCU cu 0 cap_cmim w=7u l=7u
 
 .control
 op

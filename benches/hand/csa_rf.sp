@@ -20,7 +20,7 @@ VIN in2 0 0.7
 VD fb2 in2 0
 * one C_F unit alone, to take the corner's own cmim value for tau_F
 VCU cu 0 dc 0 ac 1
-XCU cu 0 cap_cmim w=1.8u l=1.8u
+XCU cu 0 cap_cmim w=1.65u l=1.65u
 xrf in2 out2 loop2 fb2 0 ib2 vdd 0 kabrel_csa
 .control
 op

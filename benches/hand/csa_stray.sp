@@ -25,7 +25,7 @@ xb inb outb loopb fbb rb ibb vdd 0 kabrel_csa
 * reference unit
 VINu inu 0 0.7
 VFBu fbu 0 0.7 ac 1
-XCu inu fbu cap_cmim w=1.8u l=1.8u
+XCu inu fbu cap_cmim w=1.65u l=1.65u
 .control
 op
 let v0 = v(in0)

@@ -3,7 +3,7 @@
 First stage of the kabrel readout channel (IHP SG13G2, 1.2 V, 1.08–1.32 V, 0–85 °C).
 It integrates the charge that a pixel hit pulls out of IN on a switchable feedback
 capacitor C_F. The channel collects electrons, so a hit makes LOOP, FB and OUT rise by
-Q/C_F (about 31 mV for 1000 e- in range A). A long PMOS R_F discharges C_F. Its gate
+Q/C_F (about 34 mV for 1000 e- in range A, C_F being one 4.35 fF unit and its ~0.4 fF of drawn strays). A long PMOS R_F discharges C_F. Its gate
 follows FB through a capacitor and returns slowly to its bias, so that the discharge current
 follows the recent hit history much less than a plain weak-inversion R_F would.
 
@@ -21,7 +21,7 @@ Netlist: `ip/kabrel_csa.spice` (hand-written SPICE, kit devices only).
 | OUT | out | source-follower output (25 µA) to the shaper input capacitor (34 cmim units, ~175 fF, + ~18 fF wiring; CSA block benches use 100 fF) |
 | LOOP | out | gain node that drives the feedback; the channel ties LOOP to FB |
 | FB | in | return of C_F and R_F |
-| RANGE | in | static logic: 0 = range A (C_F = 1 unit, 5.15 fF), 1 = range B (4 units); 0/VDD levels; the inverter is inside the block |
+| RANGE | in | static logic: 0 = range A (C_F = 1 unit, 4.35 fF, ~4.75 fF with its drawn strays), 1 = range B (4 units); 0/VDD levels; the inverter is inside the block |
 | IB | in | 10 µA bias current sourced by kabrel_bias; ends in an NMOS diode here |
 | VDD, VSS | | supply |
 
@@ -36,9 +36,9 @@ Netlist: `ip/kabrel_csa.spice` (hand-written SPICE, kit devices only).
              |   \         | gate vc3            |
             M2   MGB ---> vc3 (gain boost,       +-- C_F unit 1 --+-- IN
       (sink 112 uA,        20 uA: X ~0.3 V)      +-- TG 3u/6u --fs-- 3 units --+-- IN
-       filtered mirror)                          +-- TG 4u/8u --fc-- XCC ~100 fF -- VSS  (range B only)
+       filtered mirror)                          +-- TG 4u/8u --fc-- XCC ~183 fF -- VSS  (range B only)
                                                  +-- R_F (XRF + XRFD, PMOS, source FB, drain IN)
-                                                 +-- XCG ~40 fF -- vgc (R_F's gate) -- pseudo-resistor -- vgf
+                                                 +-- XCG ~75 fF -- vgc (R_F's gate) -- pseudo-resistor -- vgf
 ```
 
 * Folded cascode with PMOS input: M1 (30 µm / 0.13 µm, ~101 µA) works into the fold
@@ -79,11 +79,13 @@ Netlist: `ip/kabrel_csa.spice` (hand-written SPICE, kit devices only).
   channel noise).
 * Range-B compensation: range B has a 4× larger feedback factor, so its loop would cross
   at ~480 MHz with 45° margin once the switch is small. A second small TG (4 µm / 8 µm)
-  puts XCC (~125 fF cmim, node fc) on FB in range B only; the TG's on-resistance and XCC
-  form a lead-lag load. Range B then crosses at 159–320 MHz with 72–81° margin (block
-  bench), and its ballistic deficit matches range A's, which brings the channel's range ratio
-  to 0.242–0.263. XCC grew from 100 fF when the R_F gate network's ~2.2 fF on FB slowed
-  range A (ff_hot ratio 0.269 with 100 fF).
+  puts XCC (~183 fF cmim, 11 µm, node fc) on FB in range B only; the TG's on-resistance and XCC
+  form a lead-lag load. Range B then crosses at 137–190 MHz with 76–88° margin (channel loops
+  bench, drawn CSA), and its ballistic deficit matches range A's, which brings the channel's range ratio
+  to 0.244–0.270. XCC grew from 100 fF when the R_F gate network's ~2.2 fF on FB slowed
+  range A (ff_hot ratio 0.269 with 100 fF), and from 125 fF when the drawn wiring slowed range A
+  further and the smaller C_F unit lowered its feedback factor (extracted ff_hot ratio ~0.28).
+  The ss_cold range-B recovery bounds it: 9.7 ns at 11 µm, 10.6 ns at 13 µm (row 10).
   In range A, fc is held at vr like fs. XCC must not sit on fs: there it shunts the spare
   units' feedback through the switch resistance and raised the channel ratio to 0.32.
 * R_F: XRF, PMOS 0.2 µm / 2 µm in weak inversion, in series with XRFD (0.6 µm / 0.3 µm,
@@ -97,19 +99,25 @@ Netlist: `ip/kabrel_csa.spice` (hand-written SPICE, kit devices only).
   weak-inversion device with a fixed gate and its source on FB has an incremental resistance of
   U_T/I there, whatever its size, so the CSA level discharged with ~35 ns and the discharge
   current (which the shaper turns into a baseline shift of C1·R2·I/C_F) followed every burst:
-  four hits in a row raised it about fourfold. XCG (~40 fF) makes XRF's gate vgc follow FB with
-  k ≈ 0.93–0.95 (100 MHz), so a fast change of the level changes R_F's current by exp((1 − k/n)·ΔV/U_T)
+  four hits in a row raised it about fourfold. XCG (~75 fF, 7 µm) makes XRF's gate vgc follow FB with
+  k ≈ 0.84–0.86 (100 MHz) against the drawn vgc's ~15 fF (0.96–0.97 on the schematic), so a fast change of the level changes R_F's current by exp((1 − k/n)·ΔV/U_T)
   instead of exp(ΔV/U_T). The incremental discharge at the operating point is 1.9 (ff_cold) to
   3.4 (ss_hot) times slower (table below), while the DC I–V, and so the mean shift, is unchanged.
 * The gate returns to vgf through XRG ∥ XRG2 (NMOS 0.15 µm / 2 µm). Each has its gate one PMOS
-  follower Vsg above one end (XRGF on vgc, XRGF2 on vgf, 0.5–2.3 nA each from XPBD through XRGM/XRGM2), so the
+  follower Vsg above one end (XRGF on vgc, XRGF2 on vgf, ~1–4.6 nA each from XPBD through XRGM/XRGM2), so the
   pair conducts more as vgc and vgf part in either direction and never slews. A plain
   weak-inversion device with a fixed gate saturates at its bias current once vgc is ~100 mV
   away: the gate then lagged FB by a few microseconds at the start of a hit pattern and the CSA
-  output ran to its rail. The return is 23 MΩ at ss_hot and 1.4 MΩ at ff_cold, so the gate
-  time constant (~1 µs to ~60 ns) is longest at the slow corners, where the margin is short
+  output ran to its rail. The return is 8 MΩ at ss_hot and 1.05 MΩ at ff_cold, so the gate
+  time constant (~0.7 µs to ~95 ns with the drawn vgc) is longest at the slow corners, where the margin is short
   and the CSA has the most headroom above its pile-up level.
-* The gate network loads FB with its own ~2.2–2.5 fF (vgc's capacitance in series with XCG). XRF's
+* The follower outputs ng and ng0 must rise with vgc on the follower current alone. Drawn, each
+  carries ~11 fF of wiring; at 0.5–2.3 nA (XRGM 0.2 µm) ng lagged a rising vgc, the return
+  weakened and the pile-up shift at ss_hot rose to 185 mV (229 mV with 22 fF on ng before the
+  layout fix, 146 mV without ng's wiring). XRGM and XRGM2 at 0.4 µm (1/50 of XPBD) give 144 mV.
+  A larger XCG (9 µm, k ~0.9 drawn) also lengthens the level's excursion: 161 mV at ss_hot.
+* The gate network loads FB with ~2.5 fF on the schematic and ~12 fF drawn (vgc's capacitance and
+  wiring in series with XCG, csa_gate.sp). XRF's
   gate–drain capacitance would couple the moving gate into IN (0.16 fF of IN–FB stray at
   ff_cold, 3 % of C_F, when XRF's drain was on IN); XRFD keeps IN on a device with a static gate.
 * Bias: all currents come from IB (NMOS diode XMB0). The M2 and M4 gates are fed through
@@ -121,41 +129,42 @@ Netlist: `ip/kabrel_csa.spice` (hand-written SPICE, kit devices only).
   ~6× its tt value, so at 10 µA the booster and its load were 30 % of the channel noise.
   Twice the current raises MGB's gm and lifts X by ~20 mV at ff_hot (MGB widened from 12 to
   18 µm, so that M3 keeps 51 mV at ss_cold with 10 µA in); the booster is now 18 % at ff_hot.
-* Wire loads: Cw_in 3 fF, Cw_loop 3 fF, Cw_x 2 fF, Cw_out 4 fF, Cw_fb 2 fF (estimates).
+* Wire loads: none in the netlist; the drawn block's wiring is in its extracted netlist (Layout below).
 
 The reason for each device's size is given in the comment beside it in the netlist.
 
 ## Figures
 
-Hand benches in `benches/hand/`, run by `python3 tools/hand_deck.py benches/hand/DECK.sp CORNER FOLDER` (it makes the deck's relative includes absolute, swaps corner_tt.inc for the corner's header, copies benches/hand/spiceinit to FOLDER/.spiceinit and runs ngspice in FOLDER). Date of all runs: 2026-12-23 (02:58 UTC), ngspice 45, transistor level,
+Hand benches in `benches/hand/`, run by `python3 tools/hand_deck.py benches/hand/DECK.sp CORNER FOLDER` (it makes the deck's relative includes absolute, swaps corner_tt.inc for the corner's header, copies benches/hand/spiceinit to FOLDER/.spiceinit and runs ngspice in FOLDER). Runs of 2026-12-23 04:16-04:18 UTC on the present netlist (the supply-current row: 02:58 UTC, before XRGM went from 0.2 to 0.4 µm, which adds ~2 nA), ngspice 45, transistor level,
 no extraction. IB = 10 µA from an ideal source at every corner in these block benches.
 
 | what | tt | ss_cold | ss_hot | ff_cold | ff_hot | spec | bench |
 |---|---|---|---|---|---|---|---|
-| OUT step, range A, 1000 e- (mV) | 25.2 | 23.1 | 22.8 | 27.4 | 27.1 | — | csa_step.sp |
-| LOOP step, range A (mV) | 30.5 | 28.1 | 28.1 | 32.9 | 32.8 | ~Q/C_F | csa_step.sp |
-| OUT step, range B (mV) | 6.38 | 5.76 | 5.70 | 7.06 | 6.98 | — | csa_step.sp |
-| step ratio B/A | 0.253 | 0.249 | 0.251 | 0.258 | 0.258 | 0.225–0.275 | csa_step.sp |
-| OUT 10–90 % rise, range A (ns; input pulse 1.8 ns) | 1.99 | 1.91 | 2.07 | 1.98 | 2.22 | — | csa_step.sp |
+| OUT step, range A, 1000 e- (mV) | 29.6 | 27.2 | 26.8 | 32.1 | 31.7 | — | csa_step.sp |
+| LOOP step, range A (mV) | 35.8 | 33.1 | 33.1 | 38.5 | 38.5 | ~Q/C_F | csa_step.sp |
+| OUT step, range B (mV) | 7.47 | 6.63 | 6.57 | 8.29 | 8.13 | — | csa_step.sp |
+| step ratio B/A | 0.252 | 0.244 | 0.245 | 0.258 | 0.257 | 0.225–0.275 | csa_step.sp |
+| OUT 10–90 % rise, range A (ns; input pulse 1.8 ns) | 2.03 | 1.95 | 2.13 | 2.01 | 2.28 | — | csa_step.sp |
 | LOOP DC (V) | 0.731 | 0.511 | 0.568 | 0.908 | 0.973 | — | csa_step.sp |
 | OUT DC (V) | 0.404 | 0.162 | 0.259 | 0.582 | 0.682 | — | csa_step.sp |
 | amplifier gain A0 = v(loop)/v(in), 10 kHz | 1479 | 1708 | 1411 | 1319 | 842 | ≥300 (≥600 ss_cold) | csa_loop.sp |
-| loop unity-gain freq., range A (MHz) | 172 | 191 | 159 | 170 | 134 | — | csa_loop.sp |
-| phase margin, range A (deg) | 72.8 | 71.0 | 70.7 | 75.1 | 74.0 | ≥45 (aim 60) | csa_loop.sp |
-| loop unity-gain freq., range B (MHz) | 193 | 320 | 193 | 199 | 159 | — | csa_loop.sp |
-| phase margin, range B (deg) | 76.9 | 72.0 | 81.3 | 76.7 | 74.5 | ≥45 (aim 60) | csa_loop.sp |
-| R_F small-signal at rest (MΩ) | 155 | 745 | 488 | 29.5 | 36.1 | — | csa_rf.sp |
-| tau_F = R_F × C_F unit at the corner, at rest (ns) | 800 | 4200 | 2750 | 137 | 169 | ≥100 | csa_rf.sp |
+| loop unity-gain freq., range A (MHz) | 164 | 181 | 152 | 162 | 127 | — | csa_loop.sp |
+| phase margin, range A (deg) | 73.6 | 71.9 | 71.5 | 75.8 | 74.7 | ≥45 (aim 60) | csa_loop.sp |
+| loop unity-gain freq., range B (MHz) | 141 | 301 | 146 | 147 | 118 | — | csa_loop.sp |
+| phase margin, range B (deg) | 83.0 | 81.4 | 92.4 | 81.4 | 79.4 | ≥45 (aim 60) | csa_loop.sp |
+| R_F small-signal at rest (MΩ) | 155 | 745 | 488 | 29.5 | 36.2 | — | csa_rf.sp |
+| tau_F = R_F × C_F unit at the corner, at rest (ns) | 675 | 3545 | 2321 | 116 | 142 | ≥100 | csa_rf.sp |
 | FB − IN shift carrying 4.8 nA (mV) | 95 | 126 | 142 | 51 | 64 | ≤150 | csa_rf.sp |
 | R_F current at FB − IN = 150 mV (nA) | 23.1 | 10.7 | 5.9 | 66.8 | 38.7 | — | csa_rf.sp |
-| incremental discharge at 4.8 nA: 1/e of a 200 e- step (ns) | 70 | 85 | 124 | 36 | 56 | — | csa_tauinc.sp |
-| the same with the previous fixed-gate R_F (ns) | 27.5 | 28.5 | 36.8 | 19.6 | 25.7 | — | csa_tauinc.sp |
-| R_F gate return XRG ∥ XRG2 at rest (MΩ) | 5.1 | 7.8 | 22.7 | 1.4 | 5.2 | — | csa_gate.sp |
-| share of FB on R_F's gate, 1 MHz / 100 MHz | 0.77 / 0.94 | 0.87 / 0.95 | 0.94 / 0.95 | 0.33 / 0.93 | 0.74 / 0.94 | — | csa_gate.sp |
-| load of the gate network on FB, 100 MHz (fF) | 2.2 | 2.2 | 2.2 | 2.5 | 2.2 | — | csa_gate.sp |
-| IN–FB capacitance beyond C_F, range A (fF) | 0.005 | 0.004 | 0.005 | 0.012 | 0.014 | \|·\| ≤ 0.1 | csa_stray.sp |
-| range-B IN–FB capacitance / unit | 3.999 | 3.923 | 3.984 | 4.002 | 4.002 | 4 | csa_stray.sp |
-| ENC, CSA alone behind an ideal CR-RC (1.6 / 0.9 ns) (e- rms) | 62.8 | 59.3 | 70.3 | 59.7 | 73.1 | channel ≤80 (CSA target ≤55 tt) | csa_noise.sp |
+| incremental discharge at 4.8 nA: 1/e of a 200 e- step (ns) | 62 | 72 | 105 | 35 | 51 | — | csa_tauinc.sp |
+| the same with the previous fixed-gate R_F and the 5.15 fF unit (ns) | 27.5 | 28.5 | 36.8 | 19.6 | 25.7 | — | csa_tauinc.sp |
+| R_F gate return XRG ∥ XRG2 at rest (MΩ) | 2.46 | 2.85 | 7.95 | 1.05 | 3.36 | — | csa_gate.sp |
+| share of FB on R_F's gate, 1 MHz / 100 MHz | 0.77 / 0.97 | 0.83 / 0.97 | 0.95 / 0.97 | 0.48 / 0.96 | 0.82 / 0.96 | — | csa_gate.sp |
+| the same, extracted netlist | 0.71 / 0.84 | 0.75 / 0.85 | 0.84 / 0.86 | 0.47 / 0.82 | 0.74 / 0.83 | — | csa_gate.sp |
+| load of the gate network on FB, 100 MHz (fF; extracted) | 2.5 (11.8) | 2.5 (11.9) | 2.4 (11.8) | 2.7 (11.8) | 2.5 (11.6) | — | csa_gate.sp |
+| IN–FB capacitance beyond C_F, range A (fF) | 0.007 | 0.006 | 0.005 | 0.013 | 0.015 | \|·\| ≤ 0.1 | csa_stray.sp |
+| range-B IN–FB capacitance / unit | 4.000 | 3.938 | 3.987 | 4.002 | 4.003 | 4 | csa_stray.sp |
+| ENC, CSA alone behind an ideal CR-RC (1.6 / 0.9 ns) (e- rms) | 59.6 | 56.2 | 66.5 | 57.0 | 69.6 | channel ≤80 (CSA target ≤55 tt) | csa_noise.sp |
 | supply current from VDD, block only (µA) | 187 | 173 | 177 | 198 | 197 | ≤200 at tt | csa_op.sp |
 
 The supply current is the VDD current printed by csa_op.sp minus the bench's 10 µA IB
@@ -167,31 +176,39 @@ the mean pile-up shift and the discharge at rest. csa_tauinc.sp holds the closed
 the 30 % operating point with a 4.8 nA sink on IN and gives a 200 e- step (32 aC); the decay is
 not a single exponential, because the gate's return adds a slower part of small amplitude.
 The fast part is set by the share of FB on the gate; at the fast corners the return is short
-(1.4 MΩ at ff_cold), so the gate lets go of FB after ~60 ns and the gain is smallest there.
+(1.05 MΩ at ff_cold), so the gate lets go of FB after ~95 ns (drawn vgc) and the gain is smallest there.
 
-### Channel figures with this CSA (signoff sim, 2026-12-23)
+### Channel figures with this CSA drawn (signoff sim, 2026-12-23)
 
 Command: `signoff sim signoff/kabrel.toml frames pulse noise loops startup --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` (02:46 UTC), schematic of the four blocks. "before" is
-the previous CSA (commit 2d56671) against the same other three blocks, from `signoff sim`
-frames and pulse runs (tt, ss_cold, ff_cold, ss_hot frames) and hand runs (ff_hot) of
-01:32–01:51 UTC the same day.
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` (04:06–04:14 UTC), with the CSA and the shaper from their
+extracted layouts (the CSA cell carries `layout` and `parasitics = "c"` in signoff/kabrel.toml),
+bias and discriminator as schematics. "schematic" is the same run of 02:46 UTC with the CSA's
+schematic before the resize (C_F unit 1.8 µm, XCC 9 µm, XCG 5 µm, XRGM 0.2 µm).
 
-| channel figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | before (tt / ss_cold / ss_hot / ff_cold / ff_hot) | row |
+| channel figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | schematic (tt / ss_cold / ss_hot / ff_cold / ff_hot) | row |
 |---|---|---|---|---|---|---|---|
-| least hit excursion, 28 counted frames (mV) | 174.6 | 154.7 | 147.8 | 187.1 | 170.1 | 166.2 / 132.1 / 131.4 / 194.5 / 172.7 | — |
-| CSA pile-up shift, frames bench (mV) | 99.9 | 130.7 | 146.2 | 56.5 | 71.9 | 90.4 / 116.0 / 133.0 / 50.0 / 65.6 | ≤150 |
-| latest DOUT fall (ns) | 9.07 | 11.21 | 10.09 | 7.78 | 7.25 | 9.10 / 11.24 / 10.09 / 7.76 / 7.29 | — |
-| wrong frames (lead-in wrong) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 at every corner | 0 |
-| range-A shaper peak (mV) | 229.2 | 221.7 | 199.7 | 235.7 | 205.9 | 232.0 / 223.4 / — / 242.5 / 210.2 | ≥180 |
-| range ratio B/A | 0.253 | 0.245 | 0.242 | 0.260 | 0.263 | 0.256 / 0.250 / — / 0.260 / 0.265 | 0.225–0.275 |
-| recovery, range A / B (ns) | 4.93 / 4.99 | 7.31 / 8.29 | 6.49 / 7.06 | 6.92 / 3.48 | 6.51 / 5.76 | — | ≤10 |
-| ENC, range A (e- rms, noise bench) | 59.7 | 53.6 | 59.1 | 62.1 | 72.1 | 58.9 at tt, 70.6 at ff_hot | ≤80 (stretch 60) |
-| CSA A0 (loops bench) | 1383 | 1606 | 1247 | 1282 | 730 | — | ≥300 |
-| CSA loop f_u A (MHz) / PM (deg) | 165 / 75.0 | 142 / 73.6 | 157 / 72.9 | 182 / 76.6 | 185 / 74.5 | — | PM ≥45 (aim 60) |
-| CSA loop f_u B (MHz) / PM (deg) | 191 / 77.7 | 248 / 72.0 | 193 / 82.2 | 221 / 77.3 | 233 / 73.6 | — | PM ≥45 (aim 60) |
-| startup: wrong frames | 0 | 0 | 0 | 0 | 0 | — | 0 |
-| channel power, frames bench (mW) | 0.665 | 0.352 | 0.571 | 0.937 | 1.437 | 0.665 at tt | ≤1.4 at tt |
+| wrong frames, 10 ns frames (lead-in wrong) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 at every corner | 0 |
+| range-A shaper peak (mV) | 224.4 | 217.8 | 196.6 | 230.6 | 202.0 | 229.2 / 221.7 / 199.7 / 235.7 / 205.9 | ≥180 |
+| range ratio B/A | 0.258 | 0.255 | 0.245 | 0.266 | 0.270 | 0.253 / 0.245 / 0.242 / 0.260 / 0.263 | 0.225–0.275 |
+| recovery, range A / B (ns) | 5.44 / 5.73 | 7.99 / 9.71 | 7.08 / 8.06 | 7.73 / 4.04 | 7.22 / 6.26 | 4.93 / 4.99, 7.31 / 8.29, 6.49 / 7.06, 6.92 / 3.48, 6.51 / 5.76 | ≤10 |
+| CSA step at OUT, range A, pulse bench (mV) | 25.9 | 23.9 | 23.5 | 28.0 | 27.7 | — | — |
+| ENC, range A (e- rms, noise bench) | 54.5 | 49.3 | 55.1 | 55.8 | 65.6 | 59.7 / 53.6 / 59.1 / 62.1 / 72.1 | ≤80 (stretch 60) |
+| CSA A0 (loops bench) | 1402 | 1647 | 1275 | 1285 | 731 | 1383 / 1606 / 1247 / 1282 / 730 | ≥300 |
+| CSA loop f_u A (MHz) / PM (deg) | 132 / 77.0 | 112 / 76.0 | 124 / 75.3 | 149 / 78.1 | 152 / 76.0 | 165 / 75.0, 142 / 73.6, 157 / 72.9, 182 / 76.6, 185 / 74.5 | PM ≥45 |
+| CSA loop f_u B (MHz) / PM (deg) | 137 / 81.3 | 190 / 76.5 | 140 / 88.1 | 161 / 80.1 | 170 / 76.8 | 191 / 77.7, 248 / 72.0, 193 / 82.2, 221 / 77.3, 233 / 73.6 | PM ≥45 |
+| CSA pile-up shift, frames bench (mV) | 100.4 | 128.6 | 143.6 | 57.8 | 73.7 | 99.9 / 130.7 / 146.2 / 56.5 / 71.9 | ≤150 |
+| least hit excursion, 28 counted frames (mV) | 162.1 | 139.9 | 135.7 | 178.1 | 161.5 | 174.6 / 154.7 / 147.8 / 187.1 / 170.1 | goal ≥162.5 |
+| latest DOUT fall (ns) | 9.88 | 12.27 | 11.00 | 8.41 | 7.83 | 9.07 / 11.21 / 10.09 / 7.78 / 7.25 | goal ≤9 |
+| wrong frames, 7.5 ns frames | 0 | 7 | 2 | 0 | 0 | — (0 at ss_cold in a hand run) | stretch 0 |
+| startup: wrong frames | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| channel power, frames bench (mW) | 0.665 | 0.351 | 0.571 | 0.937 | 1.437 | 0.665 at tt | ≤1.4 at tt |
+
+Every locked row holds at the five corners with the drawn CSA. Against the schematic, range A's
+loop is 20–30 % slower (the wiring on OUT, x, LOOP and FB, XCG's larger load on FB and the
+smaller C_F's lower feedback factor), and the margin figures fall: the least hit excursion by
+9–13 mV and the latest fall by ~1 ns at the slow corners; the 7.5 ns frames (a stretch row)
+lose 7 frames at ss_cold and 2 at ss_hot. The margin run below is of the schematic.
 
 ### Error-rate margin (margin run, 2026-12-23)
 
@@ -251,10 +268,10 @@ X 0.24 V) it is in triode by 57 mV (75 mV before); A0 there is 730 (channel) / 8
 
 `layout/kabrel_csa.tcl` (helpers in `layout/common.tcl`) places the kit's sg13g2:: generator
 cells and wires them with metal and vias. `make layout` runs it in Magic in batch mode with the
-kit's magicrc and writes `build/layout/kabrel_csa.gds`. The block is 82.2 × 110.8 µm
-(9107 µm²). Ports are labelled on Metal4: FB under C_F1 and IN above C_F3 at the C_F row,
+kit's magicrc and writes `build/layout/kabrel_csa.gds`. The block is 84.7 × 112.6 µm
+(9534 µm² by the LVS check). Ports are labelled on Metal4: FB under C_F1 and IN above C_F3 at the C_F row,
 LOOP and OUT at the top of their verticals in the gain rows, RANGE, IB, VDD and VSS at the top
-edge. The netlist drawn is `ip/kabrel_csa.spice` without its Cw_* wire loads; no device is split.
+edge. The netlist drawn is `ip/kabrel_csa.spice` as it stands; no device is split.
 
 ![kabrel_csa layout](../doc/kabrel_csa_layout.png)
 
@@ -263,10 +280,12 @@ From the bottom up:
 - **Feedback network** (its own section of the script). Row F1 holds the NMOS of the range
   switches, the fs and fc holders, the RANGE inverter, R_F's gate return (XRG, XRG2) and the
   replica sinks. Row F2 holds the switch PMOS (on VDD), R_F (XRFD and XRF) and XHLR in an
-  n-well on vr, the gate followers XRGF and XRGF2 each in a well on its own source, the R_F
-  replica (a second vr well) and the VDD-side bias. XCG stands left of the rows by the FB and vgc verticals, XCC
-  over the right end of F1. The rows leave room, so that this part can be redrawn alone.
-- **C_F row.** Six cap_cmim units of 1.8 × 1.8 µm at a 3.70 µm pitch: a dummy, C_F1 (FB),
+  n-well on vr, the gate followers XRGF and XRGF2 each in a well on its own source with their
+  current sources XRGM and XRGM2 in a VDD well between them (so that ng and ng0 stay short,
+  with empty tracks beside them and their verticals 5.6 µm apart), the R_F
+  replica (a second vr well) and the VDD-side bias. XCG (7 µm) stands left of the rows by the FB and vgc verticals, XCC
+  (11 µm) over the right end of F1. The rows leave room, so that this part can be redrawn alone.
+- **C_F row.** Six cap_cmim units of 1.65 × 1.65 µm, centred at a 3.70 µm pitch: a dummy, C_F1 (FB),
   C_F2–C_F4 (fs), a dummy. Both plates of each dummy go to VSS, so LVS drops them. A TopMetal1
   wire joins the four top plates (IN), and IN leaves above C_F3, an fs unit, on a vertical
   that runs under C_F3 down to XRFD's drain and up to M1's gate. A 0.2 µm Metal5 strip on VSS
@@ -288,40 +307,41 @@ From the bottom up:
 
 ### Checks
 
-`signoff run signoff/kabrel_csa.toml` (kind analog, corners tt, ss_cold and ff_hot), 2026-12-23 03:21 UTC:
+`signoff run signoff/kabrel_csa.toml` (kind analog, corners tt, ss_cold and ff_hot), 2026-12-23 04:17 UTC:
 
 | check | result |
 |---|---|
 | DRC (kit KLayout deck; density and antenna rules not run) | no violation |
 | LVS | 50 devices and 8 ports match |
 | pex (parasitics "c") | 427 fF of wiring |
-| spec step_a (block bench, extracted) | 20.75 mV at ss_cold, 18 to 40 mV |
+| spec step_a (block bench, extracted) | 24.0 mV at ss_cold, 18 to 40 mV |
 | verdict | SIGNOFF PASS |
 
 The block bench (`benches/csa_block.sp`) draws 160 aC out of IN in 1.8 ns with 50 fF of
 detector on IN, LOOP joined to FB, RANGE at 0, IB 10 µA from a bench source and 250 fF on OUT.
 
-| corner | OUT step, extracted (mV) | schematic without wire loads (mV) |
+| corner | OUT step, extracted (mV) | the 1.8 µm unit's extracted layout (mV) |
 |---|---|---|
-| tt | 22.53 | 25.54 |
-| ss_cold | 20.75 | 23.34 |
-| ff_hot | 24.22 | 27.62 |
+| tt | 25.96 | 22.53 |
+| ss_cold | 24.00 | 20.75 |
+| ff_hot | 27.69 | 24.22 |
 
 ### Extracted wiring
 
 Each node's wiring capacitance to all other nets (extracted netlist), against the estimate that
 the netlist carried before.
 
-| node | extracted (fF) | largest parts (fF) | estimate Cw_* (fF) |
+| node | extracted (fF) | largest parts (fF) | first drawing (fF) |
 |---|---|---|---|
-| IN | 7.15 | VSS 2.29, VDD 1.41, fs 1.23, vr 0.78, rm 0.72, FB 0.27 | 3 |
-| LOOP | 9.89 | VSS 4.13, VDD 2.11, vc3 1.42, OUT 0.77, x 0.77 | 3 |
-| FB | 9.02 | VSS 5.57, vgc 1.19, VDD 0.66, fc 0.37, IN 0.27, fs 0.24 | 2 |
-| OUT | 18.04 | VSS 8.49, VDD 4.78, vbf 3.70 | 4 |
-| x | 20.25 | VSS 9.32, VDD 7.64, vbn 1.19, vc3 0.95 | 2 |
-| fs | 15.09 | VSS 7.05, RANGE 1.25, IN 1.23, fc 1.22, vr 1.11 | – |
-| vgc | 11.58 | VSS 4.45, vgf 1.71, FB 1.19 | – |
-| rm | 1.78 | IN 0.72, vr 0.58 | – |
+| IN | 6.99 | VSS 2.31, VDD 1.41, fs 1.20, vr 0.85, rm 0.50, FB 0.27 | 7.15 |
+| LOOP | 9.89 | VSS 4.13, VDD 2.11, vc3 1.42, OUT 0.77, x 0.77 | 9.89 |
+| FB | 9.34 | VSS 5.71, vgc 1.38, VDD 0.65, fc 0.37, IN 0.27, fs 0.23 | 9.02 |
+| OUT | 18.04 | VSS 8.49, VDD 4.78, vbf 3.70 | 18.04 |
+| x | 20.25 | VSS 9.32, VDD 7.64, vbn 1.19, vc3 0.95 | 20.25 |
+| fs | 14.97 | VSS 6.95, RANGE 1.25, IN 1.20, fc 1.22, vr 1.11 | 15.09 |
+| vgc | 12.28 | VSS 5.02, vgf 1.61, FB 1.38, vr 1.06 | 11.58 |
+| ng | 10.74 | VSS 2.28, RANGE 1.55, vpb 1.22, VDD 1.17 | 22.56 |
+| ng0 | 10.92 | VSS 3.37, vpb 1.84, vbw 1.16, vgf 1.01 | 23.02 |
 
 - IN–FB is 0.27 fF. About 0.18 fF of it lies between C_F1's own top plate and the margin of
   its bottom plate, and every unit has the same (C_F4's top plate to fs: 0.19 fF), so it
@@ -331,50 +351,61 @@ the netlist carried before.
   between FB and fs raised the range ratio at ff_hot from 0.260 to 0.280 (`csa_step.sp`).
 - IN–rm (0.72 fF) lies across XRFD's own contacts; rm is a small node (1.8 fF), and its 0.09 fF
   to FB puts about 0.04 fF more between IN and FB.
-- `csa_stray.sp` on the extracted netlist gives 0.59–0.62 fF of IN–FB capacitance beyond C_F in
-  range A (0.005–0.014 fF on the schematic), and range B 4.12–4.34 units.
+- `csa_stray.sp` on the extracted netlist gives 0.59–0.61 fF of IN–FB capacitance beyond C_F in
+  range A (0.005–0.015 fF on the schematic), and range B 4.18–4.40 units (04:16 UTC). The
+  1.65 µm unit (4.35 fF) is sized so that unit and strays (~4.95 fF at tt) give the range-A
+  step that the 1.8 µm unit gave on the schematic.
 - x and OUT carry most of the wiring: the drain strips of M1 and of the follower lie 0.51 and
-  0.88 µm from their sources. vgc carries 11.6 fF against the ~3 fF that XCG's division
-  (k ~0.92) assumed, so R_F's gate follows FB with k ~0.75.
+  0.88 µm from their sources. vgc carries 12.3 fF against the ~3 fF of the schematic; with XCG
+  at 7 µm (~75 fF) R_F's gate follows FB with k 0.82–0.86 at 100 MHz (0.75 with 5 µm).
+- ng and ng0 (the gate followers' outputs) carried 22–23 fF in the first drawing: their tracks
+  ran side by side to XRGM/XRGM2 at the far end of F2. See the R_F gate coupling notes above.
 
 ### Extracted figures
 
-Hand benches in `benches/hand/` on the extracted netlist
-(`build/signoff/kabrel_csa/netlists/kabrel_csa.spice`), with the schematic without wire loads in
-brackets (ngspice 45, 2026-12-23 03:21 UTC; 50 fF on IN, 100 fF on OUT):
+Hand benches in `benches/hand/` on the extracted netlist (`build/extracted/kabrel_csa.spice`,
+each deck's include pointed at it), with the present schematic in brackets (ngspice 45,
+2026-12-23 04:15–04:18 UTC; 50 fF on IN, 100 fF on OUT):
 
 | corner | step A (mV) | B/A | f_u A (MHz) | PM A (°) | f_u B (MHz) | PM B (°) | bench |
 |---|---|---|---|---|---|---|---|
-| tt | 22.40 (25.26) | 0.263 (0.253) | 159 (189) | 73.2 (70.8) | 192 (202) | 74.1 (76.3) | csa_step, csa_loop |
-| ss_cold | 20.65 (23.19) | 0.259 (0.249) | 176 (209) | 71.4 (69.0) | 284 (344) | 66.2 (69.6) | csa_step, csa_loop |
-| ff_hot | 24.03 (27.22) | 0.266 (0.256) | 125 (147) | 74.3 (72.1) | 157 (167) | 72.0 (73.7) | csa_step, csa_loop |
+| tt | 25.83 (29.60) | 0.264 (0.252) | 138 (164) | 75.8 (73.6) | 139 (141) | 81.0 (83.0) | csa_step, csa_loop |
+| ss_cold | 23.90 (27.22) | 0.255 (0.244) | 153 (181) | 74.1 (71.9) | 250 (301) | 76.7 (81.4) | csa_step, csa_loop |
+| ff_hot | 27.44 (31.70) | 0.269 (0.257) | 108 (127) | 76.7 (74.7) | 115 (118) | 77.8 (79.4) | csa_step, csa_loop |
 
-The channel's pulse and loops benches with the extracted CSA and the extracted shaper
-(`python3 tools/hand_run.py pulse CORNER FOLDER kabrel_csa=EXTRACTED kabrel_shaper=EXTRACTED`),
-with `signoff sim signoff/kabrel.toml pulse loops` (schematic CSA without wire loads, extracted
-shaper, same day) in brackets:
+The channel with both drawn blocks is in "Channel figures with this CSA drawn" above. The first
+drawing (1.8 µm unit, XCC 9 µm, XCG 5 µm, XRGM 0.2 µm) gave, in hand runs of 03:20 UTC, a range-A
+peak of 173.5 mV at ss_hot (row 180), a ratio of 0.276 at ff_hot (row 0.275) and, on the frames
+bench, a pile-up shift of 229 mV at ss_hot (row 150). Range A's feedback capacitance is
+0.59–0.61 fF above C_F: about 0.18 fF is each unit's own plate fringe, about 0.12 fF comes from
+FB–fs through the floating fs and about 0.1 fF from the wiring between IN and FB and from XRFD's
+contacts; range B's is 4.2–4.4 units. The present netlist counts these strays in C_F (the 1.65 µm
+unit) and in the range-B compensation (XCC 11 µm), and the gate network's drawn loads in XCG and
+the follower current.
 
-| corner | peak A (mV) | B/A | settle A (ns) | settle B (ns) | CSA PM A / B (°) |
-|---|---|---|---|---|---|
-| tt | 199.6 (230.9) | 0.267 (0.250) | 5.33 (5.23) | 5.42 (5.38) | 74.9 / 74.9 (73.7 / 77.3) |
-| ss_cold | 192.1 (220.2) | 0.265 (0.241) | 7.88 (7.82) | 8.77 (8.70) | 73.7 / 66.8 (72.3 / 69.9) |
-| ss_hot | 173.5 (198.6) | 0.256 (0.240) | 7.03 (6.94) | 7.55 (7.50) | 72.9 / 77.0 (71.5 / 81.9) |
-| ff_cold | 206.9 (241.1) | 0.274 (0.256) | 7.40 (7.56) | 3.78 (6.08) | 76.3 / 74.9 (75.4 / 76.7) |
-| ff_hot | 182.0 (210.9) | 0.276 (0.259) | 6.98 (7.05) | 6.29 (6.39) | 73.9 / 70.7 (73.0 / 72.9) |
+### Attempts on the drawn block (2026-12-23, 03:25–04:10 UTC, hand runs and signoff sim)
 
-With the drawn CSA, range A loses 13–14 % of its peak, and two locked rows are missed: peak A
-(at least 180 mV) at ss_hot (173.5 mV), and the range ratio (at most 0.275) at ff_hot (0.276).
-Range A's feedback capacitance is 0.59–0.62 fF above C_F, of which about 0.18 fF is each unit's
-own plate fringe, about 0.12 fF comes from FB–fs through fs and about 0.1 fF from the wiring
-between IN and FB and from XRFD's contacts; range B's is 4.12–4.34 units. On the schematic at
-ff_hot, the wiring between IN and FB moves the block's ratio by +0.003, FB–fs by +0.005 and the
-wire loads on LOOP, FB, x, OUT and IN by +0.004. The settling times and the phase margins
-hold. The circuit has to count these strays in C_F and in the range-B compensation.
+- C_F unit 1.7 µm: ss_hot peak 189 mV, ratio 0.279 at ff_hot (XCC 9 µm). 1.65 µm with XCC 11 µm:
+  196.6 mV and 0.270; XCC 13 µm: ratio 0.225–0.249, but the ss_cold range-B recovery 10.6 ns (row 10).
+- The pile-up shift of 229 mV came from ng/ng0's wiring (the extracted netlist without it: 146 mV;
+  the schematic with 11.6 fF on vgc alone: 148 mV). With XRGM beside the followers, empty
+  tracks and ng0's vertical moved (11 fF each): 185 mV; with the follower current doubled: 142 mV
+  (4x: 140 mV).
+- XCG 9 µm (k ~0.9 drawn): 161 mV at ss_hot on the schematic with the drawn vgc load, 379 mV
+  and 13 wrong frames with the slow ng. 7 µm: 143.6 mV, least excursion +2 mV over 5 µm.
+- Three empty tracks in F2's strip stack moved XPBD's diffusion 20.9 µm from its n-tap (LU.a,
+  20 µm); the strip stack was reordered without them.
+- XRGM as two 0.2 µm fingers broke the script's single gate contact (Cnt.f, CntB, LVS short);
+  one 0.4 µm finger needs its Metal1 column grown (M1.d).
+- XRF's FB column moved left, away from the fs vertical: FB–fs 0.23 → 0.19 fF, ff_hot ratio
+  0.270 → 0.269, but the startup bench stopped at ss_cold ('timestep too small' at IN). Reverted.
+- The 7.5 ns frames at ss_cold (7 wrong, 5 with the first drawing, 0 on the schematic): removing
+  the extracted wiring of OUT, of x/LOOP/FB, of IN/fs or of vgc/ng/ng0 one group at a time left
+  3–7 wrong frames; no single group explains them.
 
 ### Netlist edits for the drawn block
 
-- The five Cw_* wire-load capacitors (Cw_in, Cw_loop, Cw_x, Cw_out, Cw_fb) are removed.
-- No device is split.
+- None: the netlist has no wire-load estimates, and no device is split.
 
 ### Layout traps
 
@@ -389,6 +420,8 @@ hold. The circuit has to count these strays in C_F and in the range-B compensati
 | The rhigh heads not joined by a jumper or a terminal wire were below the Metal2 minimum area (M2.d) | jumpers on Metal1 and Metal2 |
 | Both switch columns on one side: FB–fs 3.2 fF, range-A step −26 % | see Range switches above |
 | A poly pad 0.05 µm from the switch's Activ (Gat.d, 0.07 µm) | the pad starts 0.1 µm from it |
+| Empty tracks added to a P row's strip stack move its widest device's diffusion away from the n-tap (LU.a, 20 µm) | F2's strip stack has no empty track |
+| A 0.4 µm PMOS column is below the Metal1 minimum area (M1.d); two 0.2 µm fingers break the single gate contact of sub-0.3 µm devices | one finger, its Metal1 column grown toward the track |
 
 ## Integration notes
 
@@ -400,7 +433,7 @@ hold. The circuit has to count these strays in C_F and in the range-B compensati
   IB must stay below about VDD − 0.2 V at the bias block's output (XMB0 Vgs 0.45–0.50 V).
 * Pile-up: with 30 % occupancy the CSA baseline (LOOP/OUT) rises by 51–142 mV (block bench,
   R_F's DC I–V), depending on the corner. On the frames bench's denser counted frames (46 %)
-  the mean level is 57–146 mV above rest: with the slower incremental discharge the level takes
+  the mean level is 58–144 mV above rest (drawn CSA, 04:06 UTC): with the slower incremental discharge the level takes
   up more of a short excess of hits before R_F's current follows. The shaper sees the level
   only through its slope.
 * Layout: XCC's bottom plate goes to VSS and its top plate to fc; the C_F units keep their
@@ -411,7 +444,7 @@ hold. The circuit has to count these strays in C_F and in the range-B compensati
 
 ## Open items (this release)
 
-* The closed-loop time constant in range A is 0.83–1.19 ns (block bench), against the
+* The closed-loop time constant in range A was 0.83–1.19 ns (block bench, 1.8 µm unit; the drawn loop is 20–30 % slower), against the
   0.25 ns target and the 0.5 ns floor. The next pole is the fold node X (M1 drain, three
   M2 drains, M3 source, MGB gate, ~75 fF) with M3 at 10 µA: faster loops lose range-A phase
   margin below 60°. The 25 µA follower cost ~15 % of f_u (its gate on LOOP).
@@ -426,7 +459,7 @@ hold. The circuit has to count these strays in C_F and in the range-B compensati
   so that R_F's corner spread, now set against tau_F ≥ 100 ns at ff_cold, shrinks.
 * At ss_cold the error estimate (578 ppm away, 1.0e4 ppm toward VTH) comes from empty frames
   after a late hit (the shaper's pulse outlasts the frame, review F2), not from the pile-up.
-* ENC at ff_hot is 72.1 e- in the channel (70.6 before the R_F gate network; XRFD's gate on IN
+* ENC at ff_hot is 65.6 e- in the channel with the drawn CSA (72.1 with the schematic of 02:46 UTC, the larger 1.8 µm unit; 70.6 before the R_F gate network; XRFD's gate on IN
   and the network cost about 1 e-; a 0.3 µm / 0.15 µm XRFD cost less but weakened R_F at
   ss_hot to a 150.2 mV shift). Target ≤65, stretch 60. M1 alone is half of the noise power
   there, the booster and its load 18 %, the fold sink 17 %. The booster's level
@@ -441,6 +474,10 @@ hold. The circuit has to count these strays in C_F and in the range-B compensati
   ss_cold). A 30 µA follower gives 7.7 / 8.1 ns recovery at ss_cold, but raised the ff_hot
   range ratio to 0.2755 (row 0.275).
 * The fold-sink headroom tracks poorly over the corners (M2 in triode by 57 mV at ff_hot).
-* Drawn and extracted (Layout above). With the extracted block range A's peak falls by 13–14 %
-  and the range ratio rises by 0.016–0.024 (the strays on C_F and the slower range-A loop):
-  peak_a is then missed at ss_hot and range_ratio at ff_hot.
+* Drawn and extracted (Layout above); the channel signs off on the drawn CSA and meets every locked
+  row. Range A's loop is 20–30 % slower than on the schematic (OUT 18 fF, x 20 fF, LOOP 10 fF of
+  wiring, XCG's ~12 fF load on FB): the least hit excursion is 136 mV at ss_hot (148 on the
+  schematic), the 7.5 ns frames (stretch) lose 7 frames at ss_cold, the ff_hot ratio is 0.270
+  (aim 0.265) and the ss_cold range-B recovery 9.7 ns (row 10). Shorter OUT, x and LOOP wiring
+  (the drain strips of M1 and of the follower lie 0.51 and 0.88 µm from their sources) and a
+  smaller FB–fs coupling are the next layout steps.
