@@ -204,6 +204,9 @@ schematic before the resize (C_F unit 1.8 µm, XCC 9 µm, XCG 5 µm, XRGM 0.2 µ
 | startup: wrong frames | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | channel power, frames bench (mW) | 0.665 | 0.351 | 0.571 | 0.937 | 1.437 | 0.665 at tt | ≤1.4 at tt |
 
+The offset bench (`signoff sim signoff/kabrel.toml offset`, five corners at 1.08 V, 0 and 85 °C, 30 seeds,
+04:18–04:35 UTC) gives σ 4.08–4.30 mV (row 6 mV) with the drawn CSA.
+
 Every locked row holds at the five corners with the drawn CSA. Against the schematic, range A's
 loop is 20–30 % slower (the wiring on OUT, x, LOOP and FB, XCG's larger load on FB and the
 smaller C_F's lower feedback factor), and the margin figures fall: the least hit excursion by
