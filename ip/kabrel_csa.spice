@@ -17,7 +17,7 @@ XCF3  IN   fs   cap_cmim w=1.65u l=1.65u                    $ C_F unit 3 (range 
 XCF4  IN   fs   cap_cmim w=1.65u l=1.65u                    $ C_F unit 4 (range B only)
 XSWN  fs   RANGE FB  VSS sg13_lv_nmos w=3u l=0.13u ng=1    $ range switch NMOS, on in range B; 3u (was 12u): its junction + overlap on FB/LOOP is ~2.5 fF; the range-B margin it used to buy now comes from XCC
 XSWP  fs   rb   FB   VDD sg13_lv_pmos w=6u l=0.13u ng=1    $ range switch PMOS: carries the TG where FB sits high (ff corners, FB ~0.95 V); 6u, ~4.5 fF on LOOP
-XCC   fc   VSS  cap_cmim w=11u l=11u                        $ range-B compensation, ~183 fF: slows the range-B loop and matches its ballistic deficit to range A, whose loop the drawn wiring slows; 125 fF left the extracted ff_hot ratio at ~0.28, 13u/13u put the ss_cold range-B recovery at 10.6 ns; on fs instead of FB it spoiled range B's feedback (ratio 0.32)
+XCC   fc   VSS  cap_cmim w=12u l=12u                        $ range-B compensation, ~217 fF: slows the range-B loop and matches its ballistic deficit to range A, whose loop the drawn wiring slows; 11u left the ff_hot ratio at 0.277 with the 1.48x shaper, 12.5u put ss_hot at 0.229; on fs instead of FB it spoiled range B's feedback (ratio 0.32)
 XSCN  fc   RANGE FB  VSS sg13_lv_nmos w=4u l=0.13u ng=1    $ XCC switch NMOS, on in range B; its on-resistance (a few kOhm) with XCC is the lead zero; 2u/4u left 42 deg at ss_cold
 XSCP  fc   rb   FB   VDD sg13_lv_pmos w=8u l=0.13u ng=1    $ XCC switch PMOS (FB high at ff corners); 4u/8u pair puts ~9 fF on LOOP in range A
 XCHL  fc   rb   vr   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   $ range A: holds fc at vr (IN's DC level) so the off XCC switch sees ~0 V and leaks nothing from LOOP

@@ -403,7 +403,7 @@ link vgc [cap_bot_out $cg_x [expr {$cg_y + 1.2}] 8.2] [expr {$cg_y + 1.2}]
 
 set cc_x [expr {[lindex $f1 3] + 3.2}]
 set cc_y 1.0
-place cap_cmim XCC {w 11 l 11 doports 0} $cc_x $cc_y
+place cap_cmim XCC {w 12 l 12 doports 0} $cc_x $cc_y
 link fc [cap_top_out $cc_x [expr {$cc_y + 6.5}]] [expr {$cc_y + 6.5}]
 link VSS [cap_bot_out $cc_x [expr {$cc_y + 3.0}]] [expr {$cc_y + 3.0}] 1
 
