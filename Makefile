@@ -5,6 +5,7 @@
 #   make test    the measurement scripts' tests only
 #   make hits    rewrite benches/inc/*_hits.inc from the pattern files in tests/cases/
 #   make layout  the drawn blocks' GDS (build/layout/CELL.gds), Magic in batch mode
+#   make layout-png  their pictures in doc/ (KLayout's Python module)
 #   make pulse-corners, make op-ss-cold, make bench-times   hand runs outside CI (doc/hand-runs.md)
 #   make margin, make offset-200, make crossings               longer runs outside CI (doc/margin.md, doc/crossings.md)
 PYTHON ?= python3
@@ -16,7 +17,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 JOBS ?= 6
 BENCHES := frames pulse noise offset loops startup
 
-.PHONY: sim check test hits signoff pending pulse-corners op-ss-cold bench-times layout margin offset-200 crossings clean
+.PHONY: sim check test hits signoff pending pulse-corners op-ss-cold bench-times layout layout-png margin offset-200 crossings clean
 
 sim:
 	signoff sim $(CONFIG) frames --corner tt
@@ -54,6 +55,10 @@ layout:
 	  (cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$$cell.tcl < /dev/null > $$cell.magic.log 2>&1); \
 	  test -s $(LAYOUT_DIR)/$$cell.gds || { tail -20 $(LAYOUT_DIR)/$$cell.magic.log; exit 1; }; \
 	  grep "bbox" $(LAYOUT_DIR)/$$cell.magic.log; done
+
+# the block notes' pictures of the drawn blocks (doc/CELL_layout.png), from the GDS
+layout-png: layout
+	@for cell in $(DRAWN); do $${PYTHON_EXE:-python3} tools/layout_png.py $(LAYOUT_DIR)/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # the pulse bench at all five corners (range ratio and peak, design review R4)
 pulse-corners:

@@ -197,6 +197,18 @@ on 2026-12-22 and 2026-12-23 at the corner named.
    C_F unit carries about 0.18 fF of extracted fringe, FB-fs 0.24 fF reaches IN through the spare
    units in range A only, OUT and the fold node x carry 18 and 20 fF against 4 and 2 fF
    estimated, and R_F's gate node vgc 11.6 fF, so its coupling share falls from 0.92 to 0.75.
+6. Drawn CSA closure (2026-12-23 03:40-04:50 UTC). Fix kept: C_F units 1.65 um (4.35 fF; unit plus
+   its strays gives the schematic's 26 mV range-A step at tt), XCG 7 um (~75 fF, share 0.82-0.86
+   against the drawn vgc load), follower sources XRGM/XRGM2 0.4 um (twice the current), ng and
+   ng0 wiring 23 -> 11 fF, XCC 12 um. Attempts: C_F unit 1.7 um (ss_hot peak 189 mV, ff_hot
+   ratio 0.279); XCC 13 um (ss_cold range-B recovery 10.6 ns); 11 um (ratio 0.277 at ff_hot once
+   the shaper ran at 1.48 x IB) and 12.5 um (ss_hot ratio 0.229); ng's wiring alone (pile-up
+   shift still 185 mV at ss_hot: the 0.5-2 nA followers could not raise ng and ng0 as fast as
+   vgc rose, so R_F's gate stayed up, 229 mV in the first drawing); XCG 9 um (shift 161 mV, and
+   379 mV with 13 wrong frames while ng was slow); empty tracks in row F2 (XPBD 20.9 um from its
+   n-tap, LU.a); XRGM as two 0.2 um fingers (the script's single gate contact broke: DRC and an
+   LVS VDD-VSS short); XRF's FB column moved away from fs (FB-fs 0.23 -> 0.19 fF, but a solver
+   stall at IN in the startup bench at ss_cold; reverted).
 
 ## kabrel_disc and kabrel_bias
 
