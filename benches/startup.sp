@@ -33,7 +33,9 @@ Rtm thmark 0 1meg
 
 .options method=gear reltol=1e-4
 .save v(dout) v(vdd) v(tfmark) v(thmark) i(vdd) i(vsu)
-.tran 100p {thits+nframes*tframe+1e-9} 0 20n
+* Steps of at most 2 ns: with 20 ns the solver stalled at IN during the ramp ('timestep too small'
+* at ff_cold and at the slow, cold, high-supply crossing) once R_F's gate followed FB.
+.tran 100p {thits+nframes*tframe+1e-9} 0 2n
 
 .control
 set wr_vecnames
