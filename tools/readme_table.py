@@ -31,8 +31,10 @@ def main(folder, command):
     head, rest = body.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
     section = (f"{BEGIN}\nRun: `{command}` at the five locked corners (tt, ss_cold, ss_hot, ff_cold, "
-               f"ff_hot), on {when:%Y-%m-%d %H:%M} UTC. Each row's status names the view its figure comes "
-               f"from: extracted where a drawn block is simulated from its layout, schematic otherwise.\n\n"
+               f"ff_hot), on {when:%Y-%m-%d %H:%M} UTC, with the CSA and the shaper simulated from their "
+               f"extracted layouts and the bias and the discriminator (not drawn) from their schematics. "
+               f"signoff words a status 'on the schematic' while any leaf cell of the channel is a "
+               f"schematic.\n\n"
                f"{text}\n{END}")
     with open(readme, "w") as handle:
         handle.write(head + section + tail)

@@ -1,0 +1,51 @@
+# Crossings
+
+The locked corners pair the slow process with the low supply and the fast one with the high
+supply, with the passives following the transistors. The specification's ranges allow other
+combinations, and we run each block's shortest benches once at them before the corners count as
+closed. The configuration is crossings/kabrel_crossings.toml, outside signoff/, so CI does not run
+it; its rows are the locked rows that these benches judge, with the same limits.
+
+| crossing | process | supply (V) | temperature (C) | passives |
+|---|---|---|---|---|
+| ss_cold_hv | ss | 1.32 | 0 | wcs |
+| ss_cold_lv | ss | 1.08 | 0 | wcs (the locked ss_cold) |
+| ff_hot_lv | ff | 1.08 | 85 | bcs |
+| ss_bcs_cold, ss_bcs_hot | ss | 1.08 | 0, 85 | bcs |
+| ff_wcs_cold, ff_wcs_hot | ff | 1.08 | 0, 85 | wcs |
+
+The frames bench runs at the four crossings where the pulse bench shows the longest pulse or the
+smallest peak (ss_cold_hv, ff_hot_lv, ss_bcs_cold, ff_wcs_cold).
+
+## Results
+
+Run: `make crossings` (`signoff run crossings/kabrel_crossings.toml -j 4`), 2026-12-23 04:40 to
+04:47 UTC, with the CSA and the shaper simulated from their extracted layouts and the bias and the
+discriminator from their schematics. The verdict is SIGNOFF FAIL, from the two misses in bold.
+
+| crossing | peak A (mV) | B/A | settle A / B (ns) | CSA A0 | PM CSA A / B, shaper (deg) | startup wrong frames | frames wrong, least excursion (mV), latest fall (ns) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 270.2 | 0.241 | 5.74 / 6.26 | 1862 | 75.8 / 84.1, 76.4 | 0 | 0, 193.0, 10.70 |
+| ss_cold_lv | 240.4 | 0.255 | 6.31 / 7.93 | 1646 | 75.8 / 77.9, 75.9 | 0 | |
+| ff_hot_lv | 182.9 | 0.238 | 3.56 / 4.36 | 685 | 76.1 / 79.7, 74.4 | 0 | 0, 139.7, 7.81 |
+| ss_bcs_cold | 211.3 | 0.267 | 7.02 / 4.37 | 1414 | 77.3 / 85.9, 68.7 | 0 | 0, 168.7, 8.81 |
+| ss_bcs_hot | **177.7** | 0.238 | 3.66 / 4.81 | 1033 | 76.6 / 89.3, 75.3 | 0 | |
+| ff_wcs_cold | 250.1 | 0.245 | **10.26** / 6.50 | 1298 | 77.1 / 83.3, 73.6 | 0 | 0, 168.9, 10.93 |
+| ff_wcs_hot | 222.3 | 0.238 | 9.08 / 6.24 | 784 | 75.2 / 80.4, 70.3 | 0 | |
+
+Limits: peak A at least 180 mV, B/A 0.225 to 0.275, settle at most 10 ns, A0 at least 300, phase
+margins at least 45 deg, no wrong frame. The least excursion and the latest fall are the project's
+margin goals (162.5 mV and 9 ns, doc/margin.md), printed here and not judged in this
+configuration.
+
+## Misses
+
+- **ss_bcs_hot, peak A 177.7 mV.** Low R and C with hot, slow transistors: tau_HP is short (bcs
+  rhigh, -2300 ppm/K) against the 1.8 ns charge ramp and the slow CSA, so the ballistic deficit is
+  largest. The same crossing gave 176 mV before the shaper's slow-corner pass and 186 mV with it on
+  the schematic CSA; the drawn CSA costs the rest. Listed in signoff/pending (crossings).
+- **ff_wcs_cold, range-A settle 10.26 ns.** High R and C with fast, cold transistors: tau_HP is
+  long while the OTA is fast, and the range-A overshoot's tail reaches past 10 ns. Listed in
+  signoff/pending (crossings).
+- The slow and cold crossings also miss the latest-fall goal (10.7 ns at ss_cold_hv, 10.9 ns at
+  ff_wcs_cold), as the locked slow corners do.
