@@ -36,7 +36,8 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - tau_HP 0.87 ns at tt (1.26 ns at ss_cold), tau_LP from a bias that tracks R2's resistor.
      - pulse bench at ss_cold and ss_hot (rows recovery_a and recovery_b, on the extracted
        shaper); crossings ss with bcs and ff with wcs passives (``make crossings``).
-     - closed at the locked corners; crossings in doc/crossings.md
+     - closed at the locked corners (extracted); open at the crossing ff_wcs_cold (10.26 ns,
+       doc/crossings.md, pending crossings)
    * - R3
      - CSA tail undershoot; a last-crossing settle measure could report a wrong time.
      - medium
@@ -50,13 +51,14 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - A0 >= 600 aimed, switch on the FB side with a quiet off node, ratio centred by sizing,
        range-B lead-lag compensation.
      - row range_ratio at every corner; ``make pulse-corners``; the extracted CSA once drawn.
-     - closed on the schematic; the CSA's extracted view is listed as pending while undrawn
+     - closed with the CSA and the shaper extracted (0.233 to 0.268 over the corners, 0.238 to
+       0.267 over the crossings)
    * - R5
      - CSA headroom and R_F's gate at 1.08 V.
      - high
      - LOOP port at the gain node, replica-biased R_F gate, folded cascode with a PMOS input.
      - row csa_gain (loops bench); ``make op-ss-cold`` (every device's margin at ss_cold).
-     - closed; the shaper's fold sources keep 18 to 23 mV against the 50 mV rule (pending
+     - closed; the shaper's fold sources keep 17 to 23 mV against the 50 mV rule (pending
        headroom_ss)
    * - R6
      - R_F cannot carry the 30%-occupancy mean current: the CSA output walks to its rail.
@@ -121,35 +123,39 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
        about 160 mV: the baseline follows the recent hit history through R_F's exponential
        discharge; about 4600 ppm estimated at ss_hot.
      - high
-     - See doc/failures.md (channel, entry 8) for the attempts; the CSA's discharge is the
-       lever.
+     - R_F's gate follows FB through a capacitor, so a fast level change moves its current far
+       less (incremental discharge 36-124 ns from 20-37 ns); the shaper's slow-corner pass. The
+       attempts are in doc/failures.md (channel 8, kabrel_csa, kabrel_shaper 20).
      - project row least_excursion (frames bench, burst of four); ``make margin`` (300 seeded
        frames, Gaussian estimate with the offset both ways).
-     - open
+     - open: 153.7 mV at ss_hot against 162.5 mV (doc/margin.md, pending)
    * - F2
      - At the slow corners a pulse runs into the next frame; DOUT falls at the boundary.
      - high
-     - A shorter pulse at ss (faster CSA, shorter tau_HP) and a faster discriminator.
+     - A shorter pulse at ss: the shaper's OTA at 1.48 x IB and tau_HP 0.80 ns. A faster CSA at
+       the slow corners and a faster discriminator are still needed.
      - project row latest_fall (frames bench); ``make margin`` prints the latest fall over 300
        frames.
-     - open
+     - open: 11.5 ns at ss_cold, 10.4 ns at ss_hot, 9.3 ns at tt against 9 ns (pending)
    * - F3
      - The offset row holds by a thin margin; the discriminator misses its 2.5 mV budget.
      - medium
      - The discriminator's stage-1 gain and devices (ip/kabrel_disc.md).
      - row offset (30 samples); ``make offset-200`` with the 95% interval.
-     - see doc/margin.md
+     - row met with 4.05 and 4.18 mV; the 4 mV target and the discriminator's 2.5 mV budget open
+       (doc/margin.md, pending channel_offset_4mv and disc_offset_sigma)
    * - F4
      - A burst of four hits in 7.5 ns frames loses its last edge at ss_cold.
      - medium
      - With F1 and F2.
      - the counted pattern's burst of four (rows function and function_tt); frame_7p5ns
        stays a printed stretch row.
-     - open for 7.5 ns frames (stretch); 10 ns frames met
+     - closed: the burst passes at every corner in 10 ns and in 7.5 ns frames (extracted CSA
+       and shaper)
    * - F5
      - Documents split over two folders; netlists read as essays.
      - low
-     - One doc/ folder with this table. Block files without headers come with the model's
-       issue (style).
+     - One doc/ folder with this table. The CSA, shaper and discriminator files start at their
+       .subckt line with a few words beside each device.
      - reading.
-     - doc/ merged; netlist headers open
+     - doc/ merged; the bias and channel files still open with a header

@@ -2,18 +2,22 @@
 
 kabrel is the readout channel of one pixel of a scanning-electron-microscope electron detector:
 a charge-sensitive amplifier (CSA), an active band-pass shaper, a continuous-time discriminator
-and a beta-multiplier bias, in hand-written SPICE on IHP SG13G2 (sg13_lv MOS, rhigh resistors,
-cap_cmim capacitors), for a 1.08 to 1.32 V supply and 0 to 85 C. Each 1000-electron (160 aC) hit
+and a beta-multiplier bias, in hand-written SPICE on IHP SG13G2 (sg13_lv MOS, rhigh
+resistors, cap_cmim capacitors), for a 1.08 to 1.32 V supply and 0 to 85 C. Each 1000-electron (160 aC) hit
 on a 50 fF silicon PIN pixel becomes one rising edge of DOUT inside its own 10 ns frame, in two
 switchable charge ranges (RANGE = 0: range A, C_F one unit of about 5 fF; RANGE = 1: range B,
 four units, a quarter of the gain). The shaper removes the CSA's tail and DC level, so the
 discriminator needs no autozero and has no deadtime.
 
-Status: **first cut, schematic view** (transistors with estimated wire loads), judged at the five
-locked corners. Every transistor row of the specification is met at every corner on the
-schematic; the model rows, the layout and planted faults 2 and 3 are not built yet. Nothing is signed off yet: `signoff run` ends in SIGNOFF OPEN while the rows and
-parts in `signoff/pending` stand. The layout, the real-number model and its error-rate bench
-follow in later issues.
+Status: **CSA and shaper drawn and extracted**, judged at the five locked corners. The CSA and
+the shaper are laid out in Magic Tcl from the kit's device generators (layout/, pictures in doc/)
+and pass DRC, LVS and extraction in their own configurations; the channel configuration simulates
+their extracted netlists, with the bias and the discriminator as schematics. Every locked
+transistor row is met at every corner. Not met: the project's error-rate margin goals at the slow
+corners (least hit excursion at ss_hot, DOUT's latest fall at ss_cold, ss_hot and tt), two
+crossings, and the design targets listed in signoff/pending. The real-number model, its
+error-rate bench and planted fault 3 come in a later issue. Nothing is signed off yet: `signoff
+run` ends in SIGNOFF OPEN while the rows and parts in `signoff/pending` stand.
 
 ## Block diagram
 
@@ -34,9 +38,9 @@ follow in later issues.
 
 | cell | file | what it is |
 |---|---|---|
-| kabrel_csa | ip/kabrel_csa.spice, [README](ip/kabrel_csa.md) | CSA: PMOS input, folded cascode, NMOS follower OUT; C_F switched on the FB side; long PMOS R_F with a replica-biased gate |
-| kabrel_shaper | ip/kabrel_shaper.spice, [README](ip/kabrel_shaper.md) | inverting C1/C2 band-pass around an NMOS-input OTA; baseline at VREF |
-| kabrel_disc | ip/kabrel_disc.spice, [README](ip/kabrel_disc.md) | NMOS-pair preamp with a cross-coupled load (hysteresis), output stage, two inverters |
+| kabrel_csa | ip/kabrel_csa.spice, [README](ip/kabrel_csa.md) | CSA: PMOS input, folded cascode, NMOS follower OUT; C_F switched on the FB side; long PMOS R_F with a replica-biased gate that follows FB through a capacitor (drawn: layout/kabrel_csa.tcl) |
+| kabrel_shaper | ip/kabrel_shaper.spice, [README](ip/kabrel_shaper.md) | inverting C1/C2 band-pass around an NMOS-input OTA; baseline at VREF (drawn: layout/kabrel_shaper.tcl) |
+| kabrel_disc | ip/kabrel_disc.spice, [README](ip/kabrel_disc.md) | NMOS-pair preamp with rhigh loads and a steered hysteresis current, gain stage, inverters |
 | kabrel_bias | ip/kabrel_bias.spice, [README](ip/kabrel_bias.md) | beta multiplier on rhigh with a start-up branch on its own pin VDD_SU |
 | kabrel_channel | ip/kabrel_channel.spice | the top: blocks wired, loops closed (LOOP to FB in the CSA, OUT to FB in the shaper) |
 
@@ -53,16 +57,16 @@ conducts more as the output shift grows, and it carries the 4.8 nA mean current 
 | node | level (tt / ss_cold, 1.08 V) | note |
 |---|---|---|
 | IN, LOOP, FB | 0.73 V / 0.54 V | one PMOS V_SG below VDD (the CSA's PMOS input device) |
-| csa_out | 0.40 V / 0.20 V at rest, + Q/C_F (≈ 23-28 mV range A) per hit, + up to 130 mV of pile-up at 30% occupancy | AC-coupled to the shaper (C1 is its only input path), so its level is free |
+| csa_out | 0.40 V / 0.20 V at rest, + Q/C_F (≈ 23-28 mV range A) per hit, + up to 144 mV of pile-up at 30% occupancy | AC-coupled to the shaper (C1 is its only input path), so its level is free |
 | VREF | 0.70 V from the chip, through 1 kOhm; takes no DC current | 0.10 V above the plan's 0.60 V so that the falling pulse keeps both NMOS pairs working at 1.08 V |
-| sh_out | baseline VREF (within 1.4 mV); pulses **down** by 200-243 mV (range A, 1000 e-) | inverting shaper |
+| sh_out | baseline VREF (within 1.4 mV); pulses **down** by 207-244 mV (range A, 1000 e-) | inverting shaper |
 | VTH | VREF - 90 mV = 0.61 V, through 1 kOhm | the threshold is 90 mV beyond the baseline in the pulse's direction |
 | DOUT | 0 / VDD, high while sh_out is below VTH (less half the hysteresis) | drives 10 fF (the counter's input and wire) |
 
-Levels at rest from `python3 tools/op_table.py tt` and `make op-ss-cold` (2026-12-23 00:14 UTC), pulse
-heights from `make pulse-corners` (doc/hand-runs.md), pile-up from the frames bench of the results run.
-The discriminator's hysteresis is 16.5 to 23.8 mV over the corners (ip/kabrel_disc.md), so a hit must
-take sh_out about 10 mV past VTH.
+Levels at rest from `python3 tools/op_table.py tt` (2026-12-23 00:14 UTC, first cut) and `make
+op-ss-cold` (04:38 UTC, present netlists; doc/hand-runs.md), pulse heights and pile-up from the
+results run below. The discriminator's hysteresis is 15.9 to 23.4 mV over the corners
+(ip/kabrel_disc.md), so a hit must take sh_out about 10 mV past VTH.
 
 ## Results
 

@@ -6,6 +6,10 @@ with estimated wire loads, on 2026-12-23 between 00:14 and 00:17 UTC, with the n
 
 ## Pulse bench at the five corners (design review R4: range ratio and peak; R1: pulse gain)
 
+This table is of the first cut (2026-12-23 00:14 UTC), before the CSA, shaper and discriminator
+passes of the margin work and before the layouts; the present figures, with the CSA and the shaper
+extracted, are in the README's results table.
+
 Command: `make pulse-corners` (that is, `signoff sim signoff/kabrel.toml pulse --corner C` for each
 locked corner C). One 1000-electron hit per range; figures as the pulse bench defines them.
 
@@ -24,14 +28,15 @@ loops rise at different speeds.
 
 ## Operating point of every block at ss_cold (design review R5, R8)
 
-Command: `make op-ss-cold` (`python3 tools/op_table.py ss_cold`: the channel at rest, range A, with the
+Command: `make op-ss-cold` (`python3 tools/op_table.py ss_cold`, rerun 2026-12-23 04:38 UTC on the present
+netlists, schematic view: the channel at rest, range A, with the
 hand corner header benches/hand/corner_ss_cold.inc: ss MOS, wcs passives, 1.08 V, 0 C). Margin =
 |Vds| - |Vds,sat| at rest; a hit adds about +25 mV at LOOP and -0.22 V at sh_out, and the pile-up
 of 30% occupancy up to +130 mV at the CSA output (frames bench, csa_shift_mv).
 
 ### Operating point at ss_cold (channel at rest, range A)
 
-Supply current 322.6 uA. Nodes: xch.csa_out 0.200 V, xch.csa_loop 0.539 V, in 0.543 V, xch.sh_out 0.699 V, xch.ib_csa 0.462 V, xch.ib_sh 0.380 V, xch.ib_disc 0.390 V, dout 0.000 V.
+Supply current 404.4 uA. Nodes: xch.csa_out 0.200 V, xch.csa_loop 0.540 V, in 0.543 V, xch.sh_out 0.699 V, xch.ib_csa 0.462 V, xch.ib_sh 0.407 V, xch.ib_disc 0.390 V, dout 0.000 V.
 
 | device | type | Vgs (V) | Vds (V) | Vds,sat (V) | margin (mV) | Id (uA) | gm (uS) | |
 |---|---|---|---|---|---|---|---|---|
@@ -40,7 +45,7 @@ Supply current 322.6 uA. Nodes: xch.csa_out 0.200 V, xch.csa_loop 0.539 V, in 0.
 | xbias.xm3 | pmos | 0.506 | 0.852 | 0.139 | 714 | 0.637 | 9.32 |  |
 | xbias.xm4 | pmos | 0.506 | 0.506 | 0.139 | 368 | 0.627 | 9.18 |  |
 | xbias.xmo1 | pmos | 0.506 | 0.618 | 0.139 | 480 | 6.31 | 92.4 |  |
-| xbias.xmo2 | pmos | 0.506 | 0.700 | 0.139 | 562 | 6.33 | 92.7 |  |
+| xbias.xmo2 | pmos | 0.506 | 0.673 | 0.139 | 535 | 6.33 | 92.6 |  |
 | xbias.xmo3 | pmos | 0.506 | 0.690 | 0.139 | 552 | 6.33 | 92.6 |  |
 | xbias.xmsd | pmos | 0.377 | 0.377 | 0.094 | 283 | 0.000329 | 0.0111 |  |
 | xbias.xms1 | pmos | 0.476 | 0.703 | 0.100 | 603 | 0.000329 | 0.00937 |  |
@@ -51,23 +56,32 @@ Supply current 322.6 uA. Nodes: xch.csa_out 0.200 V, xch.csa_loop 0.539 V, in 0.
 | xcsa.xm2b | nmos | 0.462 | 0.322 | 0.162 | 159 | 23.7 | 281 |  |
 | xcsa.xm2c | nmos | 0.462 | 0.322 | 0.162 | 159 | 23.7 | 281 |  |
 | xcsa.xm3 | nmos | 0.449 | 0.218 | 0.114 | 104 | 6.53 | 143 |  |
-| xcsa.xm4 | pmos | 0.531 | 0.541 | 0.150 | 390 | 6.53 | 84.4 |  |
+| xcsa.xm4 | pmos | 0.531 | 0.540 | 0.150 | 390 | 6.53 | 84.4 |  |
 | xcsa.xmf | nmos | 0.340 | 0.880 | 0.103 | 777 | 15.4 | 416 |  |
 | xcsa.xmfs | nmos | 0.262 | 0.200 | 0.103 | 97 | 15.4 | 456 |  |
-| xcsa.xswn | nmos | -0.539 | 0.039 | 0.105 | -66 | 3.11e-16 | -2.28e-07 | under 50 mV |
-| xcsa.xswp | pmos | -0.501 | 0.039 | 0.107 | -68 | 5.74e-15 | -7.34e-07 | under 50 mV |
-| xcsa.xscn | nmos | -0.539 | 0.039 | 0.105 | -66 | 4.78e-16 | -3.03e-07 | under 50 mV |
-| xcsa.xscp | pmos | -0.501 | 0.039 | 0.107 | -68 | 7.29e-15 | -9.8e-07 | under 50 mV |
-| xcsa.xchl | nmos | 0.501 | 0.000 | 0.105 | -105 | 2.49e-07 | 8.16e-06 | under 50 mV |
+| xcsa.xswn | nmos | -0.540 | 0.039 | 0.105 | -66 | 3.07e-16 | -2.28e-07 | under 50 mV |
+| xcsa.xswp | pmos | -0.501 | 0.039 | 0.107 | -68 | 5.72e-15 | -7.34e-07 | under 50 mV |
+| xcsa.xscn | nmos | -0.540 | 0.039 | 0.105 | -66 | 4.73e-16 | -3.03e-07 | under 50 mV |
+| xcsa.xscp | pmos | -0.501 | 0.039 | 0.107 | -68 | 7.27e-15 | -9.79e-07 | under 50 mV |
+| xcsa.xchl | nmos | 0.501 | 0.000 | 0.105 | -105 | 2.5e-07 | 8.18e-06 | under 50 mV |
 | xcsa.xhld | nmos | 0.501 | 0.000 | 0.105 | -105 | 1.88e-07 | 6.14e-06 | under 50 mV |
-| xcsa.xhlr | pmos | 0.293 | 0.000 | 0.093 | -93 | 1.84e-07 | 6.47e-06 | under 50 mV |
-| xcsa.xinp | pmos | 1.080 | 0.000 | 0.449 | -449 | 2e-06 | 4.93e-07 | under 50 mV |
+| xcsa.xhlr | pmos | 0.297 | 0.000 | 0.093 | -93 | 1.84e-07 | 6.45e-06 | under 50 mV |
+| xcsa.xinp | pmos | 1.080 | 0.000 | 0.449 | -449 | 2e-06 | 4.92e-07 | under 50 mV |
 | xcsa.xinn | nmos | 0.000 | 1.080 | 0.104 | 976 | 2.67e-08 | 6.82e-07 |  |
-| xcsa.xrf | pmos | 0.257 | 0.003 | 0.093 | -90 | 3.84e-06 | 0.000137 | under 50 mV |
-| xcsa.xrfr | pmos | 0.293 | 0.293 | 0.093 | 200 | 0.0385 | 1.35 |  |
-| xcsa.xrfs | nmos | 0.262 | 0.286 | 0.102 | 184 | 0.0385 | 1.11 |  |
+| xcsa.xrf | pmos | 0.261 | 0.003 | 0.093 | -90 | 3.81e-06 | 0.000136 | under 50 mV |
+| xcsa.xrfd | pmos | 0.261 | 0.000 | 0.099 | -99 | 3.83e-06 | 0.000127 | under 50 mV |
+| xcsa.xrfr | pmos | 0.297 | 0.297 | 0.093 | 204 | 0.0384 | 1.35 |  |
+| xcsa.xrfs | nmos | 0.262 | 0.282 | 0.102 | 179 | 0.0384 | 1.1 |  |
 | xcsa.xm1r | pmos | 0.501 | 0.501 | 0.118 | 383 | 2.25 | 55.2 |  |
 | xcsa.xm1rs | nmos | 0.262 | 0.579 | 0.103 | 476 | 2.21 | 63.2 |  |
+| xcsa.xrg | nmos | 0.277 | 0.000 | 0.096 | -96 | 2.78e-08 | 2.91e-07 | under 50 mV |
+| xcsa.xrg2 | nmos | 0.277 | 0.000 | 0.096 | -96 | 2.78e-08 | 2.91e-07 | under 50 mV |
+| xcsa.xrgf | pmos | 0.277 | 0.559 | 0.093 | 466 | 0.00109 | 0.038 |  |
+| xcsa.xrgf2 | pmos | 0.277 | 0.559 | 0.093 | 466 | 0.00109 | 0.038 |  |
+| xcsa.xrgm | pmos | 0.320 | 0.521 | 0.093 | 428 | 0.00109 | 0.0379 |  |
+| xcsa.xrgm2 | pmos | 0.320 | 0.521 | 0.093 | 428 | 0.00109 | 0.0379 |  |
+| xcsa.xpbd | pmos | 0.320 | 0.320 | 0.093 | 226 | 0.0494 | 1.71 |  |
+| xcsa.xpbs | nmos | 0.262 | 0.760 | 0.102 | 658 | 0.0494 | 1.38 |  |
 | xcsa.xmb0 | nmos | 0.462 | 0.462 | 0.162 | 299 | 6.31 | 73.2 |  |
 | xcsa.xmb1 | nmos | 0.462 | 0.549 | 0.162 | 386 | 6.52 | 74.7 |  |
 | xcsa.xmpb | pmos | 0.531 | 0.531 | 0.150 | 381 | 6.52 | 84.4 |  |
@@ -75,62 +89,62 @@ Supply current 322.6 uA. Nodes: xch.csa_out 0.200 V, xch.csa_loop 0.539 V, in 0.
 | xcsa.xmgb | nmos | 0.322 | 0.771 | 0.105 | 666 | 12.8 | 329 |  |
 | xcsa.xmpw | pmos | 0.531 | 0.818 | 0.150 | 668 | 3.31 | 42.8 |  |
 | xcsa.xmbw | nmos | 0.262 | 0.262 | 0.103 | 159 | 3.31 | 97.3 |  |
-| xsh.xmb0 | nmos | 0.380 | 0.380 | 0.116 | 264 | 6.33 | 127 |  |
-| xsh.xmr1 | nmos | 0.380 | 0.594 | 0.116 | 478 | 7.52 | 144 |  |
-| xsh.xmr2 | nmos | 0.380 | 0.439 | 0.116 | 323 | 6.67 | 132 |  |
-| xsh.xmpb | pmos | 0.486 | 0.486 | 0.122 | 364 | 7.52 | 142 |  |
-| xsh.xmpcb | pmos | 0.510 | 0.510 | 0.122 | 388 | 6.67 | 130 |  |
-| xsh.xmpct | pmos | 0.641 | 0.131 | 0.204 | -72 | 6.67 | 50.5 | under 50 mV |
-| xsh.xmpr3 | pmos | 0.486 | 0.450 | 0.122 | 328 | 7.46 | 140 |  |
-| xsh.xmncb | nmos | 0.446 | 0.446 | 0.115 | 332 | 7.46 | 149 |  |
-| xsh.xmnct | nmos | 0.630 | 0.184 | 0.235 | -51 | 7.46 | 50.6 | under 50 mV |
-| xsh.xmt | nmos | 0.380 | 0.302 | 0.116 | 186 | 94 | 1.93e+03 |  |
-| xsh.xm1 | nmos | 0.397 | 0.638 | 0.105 | 533 | 46.8 | 1.22e+03 |  |
-| xsh.xm2 | nmos | 0.398 | 0.633 | 0.105 | 528 | 47.2 | 1.23e+03 |  |
-| xsh.xmp1 | pmos | 0.486 | 0.140 | 0.122 | 18 | 58.9 | 1.09e+03 | under 50 mV |
-| xsh.xmp2 | pmos | 0.486 | 0.145 | 0.122 | 23 | 59.2 | 1.1e+03 | under 50 mV |
-| xsh.xmp3 | pmos | 0.501 | 0.241 | 0.118 | 123 | 12.2 | 251 |  |
-| xsh.xmp4 | pmos | 0.496 | 0.528 | 0.116 | 412 | 12 | 258 |  |
-| xsh.xmn3 | nmos | 0.422 | 0.491 | 0.109 | 382 | 12.2 | 276 |  |
-| xsh.xmn4 | nmos | 0.436 | 0.213 | 0.113 | 100 | 12 | 271 |  |
-| xsh.xmn5 | nmos | 0.407 | 0.208 | 0.123 | 85 | 12.2 | 226 |  |
-| xsh.xmn6 | nmos | 0.407 | 0.194 | 0.123 | 70 | 12 | 223 |  |
+| xsh.xmb0 | nmos | 0.407 | 0.407 | 0.123 | 284 | 6.33 | 112 |  |
+| xsh.xmr1 | nmos | 0.407 | 0.568 | 0.126 | 442 | 11.9 | 197 |  |
+| xsh.xmr2 | nmos | 0.407 | 0.411 | 0.126 | 285 | 10.7 | 183 |  |
+| xsh.xmpb | pmos | 0.512 | 0.512 | 0.133 | 379 | 11.9 | 192 |  |
+| xsh.xmpcb | pmos | 0.537 | 0.537 | 0.133 | 404 | 10.7 | 177 |  |
+| xsh.xmpct | pmos | 0.669 | 0.133 | 0.221 | -88 | 10.7 | 70.5 | under 50 mV |
+| xsh.xmpr3 | pmos | 0.512 | 0.387 | 0.133 | 253 | 11.6 | 186 |  |
+| xsh.xmncb | nmos | 0.473 | 0.473 | 0.122 | 351 | 11.6 | 201 |  |
+| xsh.xmnct | nmos | 0.693 | 0.221 | 0.274 | -54 | 11.6 | 63.7 | under 50 mV |
+| xsh.xmt | nmos | 0.407 | 0.284 | 0.126 | 158 | 154 | 2.72e+03 |  |
+| xsh.xm1 | nmos | 0.416 | 0.646 | 0.108 | 538 | 76.9 | 1.76e+03 |  |
+| xsh.xm2 | nmos | 0.416 | 0.640 | 0.108 | 532 | 77.5 | 1.77e+03 |  |
+| xsh.xmp1 | pmos | 0.512 | 0.150 | 0.133 | 17 | 93.3 | 1.48e+03 | under 50 mV |
+| xsh.xmp2 | pmos | 0.512 | 0.156 | 0.133 | 23 | 93.8 | 1.49e+03 | under 50 mV |
+| xsh.xmp3 | pmos | 0.519 | 0.230 | 0.124 | 107 | 16.5 | 309 |  |
+| xsh.xmp4 | pmos | 0.514 | 0.503 | 0.122 | 381 | 16.3 | 318 |  |
+| xsh.xmn3 | nmos | 0.443 | 0.449 | 0.113 | 336 | 16.5 | 342 |  |
+| xsh.xmn4 | nmos | 0.457 | 0.186 | 0.117 | 68 | 16.3 | 339 |  |
+| xsh.xmn5 | nmos | 0.421 | 0.251 | 0.129 | 121 | 16.5 | 278 |  |
+| xsh.xmn6 | nmos | 0.421 | 0.236 | 0.129 | 107 | 16.3 | 275 |  |
 | xdisc.xmb | nmos | 0.390 | 0.390 | 0.129 | 261 | 6.33 | 105 |  |
 | xdisc.xmt | nmos | 0.390 | 0.270 | 0.127 | 143 | 22.2 | 384 |  |
 | xdisc.xmv | nmos | 0.643 | 0.643 | 0.292 | 351 | 1.04 | 6.1 |  |
 | xdisc.xm1 | nmos | 0.340 | 0.226 | 0.101 | 125 | 2.08 | 66.2 |  |
-| xdisc.xm2 | nmos | 0.429 | 0.134 | 0.118 | 16 | 19.1 | 398 | under 50 mV |
-| xdisc.xmc1 | nmos | 0.417 | 0.542 | 0.102 | 440 | 2.08 | 67.4 |  |
-| xdisc.xmc2 | nmos | 0.510 | 0.259 | 0.116 | 143 | 19.1 | 394 |  |
+| xdisc.xm2 | nmos | 0.429 | 0.135 | 0.118 | 17 | 19.1 | 398 | under 50 mV |
+| xdisc.xmc1 | nmos | 0.417 | 0.543 | 0.102 | 441 | 2.08 | 67.4 |  |
+| xdisc.xmc2 | nmos | 0.509 | 0.270 | 0.116 | 154 | 19.1 | 393 |  |
 | xdisc.xmhd | nmos | 0.404 | 0.404 | 0.132 | 272 | 1.74 | 27.8 |  |
-| xdisc.xmh | nmos | 0.404 | 0.479 | 0.132 | 347 | 1.92 | 30.2 |  |
-| xdisc.xs1 | nmos | -0.479 | 0.560 | 0.105 | 455 | 1.99e-15 | -4.81e-07 |  |
-| xdisc.xs2 | nmos | 0.601 | 0.185 | 0.120 | 65 | 1.92 | 41.1 |  |
-| xdisc.xmt2 | nmos | 0.390 | 0.380 | 0.132 | 248 | 12.8 | 204 |  |
-| xdisc.xm21 | nmos | 0.283 | 0.349 | 0.100 | 249 | 0.0262 | 0.919 |  |
-| xdisc.xm22 | nmos | 0.658 | 0.014 | 0.208 | -193 | 12.8 | 73.8 | under 50 mV |
-| xdisc.xd21 | pmos | 0.351 | 0.351 | 0.098 | 252 | 0.0262 | 0.864 |  |
+| xdisc.xmh | nmos | 0.404 | 0.480 | 0.132 | 348 | 1.92 | 30.2 |  |
+| xdisc.xs1 | nmos | -0.480 | 0.560 | 0.105 | 455 | 1.93e-15 | -4.82e-07 |  |
+| xdisc.xs2 | nmos | 0.600 | 0.195 | 0.119 | 76 | 1.92 | 41.1 |  |
+| xdisc.xmt2 | nmos | 0.390 | 0.381 | 0.132 | 248 | 12.8 | 204 |  |
+| xdisc.xm21 | nmos | 0.294 | 0.338 | 0.100 | 238 | 0.0375 | 1.31 |  |
+| xdisc.xm22 | nmos | 0.659 | 0.014 | 0.208 | -194 | 12.8 | 73.4 | under 50 mV |
+| xdisc.xd21 | pmos | 0.361 | 0.361 | 0.099 | 263 | 0.0375 | 1.22 |  |
 | xdisc.xd22 | pmos | 0.685 | 0.685 | 0.229 | 456 | 12.8 | 96.4 |  |
-| xdisc.xm8 | pmos | 0.351 | 1.080 | 0.099 | 981 | 0.029 | 0.965 |  |
-| xdisc.xm7 | pmos | 0.685 | 0.492 | 0.229 | 263 | 12.4 | 93.6 |  |
-| xdisc.xm9 | nmos | 0.588 | 0.588 | 0.185 | 402 | 12.4 | 117 |  |
-| xdisc.xm10 | nmos | 0.588 | 0.000 | 0.185 | -185 | 0.029 | 0.193 | under 50 mV |
-| xdisc.xi1n | nmos | 0.000 | 1.080 | 0.105 | 975 | 6.16e-08 | 1.7e-06 |  |
-| xdisc.xi1p | pmos | 1.080 | 0.000 | 0.451 | -451 | 5.67e-06 | 3.96e-06 | under 50 mV |
+| xdisc.xm8 | pmos | 0.361 | 1.080 | 0.099 | 981 | 0.0416 | 1.37 |  |
+| xdisc.xm7 | pmos | 0.685 | 0.536 | 0.229 | 307 | 12.5 | 94.4 |  |
+| xdisc.xm9 | nmos | 0.544 | 0.544 | 0.182 | 362 | 12.5 | 122 |  |
+| xdisc.xm10 | nmos | 0.544 | 0.000 | 0.182 | -181 | 0.0416 | 0.279 | under 50 mV |
+| xdisc.xi1n | nmos | 0.000 | 1.080 | 0.105 | 975 | 6.17e-08 | 1.71e-06 |  |
+| xdisc.xi1p | pmos | 1.080 | 0.000 | 0.449 | -449 | 5.03e-06 | 5.32e-06 | under 50 mV |
 | xdisc.xi2n | nmos | 1.080 | 0.000 | 0.380 | -380 | 2.64e-06 | -3.97e-06 | under 50 mV |
 | xdisc.xi2p | pmos | 0.000 | 1.080 | 0.108 | 972 | 7.66e-07 | 2.21e-05 |  |
-| xdisc.xi3n | nmos | 1.080 | 0.000 | 0.370 | -370 | 7.75e-07 | -6.03e-08 | under 50 mV |
+| xdisc.xi3n | nmos | 1.080 | 0.000 | 0.370 | -370 | 7.75e-07 | -5.9e-08 | under 50 mV |
 | xdisc.xi3p | pmos | 0.000 | 1.080 | 0.111 | 969 | 2.69e-07 | 7.54e-06 |  |
 
-20 of 86 devices under 50 mV of margin at rest (switches, diodes, cascode-gate and replica devices are not meant to be saturated).
+23 of 95 devices under 50 mV of margin at rest (switches, diodes, cascode-gate and replica devices are not meant to be saturated).
 
 Devices under 50 mV at rest, by kind: off switches and holders (the CSA's range switches XSWN,
-XSWP, XSCN, XSCP, the holders XCHL, XHLD, XHLR, the RANGE inverter's off device XINP); R_F (XRF, a
-resistor at near-zero Vds by design); the start-up branch's off device XMS2; the shaper's triode
+XSWP, XSCN, XSCP, the holders XCHL, XHLD, XHLR, the RANGE inverter's off device XINP); R_F (XRF and
+its drain half XRFD, a resistor at near-zero Vds by design) and its gate's pseudo-resistors XRG, XRG2; the start-up branch's off device XMS2; the shaper's triode
 replicas XMPCT and XMNCT (triode by design); the discriminator's steered-off second-stage side
 (XM22, XM10) and its inverters at a rail (XI1P, XI2N, XI3N); and XM2, the discriminator's pair device
-on INN, which carries the whole tail at rest (16 mV). Signal-path devices that miss the plan's
-50 mV rule at ss_cold: the shaper's PMOS fold sources XMP1 and XMP2 (18 and 23 mV); listed in
+on INN, which carries the whole tail at rest (17 mV). Signal-path devices that miss the plan's
+50 mV rule at ss_cold: the shaper's PMOS fold sources XMP1 and XMP2 (17 and 23 mV); listed in
 signoff/pending as headroom_ss.
 
 ## Run time of each bench at tt (design review R12)

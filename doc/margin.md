@@ -48,4 +48,51 @@ empty frame fires when the noise carries it past. The offset is applied at its m
 noise's correlation inside a frame, so it undercounts false edges in empty frames with a deep tail,
 and it does not count double edges on a falling edge.
 
-RESULTS
+## Results
+
+Present circuits, CSA and shaper from their extracted layouts: `make margin` (`python3
+tools/margin.py -j 4 kabrel_shaper=build/extracted/kabrel_shaper.spice
+kabrel_csa=build/extracted/kabrel_csa.spice`), 2026-12-23 04:44 to 04:57 UTC.
+
+| corner | wrong frames | least hit excursion (mV) | 1% / median hit excursion (mV) | deepest empty frame (mV) | latest DOUT fall (ns) | sigma_noise (mV) | offset mean / sigma (mV) | needed, offset toward / away (mV) | errors per frame, toward / away (ppm) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 182.2 | 183.4 / 211.9 | 3.4 | 9.65 | 13.86 | -11.23 / 4.02 | 89.2 / 113.3 | 1.55e-06 / 0.00199 |
+| ss_cold | 0 | 166.2 | 169.7 / 199.7 | 98.8 | 12.16 | 12.43 | -9.30 / 4.09 | 87.0 / 111.6 | 2.81e+04 / 1.35e+03 |
+| ss_hot | 0 | 156.6 | 158.6 / 179.0 | 52.7 | 10.89 | 12.00 | -9.22 / 4.16 | 86.8 / 111.7 | 12.9 / 0.995 |
+| ff_cold | 0 | 189.3 | 189.5 / 223.0 | -1.9 | 8.08 | 14.47 | -13.28 / 3.98 | 91.4 / 115.2 | 2.53e-06 / 0.00105 |
+| ff_hot | 0 | 166.7 | 168.6 / 190.0 | -0.8 | 7.63 | 14.83 | -13.00 / 4.09 | 90.7 / 115.3 | 0.00107 / 2.52 |
+
+The first cut, schematic view with estimated wire loads, for comparison (`python3 tools/margin.py`,
+2026-12-23 01:34 to 01:38 UTC; its offset took the MOS mismatch sections only):
+
+| corner | wrong frames | least hit excursion (mV) | 1% / median hit excursion (mV) | deepest empty frame (mV) | latest DOUT fall (ns) | sigma_noise (mV) | offset mean / sigma (mV) | needed, offset toward / away (mV) | errors per frame, toward / away (ppm) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 159.7 | 163.5 / 212.6 | 2.3 | 9.42 | 13.67 | -11.04 / 3.33 | 91.0 / 111.0 | 0.00109 / 0.934 |
+| ss_cold | 0 | 122.3 | 127.9 / 195.6 | 89.3 | 11.87 | 11.90 | -8.89 / 3.49 | 88.4 / 109.4 | 8.15e+03 / 1.1e+03 |
+| ss_hot | 0 | 122.4 | 126.4 / 179.0 | 46.3 | 10.58 | 11.77 | -8.81 / 3.55 | 88.2 / 109.5 | 9.3 / 805 |
+| ff_cold | 0 | 191.7 | 193.6 / 229.3 | -1.5 | 7.92 | 14.81 | -13.27 / 3.25 | 93.5 / 113.0 | 4.11e-06 / 0.000397 |
+| ff_hot | 0 | 168.9 | 171.2 / 197.8 | -1.0 | 7.42 | 14.85 | -13.24 / 3.40 | 93.0 / 113.5 | 0.00103 / 0.754 |
+
+- No frame is wrong on transistors at any corner, over 300 frames with bursts of four and five.
+- The discharge redesign of the CSA and the shaper's slow-corner pass raised the least hit
+  excursion by 34 to 44 mV at the slow corners (122 to 157 mV at ss_hot, 122 to 166 mV at
+  ss_cold). ss_hot is still short of the 162.5 mV budget.
+- The estimate meets the 1 ppm target both ways at tt and ff_cold, and with the offset toward VTH
+  at ff_hot. It misses at ss_hot (12.9 ppm toward, 1.0 ppm away), at ff_hot away from VTH
+  (2.5 ppm) and by far at ss_cold (28000 ppm toward, 1350 ppm away).
+- At ss_cold the rate comes from empty frames that open on the previous pulse's tail: the deepest
+  is 98.8 mV below VREF, past the 87 mV that a hit needs with the offset toward VTH. This is review
+  F2, the pulse that runs into the next frame, and the same runs give DOUT's latest fall 12.2 ns
+  after its frame's start. The estimate counts such a frame as a false edge with the noise's
+  probability at its deepest point. On transistors DOUT is still high there from the previous
+  frame, so the hazard is a second rising edge on that slow falling edge, which the estimate
+  neither confirms nor bounds. The fix is the shorter pulse at the slow corners (pending
+  latest_fall).
+
+## Offset over 200 samples
+
+`make offset-200` (`signoff sim signoff/kabrel.toml offset --corner tt --samples 200 -j 3`, then
+`python3 tools/offset_spread.py build/offset200`), the offset row's conditions (tt process,
+1.08 V, 0 and 85 C), CSA and shaper extracted.
+
+OFFSET200
