@@ -111,3 +111,15 @@ layout.write(sys.argv[1])
 }
     exec $python -c $code $gds
 }
+
+# ROUTING BOOKKEEPING
+# One Metal3 track per net on each side of a row; Metal4 verticals join a net's tracks.
+array set track {}
+array set vpoint {}
+proc use_track {net y x} {
+    global track
+    lappend track($net,[um $y]) $x
+}
+
+# Width of a MOS generator cell of nf fingers of length l (um).
+proc width_of {l nf} { expr {$nf * ($l + 0.38) + 0.30} }

@@ -4,15 +4,7 @@ set out kabrel_csa.gds
 cellname rename (UNNAMED) kabrel_csa
 load kabrel_csa
 
-# ROUTING BOOKKEEPING
-# One Metal3 track per net on each side of a row; Metal4 verticals (vx) join a net's tracks,
-# and Metal5 links join the capacitors and resistors of the right-hand column to them.
-array set track {}
-array set vpoint {}
-proc use_track {net y x} {
-    global track
-    lappend track($net,[um $y]) $x
-}
+# Metal5 links join the capacitors and resistors of the right-hand column to the tracks.
 
 # MOS ROWS
 # Device: name type w l nf even odd gate {switch 1 flip NETS}, w per finger, even and odd the
@@ -23,7 +15,6 @@ proc use_track {net y x} {
 # devices aligned at the bottom. P rows: the reverse, devices aligned at the top, so that a
 # narrow device's drain column stays short. A net named - is an empty track, which keeps a
 # sensitive net's track clear of its neighbours.
-proc width_of {l nf} { expr {$nf * ($l + 0.38) + 0.30} }
 
 proc mos_row {kind y0 groups strip_nets gate_nets {cover 30}} {
     set maxw 0

@@ -4,19 +4,9 @@ set out kabrel_shaper.gds
 cellname rename (UNNAMED) kabrel_shaper
 load kabrel_shaper
 
-# ROUTING BOOKKEEPING
-# One Metal3 track per net on each side of a row; Metal4 verticals join a net's tracks.
-array set track {}
-array set vpoint {}
-proc use_track {net y x} {
-    global track
-    lappend track($net,[um $y]) $x
-}
-
 # MOS ROWS
 # Device: name type w l nf even odd gate, w per finger, even and odd the nets of the
 # source/drain columns from the left. N rows: gates on top, columns wired down. P rows: the reverse.
-proc width_of {l nf} { expr {$nf * ($l + 0.38) + 0.30} }
 
 proc mos_row {kind y0 x0 gap devices strip_nets gate_nets {cover 30}} {
     global track
