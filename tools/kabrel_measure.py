@@ -146,16 +146,26 @@ def crossings(t, v, level, direction):
     return found
 
 
-def edges_per_frame(t, v, level, tframe, first, count):
-    """Rising crossings of level in each frame [k*tframe, (k+1)*tframe) for
-    k = first .. first+count-1. The record must cover the last frame."""
+def _frame_of(when, tframe):
+    """Index of the frame [k*tframe, (k+1)*tframe) that holds the instant when."""
+    return int(math.floor(when / tframe + 1e-12))
+
+
+def _check_frames(t, tframe, first, count):
+    """The frame length is positive and the record covers frames first .. first+count-1."""
     if tframe <= 0:
         raise MeasureError("tframe must be positive")
     if t[-1] < (first + count) * tframe * (1 - 1e-9):
         raise MeasureError(f"the record ends at {t[-1]:.4g} s, before frame {first + count - 1} ends")
+
+
+def edges_per_frame(t, v, level, tframe, first, count):
+    """Rising crossings of level in each frame [k*tframe, (k+1)*tframe) for
+    k = first .. first+count-1. The record must cover the last frame."""
+    _check_frames(t, tframe, first, count)
     counts = [0] * count
     for when in crossings(t, v, level, "rise"):
-        k = int(math.floor(when / tframe + 1e-12)) - first
+        k = _frame_of(when, tframe) - first
         if 0 <= k < count:
             counts[k] += 1
     return counts
@@ -172,14 +182,11 @@ def frame_excursions(t, v, vref, tframe, first, count):
     """Largest excursion of v below vref in each frame [k*tframe, (k+1)*tframe), k = first ..
     first+count-1 (volts; negative where v stays above vref). With electron collection a hit
     drives the shaper output down, towards VTH = VREF - 90 mV."""
-    if tframe <= 0:
-        raise MeasureError("tframe must be positive")
-    if t[-1] < (first + count) * tframe * (1 - 1e-9):
-        raise MeasureError(f"the record ends at {t[-1]:.4g} s, before frame {first + count - 1} ends")
+    _check_frames(t, tframe, first, count)
     _check_time(t)
     found = [None] * count
     for x, y in zip(t, v):
-        k = int(math.floor(x / tframe + 1e-12)) - first
+        k = _frame_of(x, tframe) - first
         if 0 <= k < count:
             depth = vref - y
             if found[k] is None or depth > found[k]:
@@ -197,7 +204,7 @@ def latest_fall(t, v, level, tframe, first, count):
     falls = crossings(t, v, level, "fall")
     latest = None
     for when in rises:
-        k = int(math.floor(when / tframe + 1e-12))
+        k = _frame_of(when, tframe)
         if not first <= k < first + count:
             continue
         after = [f for f in falls if f > when]

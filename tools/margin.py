@@ -34,12 +34,9 @@ PATTERN = os.path.join(ROOT, "tests", "cases", "margin_pattern.txt")
 HITS = os.path.join(ROOT, "benches", "inc", "margin_hits.inc")
 
 
-CELLS = []
-
-
-def hand_run(bench, corner, folder, *extra):
+def hand_run(cells, bench, corner, folder, *extra):
     command = [sys.executable, os.path.join(ROOT, "tools", "hand_run.py"), bench, corner, folder,
-               "--no-post", *CELLS, *extra]
+               "--no-post", *cells, *extra]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise km.MeasureError(f"{bench} at {corner} failed: {result.stdout}{result.stderr}".strip())
@@ -52,7 +49,7 @@ def percentile(values, share):
 
 
 def main(argv):
-    corners, jobs, samples = [], 6, 30
+    corners, cells, jobs, samples = [], [], 6, 30
     while argv:
         item = argv.pop(0)
         if item == "-j":
@@ -62,7 +59,7 @@ def main(argv):
         elif item in CORNERS:
             corners.append(item)
         elif "=" in item:
-            CELLS.append(item)
+            cells.append(item)
         else:
             sys.exit(__doc__)
     corners = corners or CORNERS
@@ -74,11 +71,11 @@ def main(argv):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for c in corners:
             folder = os.path.join(base, c)
-            work[(c, "frames")] = pool.submit(hand_run, "frames", c, os.path.join(folder, "frames"),
+            work[(c, "frames")] = pool.submit(hand_run, cells, "frames", c, os.path.join(folder, "frames"),
                                               "--hits", HITS)
-            work[(c, "noise")] = pool.submit(hand_run, "noise", c, os.path.join(folder, "noise"))
+            work[(c, "noise")] = pool.submit(hand_run, cells, "noise", c, os.path.join(folder, "noise"))
             for seed in range(1, samples + 1):
-                work[(c, seed)] = pool.submit(hand_run, "offset", c,
+                work[(c, seed)] = pool.submit(hand_run, cells, "offset", c,
                                               os.path.join(folder, f"offset_{seed}"),
                                               "--mismatch", str(seed))
         done = {key: future.result() for key, future in work.items()}
@@ -86,7 +83,7 @@ def main(argv):
     print(f"Margin run: `python3 tools/margin.py {' '.join(corners)}`, margin pattern of "
           f"{len(frames)} frames ({sum(frames)} hits) after a {len(leadin)}-frame lead-in, "
           f"offset from {samples} mismatch seeds per corner"
-          + (f"; cells from {', '.join(CELLS)}" if CELLS else "") + ".\n")
+          + (f"; cells from {', '.join(cells)}" if cells else "") + ".\n")
     print("| corner | wrong frames | least hit excursion (mV) | 1% / median hit excursion (mV) | "
           "deepest empty frame (mV) | latest DOUT fall (ns) | sigma_noise (mV) | offset mean / sigma (mV) | "
           "needed, offset toward / away (mV) | errors per frame, toward / away (ppm) |")

@@ -40,14 +40,14 @@ def devices(cell):
 def frames_wiring(path=os.path.join(ROOT, "benches", "frames.sp")):
     """The frames bench's parameters, sources and channel instance: every line but its title,
     includes, comments, analyses, saves and control section (at rest there are no hits)."""
-    kept, control = [], False
+    kept, in_control = [], False
     for raw in open(path).read().splitlines()[1:]:
         line = raw.strip()
         word = line.split()[0].lower() if line else ""
-        if word == ".control":
-            control = True
-        if control or not line or word.startswith("*") or word in (".include", ".save", ".tran", ".end"):
-            control = control and word != ".endc"
+        if word in (".control", ".endc"):
+            in_control = word == ".control"
+            continue
+        if in_control or not line or word.startswith("*") or word in (".include", ".save", ".tran", ".end"):
             continue
         kept.append(line)
     if not any(line.lower().startswith("xch ") for line in kept):
