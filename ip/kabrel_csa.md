@@ -166,9 +166,12 @@ no extraction. IB = 10 µA from an ideal source at every corner in these block b
 | range-B IN–FB capacitance / unit | 4.000 | 3.938 | 3.987 | 4.002 | 4.003 | 4 | csa_stray.sp |
 | ENC, CSA alone behind an ideal CR-RC (1.6 / 0.9 ns) (e- rms) | 59.6 | 56.2 | 66.5 | 57.0 | 69.6 | channel ≤80 (CSA target ≤55 tt) | csa_noise.sp |
 | supply current from VDD, block only (µA) | 187 | 173 | 177 | 198 | 197 | ≤200 at tt | csa_op.sp |
+| LOOP 63 / 90 / 98 % after a 100 ps hit, 200 fF on OUT (ns) | 1.06 / 1.69 / 2.12 | 0.98 / 1.54 / 1.92 | 1.17 / 1.83 / 2.26 | 1.00 / 1.58 / 1.93 | 1.29 / 2.03 / 2.48 | — | csa_speed.sp |
+| the same, extracted netlist | 1.23 / 2.04 / 2.77 | 1.13 / 1.84 / 2.45 | 1.37 / 2.20 / 2.90 | 1.16 / 1.94 / 2.54 | 1.51 / 2.48 / 3.25 | — | csa_speed.sp |
+| OUT 63 / 90 %, extracted netlist (ns) | 1.60 / 2.50 | 1.57 / 2.42 | 1.86 / 2.85 | 1.46 / 2.29 | 1.86 / 2.91 | — | csa_speed.sp |
 
 The supply current is the VDD current printed by csa_op.sp minus the bench's 10 µA IB
-source. In the channel the bias block delivers 6.3 µA (ss_cold) to 19.4 µA (ff_hot), and
+source. The csa_speed.sp rows are runs of 06:19 UTC; their times run from the hit's centre. In the channel the bias block delivers 6.3 µA (ss_cold) to 19.4 µA (ff_hot), and
 the CSA's currents scale with it. The phase margins come from Tian's method with the loop
 broken between LOOP and FB (two excitation copies in one AC run; 50 fF detector on IN,
 100 fF on OUT). csa_rf.sp takes R_F's DC I–V, where the gate sits at vgf, so its rows describe
@@ -447,10 +450,19 @@ the follower current.
 
 ## Open items (this release)
 
-* The closed-loop time constant in range A was 0.83–1.19 ns (block bench, 1.8 µm unit; the drawn loop is 20–30 % slower), against the
-  0.25 ns target and the 0.5 ns floor. The next pole is the fold node X (M1 drain, three
-  M2 drains, M3 source, MGB gate, ~75 fF) with M3 at 10 µA: faster loops lose range-A phase
-  margin below 60°. The 25 µA follower cost ~15 % of f_u (its gate on LOOP).
+* The closed-loop time constant in range A is about 1.1–1.5 ns drawn (csa_speed.sp, 10 µA IB;
+  1.5 ns at ss_cold in the channel, where the bias block gives 6.3 µA), against the 0.25 ns
+  target and the 0.5 ns floor. tau = C_IN·C_LOOP/(gm1·C_F) with C_IN ~100 fF and C_LOOP ~90 fF
+  drawn: the follower's gate to VDD and bulk (21 fF), the range and XCC switches (17 fF), the
+  wiring of LOOP and FB (19 fF), the gate network (12 fF), M4 and M3 (11 fF). The booster leaves
+  no slow doublet. With every removable load gone the loop would still take ~0.45 ns at ss_cold.
+* In the channel, csa_out also creeps for ~3 ns behind LOOP: the shaper's summing node rises
+  ~7.6 mV during a hit and relaxes over ~5 ns, and C1's current through the follower's ~2 kΩ
+  output makes the creep. Every step that makes the pulse earlier at ss_cold (smaller follower
+  gate, smaller switches, a super source follower that removes the creep) also widens the noise
+  band at ff_hot, about 13 e- of ENC per ns gained, and without the creep the shaper's own
+  overshoot lengthens recovery_a at ss_cold to ~9.95 ns. The CSA alone therefore keeps its
+  sizes; a 10 µA bias at ss_cold would return the pulse 0.56 ns earlier there.
 * Error-rate margin: the least hit excursion over the 300 margin frames is 149.2 mV at ss_hot
   against a budget of about 155 mV (90 mV + 8.5 mV half hysteresis + 3σ_offset 9.6 mV +
   4σ_noise 47 mV); the Gaussian estimate there is 2.8 ppm with the offset away from VTH. The
