@@ -64,6 +64,19 @@ on 2026-12-22 and 2026-12-23 at the corner named.
      tt now meets the fall (8.7 ns) and gains 10 mV of excursion; with a, ss_cold reaches 157 mV
      and 10.3 ns, ss_hot 136 mV and 9.7 ns; ff_hot falls to a 186 mV peak with a range ratio of
      0.269, and ENC rises to 61.5 e- (tt) and 74.6 e- (ff_hot).
+   - d: a second beta-multiplier core on rppd (1 x 286 um) for the CSA's IB only, the shaper and
+     the discriminator left on rhigh (frames, hand runs with both blocks extracted, 2026-12-23
+     05:38-05:42 UTC). The CSA's IB becomes 7.6 uA at ss_cold and 14.1 uA at ff_hot. The latest
+     fall at ss_cold moved only from 11.48 to 11.26 ns (least excursion 163.9 to 170.6 mV), while
+     ff_hot lost 11 mV of least excursion (161.5 mV, under the 162.5 mV budget). Cause: 20% more
+     current buys the CSA about 14% more gm, not the bandwidth it lacks. Dropped.
+   - Bound on the CSA's share (pulse, hand runs at ss_cold, 2026-12-23 05:39-05:41 UTC): an ideal
+     CSA (one-pole loop, closed-loop tau 0.25 ns, C_F 4.75 fF, 33 fF of gate on IN) in front of
+     the extracted shaper brings sh_out back above the reset trip 8.64 ns after the hit instead of
+     9.76 ns, with a 50% larger peak (361 mV: the real CSA loses its step to the follower's gain
+     and the ballistic deficit). With the schematic shaper and a 0.4 ns ideal CSA, R2 l 34 um
+     (tau_HP 0.57 ns) brings it to 6.66 ns at a 331 mV peak. So the CSA's speed alone takes
+     about 1.1 ns, and the larger step it gives leaves room to shorten tau_HP.
    Open: none of these meets the budget at ss; the remaining lever is the CSA's speed at the slow
    corners with its discharge and noise. Pending rows least_excursion and latest_fall.
 
@@ -119,6 +132,32 @@ on 2026-12-22 and 2026-12-23 at the corner named.
     range ratio (0.269 at ff_hot with 100 fF).
   Still open: 149 mV at ss_hot against the budget, the ff corners lost 6-18 mV (162-173 mV),
   and the ss_hot shift has 3.8 mV left under its 150 mV row.
+
+- Range-A loop still slow for the slow-corner pulse (review F2, pending rows latest_fall and
+  least_excursion), 2026-12-23 05:35-06:25 UTC. Cause: tau = C_IN*C_LOOP/(gm1*C_F), about 1.5 ns
+  at ss_cold in the channel (C_IN ~100 fF; LOOP and FB ~90 fF drawn: the follower's gate 21 fF
+  plus 28 fF bootstrapped, the switches 17 fF, wiring 19 fF, the gate network 12 fF, M4 and M3
+  11 fF; the bias gives 6.3 uA there), with a floor of ~0.45 ns once every removable load is gone;
+  the booster leaves no slow doublet (benches/hand/csa_speed.sp). In the channel csa_out also
+  creeps ~3 ns behind LOOP (C1's current through the follower's ~2 kOhm). Attempts, channel hand
+  runs with the extracted shaper and a CSA of schematic devices plus the extracted wiring
+  (baseline: sh_out back above the reset trip 10.00 ns after the hit at ss_cold, ENC 75.3 e- at
+  ff_hot):
+  - follower L 0.3 um: 9.83 ns, 77.3 e-; at 40 uA: 9.63 ns, 77.9 e-; 50u at 50 uA: 10.09 ns;
+  - range switch 1.5u/3u: 9.92 ns, ratio 0.293 at ss_cold; range and XCC switches halved: ratio
+    0.334 (XCC's switch resistance sets range B);
+  - M1 +9 uA (CSA ~194 uA): 9.94 ns, 74.6 e-; fold sinks 9u: 74.3 e-, no speed;
+  - a super source follower at the same 25 uA: 9.33 ns, but 84.9 e- (over the 80 e- row) and
+    recovery_a 9.95 ns at ss_cold, because it takes away the creep that cancelled part of the
+    shaper's overshoot; with 30-600 fF on its inner node, 1-2 kOhm or a triode NMOS in series at
+    OUT, it falls back on the same line (9.43-11.3 ns against 67-84 e-);
+  - an NMOS gate capacitor on OUT: 10.10 ns, 72.9 e-;
+  - the best ENC-neutral set (follower 0.3u, M4 6u/0.75u, M1 +9 uA, OUT gate capacitor): 9.79 ns
+    at ss_cold, 8.79 ns at ss_hot, 74.5 e-: too small a step to redraw.
+  Every change that brings the pulse back earlier at ss_cold widens the noise band at ff_hot by
+  about 13 e- per ns, since the CSA's rise and the follower's R*C1 are part of the channel's
+  filter. Sizes kept. An ideal 10 uA IB at ss_cold would bring the return 0.56 ns earlier (see
+  channel 8, attempt d, for a bias that gives 7.6 uA there).
 
 ## kabrel_shaper
 
