@@ -15,30 +15,31 @@ XRA  VDD  A    VSS rhigh w=1.4u l=14u                    ; ~14 kOhm, 20 um2: loa
 XRB  VDD  B    VSS rhigh w=1.4u l=14u                    ; matched to XRA
 
 * HYSTERESIS
-XRH  VDD  NH   VSS rhigh w=0.5u l=90u                    ; (VDD - Vgs)/R falls against IB at hot and ff
-XMHD NH   NH   VSS  VSS sg13_lv_nmos w=1u l=1u ng=1      ; I_h reference diode
-XMH  HS   NH   VSS  VSS sg13_lv_nmos w=1.05u l=1u ng=1   ; I_h sets the 15.9-23.4 mV window
-XS1  A    O3   HS   VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; I_h from A while OUT is high
-XS2  B    O2   HS   VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; I_h from B while OUT is low
+XRH  VDD  NH   VSS rhigh w=0.5u l=180u                   ; (VDD - Vgs)/R falls against IB at hot and ff
+XMHD NH   NH   VSS  VSS sg13_lv_nmos w=0.5u l=1u ng=1    ; I_h reference diode, ~1.4 uA at tt
+XMH  HS   NH   VSS  VSS sg13_lv_nmos w=1.05u l=1u ng=1   ; I_h = 2.1 x reference sets the window
+XS1  A    OUT  HS   VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; I_h from A while OUT is high; OUT is full swing
+XS2  B    O3   HS   VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; I_h from B while OUT is low
 
 * STAGE 2
-XMT2 T2   IB   VSS  VSS sg13_lv_nmos w=7u l=1u ng=2      ; 1.75 x IB: sets the O1 slew
+XMT2 T2   IB   VSS  VSS sg13_lv_nmos w=6u l=1u ng=2      ; 1.5 x IB, flows again in XRF: power-limited
 XM21 P1   B    T2   VSS sg13_lv_nmos w=4u l=0.3u ng=2    ; 1.2 um2, the largest gate load on A/B
 XM22 P2   A    T2   VSS sg13_lv_nmos w=4u l=0.3u ng=2    ; matched to XM21
 XD21 P1   P1   VDD  VDD sg13_lv_pmos w=1.4u l=0.3u ng=1  ; diode load; 2u/0.4u costs 0.25 ns
 XD22 P2   P2   VDD  VDD sg13_lv_pmos w=1.4u l=0.3u ng=1  ; matched to XD21
 XM8  O1   P1   VDD  VDD sg13_lv_pmos w=1.4u l=0.3u ng=1  ; 1:1 copy of the P1 side
 XM7  C    P2   VDD  VDD sg13_lv_pmos w=1.4u l=0.3u ng=1  ; 1:1 copy of the P2 side
-XM9  C    C    VSS  VSS sg13_lv_nmos w=1u l=0.45u ng=1   ; 0.45 um2: was the largest offset term at 0.21 um2
-XM10 O1   C    VSS  VSS sg13_lv_nmos w=1u l=0.45u ng=1   ; matched to XM9
+XM9  C    C    VSS  VSS sg13_lv_nmos w=0.8u l=0.7u ng=1  ; 0.56 um2 and long: low gm/I cuts its offset share
+XM10 O1   C    VSS  VSS sg13_lv_nmos w=0.8u l=0.7u ng=1  ; matched to XM9
 
 * OUTPUT INVERTERS
-XI1N O2   O1   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; light load on O1
-XI1P O2   O1   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; trip below VDD/2: O1 rises less on a hit
-XI2N OUT  O2   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; drives 10 fF
-XI2P OUT  O2   VDD  VDD sg13_lv_pmos w=2u l=0.13u ng=1   ; P/N = 2
-XI3N O3   O2   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; XS1 gate, off the OUT pin
-XI3P O3   O2   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; P/N = 2
+XI1N O2   O1   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; with XRF holds O1 near its trip
+XI1P O2   O1   VDD  VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ; wide pair: low O1 impedance
+XRF  O2   O1   VSS rhigh w=0.5u l=24u                    ; ~70 kOhm: O1 swings 0.75 V, O2 rail to rail
+XI2N OUT  O2   VSS  VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 ; drives 10 fF; low trip: OUT falls sooner
+XI2P OUT  O2   VDD  VDD sg13_lv_pmos w=2u l=0.13u ng=1   ; P/N = 1.4
+XI3N O3   OUT  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; XS2 gate, full swing
+XI3P O3   OUT  VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; P/N = 2
 
 * WIRE LOADS
 Cw_tail TAIL VSS 2f
