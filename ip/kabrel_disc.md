@@ -4,7 +4,7 @@ Continuous-time comparator for the kabrel channel, IHP SG13G2, 1.2 V (1.08-1.32 
 OUT (DOUT) is high while INP > INN. In the channel, INP = VTH = 0.61 V and INN = sh_out (baseline 0.70 V,
 about 0.40-0.47 V at a range-A hit), so DOUT rises once per hit.
 
-Netlist: `ip/kabrel_disc.spice` (kit devices only: sg13_lv_nmos/pmos, three rhigh, one cap_cmim, Cw_* wire loads).
+Netlist: `ip/kabrel_disc.spice` (kit devices only: sg13_lv_nmos/pmos, five rhigh, one cap_cmim, Cw_* wire loads).
 
 ## Ports
 
@@ -22,96 +22,131 @@ Netlist: `ip/kabrel_disc.spice` (kit devices only: sg13_lv_nmos/pmos, three rhig
 
 - **Stage 1 (preamp):** input pair XM1/XM2 (13u/0.45u, separate instances) on a 4 x IB tail, NMOS
   cascodes XMC1/XMC2 (gate VC = TAIL + Vgs(XMV), held by XCV) and rhigh loads XRA/XRB (~14 kOhm,
-  1.4u x 14u). The gain A/B per input is 4.6 at ss_cold. A and B stay low-impedance and low-swing (R·C ~0.3 ns).
-- **Stage 2:** pair XM21/XM22 (4u/0.3u) with PMOS diode loads, mirrored 1:1 into the rail-to-rail
-  node O1 (XM8 from P1; XM7 → XM9/XM10 from P2). Then inverters to O2, OUT and O3. The first
-  inverter has P/N = 1.2, so its trip sits below VDD/2 and O1 has less to rise on a hit.
-- **Hysteresis:** switches XS1/XS2, driven by O3/O2, sink the current I_h (XMH) from the stage-1 load
+  1.4u x 14u). The gain A/B per input is 4.6 at ss_cold, and R·C at A and B is about 0.4 ns there.
+- **Stage 2:** pair XM21/XM22 (4u/0.3u) on 1.5 x IB with PMOS diode loads, mirrored 1:1 into O1
+  (XM8 from P1; XM7 → XM9/XM10 from P2). The output mirror XM9/XM10 is long (0.8u/0.7u), so its low
+  gm/I keeps its share of the offset small.
+- **Output:** the first inverter XI1 has the resistor XRF (~70 kOhm) from its output O2 back to O1. The
+  stage-2 output current flows through XRF, so O1 stays near the XI1 trip (0.17 V and 0.91 V at rest at
+  ss_cold) instead of swinging rail to rail, and its impedance is XRF divided by the inverter's gain.
+  O2 still comes within 35 mV of the rails at every corner, so XI2 draws no static current. XI2 (1.4u/2u, trip below
+  VDD/2, so OUT falls sooner) drives OUT, and XI3 makes O3, the inverse of OUT.
+- **Hysteresis:** switches XS1/XS2, driven by OUT and O3, sink the current I_h (XMH) from the stage-1 load
   on the side that holds the present state. The input pair must tip its currents by I_h before the
-  output flips, so the trips sit at about ±I_h/gm1. I_h copies (VDD − Vgs)/R (XRH, XMHD), not IB.
-  IB from the beta multiplier rises 3x from ss_cold to ff_hot, and the resistor current falls
-  against it at hot and ff corners, so the window stays at 15.9-23.4 mV.
+  output flips, so the trips sit at about ±I_h/gm1. I_h is 2.1 times the reference (VDD − Vgs)/R
+  (XRH, XMHD), not a copy of IB. IB from the beta multiplier rises 3x from ss_cold to ff_hot, and the
+  resistor current falls against it at hot and ff corners, so the window stays at 16.6-21.3 mV. The switches
+  need full logic levels: on O2, which now moves gradually with the stage-2 current, the steering
+  starts early and the window shrinks (13.4 mV at ss_cold).
 - **Kickback:** A/B step by I_h·R (~50 mV) at each flip; the cascodes keep the pair drains still.
+- **Static current:** the tail (4 x IB), the stage-2 tail (1.5 x IB), the XRF current (1.5 x IB), the copy
+  branch XM7/XM9 (1.5 x IB, while OUT is low), I_h with its reference, and about 2 uA into VC.
+
+### Where the delay goes
+
+On the channel's slowest tail (ss_cold, sh_out rising at 50 mV/ns through the reset trip, driven as a PWL
+copy of sh_out from the frames run) the previous
+circuit took 1.70 ns after sh_out crossed the trip. A − B crossed zero after 0.56 ns (stage 1,
+R·C at A), O1 reached mid-rail after a further 0.69 ns, and the inverters took 0.46 ns. Driven from
+ideal A/B sources, that stage 2 alone needed 1.08 ns to OUT even on a step, because O1 swung rail to rail
+on the stage-2 current through two mirror poles. With O1 held near the XI1 trip the same tail takes
+1.55 ns. Stage 1 is unchanged and is now the largest part; its R·C does not depend on the current,
+and a lower R would lower both the gain (offset) and the drop that holds stage 2 fully switched at rest.
 
 ### Offset budget
 
-The input offset is set by the pair and by stage 2 divided by the stage-1 gain. Split runs of the previous
-sizes at ss_cold (48 seeds, mismatch left on one group at a time) gave:
+The input offset is set by the pair and by stage 2 divided by the stage-1 gain. Split runs of the final
+sizes at ss_cold (40 seeds, mismatch left on one group at a time with `mm_ok=0` on the others) gave:
 
 | group | sigma (mV) |
 |---|---|
-| input pair XM1/XM2 | 2.4 (Pelgrom: 3.9 mV·um per device, 2.3 mV for 5.85 um2) |
-| stage-1 loads XRA/XRB, 1u x 10u | 1.0 |
-| stage-2 pair XM21/XM22 | 1.2 |
-| stage-2 PMOS diodes and copies | 0.9 |
-| output NMOS mirror XM9/XM10, 0.7u/0.3u | 2.3 |
-| cascodes, switches, bias | 0.3 |
+| input pair XM1/XM2 | 2.55 |
+| stage-1 loads XRA/XRB | 0.76 |
+| stage-2 pair XM21/XM22 | 1.29 |
+| stage-2 PMOS diodes and copies | 0.92 |
+| output mirror XM9/XM10, 0.8u/0.7u | 1.20 |
+| cascodes, switches, bias, inverters, XRF | 0.47 |
 
+The groups do not add up exactly: the sample sigma of 40 seeds is good to about ±11 %.
 The pair alone nearly fills the 2.5 mV budget, and its area cannot grow because its gate is the
-load on sh_out (about 4.5 fF per um2 of gate at any geometry, see below). The loads now have twice
-the area, and the output mirror 2.1 times the area. Larger stage-2 parts, or a higher stage-1 gain, each cost delay
-at 20 mV overdrive (see "What misses and why").
+load on sh_out (about 4.5 fF per um2 of gate at any geometry). Larger stage-2 parts, or a higher
+stage-1 gain, each cost delay at 20 mV overdrive (see "What misses and why").
 
 ## Results
 
 Block figures are from the hand benches (`python3 tools/hand_deck.py benches/hand/DECK.sp CORNER FOLDER`,
-ngspice-45, kit models), run 2026-12-23 between 02:53 and 03:13 UTC. Offsets are taken over the kit's
+ngspice-45, kit models), run 2026-12-23 between 06:53 and 06:58 UTC. Offsets are taken over the kit's
 `mos_*_mismatch`, `res_*_mismatch` and `cap_*_mismatch` sections, one `.option seed=N` a sample
-(`disc_offset.sp`, with the section names and `.temp` changed for each row). The centre is the
-mean of the two trips. The firing trip is the one where OUT rises, which is what the channel's offset row measures.
+(`disc_offset.sp`, with the section names, `.temp` and `vdd` changed for each row), run 2026-12-23 between
+06:39 and 06:53 UTC. The centre is the mean of the two trips. The firing trip is the one where OUT rises, which is
+what the channel's offset row measures.
 
 | corner | offset sigma, centre (mV) | offset sigma, firing trip (mV) | samples | hysteresis (mV) | centre (mV) | tpd rise / fall, 20 mV (ns) | I(VDD) OUT low / high (uA) |
 |---|---|---|---|---|---|---|---|
-| tt      | 2.84 | 3.00 | 120 | 19.2 | −0.95 | 1.87 / 1.70 | 84.6 / 71.7 |
-| ss_cold | 2.86 | 3.03 | 119 | 15.9 | −0.30 | 2.36 / 2.28 | 50.9 / 42.7 |
-| ss_hot  | 2.97 | 3.07 | 120 | 16.6 | −0.25 | 2.04 / 2.00 | 79.9 / 70.2 |
-| ff_cold | 2.80 | 3.00 | 120 | 22.6 | −1.35 | 1.69 / 1.44 | 108.5 / 90.9 |
-| ff_hot  | 2.99 | 3.12 | 120 | 23.4 | −1.45 | 1.56 / 1.33 | 163.7 / 145.0 |
-| tt, 1.08 V, 0 C  | 2.87 | 3.02 | 120 | 16.7 (mean) | −1.02 (mean) | | |
-| tt, 1.08 V, 85 C | 3.00 | 3.11 | 120 | 17.5 (mean) | −1.00 (mean) | | |
+| tt      | 2.74 | 2.94 | 120 | 18.4 | −1.14 | 1.32 / 1.27 | 87.8 / 74.9 |
+| ss_cold | 2.74 | 2.98 | 120 | 16.8 | −0.73 | 1.85 / 1.82 | 52.9 / 44.8 |
+| ss_hot  | 2.83 | 2.97 | 120 | 16.6 | −0.54 | 1.52 / 1.53 | 81.3 / 71.5 |
+| ff_cold | 2.71 | 2.95 | 120 | 20.4 | −1.44 | 1.10 / 1.04 | 113.8 / 97.6 |
+| ff_hot  | 2.88 | 3.04 | 120 | 21.3 | −1.19 | 0.98 / 0.94 | 171.8 / 157.1 |
+| tt, 1.08 V, 0 C  | 2.73 | 2.93 | 120 | 16.1 (mean) | −1.25 (mean) | | |
+| tt, 1.08 V, 85 C | 2.85 | 2.98 | 120 | 16.6 (mean) | −1.02 (mean) | | |
 
-- The static current at tt is 84.6 uA from VDD plus the 10 uA IB, which makes **94.6 uA** (budget 100 uA).
+- The static current at tt is 87.8 uA from VDD plus the 10 uA IB, which makes **97.8 uA** (budget 100 uA).
+  With OUT high it is 74.9 uA from VDD.
 - Hysteresis and centre in the corner rows are from the nominal sweep (`disc_hyst.sp`), and the mismatch
-  spread of the width is 1.1-1.6 mV sigma.
-- Against the previous circuit with the same seeds and sections, the centre sigma went from 3.18 to 2.86 mV at ss_cold and
-  from 3.13 to 2.87 mV at tt, 1.08 V, 0 C. With the MOS sections only, as the earlier figure was
-  taken, it went from 3.83 to 3.53 mV (120 seeds), and from 4.61 to 4.26 mV on seeds 1-24.
-- Delay at 20 mV overdrive, previous circuit: 1.84 / 2.30 / 1.97 / 1.69 / 1.57 ns (rise, same order).
+  spread of the width is 1.2-1.9 mV sigma.
+- Previous circuit, same benches: delay 1.87 / 1.70 (tt), 2.36 / 2.28 (ss_cold), 2.04 / 2.00 (ss_hot),
+  1.69 / 1.44 (ff_cold), 1.56 / 1.33 ns (ff_hot); centre sigma 2.84 / 2.86 / 2.97 / 2.80 / 2.99 mV; 94.6 uA at tt.
 
 ### INN load (`disc_cin.sp`, AC at 100 MHz, INP = 0.61 V)
 
 | corner | INN 0.70 V | 0.61 V | 0.48 V |
 |---|---|---|---|
 | tt      | 20.0 fF | 26.3 fF | 24.7 fF |
-| ss_cold | 17.0 fF | 24.1 fF | 22.3 fF |
-| ss_hot  | 23.3 fF | 25.8 fF | 24.5 fF |
-| ff_cold | 20.3 fF | 27.5 fF | 25.5 fF |
-| ff_hot  | 30.1 fF | 29.0 fF | 27.3 fF |
+| ss_cold | 17.1 fF | 23.1 fF | 22.3 fF |
+| ss_hot  | 23.4 fF | 25.8 fF | 24.5 fF |
+| ff_cold | 20.3 fF | 27.7 fF | 25.5 fF |
+| ff_hot  | 29.9 fF | 29.2 fF | 27.3 fF |
 
-The previous circuit gives the same figures within 0.6 fF at each corner and level (31.3 fF at ff_hot and 0.70 V, where XM2 runs
-at the edge of saturation). At 0.61 V the circuit is bistable, and the operating point holds whichever state it finds.
+The previous circuit gives the same figures within 0.2 fF at each corner and level, except 24.1 fF at ss_cold and 0.61 V. At 0.61 V the circuit
+is bistable, and the operating point holds whichever state it finds.
 
-### Channel level (signoff, 2026-12-23)
+### Channel level (2026-12-23)
 
-- `signoff sim signoff/kabrel.toml frames pulse noise loops startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out /tmp/disc/all -j 2`
-  (02:53 UTC). Every locked row is met at the five corners. Frames and 7.5 ns frames have 0 wrong frames, and startup 0.
-  Recovery A/B is at most 8.28 / 7.99 ns, peak A at least 201.3 mV, range ratio 0.247-0.265, ENC at most 71.2 e−, PM at least 65.1°.
-  Power at tt is 0.665 mW. The lead-in of the 7.5 ns run at ss_cold has 6 wrong frames, as with the previous discriminator.
-- `signoff sim signoff/kabrel.toml offset --corner tt --out /tmp/disc/off` (02:56 UTC): sigma 4.82 mV at 0 C and
-  5.15 mV at 85 C (30 samples, row 6 mV), against 5.1 / 5.6 mV before. The shaper baseline alone is 1.92 / 1.93 mV.
+- `signoff sim signoff/kabrel.toml frames pulse noise offset loops startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out /tmp/disc/all -j 2`
+  (06:15-06:38 UTC, CSA and shaper from their drawn layouts). Every locked row is met at the five corners. The power
+  row is locked at tt only; given the corner list, signoff also printed 1.75 mW at ff_hot, of which the
+  discriminator's 8 uA more than before (172 against 164 uA) make 0.01 mW.
+  Frames and 7.5 ns frames have 0 wrong frames, and startup 0. Peak A is at least 207.2 mV, range ratio
+  0.233-0.268, recovery A/B at most 8.03 / 7.93 ns, ENC at most 71.6 e−, PM at least 63.2°. Power at tt is
+  0.824 mW (row 1.4 mW, at tt only). The offset row gives 3.91 mV at 0 C and 3.98 mV at 85 C (30 samples),
+  against 4.05 / 4.18 mV before.
+- The project rows against the previous discriminator (signoff, 04:41 UTC):
+
+| corner | latest DOUT fall (ns), now / before | least hit excursion (mV), now / before |
+|---|---|---|
+| tt      | 9.15 / 9.28  | 185.7 / 185.7 |
+| ss_cold | 11.34 / 11.48 | 163.7 / 163.9 |
+| ss_hot  | 10.22 / 10.39 | 153.8 / 153.7 |
+| ff_cold | 7.79 / 7.90  | 197.1 / 197.3 |
+| ff_hot  | 7.34 / 7.46  | 172.4 / 172.6 |
+
+  DOUT falls 0.11-0.17 ns earlier. The rest of the 9 ns budget is on the pulse's tail, which reaches the
+  reset trip 9.78 ns after the frame's start at ss_cold. The lead-in of the 7.5 ns run at ss_cold has 5 wrong
+  frames (6 before).
 
 ## What misses and why
 
-- **Offset sigma is 2.8-3.0 mV at the centre** (budget 2.5 mV), and **the channel row is 4.8 / 5.2 mV**
-  (design target 4 mV). The input pair alone is ~2.3 mV at the largest gate area that the sh_out load allows.
-  What is left (stage 2 through a gain of 4.6, and the loads) is ~1.6 mV. Both parts have to shrink to reach 2.5 mV.
-- **Delay at 20 mV overdrive is 1.6-2.4 ns** (target 1.5 ns), up to 0.07 ns slower than before at tt and ss.
-  With the hysteresis, the input is only ~10 mV past the trip, so A−B builds at about gm1·10 mV/C_A
-  (0.13 V/ns at ss_cold) and the slew of O1 dominates.
+- **Delay at 20 mV overdrive is 1.85 / 1.82 ns at ss_cold and 1.52 / 1.53 ns at ss_hot** (target 1.5 ns). With the hysteresis the input is
+  only ~10 mV past the trip, so A − B builds slowly through R·C at A (about 0.4 ns at ss_cold), and stage 2 then
+  needs A − B of some tens of millivolts. More current buys little: a 1.35x stage-1 tail with R x0.75 and the same
+  window gave 0.1 ns for 14 uA, and the budget has 2 uA left at tt.
+- **Offset sigma is 2.71-2.88 mV at the centre** (budget 2.5 mV). The input pair alone is ~2.5 mV at the
+  largest gate area that the sh_out load allows, and stage 2 through a gain of 4.6 adds the rest.
 - **Slow ramp at ff_cold:** with the default maximum step, a 2 us ramp through the release trip stopped
   ngspice with 'timestep too small'. It runs with a 2 ns maximum step, as do the DC sweeps.
 - **Block offset bench:** in about 1 seed in 40 the operating point of the bias block fails ('could not be simulated').
-  These samples are dropped and counted (119 of 120 at ss_cold).
+  These samples are dropped and counted.
 
 ## Attempts that failed
 
@@ -123,13 +158,29 @@ at the edge of saturation). At 0.61 V the circuit is bistable, and the operating
 | INP side of the pair as 3 x 3 (or 2 x 2) series-parallel units of XM2 (same W/L, 9x area; INN load up to +1.4 fF) | pair sigma 1.76 mV (2.07 mV) | systematic offset −5 to −12 mV that moves with corner (series units lose the short-channel boost of the single XM2; L = 0.8u still −3 to −9 mV) | rejected: ±3.6 mV threshold error over corners costs more margin than it saves |
 | INP side as 3 parallel units, loads and cascodes ratioed 1:3 | INN load 30 fF at balance, 58 fF at 0.70 V | XM2 carries a quarter of the tail, so the tail bootstraps less of its Cgs; R_B = 3R_A drives XM2 into triode when fully switched | rejected |
 | Larger pair (18u/0.45u, 10u/0.8u, 16u/0.6u, 24u/0.3u) | INN load up to 40-47 fF (was 31 fF) | gate load scales with area at ~4.5 fF/um2 whatever the shape | pair kept at 13u/0.45u |
-| Hysteresis switches driven from P1/P2 (earlier feedback) | 0-4 mV hysteresis | loop gain of the analog steering is below 1, so there is no bistability | switches stay on O2/O3 |
+| Hysteresis switches driven from P1/P2 (earlier feedback) | 0-4 mV hysteresis | loop gain of the analog steering is below 1, so there is no bistability | switches on logic nodes |
 | XS1 driven from O1 (R x2 variant) | 3.1 ns, window 14.1 mV at ss_cold | O1 loaded, steering partial | rejected |
 | A second steered current from P1/P2 for gain (R x2 variant) | 3.6 ns at ss_cold | adds to the held swing | rejected |
 | Cascodes 3u (less C_A) or R x1.2-1.43 | INN load at 0.70 V: 23-31 fF at tt and 38-53 fF at ff_hot (was 20 / 31 fF) | higher cascode Vgs and the larger drop starve XM2 of Vds, which goes into triode with a larger Cgd | cascodes 8u, R unchanged |
 | Stage-2 diodes and copies 2u/0.4u | 4.6 → 4.1 mV (earlier) | +0.25 ns, and the third hit at 7.5 ns frames fired late | 1.4u/0.3u kept |
+| First inverter P/N 1.5u/0.5u (trip at VDD/2) | ramp −0.02 ns, rise +0.25 ns | O1 is slow over its whole swing, not only near the trip; the wider PMOS loads O1 | XRF holds O1 near the XI1 trip |
+| Stage-2 tail x2, or halved | ramp −0.10 ns at 137 uA (tt); +0.47 ns | on the slow ramp stage 2 is limited by its input; halved, by the O1 slew | 1.5 x IB |
+| Stage-1 tail x1.35, R x0.75, I_h x1.33 (same window) | −0.1 ns for +14 uA | R·C at A does not depend on the current | tail 4 x IB |
+| PMOS diodes and copies 3u/0.3u (Vds for the stage-2 pair, which sits in triode) | ramp +0.16 ns | triode is not the limit (stage 2 alone is as fast at an A/B level of 0.70 V as at 0.87 V); more capacitance on P1/P2 | 1.4u/0.3u |
+| Cross-coupled PMOS across the stage-2 diodes (0.5 and 0.8 of the diode) | ramp +0.36 / +0.52 ns | deeper held state, starved diodes | rejected |
+| Bleed of 0.15-0.3 x IB into each stage-2 diode; common-mode resistor above XRA/XRB | no change | neither the off diode's recovery nor the A/B level sets the delay | rejected |
+| Mirror 1:2 into O1 (XM8, XM10 doubled) | −0.06 ns for +17 uA; at equal power +0.3 ns | O1 capacitance and a slower P node | 1:1 |
+| Smaller stage-2 pair (3u/0.3u) or mirrors (0.9u/0.2u, 0.6u/0.25u) | −0.05 to −0.1 ns | offset +0.15 mV and more | sizes kept |
+| XRF with the switches still on O2/O3 | window 13.4 mV at ss_cold; with I_h +24 % the delay grows by 0.1-0.2 ns | O2 moves gradually, so the steering turns gradual | switches on OUT and O3 |
+| XRF 120 kOhm, or 47-59 kOhm | +0.2 ns; or O2 short of the rails at ss_cold, XI2 conducts (+1.2 to +5 uA at tt) | O1 impedance; O2 swing | ~70 kOhm |
+| A third inverter after XI1 (stage-2 inputs swapped) | +0.1 ns at ss_cold | one more gate on a slow O2 | two inverters |
+| Cascodes 5u | ramp −0.04 ns | INN load +2 fF at ss_hot, 0.70 V | 8u |
+| R x0.87 or x1.15 with XRF | −0.1 ns but stage 2 not fully switched at rest (+4 uA), or +0.05 ns | drop and gain | R kept |
+| Stage-1 tail 3.5 x IB, stage 2 1.58 x IB | offset 3.26 mV against 3.02 mV (40 seeds), window 25.2 mV at ff_hot | lower stage-1 gain | tail 4 x IB |
+
 
 ## Integration notes
 
-- IB must be the kabrel_bias current. The tail (4 x IB) and stage 2 (1.75 x IB) scale with it. The hysteresis current comes from VDD through XRH.
-- OUT is high while sh_out is below VTH − ~8-12 mV, and falls again once sh_out has recovered above VTH + ~8-10 mV.
+- IB must be the kabrel_bias current. The tail (4 x IB) and stage 2 (1.5 x IB) scale with it. The hysteresis current comes from VDD through XRH.
+- OUT is high while sh_out is below VTH − ~8-11 mV, and falls again once sh_out has recovered above VTH + ~8-11 mV.
+- OUT carries the gates of XS1 and XI3 (about 1.5 fF) besides the 10 fF load.
