@@ -317,4 +317,27 @@ Fourth pass (2026-12-23): offset toward the 2.5 mV budget (review F3)
    with 1:3 loads put 58 fF on INN; four larger pair shapes 40-47 fF on INN; hysteresis switches
    from P1/P2 lost the hysteresis (loop gain under 1); cascodes 3u or R x1.2-1.43 let XM2 reach
    triode when switched, 38-53 fF on INN at ff_hot.
-
+18. disc fall delay on the channel's slow tail (review F2), 2026-12-23 05:40-06:55 UTC, hand benches at
+   ss_cold on a copy of the ss_cold frames tail (50 mV/ns at the reset trip): 1.70 ns, split into stage 1
+   0.56 ns (R*C at A/B, ~0.41 ns, not set by current), stage 2 0.69 ns (O1 swinging rail to rail through
+   two mirror poles; 1.08 ns alone on a step) and the inverters 0.46 ns. Fix: a ~70 kOhm rhigh feedback
+   resistor XRF from O2 to O1 holds O1 near the first inverter's trip; the hysteresis switches move to OUT
+   and its inverse O3 (on the gradual O2 the window fell to 13.4 mV); stage 2 at 1.5 x IB, the I_h
+   reference halved, the output mirror 0.8u/0.7u (offset), XI2N 1.4u. Tail 1.55 ns; delay at 20 mV
+   1.85/1.82 ns (ss_cold) to 0.98/0.94 ns (ff_hot), offset sigma 2.71-2.88 mV, 97.8 uA at tt. Attempts:
+   - first inverter at VDD/2 trip (P 1.5u): -0.02 ns, rise +0.25 ns (O1 slow over its whole swing);
+   - stage-2 tail x2: -0.10 ns for 137 uA at tt; halved: +0.47 ns (O1 slew);
+   - stage-1 tail x1.5: faster only through a window narrowed to 10.9 mV; with R x0.75 and I_h x1.33 to
+     keep the window, -0.1 ns for +14 uA (tau at A/B does not depend on current);
+   - stage-2 PMOS loads 3u: +0.16 ns (more capacitance; triode is not the limit); cross-coupled PMOS
+     across them: +0.36 and +0.52 ns (deeper held state); bleed currents, a resistor lowering A/B: no change;
+   - mirror 1:2 into O1: -0.06 ns for +17 uA, +0.3 ns at equal power; smaller stage-2 pair or mirrors:
+     -0.05 to -0.1 ns for +0.15 mV of offset or more;
+   - XRF 120 kOhm: +0.2 ns; 47-59 kOhm: O2 short of the rails at ss_cold, +1.2 to +5 uA at tt;
+   - a third inverter: +0.1 ns; cascodes 5u: -0.04 ns for +2 fF on INN at ss_hot; stage-1 load R x0.87:
+     -0.1 ns but stage 2 not fully switched at rest (+4 uA); R x1.15: +0.05 ns; stage-1 tail 3.5 x IB:
+     offset 3.26 mV (40 seeds) and a 25.2 mV window at ff_hot.
+   In the channel DOUT falls 0.11-0.17 ns earlier (latest fall 11.48 -> 11.34 ns at ss_cold). Open: the
+   1.5 ns target at ss_cold and ss_hot (stage 1's R*C now leads, and 2 uA of the budget are left), the
+   2.5 mV offset (the pair alone ~2.55 mV at the gate area the sh_out load allows); pending
+   disc_delay_20mv and disc_offset_sigma. The rest of latest_fall is the pulse's tail, not the discriminator.
