@@ -128,22 +128,27 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
        attempts are in doc/failures.md (channel 8, kabrel_csa, kabrel_shaper 20).
      - project row least_excursion (frames bench, burst of four); ``make margin`` (300 seeded
        frames, Gaussian estimate with the offset both ways).
-     - open: 153.7 mV at ss_hot against 162.5 mV (doc/margin.md, pending)
+     - open after the recorded attempts: 153.8 mV at ss_hot against 162.5 mV (signoff run of
+       2026-12-23 07:00 UTC; doc/margin.md, pending)
    * - F2
      - At the slow corners a pulse runs into the next frame; DOUT falls at the boundary.
      - high
-     - A shorter pulse at ss: the shaper's OTA at 1.48 x IB and tau_HP 0.80 ns. A faster CSA at
-       the slow corners and a faster discriminator are still needed.
+     - A shorter pulse at ss: the shaper's OTA at 1.48 x IB and tau_HP 0.80 ns; a discriminator
+       whose first inverter is held at its trip (fall 1.70 -> 1.55 ns on the ss_cold tail). A
+       faster CSA loop was tried and not kept: each ns gained at ss_cold costs about 13 e- of ENC
+       at ff_hot (doc/failures.md, kabrel_csa).
      - project row latest_fall (frames bench); ``make margin`` prints the latest fall over 300
        frames.
-     - open: 11.5 ns at ss_cold, 10.4 ns at ss_hot, 9.3 ns at tt against 9 ns (pending)
+     - open after the recorded attempts: 11.34 ns at ss_cold, 10.22 ns at ss_hot, 9.15 ns at tt
+       against 9 ns (signoff run of 2026-12-23 07:00 UTC; pending)
    * - F3
      - The offset row holds by a thin margin; the discriminator misses its 2.5 mV budget.
      - medium
      - The discriminator's stage-1 gain and devices (ip/kabrel_disc.md).
      - row offset (30 samples); ``make offset-200`` with the 95% interval.
-     - row met with 4.05 and 4.18 mV; the 4 mV target and the discriminator's 2.5 mV budget open
-       (doc/margin.md, pending channel_offset_4mv and disc_offset_sigma)
+     - row met with 3.91 and 3.98 mV (signoff run of 2026-12-23 07:00 UTC), under the 4 mV
+       target; the discriminator's 2.5 mV budget open at 2.71-2.88 mV (doc/margin.md, pending
+       disc_offset_sigma)
    * - F4
      - A burst of four hits in 7.5 ns frames loses its last edge at ss_cold.
      - medium

@@ -19,19 +19,19 @@ smallest peak (ss_cold_hv, ff_hot_lv, ss_bcs_cold, ff_wcs_cold).
 
 ## Results
 
-Run: `make crossings` (`signoff run crossings/kabrel_crossings.toml -j 4`), 2026-12-23 04:40 to
-04:47 UTC, with the CSA and the shaper simulated from their extracted layouts and the bias and the
+Run: `signoff run crossings/kabrel_crossings.toml -j 3` (what `make crossings` runs), 2026-12-23
+07:13 to 07:17 UTC, with the CSA and the shaper simulated from their extracted layouts and the bias and the
 discriminator from their schematics. The verdict is SIGNOFF FAIL, from the two misses in bold.
 
 | crossing | peak A (mV) | B/A | settle A / B (ns) | CSA A0 | PM CSA A / B, shaper (deg) | startup wrong frames | frames wrong, least excursion (mV), latest fall (ns) |
 |---|---|---|---|---|---|---|---|
-| ss_cold_hv | 270.2 | 0.241 | 5.74 / 6.26 | 1862 | 75.8 / 84.1, 76.4 | 0 | 0, 193.0, 10.70 |
-| ss_cold_lv | 240.4 | 0.255 | 6.31 / 7.93 | 1646 | 75.8 / 77.9, 75.9 | 0 | |
-| ff_hot_lv | 182.9 | 0.238 | 3.56 / 4.36 | 685 | 76.1 / 79.7, 74.4 | 0 | 0, 139.7, 7.81 |
-| ss_bcs_cold | 211.3 | 0.267 | 7.02 / 4.37 | 1414 | 77.3 / 85.9, 68.7 | 0 | 0, 168.7, 8.81 |
-| ss_bcs_hot | **177.7** | 0.238 | 3.66 / 4.81 | 1033 | 76.6 / 89.3, 75.3 | 0 | |
-| ff_wcs_cold | 250.1 | 0.245 | **10.26** / 6.50 | 1298 | 77.1 / 83.3, 73.6 | 0 | 0, 168.9, 10.93 |
-| ff_wcs_hot | 222.3 | 0.238 | 9.08 / 6.24 | 784 | 75.2 / 80.4, 70.3 | 0 | |
+| ss_cold_hv | 270.2 | 0.241 | 5.73 / 6.26 | 1862 | 75.8 / 84.1, 76.4 | 0 | 0, 193.1, 10.57 |
+| ss_cold_lv | 240.4 | 0.255 | 6.32 / 7.93 | 1646 | 75.8 / 77.9, 75.8 | 0 |  |
+| ff_hot_lv | 182.9 | 0.238 | 3.53 / 4.38 | 685 | 76.1 / 79.7, 74.5 | 0 | 0, 140.0, 7.63 |
+| ss_bcs_cold | 211.3 | 0.267 | 7.01 / 4.37 | 1414 | 77.3 / 85.9, 68.7 | 0 | 0, 168.8, 8.63 |
+| ss_bcs_hot | **177.5** | 0.238 | 3.65 / 4.81 | 1033 | 76.6 / 89.3, 75.3 | 0 |  |
+| ff_wcs_cold | 250.1 | 0.245 | **10.26** / 6.50 | 1298 | 77.1 / 83.3, 73.6 | 0 | 0, 169.0, 10.82 |
+| ff_wcs_hot | 222.2 | 0.238 | 9.01 / 6.22 | 784 | 75.2 / 80.3, 70.4 | 0 |  |
 
 Limits: peak A at least 180 mV, B/A 0.225 to 0.275, settle at most 10 ns, A0 at least 300, phase
 margins at least 45 deg, no wrong frame. The least excursion and the latest fall are the project's
@@ -40,12 +40,17 @@ configuration.
 
 ## Misses
 
-- **ss_bcs_hot, peak A 177.7 mV.** Low R and C with hot, slow transistors: tau_HP is short (bcs
+- **ss_bcs_hot, peak A 177.5 mV.** Low R and C with hot, slow transistors: tau_HP is short (bcs
   rhigh, -2300 ppm/K) against the 1.8 ns charge ramp and the slow CSA, so the ballistic deficit is
   largest. The same crossing gave 176 mV before the shaper's slow-corner pass and 186 mV with it on
   the schematic CSA; the drawn CSA costs the rest. Listed in signoff/pending (crossings).
 - **ff_wcs_cold, range-A settle 10.26 ns.** High R and C with fast, cold transistors: tau_HP is
   long while the OTA is fast, and the range-A overshoot's tail reaches past 10 ns. Listed in
   signoff/pending (crossings).
-- The slow and cold crossings also miss the latest-fall goal (10.7 ns at ss_cold_hv, 10.9 ns at
+- The slow and cold crossings also miss the latest-fall goal (10.6 ns at ss_cold_hv, 10.8 ns at
   ff_wcs_cold), as the locked slow corners do.
+- Both misses come from the spread of tau_HP (rhigh) against the transistors' speed when the two
+  go opposite ways, which the locked corners never pair. Not mended, and not tried: by the
+  pulse's scaling (reasoned, not run), a gain step (one more C1 unit, +2.3%) would lift the
+  ss_bcs_hot peak but leave the ff_wcs_cold overshoot as it is, and more damping would shorten
+  that overshoot at the cost of the peak everywhere. Both stay listed in signoff/pending.

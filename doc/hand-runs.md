@@ -28,7 +28,7 @@ loops rise at different speeds.
 
 ## Operating point of every block at ss_cold (design review R5, R8)
 
-Command: `make op-ss-cold` (`python3 tools/op_table.py ss_cold`, rerun 2026-12-23 04:38 UTC on the present
+Command: `make op-ss-cold` (`python3 tools/op_table.py ss_cold`, rerun 2026-12-23 07:08 UTC on the present
 netlists, schematic view: the channel at rest, range A, with the
 hand corner header benches/hand/corner_ss_cold.inc: ss MOS, wcs passives, 1.08 V, 0 C). Margin =
 |Vds| - |Vds,sat| at rest; a hit adds about +25 mV at LOOP and -0.22 V at sh_out, and the pile-up
@@ -36,7 +36,7 @@ of 30% occupancy up to +130 mV at the CSA output (frames bench, csa_shift_mv).
 
 ### Operating point at ss_cold (channel at rest, range A)
 
-Supply current 404.4 uA. Nodes: xch.csa_out 0.200 V, xch.csa_loop 0.540 V, in 0.543 V, xch.sh_out 0.699 V, xch.ib_csa 0.462 V, xch.ib_sh 0.407 V, xch.ib_disc 0.390 V, dout 0.000 V.
+Supply current 407.9 uA. Nodes: xch.csa_out 0.200 V, xch.csa_loop 0.540 V, in 0.543 V, xch.sh_out 0.699 V, xch.ib_csa 0.462 V, xch.ib_sh 0.407 V, xch.ib_disc 0.390 V, dout 0.000 V.
 
 | device | type | Vgs (V) | Vds (V) | Vds,sat (V) | margin (mV) | Id (uA) | gm (uS) | |
 |---|---|---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Supply current 404.4 uA. Nodes: xch.csa_out 0.200 V, xch.csa_loop 0.540 V, in 0.
 | xcsa.xswp | pmos | -0.501 | 0.039 | 0.107 | -68 | 5.72e-15 | -7.34e-07 | under 50 mV |
 | xcsa.xscn | nmos | -0.540 | 0.039 | 0.105 | -66 | 4.73e-16 | -3.03e-07 | under 50 mV |
 | xcsa.xscp | pmos | -0.501 | 0.039 | 0.107 | -68 | 7.27e-15 | -9.79e-07 | under 50 mV |
-| xcsa.xchl | nmos | 0.501 | 0.000 | 0.105 | -105 | 2.5e-07 | 8.18e-06 | under 50 mV |
+| xcsa.xchl | nmos | 0.501 | 0.000 | 0.105 | -105 | 2.49e-07 | 8.16e-06 | under 50 mV |
 | xcsa.xhld | nmos | 0.501 | 0.000 | 0.105 | -105 | 1.88e-07 | 6.14e-06 | under 50 mV |
 | xcsa.xhlr | pmos | 0.297 | 0.000 | 0.093 | -93 | 1.84e-07 | 6.45e-06 | under 50 mV |
 | xcsa.xinp | pmos | 1.080 | 0.000 | 0.449 | -449 | 2e-06 | 4.92e-07 | under 50 mV |
@@ -74,8 +74,8 @@ Supply current 404.4 uA. Nodes: xch.csa_out 0.200 V, xch.csa_loop 0.540 V, in 0.
 | xcsa.xrfs | nmos | 0.262 | 0.282 | 0.102 | 179 | 0.0384 | 1.1 |  |
 | xcsa.xm1r | pmos | 0.501 | 0.501 | 0.118 | 383 | 2.25 | 55.2 |  |
 | xcsa.xm1rs | nmos | 0.262 | 0.579 | 0.103 | 476 | 2.21 | 63.2 |  |
-| xcsa.xrg | nmos | 0.277 | 0.000 | 0.096 | -96 | 2.78e-08 | 2.91e-07 | under 50 mV |
-| xcsa.xrg2 | nmos | 0.277 | 0.000 | 0.096 | -96 | 2.78e-08 | 2.91e-07 | under 50 mV |
+| xcsa.xrg | nmos | 0.277 | 0.000 | 0.096 | -96 | 2.79e-08 | 2.92e-07 | under 50 mV |
+| xcsa.xrg2 | nmos | 0.277 | 0.000 | 0.096 | -96 | 2.79e-08 | 2.92e-07 | under 50 mV |
 | xcsa.xrgf | pmos | 0.277 | 0.559 | 0.093 | 466 | 0.00109 | 0.038 |  |
 | xcsa.xrgf2 | pmos | 0.277 | 0.559 | 0.093 | 466 | 0.00109 | 0.038 |  |
 | xcsa.xrgm | pmos | 0.320 | 0.521 | 0.093 | 428 | 0.00109 | 0.0379 |  |
@@ -112,29 +112,29 @@ Supply current 404.4 uA. Nodes: xch.csa_out 0.200 V, xch.csa_loop 0.540 V, in 0.
 | xdisc.xmb | nmos | 0.390 | 0.390 | 0.129 | 261 | 6.33 | 105 |  |
 | xdisc.xmt | nmos | 0.390 | 0.270 | 0.127 | 143 | 22.2 | 384 |  |
 | xdisc.xmv | nmos | 0.643 | 0.643 | 0.292 | 351 | 1.04 | 6.1 |  |
-| xdisc.xm1 | nmos | 0.340 | 0.226 | 0.101 | 125 | 2.08 | 66.2 |  |
-| xdisc.xm2 | nmos | 0.429 | 0.135 | 0.118 | 17 | 19.1 | 398 | under 50 mV |
-| xdisc.xmc1 | nmos | 0.417 | 0.543 | 0.102 | 441 | 2.08 | 67.4 |  |
-| xdisc.xmc2 | nmos | 0.509 | 0.270 | 0.116 | 154 | 19.1 | 393 |  |
-| xdisc.xmhd | nmos | 0.404 | 0.404 | 0.132 | 272 | 1.74 | 27.8 |  |
-| xdisc.xmh | nmos | 0.404 | 0.480 | 0.132 | 348 | 1.92 | 30.2 |  |
-| xdisc.xs1 | nmos | -0.480 | 0.560 | 0.105 | 455 | 1.93e-15 | -4.82e-07 |  |
-| xdisc.xs2 | nmos | 0.600 | 0.195 | 0.119 | 76 | 1.92 | 41.1 |  |
-| xdisc.xmt2 | nmos | 0.390 | 0.381 | 0.132 | 248 | 12.8 | 204 |  |
-| xdisc.xm21 | nmos | 0.294 | 0.338 | 0.100 | 238 | 0.0375 | 1.31 |  |
-| xdisc.xm22 | nmos | 0.659 | 0.014 | 0.208 | -194 | 12.8 | 73.4 | under 50 mV |
-| xdisc.xd21 | pmos | 0.361 | 0.361 | 0.099 | 263 | 0.0375 | 1.22 |  |
-| xdisc.xd22 | pmos | 0.685 | 0.685 | 0.229 | 456 | 12.8 | 96.4 |  |
-| xdisc.xm8 | pmos | 0.361 | 1.080 | 0.099 | 981 | 0.0416 | 1.37 |  |
-| xdisc.xm7 | pmos | 0.685 | 0.536 | 0.229 | 307 | 12.5 | 94.4 |  |
-| xdisc.xm9 | nmos | 0.544 | 0.544 | 0.182 | 362 | 12.5 | 122 |  |
-| xdisc.xm10 | nmos | 0.544 | 0.000 | 0.182 | -181 | 0.0416 | 0.279 | under 50 mV |
-| xdisc.xi1n | nmos | 0.000 | 1.080 | 0.105 | 975 | 6.17e-08 | 1.71e-06 |  |
-| xdisc.xi1p | pmos | 1.080 | 0.000 | 0.449 | -449 | 5.03e-06 | 5.32e-06 | under 50 mV |
-| xdisc.xi2n | nmos | 1.080 | 0.000 | 0.380 | -380 | 2.64e-06 | -3.97e-06 | under 50 mV |
-| xdisc.xi2p | pmos | 0.000 | 1.080 | 0.108 | 972 | 7.66e-07 | 2.21e-05 |  |
-| xdisc.xi3n | nmos | 1.080 | 0.000 | 0.370 | -370 | 7.75e-07 | -5.9e-08 | under 50 mV |
-| xdisc.xi3p | pmos | 0.000 | 1.080 | 0.111 | 969 | 2.69e-07 | 7.54e-06 |  |
+| xdisc.xm1 | nmos | 0.340 | 0.226 | 0.101 | 125 | 2.09 | 66.2 |  |
+| xdisc.xm2 | nmos | 0.429 | 0.134 | 0.118 | 16 | 19.1 | 398 | under 50 mV |
+| xdisc.xmc1 | nmos | 0.417 | 0.543 | 0.102 | 441 | 2.09 | 67.4 |  |
+| xdisc.xmc2 | nmos | 0.509 | 0.267 | 0.116 | 150 | 19.1 | 393 |  |
+| xdisc.xmhd | nmos | 0.410 | 0.410 | 0.133 | 277 | 0.865 | 13.7 |  |
+| xdisc.xmh | nmos | 0.410 | 0.476 | 0.134 | 342 | 2.1 | 32 |  |
+| xdisc.xs1 | nmos | -0.476 | 0.564 | 0.105 | 459 | 2.23e-15 | -4.82e-07 |  |
+| xdisc.xs2 | nmos | 0.604 | 0.195 | 0.120 | 75 | 2.1 | 43.9 |  |
+| xdisc.xmt2 | nmos | 0.390 | 0.404 | 0.131 | 273 | 10.7 | 171 |  |
+| xdisc.xm21 | nmos | 0.267 | 0.345 | 0.100 | 245 | 0.0135 | 0.474 |  |
+| xdisc.xm22 | nmos | 0.636 | 0.014 | 0.193 | -179 | 10.7 | 69.1 | under 50 mV |
+| xdisc.xd21 | pmos | 0.331 | 0.331 | 0.098 | 233 | 0.0135 | 0.449 |  |
+| xdisc.xd22 | pmos | 0.662 | 0.662 | 0.215 | 447 | 10.7 | 87.1 |  |
+| xdisc.xm8 | pmos | 0.331 | 0.912 | 0.098 | 814 | 0.0146 | 0.489 |  |
+| xdisc.xm7 | pmos | 0.662 | 0.515 | 0.214 | 301 | 10.4 | 85.1 |  |
+| xdisc.xm9 | nmos | 0.565 | 0.565 | 0.210 | 355 | 10.4 | 85.4 |  |
+| xdisc.xm10 | nmos | 0.565 | 0.168 | 0.210 | -42 | 8.56 | 68.4 | under 50 mV |
+| xdisc.xi1n | nmos | 0.168 | 1.054 | 0.105 | 949 | 4.15e-05 | 0.00137 |  |
+| xdisc.xi1p | pmos | 0.912 | 0.026 | 0.334 | -308 | 8.55 | 23 | under 50 mV |
+| xdisc.xi2n | nmos | 1.054 | 0.000 | 0.369 | -369 | 5.72e-06 | 3.74e-07 | under 50 mV |
+| xdisc.xi2p | pmos | 0.026 | 1.080 | 0.108 | 972 | 1.69e-06 | 5e-05 |  |
+| xdisc.xi3n | nmos | 0.000 | 1.080 | 0.104 | 976 | 2.67e-08 | 6.82e-07 |  |
+| xdisc.xi3p | pmos | 1.080 | 0.000 | 0.449 | -449 | 9.05e-07 | -1.25e-06 | under 50 mV |
 
 23 of 95 devices under 50 mV of margin at rest (switches, diodes, cascode-gate and replica devices are not meant to be saturated).
 
@@ -142,7 +142,8 @@ Devices under 50 mV at rest, by kind: off switches and holders (the CSA's range 
 XSWP, XSCN, XSCP, the holders XCHL, XHLD, XHLR, the RANGE inverter's off device XINP); R_F (XRF and
 its drain half XRFD, a resistor at near-zero Vds by design) and its gate's pseudo-resistors XRG, XRG2; the start-up branch's off device XMS2; the shaper's triode
 replicas XMPCT and XMNCT (triode by design); the discriminator's steered-off second-stage side
-(XM22, XM10) and its inverters at a rail (XI1P, XI2N, XI3N); and XM2, the discriminator's pair device
+(XM22), its output mirror XM10 (in triode, carrying the feedback resistor XRF's current at rest)
+and its inverters at a rail (XI1P, XI2N, XI3P); and XM2, the discriminator's pair device
 on INN, which carries the whole tail at rest (17 mV). Signal-path devices that miss the plan's
 50 mV rule at ss_cold: the shaper's PMOS fold sources XMP1 and XMP2 (17 and 23 mV); listed in
 signoff/pending as headroom_ss.

@@ -51,16 +51,16 @@ and it does not count double edges on a falling edge.
 ## Results
 
 Present circuits, CSA and shaper from their extracted layouts: `make margin` (`python3
-tools/margin.py -j 4 kabrel_shaper=build/extracted/kabrel_shaper.spice
-kabrel_csa=build/extracted/kabrel_csa.spice`), 2026-12-23 04:44 to 04:57 UTC.
+tools/margin.py -j 3 kabrel_shaper=build/extracted/kabrel_shaper.spice
+kabrel_csa=build/extracted/kabrel_csa.spice`), 2026-12-23 07:04 to 07:17 UTC.
 
 | corner | wrong frames | least hit excursion (mV) | 1% / median hit excursion (mV) | deepest empty frame (mV) | latest DOUT fall (ns) | sigma_noise (mV) | offset mean / sigma (mV) | needed, offset toward / away (mV) | errors per frame, toward / away (ppm) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 182.2 | 183.4 / 211.9 | 3.4 | 9.65 | 13.86 | -11.23 / 4.02 | 89.2 / 113.3 | 1.55e-06 / 0.00199 |
-| ss_cold | 0 | 166.2 | 169.7 / 199.7 | 98.8 | 12.16 | 12.43 | -9.30 / 4.09 | 87.0 / 111.6 | 2.81e+04 / 1.35e+03 |
-| ss_hot | 0 | 156.6 | 158.6 / 179.0 | 52.7 | 10.89 | 12.00 | -9.22 / 4.16 | 86.8 / 111.7 | 12.9 / 0.995 |
-| ff_cold | 0 | 189.3 | 189.5 / 223.0 | -1.9 | 8.08 | 14.47 | -13.28 / 3.98 | 91.4 / 115.2 | 2.53e-06 / 0.00105 |
-| ff_hot | 0 | 166.7 | 168.6 / 190.0 | -0.8 | 7.63 | 14.83 | -13.00 / 4.09 | 90.7 / 115.3 | 0.00107 / 2.52 |
+| tt | 0 | 182.2 | 183.3 / 211.9 | 1.7 | 9.51 | 13.87 | -10.69 / 3.90 | 89.0 / 112.4 | 1.16e-06 / 0.00141 |
+| ss_cold | 0 | 166.0 | 169.8 / 199.7 | 99.5 | 12.01 | 12.43 | -9.74 / 3.96 | 87.8 / 111.6 | 2.85e+04 / 1.73e+03 |
+| ss_hot | 0 | 156.9 | 159.1 / 179.0 | 52.6 | 10.71 | 12.00 | -9.22 / 3.99 | 87.3 / 111.2 | 12.2 / 0.741 |
+| ff_cold | 0 | 189.2 | 189.4 / 223.0 | -1.9 | 7.96 | 14.47 | -11.93 / 3.87 | 90.3 / 113.5 | 4.06e-06 / 0.000595 |
+| ff_hot | 0 | 166.3 | 168.2 / 190.0 | -0.8 | 7.51 | 14.84 | -11.42 / 3.93 | 89.6 / 113.2 | 0.000852 / 1.59 |
 
 The first cut, schematic view with estimated wire loads, for comparison (`python3 tools/margin.py`,
 2026-12-23 01:34 to 01:38 UTC; its offset took the MOS mismatch sections only):
@@ -76,18 +76,20 @@ The first cut, schematic view with estimated wire loads, for comparison (`python
 - No frame is wrong on transistors at any corner, over 300 frames with bursts of four and five.
 - The discharge redesign of the CSA and the shaper's slow-corner pass raised the least hit
   excursion by 34 to 44 mV at the slow corners (122 to 157 mV at ss_hot, 122 to 166 mV at
-  ss_cold). ss_hot is still short of the 162.5 mV budget.
+  ss_cold). ss_hot is still short of the 162.5 mV budget. The faster discriminator moved the
+  latest fall 0.1 to 0.2 ns earlier at every corner and left the excursions as they were.
 - The estimate meets the 1 ppm target both ways at tt and ff_cold, and with the offset toward VTH
-  at ff_hot. It misses at ss_hot (12.9 ppm toward, 1.0 ppm away), at ff_hot away from VTH
-  (2.5 ppm) and by far at ss_cold (28000 ppm toward, 1350 ppm away).
+  at ff_hot. It misses at ss_hot (12.2 ppm toward, 0.74 ppm away), at ff_hot away from VTH
+  (1.6 ppm) and by far at ss_cold (28500 ppm toward, 1730 ppm away).
 - At ss_cold the rate comes from empty frames that open on the previous pulse's tail: the deepest
-  is 98.8 mV below VREF, past the 87 mV that a hit needs with the offset toward VTH. This is review
-  F2, the pulse that runs into the next frame, and the same runs give DOUT's latest fall 12.2 ns
-  after its frame's start. The estimate counts such a frame as a false edge with the noise's
-  probability at its deepest point. On transistors DOUT is still high there from the previous
-  frame, so the hazard is a second rising edge on that slow falling edge, which the estimate
-  neither confirms nor bounds. The fix is the shorter pulse at the slow corners (pending
-  latest_fall).
+  is 99.5 mV below VREF, past the 87.8 mV that a hit needs with the offset toward VTH. This is
+  review F2, the pulse that runs into the next frame, and the same runs give DOUT's latest fall
+  12.0 ns after its frame's start. The estimate counts such a frame as a false edge with the
+  noise's probability at its deepest point. On transistors DOUT is still high there from the
+  previous frame, so the hazard is a second rising edge on that slow falling edge, which the
+  estimate neither confirms nor bounds. The fix would be a shorter pulse at the slow corners
+  (pending latest_fall); the attempts at it, on the CSA, the shaper, the bias and the
+  discriminator, are in doc/failures.md (channel 8, kabrel_csa, kabrel_shaper 20, kabrel_disc 18).
 
 ## Offset over 200 samples
 

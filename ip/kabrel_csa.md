@@ -463,25 +463,23 @@ the follower current.
   band at ff_hot, about 13 e- of ENC per ns gained, and without the creep the shaper's own
   overshoot lengthens recovery_a at ss_cold to ~9.95 ns. The CSA alone therefore keeps its
   sizes; a 10 µA bias at ss_cold would return the pulse 0.56 ns earlier there.
-* Error-rate margin: the least hit excursion over the 300 margin frames is 149.2 mV at ss_hot
-  against a budget of about 155 mV (90 mV + 8.5 mV half hysteresis + 3σ_offset 9.6 mV +
-  4σ_noise 47 mV); the Gaussian estimate there is 2.8 ppm with the offset away from VTH. The
-  pile-up shift at ss_hot (146 mV on the frames bench, row 150) bounds how slow the
+* Error-rate margin: on the frames bench the least hit excursion is 153.8 mV at ss_hot against
+  the 162.5 mV budget of doc/margin.md (signoff sim of 2026-12-23 06:15-06:38 UTC, CSA and
+  shaper extracted). The pile-up shift at ss_hot (143.6 mV, row 150) bounds how slow the
   discharge may be made. Tried and dropped: R_F's well coupled to OUT as well as its gate
   (+5 mV at ss_hot, but a 164 mV shift), and R_F's well on FB (DC shift 165 mV at ss_hot, 0.21 fF
   IN–FB stray). What would widen the window: an IN replica that tracks IN over process
   (vr − IN is 10 mV at ff_cold and 48 mV at ss_hot; a different density moves every corner alike),
   so that R_F's corner spread, now set against tau_F ≥ 100 ns at ff_cold, shrinks.
-* At ss_cold the error estimate (578 ppm away, 1.0e4 ppm toward VTH) comes from empty frames
-  after a late hit (the shaper's pulse outlasts the frame, review F2), not from the pile-up.
-* ENC at ff_hot is 65.6 e- in the channel with the drawn CSA (72.1 with the schematic of 02:46 UTC, the larger 1.8 µm unit; 70.6 before the R_F gate network; XRFD's gate on IN
-  and the network cost about 1 e-; a 0.3 µm / 0.15 µm XRFD cost less but weakened R_F at
-  ss_hot to a 150.2 mV shift). Target ≤65, stretch 60. M1 alone is half of the noise power
+* At ss_cold the error estimate of doc/margin.md comes from empty frames after a late hit (the
+  shaper's pulse outlasts the frame, review F2), not from the pile-up.
+* ENC at ff_hot is 71.6 e- in the channel with the drawn CSA and shaper (same run); target ≤65,
+  stretch 60. M1 alone is half of the noise power
   there, the booster and its load 18 %, the fold sink 17 %. The booster's level
   (X = Vgs of MGB) does not track the fold sink's Vdsat: at ff_hot M2 is still in triode
   and X's conductance multiplies the booster noise. A booster whose level follows M2
   (a triode replica of M2 in its source, or a level-shifted input) is the next step.
-* Channel recovery is 4.9–8.3 ns at every corner and range. The spread of R_F over the
+* Channel recovery is 4.8–8.0 ns at every corner and range (same run). The spread of R_F over the
   corners comes from the replica current (it follows IB, 6.3–19.4 µA) and from the IN
   replica's offset.
 * A residual slow component remains on OUT (5 % of the step over ~9 ns at ss_cold in the
@@ -491,8 +489,6 @@ the follower current.
 * The fold-sink headroom tracks poorly over the corners (M2 in triode by 57 mV at ff_hot).
 * Drawn and extracted (Layout above); the channel signs off on the drawn CSA and meets every locked
   row. Range A's loop is 20–30 % slower than on the schematic (OUT 18 fF, x 20 fF, LOOP 10 fF of
-  wiring, XCG's ~12 fF load on FB): the least hit excursion is 136 mV at ss_hot (148 on the
-  schematic), the 7.5 ns frames (stretch) lose 7 frames at ss_cold, the ff_hot ratio is 0.270
-  (aim 0.265) and the ss_cold range-B recovery 9.7 ns (row 10). Shorter OUT, x and LOOP wiring
-  (the drain strips of M1 and of the follower lie 0.51 and 0.88 µm from their sources) and a
-  smaller FB–fs coupling are the next layout steps.
+  wiring, XCG's ~12 fF load on FB). Shorter OUT, x and LOOP wiring (the drain strips of M1 and of
+  the follower lie 0.51 and 0.88 µm from their sources) and a smaller FB–fs coupling are the next
+  layout steps.
