@@ -13,9 +13,10 @@ Status: **CSA and shaper drawn and extracted**, judged at the five locked corner
 the shaper are laid out in Magic Tcl from the kit's device generators (layout/, pictures in doc/)
 and pass DRC, LVS and extraction in their own configurations; the channel configuration simulates
 their extracted netlists, with the bias and the discriminator as schematics. Every locked
-transistor row is met at every corner. Not met: the project's error-rate margin goals at the slow
-corners (least hit excursion at ss_hot, DOUT's latest fall at ss_cold, ss_hot and tt), two
-crossings, and the design targets listed in signoff/pending. The real-number model, its
+transistor row is met at every corner. Not met, after the attempts recorded in doc/failures.md:
+the project's error-rate margin goals at the slow corners (least hit excursion at ss_hot, DOUT's
+latest fall at ss_cold, ss_hot and tt), two crossings, and the design targets listed in
+signoff/pending. The real-number model, its
 error-rate bench and planted fault 3 come in a later issue. Nothing is signed off yet: `signoff
 run` ends in SIGNOFF OPEN while the rows and parts in `signoff/pending` stand.
 

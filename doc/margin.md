@@ -93,18 +93,18 @@ The first cut, schematic view with estimated wire loads, for comparison (`python
 
 ## Offset over 200 samples
 
-`make offset-200` (`signoff sim signoff/kabrel.toml offset --corner tt --samples 200 -j 3`, then
+`make offset-200 JOBS=2` (`signoff sim signoff/kabrel.toml offset --corner tt --samples 200 -j 2`, then
 `python3 tools/offset_spread.py build/offset200`), the offset row's conditions (tt process,
 1.08 V, 0 and 85 C), CSA and shaper extracted.
 
 | condition | samples | mean (mV) | sigma (mV) | 95% interval of sigma (mV) |
 |---|---|---|---|---|
-| tt temp 0 vdd 1.08 | 200 | -8.48 | 3.76 | 3.43 to 4.17 |
-| tt temp 85 vdd 1.08 | 200 | -8.02 | 3.91 | 3.56 to 4.34 |
+| tt temp 0 vdd 1.08 | 200 | -8.25 | 3.68 | 3.35 to 4.08 |
+| tt temp 85 vdd 1.08 | 200 | -7.50 | 3.80 | 3.46 to 4.21 |
 
-Run 2026-12-23 04:48 to 05:09 UTC. Both sigmas are under the 4 mV target, and so is most of their
-95% interval. The locked row's 30 samples (seeds 1 to 30) give 4.05 mV (0 C) and 4.18 mV (85 C) in
-the results run, a high draw of the same spread: a 30-sample sigma is known only to about +-25%
-(95%). The offset row is met either way; the 4 mV target is listed in signoff/pending as missed on
-the row's own samples. The discriminator alone is 2.8 to 3.0 mV over the corners (120 seeds,
-ip/kabrel_disc.md) against its 2.5 mV budget.
+Run 2026-12-23 07:01 to 07:31 UTC, with the present discriminator. Both sigmas are under the
+4 mV target, and so is most of their 95% interval. The locked row's 30 samples (seeds 1 to 30)
+give 3.91 mV (0 C) and 3.98 mV (85 C) in the results run (signoff run of 07:00 UTC); a 30-sample
+sigma is known only to about +-25% (95%). The discriminator alone is 2.71 to 2.88 mV over the
+corners (120 seeds, ip/kabrel_disc.md) against its 2.5 mV budget. The previous discriminator gave
+3.76 and 3.91 mV over the same 200 samples (04:48 to 05:09 UTC).
