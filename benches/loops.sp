@@ -1,14 +1,4 @@
 kabrel loops: CSA loop (range A and B) and shaper loop, gain and phase margin by double injection
-* Figures (printed by tools/post_loops.py from loops_v.dat and loops_i.dat):
-*   a0_csa        |T| of the CSA loop, range A, at 10 Hz (below 1/(2 pi tau_F) the feedback
-*                 network passes all of LOOP to IN, so T is the CSA's open-loop gain)
-*   pm_csa_a_deg, pm_csa_b_deg, pm_shaper_deg   phase margins, with ugf_*_mhz beside them
-* Method: Middlebrook's double injection at the break, the same pair of runs as Tian's probe:
-* run 1 injects a series voltage (Vinj), run 2 a shunt current (Iinj) at the same point, with
-* the DC loop closed through the 0 V sources. Each loop is broken in its own whole channel
-* (bias, CSA, shaper, discriminator, 50 fF detector, 10 fF on DOUT), wired here from the leaf
-* cells as kabrel_channel wires them, with the break between LOOP and FB (CSA) or OUT and FB
-* (shaper). Ammeters: Vmx* from the driver into the break, Vmy* from the break into the load.
 
 .param vref=0.70 vth={vref-0.09}
 .include $ROOT/ip/kabrel_bias.spice
@@ -16,13 +6,18 @@ kabrel loops: CSA loop (range A and B) and shaper loop, gain and phase margin by
 .include $ROOT/ip/kabrel_shaper.spice
 .include $ROOT/ip/kabrel_disc.spice
 
+* SUPPLY AND REFERENCES
 VDD vdd 0 {vdd}
 Vref vref_s 0 {vref}
 Vth vth_s 0 {vth}
 Vrg0 rg0 0 0
 Vrg1 rg1 0 {vdd}
 
-* 1: CSA loop, range A, broken between LOOP (l1) and FB (f1)
+* Each loop is broken in its own whole channel, wired from the leaf cells as kabrel_channel
+* wires them. Vinj is the series voltage, Iinj the shunt current; Vmx* and Vmy* are ammeters
+* from the driver into the break and from the break into the load.
+
+* 1: CSA LOOP, RANGE A, LOOP TO FB
 Xb1 ibc1 ibs1 ibd1 vdd vdd 0 kabrel_bias
 Xc1 in1 co1 l1 f1 r1 ibc1 vdd 0 kabrel_csa
 Xs1 co1 so1 so1 ref1 ibs1 vdd 0 kabrel_shaper
@@ -37,7 +32,7 @@ Vinj1 y1 x1 dc 0 ac 1
 Vmy1 y1 f1 0
 Iinj1 0 x1 dc 0 ac 0
 
-* 2: CSA loop, range B
+* 2: CSA LOOP, RANGE B
 Xb2 ibc2 ibs2 ibd2 vdd vdd 0 kabrel_bias
 Xc2 in2 co2 l2 f2 r2 ibc2 vdd 0 kabrel_csa
 Xs2 co2 so2 so2 ref2 ibs2 vdd 0 kabrel_shaper
@@ -52,7 +47,8 @@ Vinj2 y2 x2 dc 0 ac 1
 Vmy2 y2 f2 0
 Iinj2 0 x2 dc 0 ac 0
 
-* 3: shaper loop, range A, broken between OUT (o3, which still drives the discriminator) and FB (f3)
+* 3: SHAPER LOOP, OUT TO FB
+* o3 still drives the discriminator.
 Xb3 ibc3 ibs3 ibd3 vdd vdd 0 kabrel_bias
 Xc3 in3 co3 l3 l3 r3 ibc3 vdd 0 kabrel_csa
 Xs3 co3 o3 f3 ref3 ibs3 vdd 0 kabrel_shaper
@@ -69,6 +65,8 @@ Iinj3 0 x3 dc 0 ac 0
 
 .options method=gear reltol=1e-4
 
+* VOLTAGE RUN, THEN CURRENT RUN
+* The sweep starts at 10 Hz, below 1/(2 pi tau_F): there |T| of the CSA loop is its open-loop gain.
 .control
 set wr_vecnames
 set wr_singlescale

@@ -1,10 +1,4 @@
 kabrel noise: ENC of range A with the 50 fF detector (an estimate from .noise)
-* Figures (printed by tools/post_noise.py from noise_tran.dat and noise_spec.dat):
-*   enc_e          v_rms at sh_out (.noise, 1 kHz to 20 GHz, 20 points a decade, integrated)
-*                  over the peak per electron (transient of one 1000-electron hit in the same deck)
-*   vn_rms_mv      that v_rms;  peak_per_e_uv  that peak per electron
-* This is an estimate: ngspice's .noise takes the channel's small-signal noise at its operating
-* point; devices are silent in transient. No KLU (it breaks .noise).
 
 .param tframe=10e-9
 .param qhit=160e-18 ihit={qhit/1.8e-9} thit={2*tframe+1e-9}
@@ -12,10 +6,13 @@ kabrel noise: ENC of range A with the 50 fF detector (an estimate from .noise)
 
 .include $ROOT/ip/kabrel_channel.spice
 
+* CHANNEL, DETECTOR AND HIT
 VDD vdd 0 {vdd}
 Xch in range vref vth dout vdd vdd 0 kabrel_channel
 Cdet in 0 50f
 Idet in 0 dc 0 ac 1 PWL(0 0 {thit} 0 {thit+100e-12} {ihit} {thit+1.8e-9} {ihit} {thit+1.9e-9} 0)
+
+* REFERENCES THROUGH 1 KOHM
 Vref vref_s 0 {vref}
 Rref vref_s vref 1k
 Vth vth_s 0 {vth}
@@ -23,9 +20,13 @@ Rth vth_s vth 1k
 Vrange range_s 0 0
 Rrange range_s range 1k
 Cload dout 0 10f
+
+* HIT TIME IN NS, FOR THE POST SCRIPT
 Vth_mark thmark 0 {thit*1e9}
 Rth_mark thmark 0 1meg
 
+* PEAK PER ELECTRON, THEN NOISE AT SH_OUT
+* No KLU here: it breaks .noise.
 .options method=gear reltol=1e-4
 
 .control

@@ -1,24 +1,18 @@
 kabrel pulse: one 1000-electron hit in range A and in range B, peak, range ratio and recovery
-* Figures (printed by tools/post_pulse.py from pulse.dat):
-*   peak_a_mv, peak_b_mv   shaper peak below its baseline (mean over the 2 ns before the hit)
-*   range_ratio            peak_b / peak_a
-*   settle_a_ns, _b_ns     peak to the last instant outside +-5% of the peak around baseline, in
-*                          [peak, peak + 40 ns]; the full 40 ns if still outside at the window's end
-*   csa_step_a_mv, _b_mv, gain_a, gain_b   CSA output step and pulse gain (sh peak / CSA step)
-*   baseline_a_mv          shaper baseline less VREF, range A: the CSA's DC level must not reach it
-* Two whole channels, RANGE 0 and RANGE 1, each with its 50 fF detector; one hit each, 1 ns into
-* frame 2 (after 20 ns at rest), run to the hit + 55 ns (peak + 40 ns and more).
 
+* One hit per range, 1 ns into frame 2 after 20 ns at rest; the run reaches the peak + 40 ns.
 .param tframe=10e-9
 .param qhit=160e-18 ihit={qhit/1.8e-9} thit={2*tframe+1e-9}
 .param vref=0.70 vth={vref-0.09}
 
 .include $ROOT/ip/kabrel_channel.spice
 
+* SUPPLY AND REFERENCES
 VDD vdd 0 {vdd}
 Vref vref_s 0 {vref}
 Vth vth_s 0 {vth}
-* range A
+
+* RANGE A
 Xa ina rga vrefa vtha douta vdd vdd 0 kabrel_channel
 Cdeta ina 0 50f
 Ihita ina 0 PWL(0 0 {thit} 0 {thit+100e-12} {ihit} {thit+1.8e-9} {ihit} {thit+1.9e-9} 0)
@@ -27,7 +21,8 @@ Rtha vth_s vtha 1k
 Vrga rga_s 0 0
 Rrga rga_s rga 1k
 Cloada douta 0 10f
-* range B
+
+* RANGE B
 Xb inb rgb vrefb vthb doutb vdd vdd 0 kabrel_channel
 Cdetb inb 0 50f
 Ihitb inb 0 PWL(0 0 {thit} 0 {thit+100e-12} {ihit} {thit+1.8e-9} {ihit} {thit+1.9e-9} 0)
@@ -36,14 +31,17 @@ Rthb vth_s vthb 1k
 Vrgb rgb_s 0 {vdd}
 Rrgb rgb_s rgb 1k
 Cloadb doutb 0 10f
-* the hit time and VREF, as voltages, for the post script
+
+* HIT TIME IN NS, FOR THE POST SCRIPT
 Vth_mark thmark 0 {thit*1e9}
 Rth_mark thmark 0 1meg
 
+* RUN
 .options method=gear reltol=1e-4
 .save v(xa.sh_out) v(xb.sh_out) v(xa.csa_out) v(xb.csa_out) v(vrefa) v(thmark)
 .tran 10p {thit+55e-9} 0 50p
 
+* RECORD FOR TOOLS/POST_PULSE.PY
 .control
 set wr_vecnames
 set wr_singlescale

@@ -1,20 +1,22 @@
 * bias_dc -- kabrel_bias output currents vs supply (DC sweep 0 -> 1.32 V), NMOS-diode loads
-* Run in the run folder (.spiceinit from benches/hand/spiceinit):  ngspice -b bias_dc.sp > log 2>&1
-* Other corners: sed "s/corner_tt/corner_ss_cold/" bias_dc.sp > c_ss_cold.sp (ss_hot, ff_cold, ff_hot likewise).
-* Prints IB_DISC at VDD = 0.8, 0.9, 1.0, 1.08, 1.2, 1.32 V, the block's own current and the start-up
-* branch current (VDD_SU) at the corner's vdd; writes the sweep to bias_dc.txt.
 .include corner_tt.inc
 .include ../../ip/kabrel_bias.spice
+
+* SUPPLY AND AMMETERS
 Vdd  vdd  0 {vdd}
 Vsu  vdd  vsu 0                                         ; ammeter into VDD_SU (tied to VDD as in the channel)
 Vm1  o1 d1 0
 Vm2  o2 d2 0
 Vm3  o3 d3 0
+
+* CLIENT DIODES AND BLOCK
 XL1 d1 d1 0 0 sg13_lv_nmos w=2u l=1u                     ; CSA-like input diode
 XL2 d2 d2 0 0 sg13_lv_nmos w=2u l=1u                     ; shaper-like input diode
 XL3 d3 d3 0 0 sg13_lv_nmos w=2u l=1u                     ; disc-like input diode
 X1 o1 o2 o3 vsu vdd 0 kabrel_bias
 .options method=gear reltol=1e-4
+
+* OPERATING POINT, THEN VDD SWEEP
 .control
 op
 let i_csa = i(Vm1)*1e6

@@ -1,18 +1,20 @@
 * bias_loadreg -- kabrel_bias output current vs output voltage (IB_DISC forced 0.3 -> 0.8 V)
-* Run in the run folder (.spiceinit from benches/hand/spiceinit):  ngspice -b bias_loadreg.sp > log 2>&1
-* Other corners: sed "s/corner_tt/corner_ss_cold/" bias_loadreg.sp > r_ss_cold.sp (likewise).
-* The other two outputs keep their NMOS-diode loads. Prints I(IB_DISC) at 0.3/0.45/0.6/0.8 V and the
-* change 0.3 -> 0.8 V in percent (the client diodes sit at 0.35-0.6 V).
 .include corner_tt.inc
 .include ../../ip/kabrel_bias.spice
+
+* SUPPLY AND AMMETERS
 Vdd  vdd  0 {vdd}
 Vm1  o1 d1 0
 Vm2  o2 d2 0
+
+* CLIENT DIODES, IB_DISC FORCED
 XL1 d1 d1 0 0 sg13_lv_nmos w=2u l=1u                     ; CSA-like input diode
 XL2 d2 d2 0 0 sg13_lv_nmos w=2u l=1u                     ; shaper-like input diode
-Vo3  o3 0 0.45                                           ; forced output voltage
+Vo3  o3 0 0.45                                           ; client diodes sit at 0.35-0.6 V
 X1 o1 o2 o3 vdd vdd 0 kabrel_bias
 .options method=gear reltol=1e-4
+
+* SWEEP 0.3 TO 0.8 V
 .control
 dc Vo3 0.3 0.8 0.01
 let io = i(Vo3)*1e6

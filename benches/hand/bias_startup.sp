@@ -1,24 +1,25 @@
 * bias_startup -- kabrel_bias start-up from a supply ramp, NMOS-diode loads on the three outputs
-* Run (from the run folder, .spiceinit copied from benches/hand/spiceinit):
-*   ngspice -b bias_startup.sp > log 2>&1
-* Other corners: sed "s/corner_tt/corner_ss_cold/" bias_startup.sp > s_ss_cold.sp (ss_hot, ff_cold, ff_hot likewise).
-* Ramp time: .param tramp (10 us; the 100 ns ramp: sed "s/tramp=10u/tramp=100n/", same 20 us stop).
-* Prints: i_csa/i_sh/i_disc (uA) at the end, i_su (nA) start-up branch residue through VDD_SU,
-*         i_own (uA) block current without the three outputs, t_up (us) when IB_DISC first reaches 90 % of its final value.
 .include corner_tt.inc
 .include ../../ip/kabrel_bias.spice
+
+* SUPPLY RAMP AND AMMETERS
+* The 100 ns ramp: tramp=100n, same 20 us stop.
 .param tramp=10u
 Vdd  vdd  0 pwl(0 0 {tramp} {vdd})
 Vsu  vdd  vsu 0                                         ; ammeter into VDD_SU (tied to VDD as in the channel)
 Vm1  o1 d1 0
 Vm2  o2 d2 0
 Vm3  o3 d3 0
+
+* CLIENT DIODES AND BLOCK
 XL1 d1 d1 0 0 sg13_lv_nmos w=2u l=1u                     ; CSA-like input diode
 XL2 d2 d2 0 0 sg13_lv_nmos w=2u l=1u                     ; shaper-like input diode
 XL3 d3 d3 0 0 sg13_lv_nmos w=2u l=1u                     ; disc-like input diode
 X1 o1 o2 o3 vsu vdd 0 kabrel_bias
 .options method=gear reltol=1e-4
 .save v(vdd) i(Vm1) i(Vm2) i(Vm3) i(Vsu) i(Vdd) v(d1)
+
+* CURRENTS AT 20 US, T_UP AT 90 % OF IB_DISC
 .control
 tran 10n 20u
 meas tran i_csa_a  find i(Vm1) at=19.98u

@@ -1,44 +1,46 @@
 * csa_loop: kabrel_csa loop gain, loop broken between LOOP and FB by Tian's method
-* (0 V probe source in series LOOP->FB, current injection into FB; exact with loading).
-* The two Tian excitations run on two identical copies (suffix v: probe voltage,
-* suffix i: injected current) in one AC analysis; a/b copies are range A/B.
-* Detector 50 fF on IN, 100 fF on OUT, IB = 10 uA from VDD, per copy.
-* Prints per range: a0 = |v(loop)/v(in)| at 10 kHz (amplifier gain with real loading),
-*   fu = loop unity-gain frequency (Hz), pm = phase margin (deg).
-* Run (corner: edit the include): ngspice -b csa_loop.sp
 .include corner_tt.inc
 .include ../../ip/kabrel_csa.spice
 .options method=gear reltol=1e-4
 VDD vdd 0 {vdd}
 VRB rb 0 {vdd}
-* range A, voltage excitation
+
+* Tian's two excitations run on two identical copies in one AC analysis: a 0 V probe source
+* in series from LOOP to FB (suffix v) and a current into FB (suffix i).
+
+* RANGE A, VOLTAGE EXCITATION
 IIBav vdd ibav 10u
 Cdav inav 0 50f
 Clav outav 0 100f
 Viav loopav fbav dc 0 ac 1
 Iiav 0 fbav dc 0 ac 0
 xav inav outav loopav fbav 0 ibav vdd 0 kabrel_csa
-* range A, current excitation
+
+* RANGE A, CURRENT EXCITATION
 IIBai vdd ibai 10u
 Cdai inai 0 50f
 Clai outai 0 100f
 Viai loopai fbai dc 0 ac 0
 Iiai 0 fbai dc 0 ac 1
 xai inai outai loopai fbai 0 ibai vdd 0 kabrel_csa
-* range B, voltage excitation
+
+* RANGE B, VOLTAGE EXCITATION
 IIBbv vdd ibbv 10u
 Cdbv inbv 0 50f
 Clbv outbv 0 100f
 Vibv loopbv fbbv dc 0 ac 1
 Iibv 0 fbbv dc 0 ac 0
 xbv inbv outbv loopbv fbbv rb ibbv vdd 0 kabrel_csa
-* range B, current excitation
+
+* RANGE B, CURRENT EXCITATION
 IIBbi vdd ibbi 10u
 Cdbi inbi 0 50f
 Clbi outbi 0 100f
 Vibi loopbi fbbi dc 0 ac 0
 Iibi 0 fbbi dc 0 ac 1
 xbi inbi outbi loopbi fbbi rb ibbi vdd 0 kabrel_csa
+
+* LOOP GAIN AND AMPLIFIER GAIN V(LOOP)/V(IN)
 .control
 op
 ac dec 20 1e3 1e11

@@ -1,7 +1,4 @@
 * csa_op: kabrel_csa operating-point table (Vgs, Vds, Vds,sat, margin, Id), range A.
-* ipile: DC current pulled out of IN (0 = at rest; 4.8n = 30% occupancy pile-up, the mean
-* signal current that R_F carries). A hit adds ~30 mV on LOOP/OUT on top.
-* Run: cp benches/hand/spiceinit RUN/.spiceinit; ngspice -b csa_op.sp (corner: edit the include)
 .include corner_tt.inc
 .include ../../ip/kabrel_csa.spice
 .options method=gear reltol=1e-4
@@ -10,9 +7,12 @@ IIB vdd ib 10u
 Cdet in 0 50f
 Cload out 0 100f
 Vrange rng 0 0
+* ipile: 0 at rest, 4.8n for the mean current of 30% occupancy
 .param ipile=0
 Ipile in 0 {ipile}
 xcsa in out loop loop rng ib vdd 0 kabrel_csa
+
+* NODES, SUPPLY AND DEVICE TABLE
 .control
 op
 let v_ = v(in)

@@ -1,27 +1,26 @@
 * csa_rf: kabrel_csa feedback resistor R_F, DC current vs (FB - IN) from 0 to 0.2 V
-* with IN held at the CSA's own operating point (taken from a closed-loop copy).
-* FB = IN + VD; the current in VD is R_F's (C_F carries none at DC). Range A.
-* Prints: rf.in_dc_v, rf.r0_mohm (small signal at rest, from 0 to 2 mV), rf.tau_f_ns
-*   (= r0 x one C_F unit at the corner's cmim value, rf.cunit_ff),
-*   rf.i_150mv_na (current at FB-IN = 150 mV), rf.dv_4n8_mv (shift that carries
-*   the 4.8 nA mean signal current of 30% occupancy).
-* Run (corner: edit the include): ngspice -b csa_rf.sp
 .include corner_tt.inc
 .include ../../ip/kabrel_csa.spice
 .options method=gear reltol=1e-4
 VDD vdd 0 {vdd}
-* closed-loop copy: finds IN's operating point
+
+* CLOSED-LOOP COPY FOR IN'S LEVEL
 IIB1 vdd ib1 10u
 Cd1 in1 0 50f
 xop in1 out1 loop1 loop1 0 ib1 vdd 0 kabrel_csa
-* R_F probe copy: IN forced, FB = IN + VD
+
+* R_F PROBE, FB = IN + VD
+* C_F carries no DC current, so the current in VD is R_F's.
 IIB2 vdd ib2 10u
 VIN in2 0 0.7
 VD fb2 in2 0
-* one C_F unit alone, to take the corner's own cmim value for tau_F
+
+* ONE C_F UNIT, FOR TAU_F AT THE CORNER
 VCU cu 0 dc 0 ac 1
 XCU cu 0 cap_cmim w=1.65u l=1.65u
 xrf in2 out2 loop2 fb2 0 ib2 vdd 0 kabrel_csa
+
+* R0 FROM 0 TO 2 MV, CURRENT AT 150 MV, SHIFT AT 4.8 NA
 .control
 op
 let vin0 = v(in1)

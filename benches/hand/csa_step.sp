@@ -1,25 +1,26 @@
 * csa_step: kabrel_csa response to a 1000 e- hit (160 aC pulled out of IN), range A and B.
-* Detector: 50 fF to VSS on IN in parallel with a 1.8 ns current pulse (100 ps edges,
-* 88.9 nA, 50%-width 1.8 ns = 160 aC) starting 1 ns after the operating point;
-* LOOP tied to FB, 100 fF on OUT, IB = 10 uA from VDD. Two copies: a = range A, b = range B.
-* Prints: step.out_a_mv / step.out_b_mv (OUT peak over baseline within 6 ns),
-*   step.ratio (B/A), step.loop_dc_v, step.loop_a_mv (LOOP step, range A), step.out_dc_v, step.t10_90_a_ns (OUT rise, range A).
-* Run (corner: edit the include): ngspice -b csa_step.sp
 .include corner_tt.inc
 .include ../../ip/kabrel_csa.spice
 .options method=gear reltol=1e-4
 VDD vdd 0 {vdd}
 VRB rb 0 {vdd}
+
+* RANGE A
+* 88.9 nA for 1.8 ns (100 ps edges) = 160 aC, 1 ns after the operating point
 IIBa vdd iba 10u
 Cda ina 0 50f
 Ihita ina 0 pwl(0 0 1n 0 1.1n 88.9n 2.8n 88.9n 2.9n 0)
 Cla outa 0 100f
 xa ina outa loopa loopa 0 iba vdd 0 kabrel_csa
+
+* RANGE B
 IIBb vdd ibb 10u
 Cdb inb 0 50f
 Ihitb inb 0 pwl(0 0 1n 0 1.1n 88.9n 2.8n 88.9n 2.9n 0)
 Clb outb 0 100f
 xb inb outb loopb loopb rb ibb vdd 0 kabrel_csa
+
+* STEPS WITHIN 6 NS, RATIO, RISE
 .control
 save v(outa) v(outb) v(loopa) v(loopb) v(ina)
 tran 5p 12n

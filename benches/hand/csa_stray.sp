@@ -1,31 +1,34 @@
 * csa_stray: IN-to-FB capacitance of kabrel_csa beyond C_F, range A (spec <= 0.1 fF).
-* IN and FB are held at the block's own DC level by voltage sources; FB carries a 1 V AC
-* signal; the current into IN's source gives the IN-FB transcapacitance, from which a
-* stand-alone C_F unit (same cap_cmim, same bias) is subtracted. Range B shown for reference.
-* Run (corner: edit the include): ngspice -b csa_stray.sp
 .include corner_tt.inc
 .include ../../ip/kabrel_csa.spice
 .options method=gear reltol=1e-4
 VDD vdd 0 {vdd}
 VRB rb 0 {vdd}
-* closed-loop copy for the DC level of IN
+
+* CLOSED-LOOP COPY FOR IN'S LEVEL
 IIB0 vdd ib0 10u
 Cd0 in0 0 50f
 x0 in0 out0 loop0 loop0 0 ib0 vdd 0 kabrel_csa
-* range A probe
+
+* RANGE A PROBE
+* IN and FB held at IN's level, 1 V AC on FB; the current in VINa gives C(IN, FB).
 IIBa vdd iba 10u
 VINa ina 0 0.7
 VFBa fba 0 0.7 ac 1
 xa ina outa loopa fba 0 iba vdd 0 kabrel_csa
-* range B probe
+
+* RANGE B PROBE, FOR REFERENCE
 IIBb vdd ibb 10u
 VINb inb 0 0.7
 VFBb fbb 0 0.7 ac 1
 xb inb outb loopb fbb rb ibb vdd 0 kabrel_csa
-* reference unit
+
+* ONE C_F UNIT, SUBTRACTED FROM RANGE A
 VINu inu 0 0.7
 VFBu fbu 0 0.7 ac 1
 XCu inu fbu cap_cmim w=1.65u l=1.65u
+
+* CAPACITANCES AT 100 MHZ
 .control
 op
 let v0 = v(in0)

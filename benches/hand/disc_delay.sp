@@ -1,19 +1,18 @@
 * disc_delay -- kabrel_disc propagation delay at 20 mV overdrive, 10 fF load, and static current
-* Run in the run folder (.spiceinit from benches/hand/spiceinit):  ngspice -b disc_delay.sp > log 2>&1
-* Other corners: sed "s/corner_tt/corner_ss_cold/" disc_delay.sp > d_ss_cold.sp (ss_hot, ff_cold, ff_hot likewise).
-* INP = VTH = 0.61 V through 1 kOhm; INN steps (50 ps edges) from INP+20 mV to INP-20 mV at 5 ns
-* (OUT rises: the firing edge) and back at 15 ns (OUT falls). Delay from the step midpoint to OUT = VDD/2.
-* IB: 10 uA from kabrel_bias (as in the channel, so it follows the bias corner).
-* Prints tpd_rise / tpd_fall (ns) and the block's static supply current in both states (uA).
 .include corner_tt.inc
 .include ../../ip/kabrel_bias.spice
 .include ../../ip/kabrel_disc.spice
+
+* SUPPLY AND INPUTS
+* INN steps through INP by 2 x vod at 5 ns (OUT rises, the firing edge) and back at 15 ns.
 .param vod=0.02
 Vdd   vdd 0 {vdd}
 Vdb   vdd vdd_d 0                                ; ammeter: disc supply only
 Vth   vth 0 0.61
 Rth   vth inp 1k                                 ; bench source impedance of VTH
 Vinn  inn 0 pwl(0 {0.61+vod} 4.975n {0.61+vod} 5.025n {0.61-vod} 14.975n {0.61-vod} 15.025n {0.61+vod})
+
+* BIAS FROM KABREL_BIAS, AS IN THE CHANNEL
 Xb    ibc ibs ibd vdd vdd 0 kabrel_bias
 XLc   ibc ibc 0 0 sg13_lv_nmos w=2u l=1u         ; CSA-like diode load on the unused outputs
 XLs   ibs ibs 0 0 sg13_lv_nmos w=2u l=1u         ; shaper-like diode load
@@ -22,6 +21,8 @@ Xd    inp inn out ibd_d vdd_d 0 kabrel_disc
 Cl    out 0 10f                                  ; counter input + wire
 .options method=gear reltol=1e-4
 .save v(inn) v(out) v(vdd) i(Vdb) i(Vib)
+
+* DELAY FROM THE STEP MIDPOINT TO VDD/2, STATIC CURRENT
 .control
 tran 5p 25n
 meas tran vdd_v find v(vdd) at=1n

@@ -1,22 +1,24 @@
 * disc_hyst -- kabrel_disc trip points and hysteresis (slow DC sweeps of INN, both directions)
-* Run in the run folder (.spiceinit from benches/hand/spiceinit):  ngspice -b disc_hyst.sp > log 2>&1
-* Other corners: sed "s/corner_tt/corner_ss_cold/" disc_hyst.sp > h_ss_cold.sp (ss_hot, ff_cold, ff_hot likewise).
-* INP = VTH = 0.61 V through 1 kOhm, INN swept 0.65 -> 0.57 V (falling: OUT rises at trip_fall)
-* and back 0.57 -> 0.65 V (rising: OUT falls at trip_rise). IB from kabrel_bias (as in the channel).
-* Prints trip points as INN - INP in mV, hysteresis width and centre (offset of the nominal design).
 .include corner_tt.inc
 .include ../../ip/kabrel_bias.spice
 .include ../../ip/kabrel_disc.spice
+
+* SUPPLY AND INPUTS
 Vdd   vdd 0 {vdd}
 Vth   vth 0 0.61
 Rth   vth inp 1k                                 ; bench source impedance of VTH
 Vinn  inn 0 0.65
+
+* BIAS FROM KABREL_BIAS, AS IN THE CHANNEL
 Xb    ibc ibs ibd vdd vdd 0 kabrel_bias
 XLc   ibc ibc 0 0 sg13_lv_nmos w=2u l=1u         ; CSA-like diode load on the unused outputs
 XLs   ibs ibs 0 0 sg13_lv_nmos w=2u l=1u         ; shaper-like diode load
 Xd    inp inn out ibd vdd 0 kabrel_disc
 Cl    out 0 10f                                  ; counter input + wire
 .options method=gear reltol=1e-4
+
+* INN FALLING, THEN RISING
+* Trips are INN - INP; OUT rises at trip_fall and falls at trip_rise.
 .control
 op
 let half = v(vdd)/2

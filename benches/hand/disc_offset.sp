@@ -1,10 +1,8 @@
 * disc_offset -- kabrel_disc input offset over mismatch, ss_cold (1.08 V, 0 C), fixed seeds
-* One sample per seed, in the run folder (.spiceinit from benches/hand/spiceinit):
-*   for s in $(seq 1 120); do sed "s/seed=1$/seed=$s/" disc_offset.sp > o_$s.sp; ngspice -b o_$s.sp > o_$s.log 2>&1; done
-*   grep -h centre_mV o_*.log     (sample offset = centre of the two trip points, INN - INP)
+
+* MISMATCH SECTIONS, ONE SAMPLE PER SEED
 * tt at 1.08 V: mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch, .temp 0 or 85.
-* Drop a sample whose log holds 'could not be simulated' (the bias block's operating point fails
-* in about 1 seed in 40; no trip is measured there).
+* In about 1 seed in 40 the bias block's operating point fails ('could not be simulated'): drop that sample.
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss_mismatch
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs_mismatch
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs_mismatch
@@ -13,16 +11,22 @@
 .option seed=1
 .include ../../ip/kabrel_bias.spice
 .include ../../ip/kabrel_disc.spice
+
+* SUPPLY AND INPUTS
 Vdd   vdd 0 {vdd}
 Vth   vth 0 0.61
 Rth   vth inp 1k                                 ; bench source impedance of VTH
 Vinn  inn 0 0.65
+
+* BIAS FROM KABREL_BIAS, AS IN THE CHANNEL
 Xb    ibc ibs ibd vdd vdd 0 kabrel_bias
 XLc   ibc ibc 0 0 sg13_lv_nmos w=2u l=1u         ; CSA-like diode load on the unused outputs
 XLs   ibs ibs 0 0 sg13_lv_nmos w=2u l=1u         ; shaper-like diode load
 Xd    inp inn out ibd vdd 0 kabrel_disc
 Cl    out 0 10f                                  ; counter input + wire
 .options method=gear reltol=1e-4
+
+* TRIPS BOTH WAYS, OFFSET AT THEIR CENTRE
 .control
 op
 let half = v(vdd)/2

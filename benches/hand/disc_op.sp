@@ -1,19 +1,22 @@
 * disc_op -- kabrel_disc operating points at ss_cold (1.08 V, 0 C), channel quiescent state
-* Run in the run folder (.spiceinit from benches/hand/spiceinit):  ngspice -b disc_op.sp > log 2>&1
-* INP = VTH = 0.61 V, INN = sh_out baseline 0.70 V (OUT low), then INN = 0.48 V (hit peak, OUT high).
-* Prints node voltages and, per analog device, ids / vds / vdss (saturation needs |vds| > |vdss|).
 .include corner_ss_cold.inc
 .include ../../ip/kabrel_bias.spice
 .include ../../ip/kabrel_disc.spice
+
+* SUPPLY AND INPUTS
 Vdd   vdd 0 {vdd}
 Vth   vth 0 0.61
 Rth   vth inp 1k
 Vinn  inn 0 0.70
+
+* BIAS AND BLOCK
 Xb    ibc ibs ibd vdd vdd 0 kabrel_bias
 XLc   ibc ibc 0 0 sg13_lv_nmos w=2u l=1u         ; CSA-like diode load
 XLs   ibs ibs 0 0 sg13_lv_nmos w=2u l=1u         ; shaper-like diode load
 Xd    inp inn out ibd vdd 0 kabrel_disc
 Cl    out 0 10f
+
+* INN AT THE BASELINE, THEN AT A HIT PEAK
 .control
 op
 echo "--- INN = 0.70 V (baseline) ---"

@@ -1,12 +1,9 @@
 * shaper_loop: loop gain of kabrel_shaper broken between OUT and FB (Middlebrook/Tian
 * double injection, exact with the loads on both sides in place).
-* Run 1: voltage injection Vinj (FB = OUT + v), Tv = -v(out)/v(fb).
-* Run 2: current injection Iinj into OUT, Ti = i_a/i_b (i_b through Vinj into FB).
-* T = (Tv*Ti - 1)/(Tv + Ti + 2). Prints the DC loop gain, unity-gain frequency, phase margin.
-* IN is driven from a low impedance (50 Ohm), as the CSA follower does.
-* Corner: change the include below.
 .include corner_tt.inc
 .include ../../ip/kabrel_shaper.spice
+
+* SUPPLY AND BIAS
 VDD vdd 0 {vdd}
 * IB as kabrel_bias gives it: a beta multiplier on rhigh sources I = n*UT*ln(K)/R, i.e.
 * 10 uA at tt scaled by T/300.15 K and by 1/R of rhigh at the corner (sensed on a bench rhigh).
@@ -15,12 +12,18 @@ XRB rb 0 0 rhigh w=1u l=50u
 BIB vdd ib I=10u*((temper+273.15)/300.15)*(-i(VRB))/1.350019e-06
 VREFS vrefs 0 0.70
 RREF vrefs vref 1k
+
+* BLOCK, IN FROM 50 OHM AS FROM THE CSA FOLLOWER
 VIN ins 0 0.5
 RIN ins in 50
 XDUT in out fb vref ib vdd 0 kabrel_shaper
 CL out 0 15f
+
+* BREAK BETWEEN OUT AND FB
 Vinj fb out DC 0 AC 1
 Iinj 0 out DC 0 AC 0
+* RUN 1: VINJ, TV = -V(OUT)/V(FB); RUN 2: IINJ, TI = I_A/I_B
+* T = (Tv*Ti - 1)/(Tv + Ti + 2)
 .control
 op
 ac dec 40 1k 20g

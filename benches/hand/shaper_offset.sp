@@ -1,7 +1,6 @@
 * shaper_offset: baseline offset OUT - VREF at rest, one mismatch sample per seed, ss_cold.
-* Kit mismatch sections (mos_ss_mismatch, res_wcs, cap_wcs), 0 C, 1.08 V; one sample per run:
-* set the seed below (runs use seeds 1..20), e.g.
-*   for s in $(seq 1 20); do sed "s/seed=1$/seed=$s/" shaper_offset.sp > o$s.sp; ngspice -b o$s.sp; done
+
+* MISMATCH SECTIONS, ONE SAMPLE PER SEED (1 TO 20)
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss_mismatch
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
@@ -9,6 +8,8 @@
 .param vdd=1.08
 .options seed=1
 .include ../../ip/kabrel_shaper.spice
+
+* SUPPLY AND BIAS
 VDD vdd 0 {vdd}
 * IB as kabrel_bias gives it: 10 uA at tt scaled by T/300.15 K and 1/R of rhigh
 VRB rb 0 0.1
@@ -16,6 +17,8 @@ XRB rb 0 0 rhigh w=1u l=50u
 BIB vdd ib I=10u*((temper+273.15)/300.15)*(-i(VRB))/1.350019e-06
 VREFS vrefs 0 0.70
 RREF vrefs vref 1k
+
+* BLOCK
 VIN ins 0 0.5
 RIN ins in 50
 XDUT in out out vref ib vdd 0 kabrel_shaper

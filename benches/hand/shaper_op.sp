@@ -1,20 +1,23 @@
 * shaper_op: operating-point table of kabrel_shaper at rest (inputs at VREF, loop closed).
-* Columns: device, Id (uA), |Vgs|, |Vds|, Vdsat (V), margin Vds - Vdsat (V), gm (uS), gm/Id (1/V).
-* Corner: change the include below.
 .include corner_tt.inc
 .include ../../ip/kabrel_shaper.spice
+
+* SUPPLY AND BIAS
+* IB as kabrel_bias gives it: 10 uA at tt scaled by T/300.15 K and by 1/R of a bench rhigh
 VDD vdd 0 {vdd}
-* IB as kabrel_bias gives it: a beta multiplier on rhigh sources I = n*UT*ln(K)/R, i.e.
-* 10 uA at tt scaled by T/300.15 K and by 1/R of rhigh at the corner (sensed on a bench rhigh).
 VRB rb 0 0.1
 XRB rb 0 0 rhigh w=1u l=50u
 BIB vdd ib I=10u*((temper+273.15)/300.15)*(-i(VRB))/1.350019e-06
 VREFS vrefs 0 0.70
 RREF vrefs vref 1k
+
+* BLOCK
 VIN ins 0 0.5
 RIN ins in 50
 XDUT in out out vref ib vdd 0 kabrel_shaper
 CL out 0 15f
+
+* NODES, THEN ID, VGS, VDS, VDSAT, MARGIN, GM, GM/ID PER DEVICE
 .control
 op
 let vos_mv = (v(out)-v(vref))*1e3

@@ -34,9 +34,34 @@ Netlist: `ip/kabrel_bias.spice`. It uses kit devices only (sg13_lv_nmos/pmos, rh
     A client diode at up to 0.6 V leaves no room for a second saturated device.
   - L = 2u gives 1.5-3.2 % load regulation from 0.3 V to 0.8 V instead.
 - **Start-up:** all start-up devices are on VDD_SU.
-  - XMSD (diode) and XMS1 (0.15u/40u, gate on VN) are a starved pull-up on XS. XMS2 pulls XS down once VN is up.
-  - XMS3 pulls current from VP into VN while XS is high.
-  - After start-up, XS is below VN (XMS3 has Vgs < 0). Only XMS1's residual current is left, which is below 35 nA.
+  - XMSD (diode) and XMS1 (0.15u/40u, gate on VN) are a starved pull-up on XS. With XMS2 they form
+    a starved inverter on VN. XMS2 pulls XS down once VN is up.
+  - While VN is at 0 V, XS rises and XMS3 pulls current from VP into VN.
+  - Once the core runs, VN turns XMS2 on and XS falls below VN, so XMS3 is cut off (Vgs < 0).
+    Only XMS1's residual current is left. Its length and its gate on VN hold it below 100 nA by
+    design, and the start-up bench measures at most 35 nA.
+
+### Device sizes
+
+| device | size | reason |
+|---|---|---|
+| XM1 | 20u/1u, 4 fingers | unit diode, W/L = 20, inversion coefficient about 0.3 at 1 uA; sigma(Vt) about 0.9 mV against the ~70 mV ΔVgs of the core |
+| XM2 | 160u/1u, 32 fingers | K = 8 units of XM1 with the same 5 um fingers, so n·U_T·ln 8 ≈ 70 mV falls across R1 |
+| XR1 | rhigh 1u/50u | about 60 kOhm, which sets I0 = n·U_T·ln 8/R1 ≈ 1 uA at tt |
+| XM3, XM4 | 2u/2u | PMOS unit and its matched mirror diode; L = 2u keeps the channel-length-modulation error between the two branches small |
+| XCVP | cmim 8u × 8u | about 0.1 pF from VP (the mirror gate) to VDD. It filters VP, holds VSG on supply steps, and is small enough for a fast start |
+| XMO1–XMO3 | 20u/2u, 10 fingers | 10 × the XM4 unit for 10 uA; one device per client; L = 2u for output resistance, with Vsd ≥ 0.2 V left at 1.08 V |
+| XMSD | 0.15u/10u | diode drop (about 0.35 V at nA) that lowers XMS1's VSG and divides its residue by 5 to 10 |
+| XMS1 | 0.15u/40u | weak pull-up, W/L = 1/267; its gate on VN weakens it once VN rises |
+| XMS2 | 8u/0.5u, 2 fingers | once VN is up (≥ 0.1 V) it sinks XMS1's residue with XS well below VN |
+| XMS3 | 1u/0.5u | kick device from VP to VN while XS is high; Vgs = XS − VN < 0 after start-up |
+
+| wire load | value | what it stands for |
+|---|---|---|
+| Cw_vn | 5 fF | VN routing across the XM1, XM2 and XMS2 gates (about 60 um) |
+| Cw_vp | 8 fF | VP routing to the three output mirrors (about 100 um) |
+| Cw_sr | 2 fF | XM2's source to R1 |
+| Cw_xs, Cw_sa | 1 fF each | the local start-up nodes |
 
 ## Results (hand benches, ngspice-45, kit models, 2026-12-22)
 

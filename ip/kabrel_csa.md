@@ -18,7 +18,7 @@ Netlist: `ip/kabrel_csa.spice` (hand-written SPICE, kit devices only).
 | pin | dir | function |
 |---|---|---|
 | IN | in | detector node (50 fF pixel + hit current); DC level VDD − Vsg(M1) |
-| OUT | out | source-follower output (25 µA) to the shaper input capacitor (34 cmim units, ~175 fF, + ~18 fF wiring; CSA block benches use 100 fF) |
+| OUT | out | source-follower output (25 µA) to the shaper input capacitor C1 (43 cmim units, 221 fF, about 245 fF with its bottom plate; 34 units and ~175 fF, + ~18 fF wiring, in the earlier shaper; CSA block benches use 100 fF) |
 | LOOP | out | gain node that drives the feedback; the channel ties LOOP to FB |
 | FB | in | return of C_F and R_F |
 | RANGE | in | static logic: 0 = range A (C_F = 1 unit, 4.35 fF, ~4.75 fF with its drawn strays), 1 = range B (4 units); 0/VDD levels; the inverter is inside the block |
@@ -36,7 +36,7 @@ Netlist: `ip/kabrel_csa.spice` (hand-written SPICE, kit devices only).
              |   \         | gate vc3            |
             M2   MGB ---> vc3 (gain boost,       +-- C_F unit 1 --+-- IN
       (sink 112 uA,        20 uA: X ~0.3 V)      +-- TG 3u/6u --fs-- 3 units --+-- IN
-       filtered mirror)                          +-- TG 4u/8u --fc-- XCC ~183 fF -- VSS  (range B only)
+       filtered mirror)                          +-- TG 4u/8u --fc-- XCC ~217 fF -- VSS  (range B only)
                                                  +-- R_F (XRF + XRFD, PMOS, source FB, drain IN)
                                                  +-- XCG ~75 fF -- vgc (R_F's gate) -- pseudo-resistor -- vgf
 ```
@@ -51,7 +51,7 @@ Netlist: `ip/kabrel_csa.spice` (hand-written SPICE, kit devices only).
   bootstrapped). Each fF on LOOP costs about 2 % of f_u, each fF on IN about 1 %. Hence the
   10 µA load M4, the small range switch, M3 at 4 µm / 0.3 µm, and the range-B
   compensation capacitor switched on only in range B.
-* Output follower: MF drives the shaper's input capacitor C1 (~175 fF) into the shaper's
+* Output follower: MF drives the shaper's input capacitor C1 (221 fF; ~175 fF in the earlier shaper) into the shaper's
   summing node, which is not a perfect virtual ground: after a hit it rises by ~8 mV and
   relaxes over ~5 ns. C1 then draws a current from OUT, and OUT drops by that current times
   the follower's output resistance. At 10 µA (6.3 µA at ss_cold from the bias block, ~5 kΩ)
@@ -79,13 +79,16 @@ Netlist: `ip/kabrel_csa.spice` (hand-written SPICE, kit devices only).
   channel noise).
 * Range-B compensation: range B has a 4× larger feedback factor, so its loop would cross
   at ~480 MHz with 45° margin once the switch is small. A second small TG (4 µm / 8 µm)
-  puts XCC (~183 fF cmim, 11 µm, node fc) on FB in range B only; the TG's on-resistance and XCC
-  form a lead-lag load. Range B then crosses at 137–190 MHz with 76–88° margin (channel loops
-  bench, drawn CSA), and its ballistic deficit matches range A's, which brings the channel's range ratio
-  to 0.244–0.270. XCC grew from 100 fF when the R_F gate network's ~2.2 fF on FB slowed
-  range A (ff_hot ratio 0.269 with 100 fF), and from 125 fF when the drawn wiring slowed range A
-  further and the smaller C_F unit lowered its feedback factor (extracted ff_hot ratio ~0.28).
-  The ss_cold range-B recovery bounds it: 9.7 ns at 11 µm, 10.6 ns at 13 µm (row 10).
+  puts XCC (~217 fF cmim, 12 µm, node fc) on FB in range B only; the TG's on-resistance and XCC
+  form a lead-lag load. With XCC at 11 µm, range B crossed at 137–190 MHz with 76–88° margin
+  (channel loops bench, drawn CSA), and its ballistic deficit matched range A's, which brought the
+  channel's range ratio to 0.244–0.270. XCC grew from 100 fF when the R_F gate network's ~2.2 fF
+  on FB slowed range A (ff_hot ratio 0.269 with 100 fF), and from 125 fF when the drawn wiring
+  slowed range A further and the smaller C_F unit lowered its feedback factor (extracted ff_hot
+  ratio ~0.28). It grew from 11 µm to 12 µm because 11 µm left the ff_hot ratio at 0.277 with the
+  1.48× shaper; 12.5 µm put ss_hot at 0.229. The ss_cold range-B recovery bounds it: 9.7 ns at
+  11 µm, 10.6 ns at 13 µm (row 10). With 12 µm the signoff run of 2026-12-23 07:09 UTC gives a
+  range ratio of 0.233–0.268 (README results).
   In range A, fc is held at vr like fs. XCC must not sit on fs: there it shunts the spare
   units' feedback through the switch resistance and raised the channel ratio to 0.32.
 * R_F: XRF, PMOS 0.2 µm / 2 µm in weak inversion, in series with XRFD (0.6 µm / 0.3 µm,
@@ -131,7 +134,78 @@ Netlist: `ip/kabrel_csa.spice` (hand-written SPICE, kit devices only).
   18 µm, so that M3 keeps 51 mV at ss_cold with 10 µA in); the booster is now 18 % at ff_hot.
 * Wire loads: none in the netlist; the drawn block's wiring is in its extracted netlist (Layout below).
 
-The reason for each device's size is given in the comment beside it in the netlist.
+### Device sizes
+
+The netlist gives a few words beside each device. The full reasons, with the figures of the
+sizing runs, are these.
+
+Gain stage:
+
+| device | size | reason |
+|---|---|---|
+| M1 | 30u/0.13u, 6 fingers | input, gm ~1.57 mS at 101 µA (gm/Id ~15.5). Minimum L and 30 µm give ~33 fF of gate and overlap, near the ENC and speed optimum beside the 50 fF detector (24 µm: 2 % faster, more noise) |
+| M2a–M2c | 6u/1u, 4 fingers each | fold sinks, each 4 fingers of the 1.5u/1u IB diode, the same finger as XMB0 for an exact copy (40 µA nominal, ~37 µA at the operating point). Strong inversion (Vov ~0.2 V) keeps gm2 well below gm1 for noise. In all ~112 µA, M1's ~102 µA plus M4's 10 µA |
+| M3 | 4u/0.3u | cascode at 10 µA. L = 0.3 µm puts ~4 fF less gate on X than 5u/0.5u, which moves the X pole up (+4° of phase margin, 10 % faster). W = 4 µm keeps Vds,sat at 0.12 V (64 mV of margin at ss_cold when it was sized; the present operating point below gives 51 mV) |
+| M4 | 12u/1.5u, 2 fingers | load at 10 µA = 1 × MPB, W/L = 8 as MPB, Vsd,sat ~0.2 V. Against a 20 µA load it puts half the drain capacitance on LOOP, its ro of ~2 MΩ raises A0 1.8×, and M1 gets the 10 µA |
+| MF | 25u/0.5u, 5 fingers | follower at 25 µA, output ~1.8 kΩ at tt. C1 (~190 fF in the sizing estimate, 221 fF in the present shaper) draws current while the shaper's summing node settles; at 10 µA, through the ~5 kΩ output, that let OUT creep 15–20 % for ~10 ns, and 30 µA pushed the ff_hot range ratio to 0.2755. L = 0.5 µm gives ~0.12 V less Vt than minimum L, so OUT stays at ~0.2 V at ss_cold |
+| MFS | 100u/1u, 10 fingers | follower sink, 25 µA = 5 × MBW at MBW's density (weak inversion, Vds,sat ~0.1 V); its gate sits on its own filtered node vbf |
+
+Feedback, C_F and the range switch:
+
+| device | size | reason |
+|---|---|---|
+| XCF1 | cmim 1.65u × 1.65u | C_F unit of range A, 4.35 fF, top plate on IN. With its drawn plate fringe (~0.18 fF) and the FB–fs and IN–FB strays (~0.2 fF) it makes ~4.75 fF, which gives the 1.8 µm unit's schematic step (~26 mV in the channel at tt) |
+| XCF2–XCF4 | cmim 1.65u × 1.65u | range B only; the same unit (and the same fringe) gives a 4:1 ratio by count |
+| XSWN | 3u/0.13u | range switch NMOS, on in range B. It was 12 µm; at 3 µm its junction and overlap put ~2.5 fF on FB and LOOP, and the range-B margin that the wider switch bought now comes from XCC |
+| XSWP | 6u/0.13u | range switch PMOS. It carries the TG where FB sits high (ff corners, FB ~0.95 V); ~4.5 fF on LOOP |
+| XCC | cmim 12u × 12u | range-B compensation, ~217 fF (see Topology for its history) |
+| XSCN | 4u/0.13u | XCC switch NMOS, on in range B. Its on-resistance (a few kΩ) with XCC is the lead zero; 2u/4u left 42° at ss_cold |
+| XSCP | 8u/0.13u | XCC switch PMOS (FB high at the ff corners); the 4u/8u pair puts ~9 fF on LOOP in range A |
+| XCHL | 0.3u/0.13u | range A: holds fc at vr (IN's DC level), so the off XCC switch sees ~0 V and leaks nothing from LOOP |
+| XHLD | 0.3u/0.13u | range A: joins fs to the holder XHLR (off in range B). Holding fs at vr keeps the off switch at ~0 V; holding it at VSS halved A0 |
+| XHLR | 0.2u/2u | fs holder resistance, an R_F copy (30–800 MΩ, gate from the R_F replica); see Topology |
+| XINP, XINN | 0.6u/0.13u, 0.3u/0.13u | RANGE inverter; RANGE is a static pin, so minimum size |
+
+Feedback, R_F and its replica bias:
+
+| device | size | reason |
+|---|---|---|
+| XRF | 0.2u/2u | R_F, weak-inversion PMOS. FB is its source on a hit; the well is on vr (quiet, IN's DC level); the gate vgc follows FB and rests at vgf |
+| XRFD | 0.6u/0.3u | R_F's drain half, gate on the static vgf. At 20 × XRF's W/L it leaves XRF to set the current, and it screens IN from the moving gate (IN–FB stray 0.16 fF at ff_cold without it) |
+| XRFR | 34u/2u, 4 fingers | R_F replica, 170 × XRF's width at ~60 nA. Set between tau_F ≥ 100 ns at ff_cold (137 ns when sized) and a pile-up shift ≤ 150 mV at ss_hot (146 mV on the denser counted frames when sized) |
+| XRFS | 0.8u/4u | replica sink, ~50 nA (W/L 0.2 against MBW's 20 at 5 µA). Deep weak inversion keeps vgf ≥ 0.15 V workable |
+| XM1R | 3u/0.13u | IN replica at ~3 µA, 1/3 of M1's density. The lower density offsets M1's DIBL (Vsd 0.75 V at M1 against 0.5 V here), so vr sits near IN |
+| XM1RS | 10u/1u | IN replica sink, 2.5 µA = MBW/2 |
+
+R_F gate coupling:
+
+| device | size | reason |
+|---|---|---|
+| XCG | cmim 7u × 7u | ~75 fF against ~15 fF on the drawn vgc (devices ~2.5 fF, wiring ~12 fF), k ~0.83. 9u × 9u (k ~0.9) raised the ss_hot pile-up shift to 161 mV (row 150) |
+| XRG | 0.15u/2u | return while vgc is above vgf. Its gate ng = vgc + Vsg, so it conducts more as vgc rises; short and narrow to keep vgc's capacitance low |
+| XRG2 | 0.15u/2u | return while vgc is below vgf (the mirror of XRG). Together 8 MΩ (ss_hot) to 1.05 MΩ (ff_cold) at the 1/50 follower current; with ~90 fF on the drawn vgc the gate time constant is ~0.7 µs to ~95 ns |
+| XRGF, XRGF2 | 1u/1u | followers vgc → ng and vgf → ng0, each well on its source (no body effect). Wide for a low Vsg, which makes XRG weak without a long gate on vgc |
+| XRGM, XRGM2 | 0.4u/2u | follower current ~1 nA (ss_cold) to ~4.6 nA (ff_hot), 1/50 of XPBD's. ng's ~11 fF of wiring must follow vgc up (at 1/100 the lag raised the ss_hot shift to 185 mV). They run from VDD because ng sits near vr at ss_cold |
+| XPBD | 20u/2u, 2 fingers | VDD-side weak-inversion diode, 70–100 nA, bias of the follower sources. 20 µm rather than 5 µm gives 4× less follower current and a 4× higher return at ss_hot |
+| XPBS | 0.8u/4u | XPBD's sink, the same device as XRFS |
+
+Bias from IB and its filters:
+
+| device | size | reason |
+|---|---|---|
+| XMB0 | 1.5u/1u | IB diode, the 10 µA unit, W/L = 1.5 in strong inversion; master of M2 through the XRFN/XCFN filter |
+| XMB1 | 1.5u/1u | one unit, 10 µA into the PMOS load diode |
+| XMPB | 12u/1.5u, 2 fingers | PMOS diode, 10 µA at M4's density (M4 = 1 × XMPB) |
+| XMPC | 24u/1.5u, 4 fingers | booster load, 20 µA = 2 × MPB. MGB's gm rises ~1.6×, so its noise and this load's, referred to X, fall ~40 % (at ff_hot, with M2 near triode and X's conductance high, the booster was 30 % of the noise at 10 µA) |
+| XMGB | 18u/0.5u, 3 fingers | cascode gain booster, a common-source stage X → vc3 at 20 µA that holds X at its Vgs (0.30–0.34 V at ss_cold). 18 µm at 20 µA is 12u/10 µA's density less ~15 mV, so M3 keeps 51 mV at ss_cold with 10 µA in (12 µm left 31 mV). L = 0.3 µm would cost M3 its ss_cold margin |
+| XMPW | 6u/1.5u | 5 µA into the weak-inversion diode |
+| XMBW | 20u/1u, 2 fingers | weak-inversion NMOS diode at 5 µA, the low-Vdsat master of the follower and replica sinks |
+| XRFN | rhigh 0.5u/135u | ~400 kΩ (rhigh, ~1.36 kΩ/sq, no DC current); with XCFN a pole at ~2 MHz, far below the ~100 MHz signal band. Without the filter the IB diode's noise reached X through the 12:1 mirror and was the largest ENC term |
+| XCFN | cmim 12u × 12u | ~210 fF; it also holds the M2 gates against X's kick-back through Cgd |
+| XRFW | rhigh 0.5u/135u | ~400 kΩ on the follower-sink gate. It isolates vbw (R_F and IN replicas) from the sink's Cgd kick; on the shared vbw the kick decayed over ~5 ns and made OUT creep |
+| XCFW | cmim 25u × 25u | ~0.9 pF. It holds the sink gate, so the Cgd kick of a hit is ~2 % of the step and decays only over ~0.5 µs (a plain gain loss, no creep); with no capacitor 9 % of the step was lost |
+| XRFP | rhigh 0.5u/135u | ~400 kΩ for the M4 and booster-load gate. A triode MOS here turned off at ss_cold and let LOOP pull M4's gate, which halved A0 |
+| XCFP | cmim 12u × 12u | ~210 fF to VDD; it also decouples M4's gate at the loop crossover |
 
 ## Figures
 
@@ -187,7 +261,9 @@ Command: `signoff sim signoff/kabrel.toml frames pulse noise loops startup --cor
 tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` (04:06–04:14 UTC), with the CSA and the shaper from their
 extracted layouts (the CSA cell carries `layout` and `parasitics = "c"` in signoff/kabrel.toml),
 bias and discriminator as schematics. "schematic" is the same run of 02:46 UTC with the CSA's
-schematic before the resize (C_F unit 1.8 µm, XCC 9 µm, XCG 5 µm, XRGM 0.2 µm).
+schematic before the resize (C_F unit 1.8 µm, XCC 9 µm, XCG 5 µm, XRGM 0.2 µm). This run had
+XCC at 11 µm. XCC went to 12 µm afterwards (04:36 UTC), so the range ratio and range-B rows
+below are those of 11 µm.
 
 | channel figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | schematic (tt / ss_cold / ss_hot / ff_cold / ff_hot) | row |
 |---|---|---|---|---|---|---|---|
@@ -290,7 +366,7 @@ From the bottom up:
   current sources XRGM and XRGM2 in a VDD well between them (so that ng and ng0 stay short,
   with empty tracks beside them and their verticals 5.6 µm apart), the R_F
   replica (a second vr well) and the VDD-side bias. XCG (7 µm) stands left of the rows by the FB and vgc verticals, XCC
-  (11 µm) over the right end of F1. The rows leave room, so that this part can be redrawn alone.
+  (12 µm) over the right end of F1. The rows leave room, so that this part can be redrawn alone.
 - **C_F row.** Six cap_cmim units of 1.65 × 1.65 µm, centred at a 3.70 µm pitch: a dummy, C_F1 (FB),
   C_F2–C_F4 (fs), a dummy. Both plates of each dummy go to VSS, so LVS drops them. A TopMetal1
   wire joins the four top plates (IN), and IN leaves above C_F3, an fs unit, on a vertical
@@ -386,8 +462,8 @@ bench, a pile-up shift of 229 mV at ss_hot (row 150). Range A's feedback capacit
 0.59–0.61 fF above C_F: about 0.18 fF is each unit's own plate fringe, about 0.12 fF comes from
 FB–fs through the floating fs and about 0.1 fF from the wiring between IN and FB and from XRFD's
 contacts; range B's is 4.2–4.4 units. The present netlist counts these strays in C_F (the 1.65 µm
-unit) and in the range-B compensation (XCC 11 µm), and the gate network's drawn loads in XCG and
-the follower current.
+unit) and in the range-B compensation (XCC, 11 µm in these runs and 12 µm since), and the gate
+network's drawn loads in XCG and the follower current.
 
 ### Attempts on the drawn block (2026-12-23, 03:25–04:10 UTC, hand runs and signoff sim)
 

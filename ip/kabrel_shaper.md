@@ -112,6 +112,32 @@ where:
 - **Output swing.** OUT swings down to about 0.35 V linearly at 1.08 V. The 30 mV bench step at
   ss_cold (peak 404 mV) gives a gain of 13.47; the 7.5 mV step gives 13.37.
 
+### Device sizes
+
+The netlist gives a few words beside each device. The full reasons are these.
+
+| device | size | reason |
+|---|---|---|
+| XC1_01–XC1_43 | cmim 1.8u × 1.8u each | C1, 43 units of 5.15 fF, separate instances so that each has its own mismatch draw. The same unit as C2 makes C1/C2 = 43 by count, chosen for a pulse gain of about 9 with τ_HP 0.87 ns on the CSA's ~1.5 ns rise. Bottom plate (MINUS) on the driven IN side |
+| XC2 | cmim 1.8u × 1.8u | C2, one unit, bottom plate on the low-impedance FB side |
+| XR2 | rhigh 0.5u/48u | see Sizing reasons (τ_HP) |
+| XRD | rhigh 0.5u/13u | see Sizing reasons (damping); gm·Rd is about 100 with the 1.48× OTA current |
+| XCD | cmim 28u × 28u | blocks DC, so OUT sources no current at rest. Rd·Cd ≈ 50 ns (44 ns with the earlier Rd, l 11.5 µm) keeps the doublet small and slow |
+| XMB0 | 2.7u/0.5u | IB diode, 2/3 of the unit NMOS (4/0.5 µm), so every mirror runs at 1.48× IB for gm and speed at ss. L = 0.5 µm for output resistance and matching |
+| XMR1, XMR2 | 4u/0.5u | one unit each: 14.8 µA into the PMOS reference diode and into the PMOS cascode-bias diode |
+| XMPB | 10u/0.35u, 2 fingers | PMOS reference diode (14.8 µA from XMR1, 10 µA before the 1.48× diode), the unit PMOS (10/0.35 µm), wide so that the fold sources run at Vdsat ~0.13 V |
+| XMPCB | 8u/0.28u, 2 fingers | cascode-bias diode, a replica of XMP3 (20 µm, 4 fingers at ~37 µA) at 15 µA, so vbp2 tracks the cascode's Vsg |
+| XMPCT | 2u/0.35u | triode replica of the fold source (~1/4 W/L); splits the 0.38 V headroom at 1.08 V between fold source and cascode (see Headroom) |
+| XMPR3 | 10u/0.35u, 2 fingers | one PMOS unit, 15 µA into the NMOS cascode-bias diode |
+| XMNCB | 3.2u/0.28u | cascode-bias diode, a replica of XMN3 (8 µm, 2 fingers at ~37 µA) at 15 µA, so vbn tracks the cascode's Vgs |
+| XMNCT | 0.4u/0.5u | triode replica of the mirror at 1/4 W/L; holds the mirror's Vds at about Vdsat plus a margin at every corner |
+| XMT | 64u/0.5u, 16 fingers | tail, 16 NMOS units on the 2/3 diode = 237 µA, pair gm ~2.5 mS; 160 µA left the pulse 1.4× longer at ss_cold than at tt |
+| XM1, XM2 | 48u/0.28u, 8 fingers | input pair (− and +), separate instances, common centroid in the layout. W/L 171 in weak inversion (118 µA each at tt, 80 µA with the earlier 160 µA tail). WL 13.4 µm² gives σΔVt ~1.1 mV per device |
+| XMP1, XMP2 | 90u/0.35u, 18 fingers | fold sources, 9 PMOS units at ~155 µA (118 µA to the pair, ~37 µA to the cascode); WL 31.5 µm² for offset |
+| XMP3, XMP4 | 20u/0.28u, 4 fingers | PMOS cascodes at ~37 µA, wide for a low Vdsat in the 0.38 V of headroom at 1.08 V; short L keeps the fold pole high |
+| XMN3, XMN4 | 8u/0.28u, 2 fingers | NMOS cascodes at ~37 µA; Vdsat ~0.14 V, so OUT swings linearly down to ~0.36 V at 1.08 V |
+| XMN5, XMN6 | 6u/0.5u, 2 fingers | mirror output and input (XMN6 is a diode through XMN4) at ~37 µA. W/L 12 raises Vgs for the low-voltage cascode; WL 3 µm², pole ~1.3 GHz |
+
 ## Channel figures (signoff sim, extracted shaper, 2026-12-23 03:50–03:55 UTC)
 
 `signoff sim signoff/kabrel.toml frames pulse noise loops startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`
