@@ -79,18 +79,21 @@ Netlist: `ip/kabrel_csa.spice` (hand-written SPICE, kit devices only).
   channel noise).
 * Range-B compensation: range B has a 4× larger feedback factor, so its loop would cross
   at ~480 MHz with 45° margin once the switch is small. A second small TG (4 µm / 8 µm)
-  puts XCC (~217 fF cmim, 12 µm, node fc) on FB in range B only; the TG's on-resistance and XCC
-  form a lead-lag load. With XCC at 11 µm, range B crossed at 137–190 MHz with 76–88° margin
-  (channel loops bench, drawn CSA), and its ballistic deficit matched range A's, which brought the
-  channel's range ratio to 0.244–0.270. XCC grew from 100 fF when the R_F gate network's ~2.2 fF
-  on FB slowed range A (ff_hot ratio 0.269 with 100 fF), and from 125 fF when the drawn wiring
-  slowed range A further and the smaller C_F unit lowered its feedback factor (extracted ff_hot
-  ratio ~0.28). It grew from 11 µm to 12 µm because 11 µm left the ff_hot ratio at 0.277 with the
-  1.48× shaper; 12.5 µm put ss_hot at 0.229. The ss_cold range-B recovery bounds it: 9.7 ns at
-  11 µm, 10.6 ns at 13 µm (row 10). With 12 µm the signoff run of 2026-12-23 07:09 UTC gives a
-  range ratio of 0.233–0.268 (README results).
+  puts XCC (~217 fF cmim, 12 µm, node fc) on FB in range B only. The TG's on-resistance and
+  XCC form a lead-lag load, which slows range B until its ballistic deficit matches range A's.
   In range A, fc is held at vr like fs. XCC must not sit on fs: there it shunts the spare
   units' feedback through the switch resistance and raised the channel ratio to 0.32.
+  XCC grew in steps as range A slowed, and the ss_cold range-B recovery (row 10) bounds it:
+
+  | XCC | figures |
+  |---|---|
+  | 100 fF | the R_F gate network's ~2.2 fF on FB slowed range A: ff_hot ratio 0.269 |
+  | 125 fF | the drawn wiring slowed range A further and the smaller C_F unit lowered its feedback factor: extracted ff_hot ratio ~0.28 |
+  | 11 µm, ~183 fF | range B crossed at 137–190 MHz with 76–88° margin (channel loops bench, drawn CSA) and the channel's range ratio was 0.244–0.270; with the 1.48× shaper the ff_hot ratio rose to 0.277; ss_cold range-B recovery 9.7 ns |
+  | 12 µm, ~217 fF | present size: range ratio 0.233–0.268 in the signoff run of 2026-12-23 07:09 UTC (README results) |
+  | 12.5 µm | ss_hot ratio 0.229 |
+  | 13 µm | ss_cold range-B recovery 10.6 ns |
+
 * R_F: XRF, PMOS 0.2 µm / 2 µm in weak inversion, in series with XRFD (0.6 µm / 0.3 µm,
   20 times XRF's W/L, gate on the static vgf) on the IN side. FB is XRF's source when it
   discharges a hit; the wells sit on vr, so no junction is drawn between IN and FB. The gate
