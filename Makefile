@@ -8,6 +8,7 @@
 #   make layout-png  their pictures in doc/ (KLayout's Python module)
 #   make pulse-corners, make op-ss-cold, make bench-times   hand runs outside CI (doc/hand-runs.md)
 #   make margin, make offset-200, make crossings               longer runs outside CI (doc/margin.md, doc/crossings.md)
+#   make model   the real-number model: Icarus tests, then the Verilator build that the model bench runs
 PYTHON ?= python3
 CONFIG := signoff/kabrel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -17,7 +18,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 JOBS ?= 6
 BENCHES := frames pulse noise offset loops startup
 
-.PHONY: sim check test hits signoff pending pulse-corners op-ss-cold bench-times layout layout-png margin offset-200 crossings clean
+.PHONY: sim check test hits model signoff pending pulse-corners op-ss-cold bench-times layout layout-png margin offset-200 crossings clean
 
 sim:
 	signoff sim $(CONFIG) frames --corner tt
@@ -42,8 +43,28 @@ signoff:
 check:
 	@s=$$(date +%s); $(MAKE) --no-print-directory test; echo "== own tests: $$(( $$(date +%s) - s )) s"
 	@$(MAKE) --no-print-directory pending
+	@s=$$(date +%s); $(MAKE) --no-print-directory model; echo "== model: $$(( $$(date +%s) - s )) s"
 	@s=$$(date +%s); $(MAKE) --no-print-directory layout; echo "== layout: $$(( $$(date +%s) - s )) s"
 	@$(MAKE) --no-print-directory signoff
+
+# the real-number model (model/): Icarus for the short self-checking tests, Verilator for the
+# long runs of the model bench; the two must agree on the same seed and pattern
+MODEL_DIR := build/model
+MODEL_SOURCES := model/kabrel_model.sv model/kabrel_channel.sv model/kabrel_frames.sv
+VERILATOR_FLAGS := --cc --exe --build -O3 -Wall -Wno-DECLFILENAME -Wno-BLKSEQ --top-module kabrel_frames
+
+model: $(MODEL_DIR)/kabrel_model $(MODEL_DIR)/kabrel_icarus.vvp
+	$(PYTHON) tests/model/run_model_tests.py $(MODEL_DIR)
+
+$(MODEL_DIR)/kabrel_icarus.vvp: $(MODEL_SOURCES) model/tb_kabrel.sv
+	@mkdir -p $(MODEL_DIR)
+	iverilog -g2012 -Wall -o $@ $^
+
+$(MODEL_DIR)/kabrel_model: $(MODEL_SOURCES) model/verilator_main.cpp
+	@mkdir -p $(MODEL_DIR)
+	verilator $(VERILATOR_FLAGS) --Mdir $(MODEL_DIR)/obj -o kabrel_model $^ > $(MODEL_DIR)/verilator.log 2>&1 \
+	  || { tail -30 $(MODEL_DIR)/verilator.log; exit 1; }
+	cp $(MODEL_DIR)/obj/kabrel_model $@
 
 # the drawn blocks: Magic in batch mode with the kit's magicrc (layout/CELL.tcl)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

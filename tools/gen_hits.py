@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the hit sources of the frames and startup benches from the hit patterns.
+"""Write the hit sources of the frames, startup, margin and model benches from the hit patterns.
 
     python3 tools/gen_hits.py                 rewrite benches/inc/*_hits.inc from the pattern files in tests/cases/
     python3 tools/gen_hits.py --check         exit 1 if a committed include differs from a fresh one
@@ -22,6 +22,7 @@ import kabrel_measure as km  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "frames_pattern.txt")
 MARGIN_CASES = os.path.join(ROOT, "tests", "cases", "margin_pattern.txt")
+MODEL_CASES = os.path.join(ROOT, "tests", "cases", "model_pattern.txt")
 OCCUPANCY = 0.3
 
 # include file: (pattern file, pattern keys in order)
@@ -29,6 +30,7 @@ INCLUDES = {
     "frames_hits.inc": (CASES, ["leadin", "counted"]),
     "startup_hits.inc": (CASES, ["startup"]),
     "margin_hits.inc": (MARGIN_CASES, ["leadin", "margin"]),
+    "model_hits.inc": (MODEL_CASES, ["fit"]),
 }
 
 
