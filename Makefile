@@ -8,6 +8,9 @@
 #   make layout-png  their pictures in doc/ (KLayout's Python module)
 #   make pulse-corners, make op-ss-cold, make bench-times   hand runs outside CI (doc/hand-runs.md)
 #   make margin, make offset-200, make crossings               longer runs outside CI (doc/margin.md, doc/crossings.md)
+#   make pulse-views  the pulse bench in both views and the noise bench, five corners (build/views/)
+#   make plots   the datasheet's plots in doc/ from the runs in build/ (matplotlib in build/plotenv;
+#                ONLY="pulse_corners ..." for some of them)
 PYTHON ?= python3
 CONFIG := signoff/kabrel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -17,7 +20,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 JOBS ?= 6
 BENCHES := frames pulse noise offset loops startup
 
-.PHONY: sim check test hits signoff pending pulse-corners op-ss-cold bench-times layout layout-png margin offset-200 crossings clean
+.PHONY: sim check test hits signoff pending pulse-corners op-ss-cold bench-times layout layout-png margin offset-200 crossings pulse-views plots clean
 
 sim:
 	signoff sim $(CONFIG) frames --corner tt
@@ -87,6 +90,22 @@ offset-200:
 # the crossings of the supply, temperature and passives ranges (doc/crossings.md)
 crossings:
 	signoff run crossings/kabrel_crossings.toml
+
+# the datasheet's pulse and noise plots read these: extracted and schematic views at every corner
+# (a missed row still leaves its waveforms, so it stops neither run; the plots fail on a missing one)
+VIEWS := build/views
+VIEW_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+pulse-views: layout
+	-signoff sim $(CONFIG) pulse noise --corner $(VIEW_CORNERS) --out $(VIEWS)/extracted -j $(JOBS)
+	-signoff sim $(CONFIG) pulse --corner $(VIEW_CORNERS) --schematic --out $(VIEWS)/schematic -j $(JOBS)
+
+# the datasheet's plots (tools/datasheet_plots.py), with matplotlib in a venv of its own
+PLOTENV := build/plotenv
+ONLY ?=
+plots:
+	@test -x $(PLOTENV)/bin/python || $(PYTHON) -m venv $(PLOTENV)
+	@$(PLOTENV)/bin/python -c "import matplotlib" 2>/dev/null || $(PLOTENV)/bin/pip install --quiet matplotlib
+	$(PLOTENV)/bin/python tools/datasheet_plots.py $(if $(ONLY),--only $(ONLY))
 
 clean:
 	rm -rf build
