@@ -8,6 +8,9 @@
 #   make layout-png  their pictures in doc/ (KLayout's Python module)
 #   make pulse-corners, make op-ss-cold, make bench-times   hand runs outside CI (doc/hand-runs.md)
 #   make margin, make offset-200, make crossings               longer runs outside CI (doc/margin.md, doc/crossings.md)
+#   make views       the datasheet's own runs: every channel bench on the schematics at the five corners,
+#                    and each block's supply current at rest at tt (outside CI)
+#   make datasheet   rewrite the generated tables of doc/datasheet.md from the run folders in build/
 PYTHON ?= python3
 CONFIG := signoff/kabrel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -17,7 +20,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 JOBS ?= 6
 BENCHES := frames pulse noise offset loops startup
 
-.PHONY: sim check test hits signoff pending pulse-corners op-ss-cold bench-times layout layout-png margin offset-200 crossings clean
+.PHONY: sim check test hits signoff pending pulse-corners op-ss-cold bench-times layout layout-png margin offset-200 crossings views datasheet clean
 
 sim:
 	signoff sim $(CONFIG) frames --corner tt
@@ -87,6 +90,17 @@ offset-200:
 # the crossings of the supply, temperature and passives ranges (doc/crossings.md)
 crossings:
 	signoff run crossings/kabrel_crossings.toml
+
+# the datasheet's schematic view, and the per-block supply current that no bench prints
+# (signoff sim exits 1 when a row misses on the schematics: the datasheet shows those misses, and
+# make datasheet fails on a run folder that is missing or garbled)
+views:
+	-signoff sim $(CONFIG) $(BENCHES) --corner $(shell echo $(CORNERS) | tr ' ' ,) --schematic --out build/views/schematic -j $(JOBS)
+	$(PYTHON) tools/datasheet_tables.py --block-current tt build/views/block_current_tt
+
+# the generated sections of doc/datasheet.md, from build/signoff/kabrel, build/views and the other run folders
+datasheet:
+	$(PYTHON) tools/datasheet_tables.py
 
 clean:
 	rm -rf build
