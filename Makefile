@@ -9,9 +9,11 @@
 #   make pulse-corners, make op-ss-cold, make bench-times   hand runs outside CI (doc/hand-runs.md)
 #   make margin, make offset-200, make crossings               longer runs outside CI (doc/margin.md, doc/crossings.md)
 #   make model   the real-number model: Icarus tests, then the Verilator build that the model bench runs
-#   make pulse-views  the pulse bench in both views and the noise bench, five corners (build/views/)
+#   make views   the datasheet's own runs: every channel bench on the schematics, pulse and noise
+#                extracted, at the five corners, and each block's supply current at rest at tt
 #   make plots   the datasheet's plots in doc/ from the runs in build/ (matplotlib in build/plotenv;
 #                ONLY="pulse_corners ..." for some of them)
+#   make datasheet   rewrite the generated tables of doc/datasheet.md from the run folders in build/
 PYTHON ?= python3
 CONFIG := signoff/kabrel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -21,7 +23,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 JOBS ?= 6
 BENCHES := frames pulse noise offset loops startup
 
-.PHONY: sim check test hits model signoff pending pulse-corners op-ss-cold bench-times layout layout-png margin offset-200 crossings pulse-views plots clean
+.PHONY: sim check test hits model signoff pending pulse-corners op-ss-cold bench-times layout layout-png margin offset-200 crossings views plots datasheet clean
 
 sim:
 	signoff sim $(CONFIG) frames --corner tt
@@ -112,13 +114,16 @@ offset-200:
 crossings:
 	signoff run crossings/kabrel_crossings.toml
 
-# the datasheet's pulse and noise plots read these: extracted and schematic views at every corner
-# (a missed row still leaves its waveforms, so it stops neither run; the plots fail on a missing one)
+# the datasheet's own runs: every channel bench on the schematics, the pulse and noise benches on
+# the drawn blocks' extracted netlists (for the plots), and the per-block supply current that no
+# bench prints (signoff sim exits 1 when a row misses on the schematics: the datasheet shows those
+# misses, and make datasheet and make plots fail on a run folder that is missing or garbled)
 VIEWS := build/views
 VIEW_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
-pulse-views: layout
+views: layout
+	-signoff sim $(CONFIG) $(BENCHES) --corner $(VIEW_CORNERS) --schematic --out $(VIEWS)/schematic -j $(JOBS)
 	-signoff sim $(CONFIG) pulse noise --corner $(VIEW_CORNERS) --out $(VIEWS)/extracted -j $(JOBS)
-	-signoff sim $(CONFIG) pulse --corner $(VIEW_CORNERS) --schematic --out $(VIEWS)/schematic -j $(JOBS)
+	$(PYTHON) tools/datasheet_tables.py --block-current tt $(VIEWS)/block_current_tt
 
 # the datasheet's plots (tools/datasheet_plots.py), with matplotlib in a venv of its own
 PLOTENV := build/plotenv
@@ -127,6 +132,10 @@ plots:
 	@test -x $(PLOTENV)/bin/python || $(PYTHON) -m venv $(PLOTENV)
 	@$(PLOTENV)/bin/python -c "import matplotlib" 2>/dev/null || $(PLOTENV)/bin/pip install --quiet matplotlib
 	$(PLOTENV)/bin/python tools/datasheet_plots.py $(if $(ONLY),--only $(ONLY))
+
+# the generated sections of doc/datasheet.md, from build/signoff/kabrel, build/views and the other run folders
+datasheet:
+	$(PYTHON) tools/datasheet_tables.py
 
 clean:
 	rm -rf build
