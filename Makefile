@@ -9,6 +9,7 @@
 #   make pulse-corners, make op-ss-cold, make bench-times   hand runs outside CI (doc/hand-runs.md)
 #   make margin, make offset-200, make crossings               longer runs outside CI (doc/margin.md, doc/crossings.md)
 #   make model   the real-number model: Icarus tests, then the Verilator build that the model bench runs
+#   make model-sweep  model error rate against threshold and hit charge at the worst corner (build/model_sweep/)
 #   make views   the datasheet's own runs: every channel bench on the schematics, pulse and noise
 #                extracted, at the five corners, and each block's supply current at rest at tt
 #   make plots   the datasheet's plots in doc/ from the runs in build/ (matplotlib in build/plotenv;
@@ -23,7 +24,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 JOBS ?= 6
 BENCHES := frames pulse noise offset loops startup
 
-.PHONY: sim check test hits model signoff pending pulse-corners op-ss-cold bench-times layout layout-png margin offset-200 crossings views plots datasheet clean
+.PHONY: sim check test hits model signoff pending pulse-corners op-ss-cold bench-times layout layout-png margin offset-200 crossings views plots datasheet model-sweep clean
 
 sim:
 	signoff sim $(CONFIG) frames --corner tt
@@ -109,6 +110,15 @@ margin: layout
 offset-200:
 	signoff sim $(CONFIG) offset --corner tt --samples 200 -j $(JOBS) --out build/offset200
 	$(PYTHON) tools/offset_spread.py build/offset200
+
+# the model's error rate against threshold (60-130 mV) and hit charge (140, 160, 200 aC) at the worst
+# corner, 1e7 frames a point, from the model bench's parameters at that corner (doc/model.md; signoff
+# sim exits 1 where error_rate misses, and the sweep fails on a missing parameter file)
+SWEEP_CORNER ?= ss_cold
+SWEEP_FRAMES ?= 10000000
+model-sweep: model layout
+	-signoff sim $(CONFIG) model --corner $(SWEEP_CORNER) --out build/model_corner
+	$(PYTHON) tools/model_sweep.py build/model_corner $(SWEEP_CORNER) --frames $(SWEEP_FRAMES) -j $(JOBS)
 
 # the crossings of the supply, temperature and passives ranges (doc/crossings.md)
 crossings:

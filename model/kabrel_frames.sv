@@ -26,7 +26,7 @@ module kabrel_frames (
 
   // COUNTS
   longint wrong_toward, wrong_away, missed_toward, missed_away, double_toward, double_away;
-  longint false_toward, false_away, hit_frames, counted;
+  longint false_toward, false_away, hit_frames, counted, edges_total;
   real checksum;
 
   real csa_out, sh_clean, sh_out, vth, shift_toward, shift_away;
@@ -98,7 +98,7 @@ module kabrel_frames (
     before_away = 0;
     wrong_toward = 0; wrong_away = 0; missed_toward = 0; missed_away = 0;
     double_toward = 0; double_away = 0; false_toward = 0; false_away = 0;
-    hit_frames = 0; counted = 0;
+    hit_frames = 0; counted = 0; edges_total = 0;
     checksum = 0.0;
   end
 
@@ -126,7 +126,9 @@ module kabrel_frames (
     end
     fire <= hit && step_in_frame == fire_step - 1;
 
-    // edges of this step
+    // edges of this step; an unknown output stops the run
+    if ($isunknown(dout_toward) || $isunknown(dout_away))
+      $fatal(1, "kabrel model: unknown DOUT in frame %0d", frame_index);
     rise_toward = dout_toward && !before_toward;
     rise_away = dout_away && !before_away;
     before_toward <= dout_toward;
@@ -143,6 +145,7 @@ module kabrel_frames (
       if (frame_index >= leadin) begin
         counted++;
         if (hit) hit_frames++;
+        edges_total <= edges_total + longint'(e_toward);
         if (report > 0 && (e_toward != (hit ? 1 : 0) || e_away != (hit ? 1 : 0))) begin
           $display("wrong frame %0d: hit %0d, edges %0d toward, %0d away", frame_index, hit, e_toward, e_away);
           report <= report - 1;
@@ -153,6 +156,7 @@ module kabrel_frames (
       if (frame_index + 1 == total_frames) begin
         $display("frames = %0d", counted);
         $display("hit_frames = %0d", hit_frames);
+        $display("edges_toward = %0d", edges_total + longint'(e_toward));
         $display("errors_toward = %0d", wrong_toward);
         $display("errors_away = %0d", wrong_away);
         $display("missed_toward = %0d", missed_toward);

@@ -325,8 +325,8 @@ def sample_sigma(values):
     """Sample standard deviation; fails on fewer than two samples or on samples all equal."""
     if len(values) < 2:
         raise km.MeasureError("sigma needs two samples or more")
+    if max(values) == min(values):
+        raise km.MeasureError("every mismatch sample is equal: no mismatch was applied")
     mean = sum(values) / len(values)
     spread = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
-    if spread == 0:
-        raise km.MeasureError("every mismatch sample is equal: no mismatch was applied")
     return mean, spread
