@@ -43,8 +43,8 @@ endmodule
 
 
 // CSA: charge on C_F, discharged through R_F's measured I-V, a two-pole closed loop, output limits.
-// R_F's gate follows FB and returns to its bias with tau_gate, so a fast rise of the level takes
-// (v - gate) / v_gate off the discharge's exponent; at DC the measured I-V holds.
+// R_F's gate follows FB and returns to its bias, the faster the further it is displaced, so a fast
+// rise of the level takes (v - gate) / v_gate off the discharge's exponent; at DC the I-V holds.
 module kabrel_csa (
   input  logic tick,
   input  real  current,   // detector current, positive as a hit pulls charge out of IN
@@ -52,7 +52,7 @@ module kabrel_csa (
   output real  v_out      // csa_out above its level at rest
 );
   localparam int MAX_POINTS = 512;
-  real step, gain_a, gain_b, w0_a, w0_b, q_a, q_b, v_gate, c_gate, dv_min, dv_step, dv_max;
+  real step, gain_a, gain_b, w0_a, w0_b, q_a, q_b, v_gate, knee, gate_rate, dv_min, dv_step, dv_max;
   real rf_i [0:MAX_POINTS-1];
   int points;
   real charge, current_before, target, target_before, v_before, gate;
@@ -77,7 +77,8 @@ module kabrel_csa (
     q_a = kabrel_model::param("csa_q_a");
     q_b = kabrel_model::param("csa_q_b");
     v_gate = kabrel_model::param("rf_v_gate_v");
-    c_gate = kabrel_model::tustin(kabrel_model::param("rf_tau_gate_s"), step);
+    knee = kabrel_model::param("rf_knee_gate_v");
+    gate_rate = step * knee / kabrel_model::param("rf_tau_gate_s");
     points = int'(kabrel_model::param("rf_points"));
     if (points < 2 || points > MAX_POINTS) $fatal(1, "kabrel model: rf_points %0d out of 2..%0d", points, MAX_POINTS);
     dv_min = kabrel_model::param("rf_dv_min_v");
@@ -94,13 +95,13 @@ module kabrel_csa (
     v_out = 0.0;
   end
 
-  // dQ/dt = i_det - i_RF(v) exp(-(v - gate) / v_gate);  tau_gate dgate/dt = v - gate
+  // dQ/dt = i_det - i_RF(v) exp(-(v - gate) / v_gate);  dgate/dt = (knee / tau_gate) sinh((v - gate) / knee)
   // target = gain Q;  v = target / (1 + s / (w0 Q) + s^2 / w0^2)  (Tustin)
   always @(posedge tick) begin
     real a, b, q, t, g, v;
     a = 2.0 / (step * (range_b ? w0_b : w0_a) * (range_b ? q_b : q_a));
     b = (2.0 / (step * (range_b ? w0_b : w0_a))) ** 2;
-    g = (v_out + v_before - (1.0 - c_gate) * gate) / (1.0 + c_gate);
+    g = gate + gate_rate * 0.5 * ($exp((v_out - gate) / knee) - $exp((gate - v_out) / knee));
     q = charge + 0.5 * (current + current_before) * step - rf_current(v_out) * $exp(-(v_out - gate) / v_gate) * step;
     t = (range_b ? gain_b : gain_a) * q;
     v = (t + 2.0 * target + target_before - (2.0 - 2.0 * b) * v_out - (1.0 - a + b) * v_before) / (1.0 + a + b);

@@ -123,22 +123,30 @@ and date that made it. Block-level figures are in each block's README.
   DRC, LVS, extraction and one row on the block alone).
 - ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (its OSDI models), Magic (the layout
   scripts, in batch mode), Netgen and KLayout (signoff's LVS and DRC), KLayout's Python module
-  (the layout scripts add two GDS layers with it), Python 3 (standard library only), GNU make.
+  (the layout scripts add two GDS layers with it), Icarus Verilog 13 and Verilator 5 with g++
+  (the real-number model; no -march=native), Python 3 (standard library only), GNU make.
   `.ci/run` installs make, git and python3 from Debian's packages where they are missing and
-  fails at once if a machine tool is missing.
+  fails at once if a machine tool is missing. The plots of the datasheet (`make plots`, outside
+  CI) install matplotlib into a virtual environment in build/.
+- The channel has no logic (RANGE is a static pin; the hit counter comes in a later
+  specification), so there is no OpenROAD flow, no logic bench and no logic fault.
 
 ## Set-up commands
 
     make sim      # the frames bench at tt: the hit pattern after a 30%-occupancy lead-in, printing its figures
     make layout   # the drawn blocks' GDS in build/layout/ (Magic, batch mode)
-    make check    # everything CI runs: own tests, generated-file check, signoff/pending, layouts, signoff run on each configuration
+    make model    # the real-number model: Icarus tests, and the Verilator build that the model bench runs
+    make check    # everything CI runs: own tests, generated-file check, signoff/pending, the model, layouts, signoff run on each configuration
 
 CI (`.ci/run`) calls `make check`, prints signoff/pending and the run time of each part.
 Other targets: `make test` (the measurement scripts' tests), `make hits` (rewrite the generated
 hit sources), `make pulse-corners`, `make op-ss-cold`, `make bench-times` (hand runs),
 `make margin` (the 300-frame margin run with its error estimate, doc/margin.md), `make offset-200`
 (the offset row's conditions with 200 samples), `make crossings` (crossings/kabrel_crossings.toml,
-doc/crossings.md), `python3 tools/hand_run.py BENCH CORNER FOLDER` (any bench at a hand corner).
+doc/crossings.md), `make model-sweep` (the model's error rate against threshold and hit charge at
+ss_cold, 1e7 frames a point, doc/model.md), `make views`, `make plots` and `make datasheet` (the
+datasheet's own runs, its plots and its generated tables, doc/datasheet.md),
+`python3 tools/hand_run.py BENCH CORNER FOLDER` (any bench at a hand corner).
 
 ## Benches
 
@@ -154,6 +162,7 @@ prints its figures as `name = number`.
 | offset | offset | at rest, VTH rises slowly through the trip point (sh_out falling against it, as a hit drives it); offset_mv = VREF - trip VTH; 30 fixed-seed samples at 1.08 V, 0 and 85 C |
 | loops | csa_gain, stability_csa_a, stability_csa_b, stability_shaper | Middlebrook's double injection (the two runs of Tian's probe) between LOOP and FB (range A, range B) and OUT and FB, each in its own whole channel |
 | startup | startup, startup_branch | VDD, VDD_SU, VREF, VTH ramp from 0 in 10 us; 10 us later `1 0 0 1 1 0 0 1 1 1 0 0`; start-up branch current over the 1 us before the hits |
+| model | error_rate, model_peak, model_excursion | a command (tools/model_bench.py) that lists the four leaf cells: block decks through the corner's header and netlist (benches/model/, and the pulse, noise, frames and offset decks), 20 offset samples on the kit's mismatch sections, the fit, then the real-number model in Verilator: one hit per range against the transistors' pulse, the frames pattern against the transistors' hit excursions, and 1e6 seeded frames at 30% occupancy with the offset 3 sigma toward and away from VTH (doc/model.md) |
 
 The hit sources come from tests/cases/frames_pattern.txt through tools/gen_hits.py (generated
 includes in benches/inc/, checked by `make test`). The measurement code (tools/kabrel_measure.py
@@ -168,7 +177,8 @@ undershooting pulse, both orders, and missing or garbled records that must fail.
 | benches/ | the sign-off benches; benches/inc/ generated hit sources; benches/hand/ block benches and hand corner headers |
 | layout/ | Magic Tcl scripts of the drawn blocks (kabrel_csa, kabrel_shaper) and their shared helpers |
 | crossings/ | kabrel_crossings.toml: the supply, temperature and passives crossings (make crossings, outside CI) |
-| tools/ | measurement code, post scripts, generators, hand-run tools, the margin run and its error estimate |
-| tests/ | tests of the measurement code and the error estimate; tests/cases/ the hit patterns; tests/faults/ planted faults |
+| model/ | the real-number SystemVerilog model (kabrel_channel.sv, one module per block), its frame runner, the Icarus and Verilator tops |
+| tools/ | measurement code, post scripts, generators, hand-run tools, the margin run and its error estimate, the model bench, its fits and the error sweep, the datasheet's tables and plots |
+| tests/ | tests of the measurement code, the error estimate, the fits and the datasheet tools; tests/model/ the model's own tests; tests/cases/ the hit patterns and test inputs; tests/faults/ planted faults |
 | signoff/ | kabrel.toml (kind models), kabrel_csa.toml and kabrel_shaper.toml (kind analog), kabrel.limits.toml (the lock's copy), pending |
-| doc/ | design_review.rst (every review finding, its fix, test and status), failures.md (design failures, cause and fix), hand-runs.md, margin.md, crossings.md |
+| doc/ | datasheet.md, design_review.rst (every review finding, its fix, test and status), failures.md (design failures, cause and fix), model.md, hand-runs.md, margin.md, crossings.md, the plots |

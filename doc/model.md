@@ -1,0 +1,77 @@
+# Real-number model of the channel
+
+The model (model/kabrel_channel.sv) is the channel as the chip's simulations will see it: one
+SystemVerilog module per block, real-valued, stepped by a tick at a fixed step (25 ps, set by
+the parameter file). Every figure it uses comes from a parameter file that the model bench
+writes at each corner from that corner's transistor runs; the model holds none of its own. A
+missing file or parameter stops the run.
+
+## Equations
+
+Signals are volts, amperes and coulombs; v is csa_out above its rest level.
+
+| block | module | equations | parameters |
+|---|---|---|---|
+| detector | kabrel_detector | trapezoid current, 100 ps edges, area = hit charge over 1.8 ns | hit_edge_s, hit_length_s, hit_start_s |
+| CSA | kabrel_csa | dQ/dt = i_det − I_RF(v)·exp(−(v − g)/V_g); dg/dt = (V_k/τ_g)·sinh((v − g)/V_k); v = G·Q / (1 + s/(ω₀Q₀) + s²/ω₀²), clamped to the measured range | csa_gain_{a,b}_v_per_c, csa_f0_{a,b}_hz, csa_q_{a,b}, rf_i_K_a on an even grid (rf_dv_min_v, rf_dv_step_v, rf_points), rf_v_gate_v, rf_tau_gate_s, rf_knee_gate_v |
+| shaper | kabrel_shaper | sh = VREF + base − G_s · sτ_HP/(1 + sτ_HP) · 1/(1 + s/(ω_sQ_s) + s²/ω_s²) · v, clamped to its output range | shaper_gain, shaper_tau_hp_s, shaper_f0_hz, shaper_q, shaper_base_v, shaper_min_v, shaper_max_v |
+| noise | kabrel_noise | seeded Gaussian samples, one a step, through sτ_a/((1 + sτ_a)(1 + sτ_b)(1 + sτ_c)), scaled to σ_noise | noise_scale_v, noise_tau_{a,b,c}_s |
+| discriminator | kabrel_disc | p = (VTH − sh)/(1 + sτ_d); fires when p > k − shift, resets when p < k − shift − h; DOUT follows after t_d | disc_trip_v, disc_hyst_v, disc_tau_s, disc_delay_s |
+
+Every continuous section is discretised by Tustin's rule except the gate's return, which is
+stepped forward (τ_g is over a thousand steps). I_RF(v) is R_F's measured DC I–V. The gate term
+is the CSA's R_F gate coupling: XCG makes R_F's gate follow FB, so a fast rise of the level adds
+less discharge than the DC I–V gives, and XRG and XRG2 return the gate faster the further it is
+displaced. At DC g = v and the measured I–V holds, so the pile-up level is right by
+construction; the dynamic terms set how the discharge follows the recent hit history.
+
+The channel offset enters as the trip k. The offset bench's figure is offset_mv = VREF − (VTH at
+the trip), and with the shaper's rest level VREF + base the trip is k = −(offset_mean + base).
+A run applies shift = +3σ (baseline toward VTH) in the channel's discriminator and −3σ (away) in
+a second discriminator on the same sh_out, so one run counts both directions.
+
+## Model bench
+
+`tools/model_bench.py` is the command of bench "model" in signoff/kabrel.toml. It lists the four
+leaf cells, so signoff hands it the corner's header and the netlist (the CSA and the shaper
+extracted), and simulates in its run folder:
+
+| run | deck | gives |
+|---|---|---|
+| pulse | benches/pulse.sp | csa_out of one hit in each range (CSA fit); the transistors' sh_out peak (model_peak's reference, never fitted) |
+| rf_iv | benches/model/rf_iv.sp | .dc of a DC input current, −0.3 nA to 2 µA: R_F's I–V as csa_out's shift, and the CSA's upper limit |
+| pileup | benches/model/csa_pileup.sp | csa_out over 200 frames of its own 30%-occupancy pattern (tests/cases/model_pattern.txt): V_g, τ_g and V_k |
+| shaper | benches/model/shaper_step.sp | the shaper from a 30 mV, 1.8 ns ramp (gain and poles), its output limits |
+| disc | benches/model/disc_trip.sp, disc_step.sp | trips by .dc both ways (hysteresis); delays at 10, 20, 50 and 100 mV overdrive (τ_d and t_d by least squares) |
+| noise | benches/noise.sp | sh_out's .noise spectrum and σ_noise (1 kHz to 20 GHz) |
+| frames | benches/frames.sp | the transistors' hit excursions on the frames bench's pattern |
+| offset | benches/offset.sp × 20 | the channel offset on the kit's *_mismatch sections, one seed each: mean and σ (equal samples fail the bench) |
+
+The noise filter is fitted in log over the band that carries the variance (f·S(f) above 1% of
+its largest) and scaled to the measured σ, so the spectrum's low-frequency part (below about
+10 MHz, under 1% of the variance) is folded into the band.
+
+Then the model runs three times: one hit in each range (peak_error_pct, the model's range ratio
+and recovery), the frames bench's pattern with no noise (excursion_error_pct, the larger of the
+least and mean hit excursion errors; project row model_excursion, 5%), and 1e6 counted frames
+after 1000 lead-in frames at 30% occupancy, 160 aC, threshold 90 mV and the offset 3σ both ways
+(error_ppm, the larger 95% Poisson upper bound; 3.0 ppm when no frame is wrong).
+
+## Icarus and Verilator
+
+`make model` builds the model in both simulators and runs tests/model/run_model_tests.py:
+
+| test | checks |
+|---|---|
+| pattern_counts | the frames pattern with no noise: no wrong frame, one edge per hit |
+| threshold_out_of_reach | a 400 mV threshold: every hit missed, no edge |
+| missing_parameter_file, missing_parameter, missing_frames_setting | the run stops with its message |
+| slow_noisy_edge | a 0.2 mV/ns edge with ±10 mV of noise into the discriminator: one edge with the file's hysteresis, chatter with none |
+| icarus_verilator_agree | 200 noisy frames, same seed: every printed figure equal, the sum of sh_out over every step included |
+
+An unknown DOUT stops a run. The Verilator build (-O3, no -march=native) takes about 45 s for
+1e6 frames.
+
+## Results
+
+Filled from the final run below.
