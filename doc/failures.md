@@ -341,3 +341,37 @@ Fourth pass (2026-12-23): offset toward the 2.5 mV budget (review F3)
    1.5 ns target at ss_cold and ss_hot (stage 1's R*C now leads, and 2 uA of the budget are left), the
    2.5 mV offset (the pair alone ~2.55 mV at the gate area the sh_out load allows); pending
    disc_delay_20mv and disc_offset_sigma. The rest of latest_fall is the pulse's tail, not the discriminator.
+
+## Model (model/, tools/model_bench.py)
+
+Runs: `signoff sim signoff/kabrel.toml model --corner tt` and the five corners with `-j 3`,
+2026-12-23 08:00 to 08:50 UTC, CSA and shaper extracted.
+
+1. **One-pole CSA: model peak 9.1% low at tt** (row model_peak, 5%). Cause: the CSA's closed loop
+   rises as a second-order system (0.13 mV at 0.5 ns against 0.80 mV for the best single pole), and
+   the shaper differentiates that start. Fix: a two-pole closed loop (f0, Q) fitted per range;
+   CSA fit error 3.2% to 0.7%, peak error 1.0-1.2% at the five corners.
+2. **Hit excursions 23% low at tt with R_F's DC I-V alone** (project row model_excursion). Cause:
+   R_F's gate follows FB through XCG, so after a hit the discharge is about half what the DC I-V
+   gives (the CSA output fell 0.028 mV/ns at 25 mV above rest, against 0.055 mV/ns from the I-V).
+   Fix: the gate term exp(-(v - g)/V_g) with the gate's return, fitted on a CSA run.
+3. **A linear gate return ran away at ss_hot**: fitted on twelve hits in a row and the quiet after
+   them (1.9% error), the model's CSA climbed to its limit (424 mV) on the frames bench's lead-in,
+   where the transistors settle at 120-150 mV. Cause: XRG and XRG2 return the gate faster the
+   further it is displaced, which a single time constant cannot give, and the burst did not hold
+   the level long enough to show it. Fix: a sinh return with a knee, fitted on 200 frames of a
+   30%-occupancy pattern of the model bench's own (tests/cases/model_pattern.txt); excursion error
+   0.6-2.1% at the five corners on the frames bench's pattern, which the fit never sees.
+4. **The clamp at the CSA's rest level took charge away**: with the I-V grid starting at rest, the
+   output was held at 0 while the gate term still discharged C_F, so a lone hit after a quiet spell
+   rose 9.5 mV instead of 26 mV (three missed hits at tt). Fix: the grid reaches 50 mV below rest
+   with R_F's measured reverse current (a finer .dc from -0.3 nA).
+5. **The noise fit missed by 7.4 dB rms** when it weighted every point above 0.1% of the peak
+   density: the 1/f and R_F region below 10 MHz pulled one pole to 0.24 ms. Fix: fit over the band
+   that carries the variance (f·S(f) above 1% of its largest); 1.3-1.4 dB rms.
+6. **Double edges on the falling edge (design review R7) do not appear in the model**, even with the
+   hysteresis set to zero, over 1e5 frames at tt: sh_out's measured noise peaks near 80 MHz
+   (correlation 0.66 after 1 ns), so its slope is a few mV/ns against the pulse's tens, and a noise
+   dip cannot re-cross on the edge. The first model test (300 noisy frames, doubles expected with no
+   hysteresis) failed for that reason; it became the slow-edge test (0.2 mV/ns with ±10 mV of
+   noise: one edge with the hysteresis, 24 without).
