@@ -17,9 +17,10 @@ XRB  VDD  B    VSS rhigh w=1.4u l=14u                    ; matched to XRA
 * HYSTERESIS
 XRH  VDD  NH   VSS rhigh w=0.5u l=180u                   ; (VDD - Vgs)/R falls against IB at hot and ff
 XMHD NH   NH   VSS  VSS sg13_lv_nmos w=0.5u l=1u ng=1    ; I_h reference diode, ~1.4 uA at tt
-XMH  HS   NH   VSS  VSS sg13_lv_nmos w=1.05u l=1u ng=1   ; I_h = 2.1 x reference sets the window
-XS1  A    OUT  HS   VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; I_h from A while OUT is high; OUT is full swing
-XS2  B    O3   HS   VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; I_h from B while OUT is low
+XMH  HS   NH   VSS  VSS sg13_lv_nmos w=2.1u l=1u ng=1    ; I_h = 4.2 x reference sets the window
+* XS1 draws I_h from A only while OUT is high, so the firing trip sits at balance and the whole
+* window lies on the reset side. With OUT low XMH rests in triode at no current.
+XS1  A    OUT  HS   VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; OUT is full swing
 
 * STAGE 2
 XMT2 T2   IB   VSS  VSS sg13_lv_nmos w=6u l=1u ng=2      ; 1.5 x IB, flows again in XRF: power-limited
@@ -38,8 +39,6 @@ XI1P O2   O1   VDD  VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ; wide pair: low O1 imp
 XRF  O2   O1   VSS rhigh w=0.5u l=24u                    ; ~70 kOhm: O1 swings 0.75 V, O2 rail to rail
 XI2N OUT  O2   VSS  VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 ; drives 10 fF; low trip: OUT falls sooner
 XI2P OUT  O2   VDD  VDD sg13_lv_pmos w=2u l=0.13u ng=1   ; P/N = 1.4
-XI3N O3   OUT  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; XS2 gate, full swing
-XI3P O3   OUT  VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; P/N = 2
 
 * WIRE LOADS
 Cw_tail TAIL VSS 2f
@@ -56,6 +55,5 @@ Cw_p2   P2   VSS 1f
 Cw_c    C    VSS 1f
 Cw_o1   O1   VSS 1f
 Cw_o2   O2   VSS 1f
-Cw_o3   O3   VSS 1f
 Cw_ib   IB   VSS 1f
 .ends kabrel_disc

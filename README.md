@@ -9,16 +9,18 @@ switchable charge ranges (RANGE = 0: range A, C_F one unit of about 5 fF; RANGE 
 four units, a quarter of the gain). The shaper removes the CSA's tail and DC level, so the
 discriminator needs no autozero and has no deadtime.
 
-Status: **CSA and shaper drawn and extracted**, judged at the five locked corners. The CSA and
-the shaper are laid out in Magic Tcl from the kit's device generators (layout/, pictures in doc/)
-and pass DRC, LVS and extraction in their own configurations; the channel configuration simulates
-their extracted netlists, with the bias and the discriminator as schematics. Every locked
-transistor row is met at every corner. Not met, after the attempts recorded in doc/failures.md:
-the project's error-rate margin goals at the slow corners (least hit excursion at ss_hot, DOUT's
-latest fall at ss_cold, ss_hot and tt), two crossings, and the design targets listed in
-signoff/pending. The real-number model, its
-error-rate bench and planted fault 3 come in a later issue. Nothing is signed off yet: `signoff
-run` ends in SIGNOFF OPEN while the rows and parts in `signoff/pending` stand.
+Status: **CSA and shaper drawn and extracted; real-number model and its bench in CI**, judged
+at the five locked corners. The CSA and the shaper are laid out in Magic Tcl from the kit's device
+generators (layout/, pictures in doc/) and pass DRC, LVS and extraction in their own
+configurations; the channel configuration simulates their extracted netlists, with the bias and
+the discriminator as schematics. The real-number SystemVerilog model (model/, doc/model.md) takes
+every parameter from block runs that the model bench makes at each corner, and is held to the
+transistors by its peak and its hit excursions under pile-up. The datasheet is
+[doc/datasheet.md](doc/datasheet.md). Every locked transistor row is met at every corner. Not
+met, after the attempts recorded in doc/failures.md: the model's error rate at the slow corners,
+the project's error-rate margin goals at the slow corners, two crossings, and the design targets
+listed in signoff/pending. Nothing is signed off yet: `signoff run` ends in SIGNOFF OPEN while
+the rows and parts in `signoff/pending` stand.
 
 ## Block diagram
 

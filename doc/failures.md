@@ -341,6 +341,26 @@ Fourth pass (2026-12-23): offset toward the 2.5 mV budget (review F3)
    1.5 ns target at ss_cold and ss_hot (stage 1's R*C now leads, and 2 uA of the budget are left), the
    2.5 mV offset (the pair alone ~2.55 mV at the gate area the sh_out load allows); pending
    disc_delay_20mv and disc_offset_sigma. The rest of latest_fall is the pulse's tail, not the discriminator.
+19. firing trip 8.8-12.3 mV beyond VTH (review F1), 2026-12-23 08:36-10:06 UTC. Cause: the symmetric
+   hysteresis put the trip that fires about h/2 past VTH, so every hit had to reach VTH plus that; in the
+   model bench this offset (-9.4 mV at ss_cold) fed the misses of long bursts with the offset away from
+   VTH. Fix: XS1 sinks a doubled I_h (XMH 2.1u/1u, 4.2 x the reference) from A while OUT is high and
+   nothing while OUT is low; XS2 and its driver XI3 are gone. The firing trip is the comparator's balance
+   point (-0.14 to +0.96 mV from VTH), and the whole window (17.0-19.7 mV) lies on the reset side; 2.2 uA
+   less at rest (tt). DOUT falls 0.15-0.27 ns later in the channel (latest fall 11.61 ns at ss_cold), as the
+   reset trip sits at VTH + h on the tail. Attempts:
+   - I_h steered to VDD while OUT is low (XS2 drain on VDD): same trips and delays, but 92.6 uA at tt with
+     OUT low (102.6 uA with IB, budget 100 uA), as 2 x I_h flows at rest;
+   - offset sigma after removing XS2 and XI3 (hand bench disc_offset.sp, 120 seeds) read 3.45-3.74 mV
+     against 2.93-3.04 mV. Cause: the kit draws mismatch per instance in netlist order, so removing an
+     instance re-draws every later device with the same seed. With XS2 kept as an unconnected dummy the
+     draws line up: the firing trip equals the old centre on every seed (sd of the difference 0.16 mV at
+     tt) and its sigma is 2.72 mV (tt), 2.76 mV (ss_cold). Over 400 seeds at ss_cold the kept circuit gives
+     3.15 mV and the old one 3.03 mV at its firing trip. No change in the circuit: a 120-seed sigma moves by
+     about 0.4 mV with the draw alone, so comparisons between netlists need the same draws or more seeds.
+   Model bench after the change (`signoff sim signoff/kabrel.toml model --corner CORNER`, 09:49-10:02
+   UTC): error_ppm 87.6 -> 20.7 at ss_cold (13 missed hits, all with the offset away), 52.1 -> 13.1 at
+   ss_hot (7), 3.0 at tt.
 
 ## Model (model/, tools/model_bench.py)
 

@@ -2,7 +2,8 @@
 
 Continuous-time comparator for the kabrel channel, IHP SG13G2, 1.2 V (1.08-1.32 V, 0-85 C).
 OUT (DOUT) is high while INP > INN. In the channel, INP = VTH = 0.61 V and INN = sh_out (baseline 0.70 V,
-about 0.40-0.47 V at a range-A hit), so DOUT rises once per hit.
+about 0.40-0.47 V at a range-A hit), so DOUT rises once per hit. It rises as sh_out reaches VTH and
+falls once sh_out has recovered to VTH plus the hysteresis.
 
 Netlist: `ip/kabrel_disc.spice` (kit devices only: sg13_lv_nmos/pmos, five rhigh, one cap_cmim, Cw_* wire loads).
 
@@ -30,17 +31,22 @@ Netlist: `ip/kabrel_disc.spice` (kit devices only: sg13_lv_nmos/pmos, five rhigh
   stage-2 output current flows through XRF, so O1 stays near the XI1 trip (0.17 V and 0.91 V at rest at
   ss_cold) instead of swinging rail to rail, and its impedance is XRF divided by the inverter's gain.
   O2 still comes within 35 mV of the rails at every corner, so XI2 draws no static current. XI2 (1.4u/2u, trip below
-  VDD/2, so OUT falls sooner) drives OUT, and XI3 makes O3, the inverse of OUT.
-- **Hysteresis:** switches XS1/XS2, driven by OUT and O3, sink the current I_h (XMH) from the stage-1 load
-  on the side that holds the present state. The input pair must tip its currents by I_h before the
-  output flips, so the trips sit at about ±I_h/gm1. I_h is 2.1 times the reference (VDD − Vgs)/R
-  (XRH, XMHD), not a copy of IB. IB from the beta multiplier rises 3x from ss_cold to ff_hot, and the
-  resistor current falls against it at hot and ff corners, so the window stays at 16.6-21.3 mV. The switches
-  need full logic levels: on O2, which now moves gradually with the stage-2 current, the steering
-  starts early and the window shrinks (13.4 mV at ss_cold).
-- **Kickback:** A/B step by I_h·R (~50 mV) at each flip; the cascodes keep the pair drains still.
+  VDD/2, so OUT falls sooner) drives OUT.
+- **Hysteresis:** the switch XS1, driven by OUT, sinks the current I_h (XMH) from the stage-1 load A while
+  OUT is high, which holds the fired state. While OUT is low no current is drawn, so the firing trip is the
+  comparator's balance point, on VTH. The reset trip sits about I_h/gm1 beyond it, and the whole window
+  lies on the reset side, where the falling edge needs it against noise. I_h (6.9 uA at tt) is 4.2 times
+  the reference (VDD − Vgs)/R by size (XRH, XMHD), not a copy of IB. IB from the beta multiplier rises 3x
+  from ss_cold to ff_hot, and the resistor current falls against it at hot and ff corners, so the window
+  stays at 17.0-19.7 mV. With OUT low XMH rests in triode at no current. As OUT rises, the charge of HS is
+  drawn from A, which pushes A the way of the decision. The switch needs full logic levels, so it sits on
+  OUT. On O2, which moves gradually with the stage-2 current, the steering would start early and the
+  window would shrink.
+- **Kickback:** A steps by I_h·R (about 0.1 V at tt) at each flip and B stays; the cascodes keep the pair
+  drains still.
 - **Static current:** the tail (4 x IB), the stage-2 tail (1.5 x IB), the XRF current (1.5 x IB), the copy
-  branch XM7/XM9 (1.5 x IB, while OUT is low), I_h with its reference, and about 2 uA into VC.
+  branch XM7/XM9 (1.5 x IB, while OUT is low), the I_h reference (I_h itself flows only while OUT is high),
+  and about 2 uA into VC.
 
 ### Where the delay goes
 
@@ -67,7 +73,8 @@ sizes at ss_cold (40 seeds, mismatch left on one group at a time with `mm_ok=0` 
 | output mirror XM9/XM10, 0.8u/0.7u | 1.20 |
 | cascodes, switches, bias, inverters, XRF | 0.47 |
 
-The groups do not add up exactly: the sample sigma of 40 seeds is good to about ±11 %.
+The split was run with the symmetric window that came before (stages 1 and 2 are unchanged). The groups
+do not add up exactly, because the sample sigma of 40 seeds is good to about ±11 %.
 The pair alone nearly fills the 2.5 mV budget, and its area cannot grow because its gate is the
 load on sh_out (about 4.5 fF per um2 of gate at any geometry). Larger stage-2 parts, or a higher
 stage-1 gain, each cost delay at 20 mV overdrive (see "What misses and why").
@@ -75,74 +82,111 @@ stage-1 gain, each cost delay at 20 mV overdrive (see "What misses and why").
 ## Results
 
 Block figures are from the hand benches (`python3 tools/hand_deck.py benches/hand/DECK.sp CORNER FOLDER`,
-ngspice-45, kit models), run 2026-12-23 between 06:53 and 06:58 UTC. Offsets are taken over the kit's
+ngspice-45, kit models), run 2026-12-23 at 08:51 and 10:06 UTC. Offsets are taken over the kit's
 `mos_*_mismatch`, `res_*_mismatch` and `cap_*_mismatch` sections, one `.option seed=N` a sample
 (`disc_offset.sp`, with the section names, `.temp` and `vdd` changed for each row), run 2026-12-23 between
-06:39 and 06:53 UTC. The centre is the mean of the two trips. The firing trip is the one where OUT rises, which is
-what the channel's offset row measures.
+09:17 and 09:48 UTC. Trips are INN − INP. The firing trip is the one where OUT rises, which is what the
+channel's offset row measures. `disc_delay.sp` steps INN 20 mV either side of VTH ("from VTH"), which leaves
+it only 1.3-2.5 mV past the reset trip. A copy of it with INN 20 mV beyond each trip gives "past the trip".
 
-| corner | offset sigma, centre (mV) | offset sigma, firing trip (mV) | samples | hysteresis (mV) | centre (mV) | tpd rise / fall, 20 mV (ns) | I(VDD) OUT low / high (uA) |
+| corner | firing trip (mV) | reset trip (mV) | hysteresis (mV) | firing-trip sigma, 120 seeds (mV) | tpd rise / fall from VTH (ns) | tpd rise / fall past the trip (ns) | I(VDD) OUT low / high (uA) |
 |---|---|---|---|---|---|---|---|
-| tt      | 2.74 | 2.94 | 120 | 18.4 | −1.14 | 1.32 / 1.27 | 87.8 / 74.9 |
-| ss_cold | 2.74 | 2.98 | 120 | 16.8 | −0.73 | 1.85 / 1.82 | 52.9 / 44.8 |
-| ss_hot  | 2.83 | 2.97 | 120 | 16.6 | −0.54 | 1.52 / 1.53 | 81.3 / 71.5 |
-| ff_cold | 2.71 | 2.95 | 120 | 20.4 | −1.44 | 1.10 / 1.04 | 113.8 / 97.6 |
-| ff_hot  | 2.88 | 3.04 | 120 | 21.3 | −1.19 | 0.98 / 0.94 | 171.8 / 157.1 |
-| tt, 1.08 V, 0 C  | 2.73 | 2.93 | 120 | 16.1 (mean) | −1.25 (mean) | | |
-| tt, 1.08 V, 85 C | 2.85 | 2.98 | 120 | 16.6 (mean) | −1.02 (mean) | | |
+| tt      | 0.06  | 18.65 | 18.6 | 3.53 | 0.94 / 2.64 | 1.13 / 1.22 | 85.6 / 76.7 |
+| ss_cold | 0.17  | 18.65 | 18.5 | 3.65 | 1.40 / 3.91 | 1.62 / 1.72 | 49.5 / 46.6 |
+| ss_hot  | 0.76  | 17.75 | 17.0 | 3.70 | 1.15 / 2.80 | 1.35 / 1.44 | 78.2 / 72.8 |
+| ff_cold | −0.14 | 19.55 | 19.7 | 3.45 | 0.75 / 2.53 | 0.91 / 0.99 | 118.2 / 98.7 |
+| ff_hot  | 0.96  | 20.34 | 19.4 | 3.68 | 0.66 / 2.84 | 0.81 / 0.87 | 186.7 / 151.0 |
+| tt, 1.08 V, 0 C  | 0.41 (mean) | | 16.5 (mean) | 3.59 | | | |
+| tt, 1.08 V, 85 C | 1.12 (mean) | | 15.9 (mean) | 3.74 | | | |
 
-- The static current at tt is 87.8 uA from VDD plus the 10 uA IB, which makes **97.8 uA** (budget 100 uA).
-  With OUT high it is 74.9 uA from VDD.
-- Hysteresis and centre in the corner rows are from the nominal sweep (`disc_hyst.sp`), and the mismatch
-  spread of the width is 1.2-1.9 mV sigma.
-- Previous circuit, same benches: delay 1.87 / 1.70 (tt), 2.36 / 2.28 (ss_cold), 2.04 / 2.00 (ss_hot),
-  1.69 / 1.44 (ff_cold), 1.56 / 1.33 ns (ff_hot); centre sigma 2.84 / 2.86 / 2.97 / 2.80 / 2.99 mV; 94.6 uA at tt.
+- The static current at tt is 85.6 uA from VDD plus the 10 uA IB, which makes **95.6 uA** (budget 100 uA).
+  With INN at the channel baseline (0.70 V) it is 86.7 uA from VDD. At ff corners and 20 mV from VTH the
+  OUT-low current is higher than with the symmetric window (186.7 against 171.8 uA at ff_hot), because
+  no I_h holds stage 1 fully switched. At the baseline it is lower there too (165.1 against 170.6 uA).
+- Trips and hysteresis in the corner rows are from the nominal sweep (`disc_hyst.sp`), and the mismatch
+  spread of the width is 1.1-1.8 mV sigma.
+- The firing-trip sigma over 120 seeds reads higher than before (2.93-3.04 mV), and we find no cause
+  for it in the circuit. The kit draws mismatch per instance in netlist order, so removing XS2 and XI3 re-drew every
+  later device on the same seed. With XS2 kept as an unconnected dummy (the draws of the previous circuit),
+  the firing trip equals the previous centre on every seed (sd of the difference 0.16 mV at tt and
+  0.19 mV at ss_cold) and its sigma is 2.72 mV (tt) and 2.76 mV (ss_cold). The dummy moved no trip or delay
+  by more than 0.01 mV or 0.01 ns, so it was left out. Over 400 seeds at ss_cold this circuit gives
+  3.15 mV (seeds 121-400 alone 2.91 mV), and the previous one 3.03 mV at its firing trip and 2.83 mV at
+  its centre. A 120-seed figure therefore moves by about 0.4 mV with the draw alone.
+- Previous circuit (symmetric window, XS2 on B while OUT was low), same benches, 08:36-08:50 UTC: firing
+  trip −8.8 to −11.8 mV, hysteresis 16.6-21.3 mV, delay from VTH 1.32 / 1.27 (tt), 1.85 / 1.82 (ss_cold),
+  1.52 / 1.53 (ss_hot), 1.10 / 1.04 (ff_cold), 0.98 / 0.94 ns (ff_hot), past the trip 1.16 / 1.20,
+  1.64 / 1.67, 1.37 / 1.42, 0.94 / 0.97, 0.82 / 0.86 ns, firing-trip sigma 2.93-3.04 mV (centre
+  2.71-2.88 mV), 97.8 uA at tt.
 
 ### INN load (`disc_cin.sp`, AC at 100 MHz, INP = 0.61 V)
 
 | corner | INN 0.70 V | 0.61 V | 0.48 V |
 |---|---|---|---|
-| tt      | 20.0 fF | 26.3 fF | 24.7 fF |
-| ss_cold | 17.1 fF | 23.1 fF | 22.3 fF |
-| ss_hot  | 23.4 fF | 25.8 fF | 24.5 fF |
-| ff_cold | 20.3 fF | 27.7 fF | 25.5 fF |
-| ff_hot  | 29.9 fF | 29.2 fF | 27.3 fF |
+| tt      | 19.8 fF | 26.0 fF | 24.7 fF |
+| ss_cold | 16.9 fF | 24.0 fF | 22.3 fF |
+| ss_hot  | 22.4 fF | 25.7 fF | 24.3 fF |
+| ff_cold | 20.1 fF | 27.4 fF | 25.5 fF |
+| ff_hot  | 27.0 fF | 28.9 fF | 26.9 fF |
 
-The previous circuit gives the same figures within 0.2 fF at each corner and level, except 24.1 fF at ss_cold and 0.61 V. At 0.61 V the circuit
-is bistable, and the operating point holds whichever state it finds.
+The previous circuit gave the same figures within 0.3 fF, except at 0.70 V at ss_hot (23.4 fF) and ff_hot
+(29.9 fF), and 23.1 fF at ss_cold and 0.61 V. At 0.61 V the input sits on the firing trip, and the
+operating point holds whichever state it finds.
 
 ### Channel level (2026-12-23)
 
-- `signoff sim signoff/kabrel.toml frames pulse noise offset loops startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out /tmp/disc/all -j 2`
-  (06:15-06:38 UTC, CSA and shaper from their drawn layouts). Every locked row is met at the five corners. The power
-  row is locked at tt only; given the corner list, signoff also printed 1.75 mW at ff_hot, of which the
-  discriminator's 8 uA more than before (172 against 164 uA) make 0.01 mW.
-  Frames and 7.5 ns frames have 0 wrong frames, and startup 0. Peak A is at least 207.2 mV, range ratio
-  0.233-0.268, recovery A/B at most 8.03 / 7.93 ns, ENC at most 71.6 e−, PM at least 63.2°. Power at tt is
-  0.824 mW (row 1.4 mW, at tt only). The offset row gives 3.91 mV at 0 C and 3.98 mV at 85 C (30 samples),
-  against 4.05 / 4.18 mV before.
-- The project rows against the previous discriminator (signoff, 04:41 UTC):
+- `signoff sim signoff/kabrel.toml frames pulse offset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out /tmp/disc2/all -j 2`
+  (08:53-09:13 UTC) and `signoff sim signoff/kabrel.toml noise loops startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out /tmp/disc2/all2 -j 2`
+  (10:06-10:08 UTC), CSA and shaper from their drawn layouts. Every locked row is met at the five corners.
+  Frames and 7.5 ns frames have 0 wrong frames, and startup 0. Peak A is at least 207.3 mV, range ratio
+  0.233-0.268, recovery A/B at most 7.95 / 7.90 ns, ENC at most 72.4 e− (ff_hot), PM at least 63.9°. Power
+  at tt is 0.821 mW (row 1.4 mW, at tt only). The offset row gives 4.18 mV at 0 C and 4.25 mV at 85 C
+  (30 samples, largest over the corners, limit 6 mV), against 3.91 (0 C) and 3.98 mV (85 C) with the
+  previous discriminator. The discriminator is the last
+  block of the channel netlist, so only its own devices were re-drawn.
+- The project rows against the previous discriminator (signoff, 07:00-07:12 UTC):
 
 | corner | latest DOUT fall (ns), now / before | least hit excursion (mV), now / before |
 |---|---|---|
-| tt      | 9.15 / 9.28  | 185.7 / 185.7 |
-| ss_cold | 11.34 / 11.48 | 163.7 / 163.9 |
-| ss_hot  | 10.22 / 10.39 | 153.8 / 153.7 |
-| ff_cold | 7.79 / 7.90  | 197.1 / 197.3 |
-| ff_hot  | 7.34 / 7.46  | 172.4 / 172.6 |
+| tt      | 9.35 / 9.15  | 186.5 / 185.7 |
+| ss_cold | 11.61 / 11.34 | 165.3 / 163.7 |
+| ss_hot  | 10.48 / 10.22 | 155.4 / 153.8 |
+| ff_cold | 7.94 / 7.79  | 197.8 / 197.1 |
+| ff_hot  | 7.50 / 7.34  | 172.4 / 172.4 |
 
-  DOUT falls 0.11-0.17 ns earlier. The rest of the 9 ns budget is on the pulse's tail, which reaches the
-  reset trip 9.78 ns after the frame's start at ss_cold. The lead-in of the 7.5 ns run at ss_cold has 5 wrong
-  frames (6 before).
+  DOUT falls 0.15-0.27 ns later, because the reset trip moved from about VTH + h/2 to VTH + h on the
+  pulse's tail. The lead-in of the 7.5 ns run has 5 wrong frames at ss_cold and 1 at ss_hot.
+
+### Model bench (2026-12-23)
+
+`signoff sim signoff/kabrel.toml model --corner CORNER --out /tmp/disc2/m_CORNER`, one corner at a time. The
+error rate is the 95 % upper bound over 1e6 frames, with the channel offset 3 sigma toward and away from VTH.
+
+| corner | error_ppm, now / before | errors toward / away | missed / false / double | offset mean (mV) | offset sigma, 20 samples (mV) | hysteresis (mV) |
+|---|---|---|---|---|---|---|
+| ss_cold | 20.7 / 87.6 | 0 / 13 | 13 / 0 / 0 | 0.90 | 4.20 | 18.56 |
+| ss_hot  | 13.1 / 52.1 | 0 / 7  | 7 / 0 / 0  | 2.19 | 4.24 | 16.97 |
+| tt      | 3.0 / 3.0   | 0 / 0  | 0 / 0 / 0  | 1.50 | 4.10 | 18.58 |
+
+The runs took 09:49-09:53 (ss_cold), 09:54-09:58 (ss_hot) and 09:59-10:02 UTC (tt), and the previous
+figures are the main branch's run of 08:25 UTC (offset mean −9.4 mV at ss_cold and −10.3 mV at tt then).
+Every miss is a hit frame with no DOUT edge and the offset away from VTH (72 at ss_cold and 40 at ss_hot
+before). The firing trip moved about 10 mV toward the baseline, and the 20-sample offset sigma rose from
+3.47 to 4.20 mV at ss_cold with the re-drawn disc, which takes back 2.2 mV of it.
 
 ## What misses and why
 
-- **Delay at 20 mV overdrive is 1.85 / 1.82 ns at ss_cold and 1.52 / 1.53 ns at ss_hot** (target 1.5 ns). With the hysteresis the input is
-  only ~10 mV past the trip, so A − B builds slowly through R·C at A (about 0.4 ns at ss_cold), and stage 2 then
-  needs A − B of some tens of millivolts. More current buys little: a 1.35x stage-1 tail with R x0.75 and the same
-  window gave 0.1 ns for 14 uA, and the budget has 2 uA left at tt.
-- **Offset sigma is 2.71-2.88 mV at the centre** (budget 2.5 mV). The input pair alone is ~2.5 mV at the
+- **Delay at 20 mV past the trip is 1.62 / 1.72 ns at ss_cold** (target 1.5 ns), and 1.35 / 1.44 ns at
+  ss_hot. From VTH the rise now meets the target at every corner (1.40 ns at ss_cold), but the fall from
+  VTH + 20 mV takes 2.5-3.9 ns, because that input is only 1.3-2.5 mV past the reset trip. A − B builds
+  slowly through R·C at A (about 0.4 ns at ss_cold), and stage 2 then needs A − B of some tens of
+  millivolts. More current buys little: a 1.35x stage-1 tail with R x0.75 and the same window gave 0.1 ns
+  for 14 uA.
+- **Offset sigma at the firing trip is 2.72-2.76 mV** on the previous circuit's draws, and 2.9-3.7 mV on
+  this netlist's own draws (see Results), against a 2.5 mV budget. The input pair alone is ~2.5 mV at the
   largest gate area that the sh_out load allows, and stage 2 through a gain of 4.6 adds the rest.
+- **Error rate in the model is 20.7 ppm at ss_cold and 13.1 ppm at ss_hot** (row 10 ppm). The misses are
+  hits in long bursts with the offset away from VTH, where the pile-up has moved the baseline toward VTH.
 - **Slow ramp at ff_cold:** with the default maximum step, a 2 us ramp through the release trip stopped
   ngspice with 'timestep too small'. It runs with a 2 ns maximum step, as do the DC sweeps.
 - **Block offset bench:** in about 1 seed in 40 the operating point of the bias block fails ('could not be simulated').
@@ -171,16 +215,18 @@ is bistable, and the operating point holds whichever state it finds.
 | Bleed of 0.15-0.3 x IB into each stage-2 diode; common-mode resistor above XRA/XRB | no change | neither the off diode's recovery nor the A/B level sets the delay | rejected |
 | Mirror 1:2 into O1 (XM8, XM10 doubled) | −0.06 ns for +17 uA; at equal power +0.3 ns | O1 capacitance and a slower P node | 1:1 |
 | Smaller stage-2 pair (3u/0.3u) or mirrors (0.9u/0.2u, 0.6u/0.25u) | −0.05 to −0.1 ns | offset +0.15 mV and more | sizes kept |
-| XRF with the switches still on O2/O3 | window 13.4 mV at ss_cold; with I_h +24 % the delay grows by 0.1-0.2 ns | O2 moves gradually, so the steering turns gradual | switches on OUT and O3 |
+| XRF with the switches still on O2/O3 | window 13.4 mV at ss_cold; with I_h +24 % the delay grows by 0.1-0.2 ns | O2 moves gradually, so the steering turns gradual | switches on OUT (and O3 then) |
 | XRF 120 kOhm, or 47-59 kOhm | +0.2 ns; or O2 short of the rails at ss_cold, XI2 conducts (+1.2 to +5 uA at tt) | O1 impedance; O2 swing | ~70 kOhm |
 | A third inverter after XI1 (stage-2 inputs swapped) | +0.1 ns at ss_cold | one more gate on a slow O2 | two inverters |
 | Cascodes 5u | ramp −0.04 ns | INN load +2 fF at ss_hot, 0.70 V | 8u |
 | R x0.87 or x1.15 with XRF | −0.1 ns but stage 2 not fully switched at rest (+4 uA), or +0.05 ns | drop and gain | R kept |
 | Stage-1 tail 3.5 x IB, stage 2 1.58 x IB | offset 3.26 mV against 3.02 mV (40 seeds), window 25.2 mV at ff_hot | lower stage-1 gain | tail 4 x IB |
+| Window on the reset side with I_h steered to VDD while OUT is low (XS2 drain on VDD, I_h doubled) | 92.6 uA from VDD at tt with OUT low, 102.6 uA with IB | twice I_h flows at rest | I_h switched off while OUT is low, XS2 and XI3 removed |
 
 
 ## Integration notes
 
 - IB must be the kabrel_bias current. The tail (4 x IB) and stage 2 (1.5 x IB) scale with it. The hysteresis current comes from VDD through XRH.
-- OUT is high while sh_out is below VTH − ~8-11 mV, and falls again once sh_out has recovered above VTH + ~8-11 mV.
-- OUT carries the gates of XS1 and XI3 (about 1.5 fF) besides the 10 fF load.
+- OUT rises once sh_out is below VTH (firing trip within −0.2 to +1.0 mV of it), and falls again once sh_out
+  has recovered above VTH + 17-20 mV.
+- OUT carries the gate of XS1 (about 0.5 fF) besides the 10 fF load.
