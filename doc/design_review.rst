@@ -64,15 +64,18 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - R_F cannot carry the 30%-occupancy mean current: the CSA output walks to its rail.
      - high
      - Electron collection, so FB is R_F's source; 120 lead-in frames at 30% occupancy.
-     - project row csa_pileup_shift (frames bench) at every corner.
-     - closed for transistors; the model's R_F I-V comes with the model
+     - project row csa_pileup_shift (frames bench) at every corner; the model bench takes R_F's
+       measured I-V, and the project row model_excursion holds the model's hit excursions to the
+       transistors' under pile-up.
+     - closed (shift at most 143.6 mV at ss_hot; model excursions within 0.5-1.2%, signoff run of 2026-12-23 12:10 UTC)
    * - R7
      - Noise re-crosses the threshold on the falling edge: double edges.
      - high
      - 15 to 25 mV hysteresis by a steered current in the discriminator's preamp.
      - ip/kabrel_disc.md (trip points at five corners); the model's error run counts double
-       edges.
-     - transistors closed; model not built
+       edges; the model test slow_noisy_edge shows the hysteresis removing chatter.
+     - closed: no double edge in 1e6 frames at any corner, either offset direction (signoff run of 2026-12-23 12:10 UTC);
+       doc/failures.md (Model 6) says why the measured noise spectrum gives none
    * - R8
      - VREF 0.50 V starves the NMOS pairs at ss_cold.
      - high
@@ -91,14 +94,20 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - high
      - *_mismatch sections and a seed per sample, failing on equal samples; a whole-channel
        transistor reference.
-     - the model bench (rows error_rate, model_peak).
-     - not built
+     - the model bench (rows error_rate, model_peak): 20 samples on the *_mismatch sections, a
+       seed each, failing on equal samples; model_peak against the bench's own whole-channel
+       transistor run.
+     - closed for the method (offset sigma 4.10-4.24 mV from 20 samples, model peak within
+       0.75-1.31%, signoff run of 2026-12-23 12:10 UTC); the error rate itself is open (F1, pending)
    * - R11
      - Planted fault 3 inside every margin, so not caught.
      - medium
      - A slip far past every margin that moves a model parameter, fails = "spec:error_rate".
-     - fault 3 with the model.
-     - not built
+     - fault 3 (tests/faults/csa_reference_short.patch: the CSA's reference mirror drawn with two
+       fingers instead of ten).
+     - open: the model bench reads 37322-198924 ppm with the fault at four corners (signoff run of 2026-12-23 12:10 UTC), but
+       signoff judges a fault only when its row passes without it (pending
+       kabrel:faults:csa_reference_short)
    * - R12
      - CI too slow on two cores.
      - medium
@@ -128,8 +137,11 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
        attempts are in doc/failures.md (channel 8, kabrel_csa, kabrel_shaper 20).
      - project row least_excursion (frames bench, burst of four); ``make margin`` (300 seeded
        frames, Gaussian estimate with the offset both ways).
-     - open after the recorded attempts: 153.8 mV at ss_hot against 162.5 mV (signoff run of
-       2026-12-23 07:00 UTC; doc/margin.md, pending)
+     - open after the recorded attempts: least excursion 155.4 mV at ss_hot against 162.5 mV, and
+       the model's error rate 20.7 ppm at ss_cold and 14.4 ppm at ss_hot against 10 ppm, every miss
+       at the end of a dense stretch of hits (signoff run of 2026-12-23 12:10 UTC; doc/failures.md, Model 7; pending). The
+       discriminator's firing trip now sits on VTH (kabrel_disc 19), which took the model's error
+       rate at ss_cold from 87.6 to 20.7 ppm
    * - F2
      - At the slow corners a pulse runs into the next frame; DOUT falls at the boundary.
      - high
@@ -139,15 +151,15 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
        at ff_hot (doc/failures.md, kabrel_csa).
      - project row latest_fall (frames bench); ``make margin`` prints the latest fall over 300
        frames.
-     - open after the recorded attempts: 11.34 ns at ss_cold, 10.22 ns at ss_hot, 9.15 ns at tt
-       against 9 ns (signoff run of 2026-12-23 07:00 UTC; pending)
+     - open after the recorded attempts: 11.61 ns at ss_cold, 10.48 ns at ss_hot, 9.35 ns at tt
+       against 9 ns (signoff run of 2026-12-23 12:10 UTC; pending)
    * - F3
      - The offset row holds by a thin margin; the discriminator misses its 2.5 mV budget.
      - medium
      - The discriminator's stage-1 gain and devices (ip/kabrel_disc.md).
      - row offset (30 samples); ``make offset-200`` with the 95% interval.
-     - row met with 3.91 and 3.98 mV (signoff run of 2026-12-23 07:00 UTC), under the 4 mV
-       target; the discriminator's 2.5 mV budget open at 2.71-2.88 mV (doc/margin.md, pending
+     - row met with 4.11 and 4.21 mV (signoff run of 2026-12-23 12:10 UTC), over the 4 mV target; the
+       discriminator's 2.5 mV budget open at 3.45-3.70 mV on 120 seeds (ip/kabrel_disc.md, pending
        disc_offset_sigma)
    * - F4
      - A burst of four hits in 7.5 ns frames loses its last edge at ss_cold.
@@ -163,4 +175,5 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - One doc/ folder with this table. The CSA, shaper and discriminator files start at their
        .subckt line with a few words beside each device.
      - reading.
-     - doc/ merged; the bias and channel files still open with a header
+     - closed: every block file starts at its .subckt line, the design narrative is in the block
+       READMEs and doc/datasheet.md

@@ -397,7 +397,8 @@ def main():
 
     # MODEL: ONE HIT PER RANGE
     single = os.path.join(folder, "single_hit.txt")
-    write_pattern(single, [0, 0, 1, 0, 0, 0, 0])
+    # nine frames after the hit, so that a slow pulse (a fault, a slow corner) still has its peak + 40 ns
+    write_pattern(single, [0, 0, 1] + [0] * 9)
     t_hit = 2 * FRAME + HIT_START
     model_pulse = {}
     for side, range_b in (("a", 0), ("b", 1)):

@@ -17,9 +17,10 @@ the discriminator as schematics. The real-number SystemVerilog model (model/, do
 every parameter from block runs that the model bench makes at each corner, and is held to the
 transistors by its peak and its hit excursions under pile-up. The datasheet is
 [doc/datasheet.md](doc/datasheet.md). Every locked transistor row is met at every corner. Not
-met, after the attempts recorded in doc/failures.md: the model's error rate at the slow corners,
-the project's error-rate margin goals at the slow corners, two crossings, and the design targets
-listed in signoff/pending. Nothing is signed off yet: `signoff run` ends in SIGNOFF OPEN while
+met, after the attempts recorded in doc/failures.md: the model's error rate at the slow corners
+(so planted fault 3, which targets that row, cannot be judged yet), the project's error-rate
+margin goals at the slow corners, two crossings, and the design targets listed in
+signoff/pending. Nothing is signed off yet: `signoff run` ends in SIGNOFF OPEN while
 the rows and parts in `signoff/pending` stand.
 
 ## Block diagram
@@ -64,13 +65,13 @@ conducts more as the output shift grows, and it carries the 4.8 nA mean current 
 | VREF | 0.70 V from the chip, through 1 kOhm; takes no DC current | 0.10 V above the plan's 0.60 V so that the falling pulse keeps both NMOS pairs working at 1.08 V |
 | sh_out | baseline VREF (within 1.4 mV); pulses **down** by 207-244 mV (range A, 1000 e-) | inverting shaper |
 | VTH | VREF - 90 mV = 0.61 V, through 1 kOhm | the threshold is 90 mV beyond the baseline in the pulse's direction |
-| DOUT | 0 / VDD, high while sh_out is below VTH (less half the hysteresis) | drives 10 fF (the counter's input and wire) |
+| DOUT | 0 / VDD, rises when sh_out falls below VTH, falls when it comes back above VTH + the hysteresis | drives 10 fF (the counter's input and wire) |
 
 Levels at rest from `python3 tools/op_table.py tt` (2026-12-23 00:14 UTC, first cut) and `make
 op-ss-cold` (07:08 UTC, present netlists; doc/hand-runs.md), pulse heights and pile-up from the
-results run below. The discriminator's hysteresis is 16.6 to 21.3 mV over the corners
-(ip/kabrel_disc.md, hand benches of 2026-12-23 06:53 UTC), so a hit must take sh_out about
-10 mV past VTH.
+results run below. The discriminator fires on VTH (firing trip −0.14 to +0.96 mV from it) and
+resets 17.0 to 19.7 mV above it, so the whole hysteresis lies on the baseline side
+(ip/kabrel_disc.md, hand benches of 2026-12-23 09:17-09:48 UTC).
 
 ## Results
 

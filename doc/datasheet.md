@@ -17,7 +17,8 @@ The pixel collects electrons, so a hit pulls its charge out of IN. The charge-se
 a quarter of the gain), and a long PMOS R_F discharges C_F. The inverting band-pass shaper
 (kabrel_shaper) takes the CSA output through C1 only, so its output sh_out rests at VREF whatever the
 CSA's DC level and its tail, and each hit pulls sh_out below VREF. The continuous-time discriminator
-(kabrel_disc) holds DOUT high while sh_out is below VTH, with hysteresis. A beta-multiplier bias
+(kabrel_disc) sets DOUT high when sh_out falls below VTH and low when sh_out comes back above VTH
+plus its hysteresis, so the hysteresis lies on the baseline side and a hit need only reach VTH. A beta-multiplier bias
 (kabrel_bias) feeds a reference current to each block and has its own start-up supply pin.
 
 The shaper removes the CSA's tail and DC level, so the discriminator needs no autozero and has no
@@ -36,7 +37,7 @@ there is no OpenROAD flow and no logic fault.
 | RANGE | input, static | 0 or VDD | 0 selects range A, 1 selects range B |
 | VREF | input, analog | reference voltage (operating conditions); takes no DC current | baseline of the shaper output |
 | VTH | input, analog | reference voltage below VREF (operating conditions) | discriminator threshold, beyond the baseline in the pulse's direction |
-| DOUT | output, digital | 0 / VDD | one rising edge per hit, high while sh_out is below VTH; drives the counter's input and wire |
+| DOUT | output, digital | 0 / VDD | one rising edge per hit, rises as sh_out falls below VTH, falls as it comes back above VTH plus the hysteresis; drives the counter's input and wire |
 | VDD | supply | operating conditions | supply of every block |
 | VDD_SU | supply | tie to VDD | supply of the bias block's start-up branch, a pin of its own so that its current after start-up can be measured |
 | VSS | ground | 0 V | ground of every block |
@@ -79,7 +80,8 @@ Each figure is given in up to three views:
   discriminator and the bias are not drawn, so they are schematics in both views. signoff words
   this run's statuses "on the schematic" for that reason. The locked rows judge this view.
 - **model**: the real-number model with the block parameters that the model bench fits at each
-  corner. The bench is being built; until it has run, its cells read "not run yet".
+  corner, in the same run as the extracted view (the bench takes the corner's netlist with
+  kabrel_csa and kabrel_shaper extracted).
 
 Rows are named as in signoff/kabrel.limits.toml (locked) and signoff/kabrel.toml (the project's
 own). A figure that no row judges at a corner is read from the bench's printed figures.

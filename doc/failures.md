@@ -395,3 +395,31 @@ Runs: `signoff sim signoff/kabrel.toml model --corner tt` and the five corners w
    dip cannot re-cross on the edge. The first model test (300 noisy frames, doubles expected with no
    hysteresis) failed for that reason; it became the slow-edge test (0.2 mV/ns with ±10 mV of
    noise: one edge with the hysteresis, 24 without).
+7. **Error rate over 10 ppm at the slow corners** (row error_rate). `signoff run
+   signoff/kabrel.toml -j 6`, 2026-12-23 12:10-12:25 UTC, CSA and shaper extracted: 20.7 ppm at
+   ss_cold (13 missed hits in 1e6 frames) and 14.4 ppm at ss_hot (8), no wrong frame at tt,
+   ff_cold and ff_hot. Every miss has the offset 3 sigma away from VTH (12.6 mV at ss_cold), and
+   none is a double or a false edge. A `+report=20` run of the model with the bench's ss_cold
+   arguments, with the pattern's hits counted before each wrong frame, puts every miss at the end of
+   a dense stretch: 10 to 14 hits in the last 20 frames (6 on average at 30% occupancy), the last 2
+   to 11 of them in a row. Cause: the CSA's pile-up lowers those hits (least excursion 165 mV at
+   ss_cold on the frames bench's pattern, less in longer stretches), and the distance to VTH plus
+   the offset is then about five times sh_out's noise sigma (12.4 mV at ss_cold), where 1e6 frames
+   still find a few misses. Attempts, each with the model bench at the corner
+   (`signoff sim signoff/kabrel.toml model --corner CORNER`, CSA and shaper extracted):
+   - a: the discriminator's firing trip moved onto VTH (kabrel_disc 19): 87.6 to 20.7 ppm at
+     ss_cold and 52.1 to 13.1 ppm at ss_hot (09:49-10:02 UTC). Kept.
+   - b: more shaper gain, C2 1.7 um (about 4.6 fF, C1/C2 about 48) with R2 52.5 um to hold tau_HP
+     (12:21-12:43 UTC): 13.1 ppm at ss_cold (7 missed, all away) and 9.2 ppm at ss_hot (4); the
+     other rows held where run (peak_a 220-261 mV, range_ratio 0.253-0.269, settle at most
+     8.2 ns), but DOUT fell later (latest fall 11.88 ns at ss_cold). Not kept: ss_cold still misses,
+     and c shows the gain running into a second limit.
+   - c: C2 1.6 um (C1/C2 about 54) with R2 59 um (ss_cold, 12:47-12:56 UTC): 67.7 ppm, 3 hits
+     missed with the offset away but 54 with it toward VTH; 3 wrong frames in 7.5 ns frames and
+     latest fall 12.28 ns. Missed hits with the offset toward VTH point to pulses that merge in a
+     burst (the longer tail holding sh_out below the reset trip into the next hit); the waveforms
+     were not examined. Not kept.
+   The gain trades misses with the offset away against misses with it toward, so the row
+   needs a shorter pulse and less pile-up at ss_cold together, the same tail that latest_fall and
+   least_excursion leave open after their own attempts (channel 8, kabrel_csa, kabrel_shaper 20).
+   Open: pending row kabrel:spec:error_rate.
