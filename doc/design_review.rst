@@ -36,7 +36,7 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - tau_HP 0.87 ns at tt (1.26 ns at ss_cold), tau_LP from a bias that tracks R2's resistor.
      - pulse bench at ss_cold and ss_hot (rows recovery_a and recovery_b, on the extracted
        shaper); crossings ss with bcs and ff with wcs passives (``make crossings``).
-     - closed at the locked corners (extracted); open at the crossing ff_wcs_cold (10.26 ns,
+     - closed at the locked corners (extracted); open at the crossing ff_wcs_cold (10.07 ns,
        doc/crossings.md, pending crossings)
    * - R3
      - CSA tail undershoot; a last-crossing settle measure could report a wrong time.

@@ -54,7 +54,7 @@ OCCUPANCY = 0.3
 SIGMAS = 3
 SEED = 1
 FIT_PATTERN = os.path.join(ROOT, "tests", "cases", "model_pattern.txt")
-WORKERS = 2              # ngspice runs side by side within one corner
+WORKERS = 4              # ngspice runs side by side within one corner
 SPICEINIT = os.path.join(ROOT, "benches", "hand", "spiceinit")
 
 
@@ -340,6 +340,10 @@ def main():
         trip = pool.submit(ngspice, folder, "disc_trip", deck(bench("model/disc_trip.sp"), header, netlist))
         noise = pool.submit(ngspice, folder, "noise", deck(bench("noise.sp"), header, netlist))
         frames = pool.submit(ngspice, folder, "frames", deck(bench("frames.sp"), header, netlist))
+        table = rf_table(rf.result())
+        shaper_run = pool.submit(ngspice, folder, "shaper_step",
+                                 deck(bench("model/shaper_step.sp"), header, netlist,
+                                      {"vin0": f"{table['rest']:.6f}"}))
         offsets = []
         for seed in range(1, SAMPLES + 1):
             sample_header = os.path.join(folder, f"header_mismatch_{seed}.spice")
@@ -347,10 +351,6 @@ def main():
                 handle.write(mismatch_header(header_text, seed))
             offsets.append(pool.submit(ngspice, folder, f"offset_{seed}",
                                        deck(bench("offset.sp"), sample_header, netlist)))
-        table = rf_table(rf.result())
-        shaper_run = pool.submit(ngspice, folder, "shaper_step",
-                                 deck(bench("model/shaper_step.sp"), header, netlist,
-                                      {"vin0": f"{table['rest']:.6f}"}))
         disc = disc_figures(trip.result(), header, netlist, folder)
         shaper = shaper_fit(shaper_run.result())
         pulse_folder = pulse.result()

@@ -20,18 +20,19 @@ smallest peak (ss_cold_hv, ff_hot_lv, ss_bcs_cold, ff_wcs_cold).
 ## Results
 
 Run: `signoff run crossings/kabrel_crossings.toml -j 3` (what `make crossings` runs), 2026-12-23
-07:13 to 07:17 UTC, with the CSA and the shaper simulated from their extracted layouts and the bias and the
-discriminator from their schematics. The verdict is SIGNOFF FAIL, from the two misses in bold.
+13:07 to 13:14 UTC, with the CSA and the shaper simulated from their extracted layouts and the bias and the
+discriminator from their schematics (the discriminator with its firing trip on VTH). The verdict is
+SIGNOFF FAIL, from the two misses in bold.
 
 | crossing | peak A (mV) | B/A | settle A / B (ns) | CSA A0 | PM CSA A / B, shaper (deg) | startup wrong frames | frames wrong, least excursion (mV), latest fall (ns) |
 |---|---|---|---|---|---|---|---|
-| ss_cold_hv | 270.2 | 0.241 | 5.73 / 6.26 | 1862 | 75.8 / 84.1, 76.4 | 0 | 0, 193.1, 10.57 |
-| ss_cold_lv | 240.4 | 0.255 | 6.32 / 7.93 | 1646 | 75.8 / 77.9, 75.8 | 0 |  |
-| ff_hot_lv | 182.9 | 0.238 | 3.53 / 4.38 | 685 | 76.1 / 79.7, 74.5 | 0 | 0, 140.0, 7.63 |
-| ss_bcs_cold | 211.3 | 0.267 | 7.01 / 4.37 | 1414 | 77.3 / 85.9, 68.7 | 0 | 0, 168.8, 8.63 |
-| ss_bcs_hot | **177.5** | 0.238 | 3.65 / 4.81 | 1033 | 76.6 / 89.3, 75.3 | 0 |  |
-| ff_wcs_cold | 250.1 | 0.245 | **10.26** / 6.50 | 1298 | 77.1 / 83.3, 73.6 | 0 | 0, 169.0, 10.82 |
-| ff_wcs_hot | 222.2 | 0.238 | 9.01 / 6.22 | 784 | 75.2 / 80.3, 70.4 | 0 |  |
+| ss_cold_hv | 270.4 | 0.241 | 5.70 / 6.31 | 1862 | 75.8 / 84.1, 76.4 | 0 | 0, 194.2, 10.86 |
+| ss_cold_lv | 240.8 | 0.255 | 6.31 / 7.90 | 1646 | 75.8 / 77.9, 75.9 | 0 |  |
+| ff_hot_lv | 183.1 | 0.239 | 3.51 / 4.38 | 685 | 76.0 / 79.7, 75.4 | 0 | 0, 141.1, 7.79 |
+| ss_bcs_cold | 211.7 | 0.267 | 6.98 / 4.37 | 1414 | 77.3 / 85.9, 68.7 | 0 | 0, 170.1, 8.82 |
+| ss_bcs_hot | **177.8** | 0.238 | 3.63 / 4.85 | 1033 | 76.5 / 89.3, 75.5 | 0 |  |
+| ff_wcs_cold | 250.4 | 0.245 | **10.07** / 6.48 | 1298 | 77.1 / 83.3, 73.9 | 0 | 0, 170.5, 10.98 |
+| ff_wcs_hot | 223.0 | 0.239 | 5.34 / 6.22 | 784 | 75.1 / 80.3, 71.6 | 0 |  |
 
 Limits: peak A at least 180 mV, B/A 0.225 to 0.275, settle at most 10 ns, A0 at least 300, phase
 margins at least 45 deg, no wrong frame. The least excursion and the latest fall are the project's
@@ -40,14 +41,14 @@ configuration.
 
 ## Misses
 
-- **ss_bcs_hot, peak A 177.5 mV.** Low R and C with hot, slow transistors: tau_HP is short (bcs
+- **ss_bcs_hot, peak A 177.8 mV.** Low R and C with hot, slow transistors: tau_HP is short (bcs
   rhigh, -2300 ppm/K) against the 1.8 ns charge ramp and the slow CSA, so the ballistic deficit is
   largest. The same crossing gave 176 mV before the shaper's slow-corner pass and 186 mV with it on
   the schematic CSA; the drawn CSA costs the rest. Listed in signoff/pending (crossings).
-- **ff_wcs_cold, range-A settle 10.26 ns.** High R and C with fast, cold transistors: tau_HP is
+- **ff_wcs_cold, range-A settle 10.07 ns.** High R and C with fast, cold transistors: tau_HP is
   long while the OTA is fast, and the range-A overshoot's tail reaches past 10 ns. Listed in
   signoff/pending (crossings).
-- The slow and cold crossings also miss the latest-fall goal (10.6 ns at ss_cold_hv, 10.8 ns at
+- The slow and cold crossings also miss the latest-fall goal (10.86 ns at ss_cold_hv, 10.98 ns at
   ff_wcs_cold), as the locked slow corners do.
 - Both misses come from the spread of tau_HP (rhigh) against the transistors' speed when the two
   go opposite ways, which the locked corners never pair. Not mended, and not tried: by the

@@ -74,4 +74,19 @@ An unknown DOUT stops a run. The Verilator build (-O3, no -march=native) takes a
 
 ## Results
 
-Filled from the final run below.
+Run: `signoff run signoff/kabrel.toml -j 6`, 2026-12-23 12:10-12:25 UTC, the model bench's
+command.log at each corner (CSA and shaper extracted, bias and discriminator from their
+schematics). The datasheet's model table is generated from the same run.
+
+| corner | error_ppm | wrong frames toward / away | peak error (%) | excursion error (%) | offset mean / sigma (mV) | sh_out noise sigma (mV) | noise fit (dB rms) | hysteresis (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt      | 3.0  | 0 / 0  | 1.05 | 0.80 | 1.50 / 4.10 | 13.88 | 1.39 | 18.58 |
+| ss_cold | **20.7** | 0 / 13 | 1.03 | 1.21 | 0.90 / 4.20 | 12.44 | 1.24 | 18.56 |
+| ss_hot  | **14.4** | 0 / 8  | 1.31 | 1.19 | 2.19 / 4.24 | 12.04 | 1.26 | 16.97 |
+| ff_cold | 3.0  | 0 / 0  | 0.83 | 0.47 | 1.69 / 4.04 | 14.49 | 1.36 | 19.58 |
+| ff_hot  | 3.0  | 0 / 0  | 0.75 | 0.99 | 4.01 / 4.13 | 15.01 | 1.54 | 19.37 |
+
+3.0 ppm is the bound with no wrong frame in 1e6. Every wrong frame is a missed hit with the
+offset away from VTH; there is no double edge and no false edge at any corner. The misses end
+dense stretches of hits, where the CSA's pile-up has lowered the pulse (doc/failures.md, Model 7,
+with the attempts). Row error_rate stays open in signoff/pending.
