@@ -67,14 +67,14 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - project row csa_pileup_shift (frames bench) at every corner; the model bench takes R_F's
        measured I-V, and the project row model_excursion holds the model's hit excursions to the
        transistors' under pile-up.
-     - closed (shift at most 143.6 mV at ss_hot; model excursions within 0.5-1.2%, signoff run of 2026-12-23 12:10 UTC)
+     - closed (shift at most 143.6 mV at ss_hot; model excursions within 0.5-1.2%, signoff run of 2026-12-23 14:30 UTC)
    * - R7
      - Noise re-crosses the threshold on the falling edge: double edges.
      - high
      - 15 to 25 mV hysteresis by a steered current in the discriminator's preamp.
      - ip/kabrel_disc.md (trip points at five corners); the model's error run counts double
        edges; the model test slow_noisy_edge shows the hysteresis removing chatter.
-     - closed: no double edge in 1e6 frames at any corner, either offset direction (signoff run of 2026-12-23 12:10 UTC);
+     - closed: no double edge in 1e6 frames at any corner, either offset direction (signoff run of 2026-12-23 14:30 UTC);
        doc/failures.md (Model 6) says why the measured noise spectrum gives none
    * - R8
      - VREF 0.50 V starves the NMOS pairs at ss_cold.
@@ -98,14 +98,14 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
        seed each, failing on equal samples; model_peak against the bench's own whole-channel
        transistor run.
      - closed for the method (offset sigma 4.10-4.24 mV from 20 samples, model peak within
-       0.75-1.31%, signoff run of 2026-12-23 12:10 UTC); the error rate itself is open (F1, pending)
+       0.75-1.31%, signoff run of 2026-12-23 14:30 UTC); the error rate itself is open (F1, pending)
    * - R11
      - Planted fault 3 inside every margin, so not caught.
      - medium
      - A slip far past every margin that moves a model parameter, fails = "spec:error_rate".
      - fault 3 (tests/faults/csa_reference_short.patch: the CSA's reference mirror drawn with two
        fingers instead of ten).
-     - open: the model bench reads 37322-198924 ppm with the fault at four corners (signoff run of 2026-12-23 12:10 UTC), but
+     - open: the model bench reads 37322-274560 ppm with the fault at all five corners (signoff run of 2026-12-23 14:30 UTC), but
        signoff judges a fault only when its row passes without it (pending
        kabrel:faults:csa_reference_short)
    * - R12
@@ -139,7 +139,7 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
        frames, Gaussian estimate with the offset both ways).
      - open after the recorded attempts: least excursion 155.4 mV at ss_hot against 162.5 mV, and
        the model's error rate 20.7 ppm at ss_cold and 14.4 ppm at ss_hot against 10 ppm, every miss
-       at the end of a dense stretch of hits (signoff run of 2026-12-23 12:10 UTC; doc/failures.md, Model 7; pending). The
+       at the end of a dense stretch of hits (signoff run of 2026-12-23 14:30 UTC; doc/failures.md, Model 7; pending). The
        discriminator's firing trip now sits on VTH (kabrel_disc 19), which took the model's error
        rate at ss_cold from 87.6 to 20.7 ppm
    * - F2
@@ -152,13 +152,13 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - project row latest_fall (frames bench); ``make margin`` prints the latest fall over 300
        frames.
      - open after the recorded attempts: 11.61 ns at ss_cold, 10.48 ns at ss_hot, 9.35 ns at tt
-       against 9 ns (signoff run of 2026-12-23 12:10 UTC; pending)
+       against 9 ns (signoff run of 2026-12-23 14:30 UTC; pending)
    * - F3
      - The offset row holds by a thin margin; the discriminator misses its 2.5 mV budget.
      - medium
      - The discriminator's stage-1 gain and devices (ip/kabrel_disc.md).
      - row offset (30 samples); ``make offset-200`` with the 95% interval.
-     - row met with 4.11 and 4.21 mV (signoff run of 2026-12-23 12:10 UTC), over the 4 mV target; the
+     - row met with 4.11 and 4.21 mV (signoff run of 2026-12-23 14:30 UTC), over the 4 mV target; the
        discriminator's 2.5 mV budget open at 3.45-3.70 mV on 120 seeds (ip/kabrel_disc.md, pending
        disc_offset_sigma)
    * - F4

@@ -93,18 +93,19 @@ The first cut, schematic view with estimated wire loads, for comparison (`python
 
 ## Offset over 200 samples
 
-`make offset-200 JOBS=2` (`signoff sim signoff/kabrel.toml offset --corner tt --samples 200 -j 2`, then
+`make offset-200 JOBS=3` (`signoff sim signoff/kabrel.toml offset --corner tt --samples 200 -j 3`, then
 `python3 tools/offset_spread.py build/offset200`), the offset row's conditions (tt process,
 1.08 V, 0 and 85 C), CSA and shaper extracted.
 
 | condition | samples | mean (mV) | sigma (mV) | 95% interval of sigma (mV) |
 |---|---|---|---|---|
-| tt temp 0 vdd 1.08 | 200 | -8.25 | 3.68 | 3.35 to 4.08 |
-| tt temp 85 vdd 1.08 | 200 | -7.50 | 3.80 | 3.46 to 4.21 |
+| tt temp 0 vdd 1.08 | 200 | 0.26 | 3.65 | 3.32 to 4.04 |
+| tt temp 85 vdd 1.08 | 200 | 1.99 | 3.74 | 3.41 to 4.15 |
 
-Run 2026-12-23 07:01 to 07:31 UTC, with the present discriminator. Both sigmas are under the
-4 mV target, and so is most of their 95% interval. The locked row's 30 samples (seeds 1 to 30)
-give 3.91 mV (0 C) and 3.98 mV (85 C) in the results run (signoff run of 07:00 UTC); a 30-sample
-sigma is known only to about +-25% (95%). The discriminator alone is 2.71 to 2.88 mV over the
+Run 2026-12-23 13:15 to 13:44 UTC, with the discriminator's firing trip on VTH (kabrel_disc 19),
+which moved the mean from about -8 mV to near zero. Both sigmas are under the 4 mV target, and so
+is most of their 95% interval. The locked row's 30 samples (seeds 1 to 30) give 4.11 mV (0 C)
+and 4.21 mV (85 C) in the results run (signoff run of 12:10 UTC); a 30-sample sigma is known only
+to about +-25% (95%). The discriminator alone is 3.45 to 3.70 mV at its firing trip over the
 corners (120 seeds, ip/kabrel_disc.md) against its 2.5 mV budget. The previous discriminator gave
-3.76 and 3.91 mV over the same 200 samples (04:48 to 05:09 UTC).
+3.68 and 3.80 mV over the same 200 samples (07:01 to 07:31 UTC).

@@ -74,7 +74,7 @@ An unknown DOUT stops a run. The Verilator build (-O3, no -march=native) takes a
 
 ## Results
 
-Run: `signoff run signoff/kabrel.toml -j 6`, 2026-12-23 12:10-12:25 UTC, the model bench's
+Run: `signoff run signoff/kabrel.toml -j 5`, 2026-12-23 14:30-14:48 UTC, the model bench's
 command.log at each corner (CSA and shaper extracted, bias and discriminator from their
 schematics). The datasheet's model table is generated from the same run.
 
@@ -90,3 +90,33 @@ schematics). The datasheet's model table is generated from the same run.
 offset away from VTH; there is no double edge and no false edge at any corner. The misses end
 dense stretches of hits, where the CSA's pile-up has lowered the pulse (doc/failures.md, Model 7,
 with the attempts). Row error_rate stays open in signoff/pending.
+
+### Error rate against threshold and charge
+
+`make model-sweep JOBS=3` (the model bench at ss_cold into build/model_corner, then
+`python3 tools/model_sweep.py build/model_corner ss_cold --frames 10000000 -j 3`), 2026-12-23
+12:58 to 14:51 UTC, 1e7 frames a point at 30% occupancy with the offset 3 sigma toward and away
+from VTH. The figures are the 95% upper bounds in ppm.
+
+| threshold (mV), 160 aC | wrong frames toward / away | toward (ppm) | away (ppm) |
+|---|---|---|---|
+| 60  | 3321 / 7     | 341.7 | 1.3 |
+| 70  | 357 / 2      | 39.0  | 0.6 |
+| 80  | 30 / 15      | 4.1   | 2.3 |
+| 90  | 1 / 161      | 0.5   | **18.3** |
+| 100 | 4 / 1050     | 0.9   | 110.5 |
+| 110 | 52 / 5118    | 6.6   | 523.7 |
+| 120 | 426 / 19906  | 46.2  | 2014 |
+| 130 | 2349 / 60863 | 243.0 | 6127 |
+
+| charge (aC), 90 mV | wrong frames toward / away | toward (ppm) | away (ppm) |
+|---|---|---|---|
+| 140 | 15 / 2870 | 2.3 | 296.0 |
+| 160 | 1 / 161   | 0.5 | **18.3** |
+| 200 | 5 / 0     | 1.1 | 0.3 |
+
+Below about 75 mV the wrong frames come with the offset toward VTH, where the noise reaches the
+threshold; above it they come with the offset away, where the piled-up hits fall short (the sweep
+counts wrong frames and does not split them by kind). At ss_cold the channel meets 10 ppm in both
+directions with the threshold at 80 mV, or at 90 mV with 200 aC hits; at the specified 90 mV and
+160 aC it misses (18.3 ppm here, 20.7 ppm over the bench's 1e6 frames).
