@@ -40,9 +40,13 @@ pending:
 	@echo "== signoff/pending: rows, cells and faults not met or not built yet"
 	@cat signoff/pending
 
-# every configuration in signoff/, each with its run time; the first that fails stops the rest
+# every configuration in signoff/, each with its run time; the first that fails stops the rest.
+# Two jobs more than cores: a model bench corner spends minutes in its own fits and one-thread
+# model runs, and with 10 jobs on 8 cores planted fault 3 runs its five model corners at once
+# (1954 s of CI with one job a core, 2026-12-23 15:17 UTC).
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
 signoff:
-	@for c in $(CONFIGS); do s=$$(date +%s); signoff run $$c || exit 1; \
+	@for c in $(CONFIGS); do s=$$(date +%s); signoff run $$c -j $(SIGNOFF_JOBS) || exit 1; \
 	  echo "== signoff run $$c: $$(( $$(date +%s) - s )) s"; done
 
 # each part with its run time (CI prints them)

@@ -113,7 +113,10 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - medium
      - Short offset bench, one fault on a short bench, per-bench run times recorded.
      - ``make bench-times``; .ci/run prints each part's time and the total.
-     - closed
+     - open until a CI run under 30 minutes: 1954 s on a clean clone (2026-12-23 15:17 UTC, 8
+       cores, signoff with one job a core), of which 879 s spec and about 980 s planted fault 3,
+       whose five model bench corners ran in two waves; ``make signoff`` now gives signoff two
+       jobs more than cores
    * - Case 1
      - With hole collection the PMOS R_F has IN as its source and saturates near U_T/R_F;
        a random excess of hits walks the output to its limit.
