@@ -41,10 +41,10 @@ pending:
 	@cat signoff/pending
 
 # every configuration in signoff/, each with its run time; the first that fails stops the rest.
-# Two jobs more than cores: a model bench corner spends minutes in its own fits and one-thread
-# model runs, and with 10 jobs on 8 cores planted fault 3 runs its five model corners at once
-# (1954 s of CI with one job a core, 2026-12-23 15:17 UTC).
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
+# Ten jobs: signoff shares the jobs out between the two faults, and planted fault 3 needs five to
+# run its five model corners at once (with eight, its fifth corner waited 190 s for a place). A
+# model bench corner runs four ngspice jobs of its own, so the machine is kept full either way.
+SIGNOFF_JOBS ?= 10
 signoff:
 	@for c in $(CONFIGS); do s=$$(date +%s); signoff run $$c -j $(SIGNOFF_JOBS) || exit 1; \
 	  echo "== signoff run $$c: $$(( $$(date +%s) - s )) s"; done
@@ -61,7 +61,9 @@ check:
 # long runs of the model bench; the two must agree on the same seed and pattern
 MODEL_DIR := build/model
 MODEL_SOURCES := model/kabrel_model.sv model/kabrel_channel.sv model/kabrel_frames.sv
-VERILATOR_FLAGS := --cc --exe --build -O3 -Wall -Wno-DECLFILENAME -Wno-BLKSEQ --top-module kabrel_frames
+# -O2 for the C++ (Verilator's default is -Os): the 1e6-frame run is 13% faster, to the same bits
+VERILATOR_FLAGS := --cc --exe --build -O3 -Wall -Wno-DECLFILENAME -Wno-BLKSEQ --top-module kabrel_frames \
+  -MAKEFLAGS "OPT_FAST=-O2 OPT_GLOBAL=-O2"
 
 model: $(MODEL_DIR)/kabrel_model $(MODEL_DIR)/kabrel_icarus.vvp
 	$(PYTHON) tests/model/run_model_tests.py $(MODEL_DIR)

@@ -29,9 +29,12 @@ Cload dout 0 10f
 .tran 100p 450n 0 0.2n
 
 * RECORD FOR TOOLS/POST_OFFSET.PY
+* The run stops once DOUT is high: the post script reads only up to the first rise, and the rest of
+* the ramp took 40% of the run.
 .control
 set wr_vecnames
 set wr_singlescale
+stop when v(dout) > 0.8
 run
 wrdata offset.dat v(dout) v(vth) v(vref) v(vdd) v(xch.sh_out)
 .endc

@@ -21,6 +21,7 @@ any run or measurement fails."""
 
 import concurrent.futures
 import math
+import multiprocessing
 import os
 import re
 import subprocess
@@ -207,7 +208,10 @@ def gate_fit(folder, csa, table):
             for j, i in enumerate(hit):
                 if begin + j < count:
                     current[begin + j] += i
-    found = [fit.fit_gate(current, measured, step, csa, table, start=(0.05, 1e-6, knee)) for knee in (0.03, 0.1, 0.5)]
+    # the three starts side by side, each in a process of its own (a fit is pure Python)
+    starts = [(0.05, 1e-6, knee) for knee in (0.03, 0.1, 0.5)]
+    with concurrent.futures.ProcessPoolExecutor(len(starts), mp_context=multiprocessing.get_context("spawn")) as fits:
+        found = list(fits.map(fit.fit_gate, *zip(*[(current, measured, step, csa, table, start) for start in starts])))
     return min(found, key=lambda item: item[1])
 
 
@@ -333,13 +337,15 @@ def main():
     bench = lambda name: os.path.join(ROOT, "benches", name)  # noqa: E731
 
     # BLOCK RUNS
+    # The two long transients go first. The fits run here as their runs come in, while the pool
+    # works through the offset samples.
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        rf = pool.submit(ngspice, folder, "rf_iv", deck(bench("model/rf_iv.sp"), header, netlist))
+        frames = pool.submit(ngspice, folder, "frames", deck(bench("frames.sp"), header, netlist))
         pileup = pool.submit(ngspice, folder, "csa_pileup", deck(bench("model/csa_pileup.sp"), header, netlist))
+        rf = pool.submit(ngspice, folder, "rf_iv", deck(bench("model/rf_iv.sp"), header, netlist))
         pulse = pool.submit(ngspice, folder, "pulse", deck(bench("pulse.sp"), header, netlist))
         trip = pool.submit(ngspice, folder, "disc_trip", deck(bench("model/disc_trip.sp"), header, netlist))
         noise = pool.submit(ngspice, folder, "noise", deck(bench("noise.sp"), header, netlist))
-        frames = pool.submit(ngspice, folder, "frames", deck(bench("frames.sp"), header, netlist))
         table = rf_table(rf.result())
         shaper_run = pool.submit(ngspice, folder, "shaper_step",
                                  deck(bench("model/shaper_step.sp"), header, netlist,
@@ -353,21 +359,19 @@ def main():
                                        deck(bench("offset.sp"), sample_header, netlist)))
         disc = disc_figures(trip.result(), header, netlist, folder)
         shaper = shaper_fit(shaper_run.result())
-        pulse_folder = pulse.result()
+        pulse_table = km.read_table(os.path.join(pulse.result(), "pulse.dat"))
+        transistor = post_pulse.pulse_bench_figures(pulse_table)
+        csa = csa_fits(pulse_table, table, {"v_gate": 0.05, "tau": 500e-9, "knee": 0.05})
+        gate_model, gate_error = gate_fit(pileup.result(), csa["a"], table)
+        csa = csa_fits(pulse_table, table, gate_model)
         noise_folder = noise.result()
+        noise_figures = post_noise.noise_figures(km.read_table(os.path.join(noise_folder, "noise_tran.dat")),
+                                                 km.read_table(os.path.join(noise_folder, "noise_spec.dat")))
+        spectrum = km.read_table(os.path.join(noise_folder, "noise_spec.dat"))
+        taus, noise_fit_db = fit.fit_noise(km.column(spectrum, "frequency"), km.column(spectrum, "onoise_spectrum"))
         frames_folder = frames.result()
-        pileup_folder = pileup.result()
         offset_folders = [job.result() for job in offsets]
 
-    pulse_table = km.read_table(os.path.join(pulse_folder, "pulse.dat"))
-    transistor = post_pulse.pulse_bench_figures(pulse_table)
-    csa = csa_fits(pulse_table, table, {"v_gate": 0.05, "tau": 500e-9, "knee": 0.05})
-    gate_model, gate_error = gate_fit(pileup_folder, csa["a"], table)
-    csa = csa_fits(pulse_table, table, gate_model)
-    noise_figures = post_noise.noise_figures(km.read_table(os.path.join(noise_folder, "noise_tran.dat")),
-                                             km.read_table(os.path.join(noise_folder, "noise_spec.dat")))
-    spectrum = km.read_table(os.path.join(noise_folder, "noise_spec.dat"))
-    taus, noise_fit_db = fit.fit_noise(km.column(spectrum, "frequency"), km.column(spectrum, "onoise_spectrum"))
     sigma_noise = 1e-3 * noise_figures["vn_rms_mv"]
     noise_scale = sigma_noise / math.sqrt(fit.noise_unit_variance(*taus, STEP))
     samples = [post_offset.offset_figures(km.read_table(os.path.join(f, "offset.dat"))) for f in offset_folders]

@@ -109,17 +109,35 @@ def csa_response(current, step, csa, table, gate_model):
     b = (2 / (step * w0)) ** 2
     v_gate, knee = gate_model["v_gate"], gate_model["knee"]
     rate = step * knee / gate_model["tau"]
-    dv_max = table["dv_min"] + (len(table["current"]) - 1) * table["dv_step"]
+    gain = csa["gain"]
+    # the fits call this thousands of times: rf_current inlined, the loop's constants taken out,
+    # every sum in its own order so that the record is the same to the last bit
+    points = table["current"]
+    last = len(points) - 1
+    dv_min, dv_step = table["dv_min"], table["dv_step"]
+    dv_max = dv_min + last * dv_step
+    k_v, k_before, k_new = 2 - 2 * b, 1 - a + b, 1 + a + b
+    sinh, exp = math.sinh, math.exp
     charge = i_before = target = target_before = v = v_before = gate = 0.0
     out = []
+    append = out.append
     for i in current:
-        g = gate + rate * math.sinh((v - gate) / knee)
-        charge += 0.5 * (i + i_before) * step - rf_current(table, v) * math.exp(-(v - gate) / v_gate) * step
-        t = csa["gain"] * charge
-        new = (t + 2 * target + target_before - (2 - 2 * b) * v - (1 - a + b) * v_before) / (1 + a + b)
-        new = min(max(new, table["dv_min"]), dv_max)
+        g = gate + rate * sinh((v - gate) / knee)
+        x = (v - dv_min) / dv_step
+        if x <= 0:
+            r = points[0]
+        else:
+            k = int(x)
+            r = points[-1] if k >= last else points[k] + (points[k + 1] - points[k]) * (x - k)
+        charge += 0.5 * (i + i_before) * step - r * exp(-(v - gate) / v_gate) * step
+        t = gain * charge
+        new = (t + 2 * target + target_before - k_v * v - k_before * v_before) / k_new
+        if new < dv_min:
+            new = dv_min
+        if new > dv_max:
+            new = dv_max
         i_before, target_before, target, gate, v_before, v = i, target, t, g, v, new
-        out.append(new)
+        append(new)
     return out
 
 
