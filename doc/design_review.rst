@@ -113,10 +113,13 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - medium
      - Short offset bench, one fault on a short bench, per-bench run times recorded.
      - ``make bench-times``; .ci/run prints each part's time and the total.
-     - open until a CI run under 30 minutes: 1954 s on a clean clone (2026-12-23 15:17 UTC, 8
-       cores, signoff with one job a core), of which 879 s spec and about 980 s planted fault 3,
-       whose five model bench corners ran in two waves; ``make signoff`` now gives signoff two
-       jobs more than cores
+     - closed: a clean clone's ``.ci/run`` (empty HOME, CI=true, 8 cores) took 714 s on
+       2026-12-23 22:21-22:33 UTC (spec 378 s, faults 290 s, with other runs loading the machine
+       during the faults), against 781 s for the commit before at 21:38-21:52 UTC. The model bench
+       is listed first, so that its corners start at once; its fits run beside its offset samples
+       and the gate fit's three starts in processes of their own; the offset deck stops at DOUT's
+       rise; the model's C++ is built at -O2; signoff gets ten jobs, so that planted fault 3 runs
+       its five corners at once
    * - Case 1
      - With hole collection the PMOS R_F has IN as its source and saturates near U_T/R_F;
        a random excess of hits walks the output to its limit.

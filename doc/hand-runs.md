@@ -164,4 +164,28 @@ side, the frames bench runs at 10 ns and at 7.5 ns frames).
 | startup | 1 | 5 |
 
 The whole `signoff run signoff/kabrel.toml` (every bench at the five corners, and fault 1) took
-2 min 26 s on this machine at 00:11 UTC; CI prints its own times.
+2 min 26 s on this machine at 00:11 UTC, before the model bench; CI prints its own times.
+
+### The model bench
+
+One corner of the model bench runs 27 decks, four at a time, then the fits and the model. CPU
+seconds of each deck at ss_cold, each rerun alone from the folder of `signoff sim
+signoff/kabrel.toml model --corner ss_cold` (2026-12-23 21:55 UTC, eight decks side by side):
+
+| deck | CPU s |
+|---|---|
+| frames (the transistors' pattern) | 49.7 |
+| csa_pileup (200 frames of the CSA at 30% occupancy) | 43.1 |
+| pulse | 12.8 |
+| rf_iv | 10.2 |
+| shaper_step | 9.1 |
+| offset, one of 20 samples | 7.1-8.0 (4.2 once the deck stops at DOUT's rise) |
+| noise | 6.6 |
+| disc_trip and disc_step | 3.6 |
+
+The fits took 24 s of Python at tt, most of it the gate fit, and the 1e6-frame model run 61 s
+(21:13 UTC). With the deck
+order, the fits beside the offset samples, the offset deck's stop and the model built at -O2, the
+bench at tt took 122 s instead of 155 s (`signoff sim signoff/kabrel.toml model --corner tt`,
+22:01 and 21:13 UTC). Its figures are the same but for the last digits that the offset samples
+give (offset mean 1.49976 against 1.49977 mV); the model run (58 s) is now the longest single step.
