@@ -10,6 +10,7 @@ extracted where drawn). In SIGNOFF_DIR it simulates, each in its own deck:
   pileup   the CSA over 200 frames of its own 30%-occupancy pattern (R_F's gate coupling and return)
   shaper   the shaper from a CSA-like ramp, and to both output limits
   disc     the discriminator's trips (hysteresis) and its delay at four overdrives
+  bias     the bias block's three output currents, each into a copy of its block's input diode
   noise    the output noise spectrum at sh_out (benches/noise.sp)
   frames   the frames bench's pattern in transistors (benches/frames.sp), for the hit excursions
   offset   the channel offset at rest (benches/offset.sp) over SAMPLES mismatch seeds, the
@@ -346,6 +347,7 @@ def main():
         pulse = pool.submit(ngspice, folder, "pulse", deck(bench("pulse.sp"), header, netlist))
         trip = pool.submit(ngspice, folder, "disc_trip", deck(bench("model/disc_trip.sp"), header, netlist))
         noise = pool.submit(ngspice, folder, "noise", deck(bench("noise.sp"), header, netlist))
+        bias = pool.submit(ngspice, folder, "bias_out", deck(bench("model/bias_out.sp"), header, netlist))
         table = rf_table(rf.result())
         shaper_run = pool.submit(ngspice, folder, "shaper_step",
                                  deck(bench("model/shaper_step.sp"), header, netlist,
@@ -369,6 +371,10 @@ def main():
                                                  km.read_table(os.path.join(noise_folder, "noise_spec.dat")))
         spectrum = km.read_table(os.path.join(noise_folder, "noise_spec.dat"))
         taus, noise_fit_db = fit.fit_noise(km.column(spectrum, "frequency"), km.column(spectrum, "onoise_spectrum"))
+        bias_table = km.read_table(os.path.join(bias.result(), "bias_out.dat"))
+        bias_time = km.column(bias_table, "time")
+        bias_currents = {name: km.mean_over(bias_time, km.column(bias_table, f"i(v{name})"), 50e-9, 100e-9)
+                         for name in ("csa", "sh", "disc")}
         frames_folder = frames.result()
         offset_folders = [job.result() for job in offsets]
 
@@ -489,6 +495,9 @@ def main():
     km.emit("gate_fit_error_pct", 100 * gate_error)
     km.emit("shaper_fit_error_pct", 100 * shaper["error"])
     km.emit("disc_hysteresis_mv", 1e3 * disc["hysteresis"])
+    km.emit("shaper_tau_hp_ns", 1e9 * shaper["tau_hp"])
+    for name, current in bias_currents.items():
+        km.emit(f"ib_{name}_ua", 1e6 * current)
     km.emit("disc_delay_fit_ps", 1e12 * disc["residual"])
     km.emit("rf_shift_4n8_mv", 1e3 * table["dv_at_4n8"])
 
