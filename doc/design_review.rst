@@ -2,7 +2,8 @@ Design review findings and what covers them
 ===========================================
 
 Every finding of the design reviews of kabrel, in one table: the plan's review (R1 to R12), its
-second round (cases 1 and 2) and the review of the first cut (F1 to F5). Each row gives the case
+second round (cases 1 and 2), the review of the first cut (F1 to F5) and the review of the drawn
+channel and its model (G1 to G6). Each row gives the case
 that fails, its severity, the fix or the reason for none, the test or run that covers it, and its
 status. Severity: **high** (a binding row fails or cannot be judged), **medium** (a row holds
 without margin, or a figure could be wrong unseen), **low** (form or cost). Status: **closed**
@@ -92,9 +93,9 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
    * - R10
      - The model's sigma silently zero; model_peak circular.
      - high
-     - *_mismatch sections and a seed per sample, failing on equal samples; a whole-channel
+     - ``*_mismatch`` sections and a seed per sample, failing on equal samples; a whole-channel
        transistor reference.
-     - the model bench (rows error_rate, model_peak): 20 samples on the *_mismatch sections, a
+     - the model bench (rows error_rate, model_peak): 20 samples on the ``*_mismatch`` sections, a
        seed each, failing on equal samples; model_peak against the bench's own whole-channel
        transistor run.
      - closed for the method (offset sigma 4.10-4.24 mV from 20 samples, model peak within
@@ -183,3 +184,48 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - reading.
      - closed: every block file starts at its .subckt line, the design narrative is in the block
        READMEs and doc/datasheet.md
+   * - G1
+     - Every resistor is rhigh, so at the slow corners every bias current and time constant
+       follows its spread: IB_CSA 6.3 uA at ss_cold against 10 at tt and 19.4 at ff_hot, and the
+       model misses 13 hits at ss_cold and 8 at ss_hot.
+     - high
+     - The resistors that set a current or a time constant on rppd, with the bias's T/R
+       compensated; sizes re-centred at tt. Tried and not kept (doc/failures.md, channel 9): each
+       step alone moved the misses to another corner (ff_hot, ss_hot or tt).
+     - row error_rate (model bench, five corners); the model bench prints ``ib_csa_ua``,
+       ``ib_sh_ua``, ``ib_disc_ua`` and ``shaper_tau_hp_ns`` at each corner, and the pulse bench
+       ``tpeak_a_ns``.
+     - open: error_rate 20.7 ppm at ss_cold and 14.4 ppm at ss_hot (signoff run of 2026-12-23
+       14:30 UTC; pending)
+   * - G2
+     - The drawn CSA costs 17% of the ss_cold peak (241 mV extracted, 296 mV on the schematics).
+     - high
+     - The CSA redrawn around IN, FB, fs and the fold node. A redraw was tried and not kept: the
+       peak came back to 254 mV at ss_cold and ss_hot cleared, but tt then missed 37 hits in the
+       model (doc/failures.md, channel 9).
+     - pulse bench, extracted, at five corners; the extracted wiring tabled in ip/kabrel_csa.md.
+     - open (the release's first drawing)
+   * - G3
+     - The error rate is thin at the crossings ff_hot_lv and ss_bcs_hot (2 misses each).
+     - medium
+     - With G1.
+     - the model bench in the crossings configuration, recorded in doc/crossings.md.
+     - not built: waits for G1
+   * - G4
+     - A 1e6-frame row cannot tell 10 ppm from 5.
+     - medium
+     - Design for 1 ppm or less at every corner.
+     - a 1e7-frame make target at ss_cold, ss_hot and ff_hot_lv with both counts.
+     - not built: waits for G1
+   * - G5
+     - In 7.5 ns frames consecutive hits merge at ss_cold (3 of 61 missed).
+     - medium
+     - With G1 (a shorter tail at ss).
+     - frame_7p5ns over at least 300 counted frames at ss_cold (stretch).
+     - not built: waits for G1
+   * - G6
+     - At low occupancy two consecutive hits merge at ss_cold (3 misses in 1e6 frames at 5%).
+     - medium
+     - With G1 (a shorter tail at ss).
+     - the error rate against occupancy at ss_cold, both counts.
+     - not built: waits for G1

@@ -166,7 +166,7 @@ prints its figures as `name = number`.
 | offset | offset | at rest, VTH rises slowly through the trip point (sh_out falling against it, as a hit drives it); offset_mv = VREF - trip VTH; 30 fixed-seed samples at 1.08 V, 0 and 85 C |
 | loops | csa_gain, stability_csa_a, stability_csa_b, stability_shaper | Middlebrook's double injection (the two runs of Tian's probe) between LOOP and FB (range A, range B) and OUT and FB, each in its own whole channel |
 | startup | startup, startup_branch | VDD, VDD_SU, VREF, VTH ramp from 0 in 10 us; 10 us later `1 0 0 1 1 0 0 1 1 1 0 0`; start-up branch current over the 1 us before the hits |
-| model | error_rate, model_peak, model_excursion | a command (tools/model_bench.py) that lists the four leaf cells: block decks through the corner's header and netlist (benches/model/, and the pulse, noise, frames and offset decks), 20 offset samples on the kit's mismatch sections, the fit, then the real-number model in Verilator: one hit per range against the transistors' pulse, the frames pattern against the transistors' hit excursions, and 1e6 seeded frames at 30% occupancy with the offset 3 sigma toward and away from VTH (doc/model.md) |
+| model | error_rate, model_peak, model_excursion | a command (tools/model_bench.py) that lists the four leaf cells: block decks through the corner's header and netlist (benches/model/, and the pulse, noise, frames and offset decks), 20 offset samples on the kit's mismatch sections, the fit, then the real-number model in Verilator: one hit per range against the transistors' pulse, the frames pattern against the transistors' hit excursions, and 1e6 seeded frames at 30% occupancy with the offset 3 sigma toward and away from VTH (doc/model.md); it also prints the bias block's three output currents at rest (benches/model/bias_out.sp) and the shaper's fitted tau_HP |
 
 The hit sources come from tests/cases/frames_pattern.txt through tools/gen_hits.py (generated
 includes in benches/inc/, checked by `make test`). The measurement code (tools/kabrel_measure.py

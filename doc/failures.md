@@ -80,6 +80,74 @@ on 2026-12-22 and 2026-12-23 at the corner named.
    Open: none of these meets the budget at ss; the remaining lever is the CSA's speed at the slow
    corners with its discharge and noise. Pending rows least_excursion and latest_fall.
 
+9. **Slow corners' error rate: resistors that hold over corners and a CSA drawn tighter (review G1
+   and G2), not kept.** 2026-12-23 22:30-23:58 UTC. Each attempt was built on a copy of the
+   netlists and layout scripts and judged by the model bench at the corners named (`signoff sim
+   signoff/kabrel.toml model --corner ...`, CSA and shaper extracted); none is in this release,
+   whose figures are those of the pending rows. Errors toward / away in 1e6 frames:
+
+   | attempt | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+   |---|---|---|---|---|---|
+   | release: rhigh bias, first CSA drawing | 0 / 0 | 0 / 13 | 0 / 8 | 0 / 0 | 0 / 0 |
+   | a: bias on rppd, CSA and shaper from its PTAT core | 0 / 0 | 0 / 0 | 0 / 10 | 0 / 0 | 0 / 9 |
+   | b: CSA redrawn, release bias | 11 / 26 | 0 / 2 | 0 / 0 | 0 / 0 | 0 / 0 |
+   | c: a and b, the discriminator on rppd, wire loads between the blocks | | 0 / 5 | 0 / 3 | | |
+   | d: bias first cut (IB_CSA 9.15-10.45 uA), discriminator on rppd, wire loads | | 0 / 0 | 0 / 37 | | |
+   | e: d with IB_CSA 1.3 times (11.9 uA at ss_hot) | | | 0 / 9 | | |
+
+   The attempts:
+   - a: R1 on rppd (1 x 288 um, 75 kOhm); a V_GS/R2 branch (a weak-inversion NMOS whose V_GS a
+     follower copies onto an rppd of 1 x 366 um) summed with a PTAT copy of the core in a PMOS
+     diode, which feeds IB_DISC; IB_CSA and IB_SH from the PTAT core. IB_CSA 7.62 / 10.01 / 9.99 /
+     10.85 / 14.14 uA at ss_cold / tt / ss_hot / ff_cold / ff_hot (rhigh: 6.32 / 10.01 / 10.16 /
+     12.15 / 19.39), 1.86x over the corners (aim 1.6x) and 0.76 of tt at ss_cold (aim 1.0). Every
+     sum of the two shares traded ss_cold against ff_hot along one line, and each stayed at 0.91-1.0
+     of tt at ss_hot. With the share summed into IB_CSA as well (d) the range-A peak at ff_hot fell
+     to 166 mV (row 180). The other rows held at the five corners (peak_a 191.7 mV at ff_hot, ENC
+     72.4 e-, start-up branch 35.6 nA).
+   - b: the CSA redrawn around its input: a band for the range switches and XRFD right under the
+     C_F row (FB at its top, fs and fc at its foot), XCG left of row F2, FB's vertical on Metal5,
+     XCC 11 um for the range ratio. Extracted wiring, first drawing against redrawn: IN 6.99 / 6.63,
+     csa_loop 19.23 / 17.93, x 20.25 / 16.96, OUT 18.04 / 17.78, fs 14.97 / 7.40, vgc 12.28 / 8.77 fF,
+     IN-FB 0.273 / 0.228 fF (0.19 fF of it C_F1's own plate fringe). Range-A peak 254.0 mV at
+     ss_cold (240.8 before, 284.7 with the CSA's schematic) and 224.2 mV at ss_hot (212.9); range
+     ratio 0.230-0.266; `signoff run signoff/kabrel_csa.toml` passed. XRF and XCG beside C_F1 put vgc
+     0.6 um from fs and lowered the peak to 229.8 mV; XM1RS in 2.5 um fingers no longer copied its
+     master XMBW and raised the pile-up shift at ss_hot to 174.5 mV (row 150), one 10 um finger
+     beside XMBW gave 148.3 mV.
+   What the runs show:
+   - ss_cold follows IB_CSA: 7.6 uA instead of 6.3 clears it (a), the CSA's loop being the slow
+     part there (G1).
+   - ss_hot follows the CSA's drawing far more than its current: b clears it at the release's
+     10.2 uA, while 11.9 uA with the first drawing still misses 9 hits (e).
+   - ff_hot needs the current that rhigh gave it: a drops IB_CSA there from 19.4 to 14.1 uA, the
+     peak to 191.7 mV, and 9 hits are missed, because tau_HP on rhigh is 0.48 ns there.
+   - With the CSA redrawn, tt misses 37 hits. The gate fit's error rises from 3.3 to 4.6% there (the
+     redrawn vgc carries 8.8 fF against 12.3), and the transistors' frames pattern gives no wrong
+     frame, so the cause (the model's R_F gate or the transistors' pile-up in long dense stretches)
+     is not known yet. A transistor run of a dense stretch at tt would tell.
+   - In c and d the model's least hit excursion at ss_cold is 8.8% and 9.0% above the
+     transistors' (row model_excursion 5%): the gate fit ends at its knee bound (0.005 V) with a
+     return time of 1e5 s, and the transistors' consecutive hits fall 20-25 mV lower than the
+     model's. The model's R_F gate law does not carry the faster CSA's burst at ss_cold.
+   - The shaper with R2 on rppd (two C2 units with 86 C1 units, R2 five segments of 0.5 x 32.5 um,
+     83 kOhm, because one unit's 330 um line has an R*C six times tau_HP; Rd three segments of
+     0.5 x 22 um) holds tau_HP to 0.70-1.04 ns (1.5x over the corners against 2.4x), but its
+     ss_cold peak falls from 240.8 to 197.9 mV with the release
+     bias (219.3 mV with a's) and the least hit excursion to 135.9 mV at ss_cold, because a tau_HP
+     held over corners is shorter at ss_cold than rhigh's, where the slow CSA needs it long. Its
+     layout passed `signoff run signoff/kabrel_shaper.toml`; the model bench was not run on it.
+   - The discriminator on rppd (loads 1.4 x 78 um, VC feed 0.5 x 236 um, inverter feedback
+     0.5 x 153 um) with I_h mirrored from IB at 0.59 x keeps the hysteresis at 17.0-19.1 mV over
+     the five corners with the bias of d (disc_hyst.sp, 22:52 UTC). With the mirror's gate on IB
+     itself, the channel's operating point failed at ss_cold in offset samples 3 and 4 (singular
+     matrix in the CSA, then gmin and source stepping failed); an rppd resistor of 0.5 x 100 um
+     with 35 fF from the mirror's gate to VSS made both converge.
+   Open: pending row kabrel:spec:error_rate. The measured directions say the next design needs the
+   CSA redrawn (ss_hot), more CSA current at ss_cold than the release's 6.3 uA, the ff_hot current
+   or a longer ff_hot tau_HP kept, and the model's gate law refitted on the redrawn CSA before its
+   tt and ss_cold figures can be trusted.
+
 ## kabrel_csa
 
 - Fold sink M2 in triode, A0 ~110: the cascode gate diode set X = 0.11 V (M3 at L=0.5u has a lower Vt than assumed). Fix: gain-boosted cascode (MGB holds X at its own Vgs, ~0.3 V).

@@ -168,9 +168,9 @@ The whole `signoff run signoff/kabrel.toml` (every bench at the five corners, an
 
 ### The model bench
 
-One corner of the model bench runs 27 decks, four at a time, then the fits and the model. CPU
-seconds of each deck at ss_cold, each rerun alone from the folder of `signoff sim
-signoff/kabrel.toml model --corner ss_cold` (2026-12-23 21:55 UTC, eight decks side by side):
+One corner of the model bench runs 28 decks and a 100 ns bias deck, four at a time, then the fits
+and the model. CPU seconds of each deck at ss_cold, each rerun alone from the folder of `signoff
+sim signoff/kabrel.toml model --corner ss_cold` (2026-12-23 21:55 UTC, eight decks side by side):
 
 | deck | CPU s |
 |---|---|
@@ -184,8 +184,8 @@ signoff/kabrel.toml model --corner ss_cold` (2026-12-23 21:55 UTC, eight decks s
 | disc_trip and disc_step | 3.6 |
 
 The fits took 24 s of Python at tt, most of it the gate fit, and the 1e6-frame model run 61 s
-(21:13 UTC). With the deck
-order, the fits beside the offset samples, the offset deck's stop and the model built at -O2, the
-bench at tt took 122 s instead of 155 s (`signoff sim signoff/kabrel.toml model --corner tt`,
-22:01 and 21:13 UTC). Its figures are the same but for the last digits that the offset samples
-give (offset mean 1.49976 against 1.49977 mV); the model run (58 s) is now the longest single step.
+(21:13 UTC). With the deck order, the fits beside the offset samples, the offset deck's stop and
+the model built at -O2, the bench at tt took 122 s instead of 155 s (`signoff sim
+signoff/kabrel.toml model --corner tt`, 22:01 and 21:13 UTC). Its figures are the same but for the
+last digits that the offset samples give (offset mean 1.49976 against 1.49977 mV); the model run
+(58 s) is now the longest single step.
