@@ -202,7 +202,8 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - high
      - The CSA redrawn around IN, FB, fs and the fold node. A redraw was tried and not kept: the
        peak came back to 254 mV at ss_cold and ss_hot cleared, but tt then missed 37 hits in the
-       model (doc/failures.md, channel 9).
+       model, which a transistor run of the same stretch shows to be the model's R_F gate law
+       (doc/failures.md, channel 9).
      - pulse bench, extracted, at five corners; the extracted wiring tabled in ip/kabrel_csa.md.
      - open (the release's first drawing)
    * - G3

@@ -122,10 +122,16 @@ on 2026-12-22 and 2026-12-23 at the corner named.
      10.2 uA, while 11.9 uA with the first drawing still misses 9 hits (e).
    - ff_hot needs the current that rhigh gave it: a drops IB_CSA there from 19.4 to 14.1 uA, the
      peak to 191.7 mV, and 9 hits are missed, because tau_HP on rhigh is 0.48 ns there.
-   - With the CSA redrawn, tt misses 37 hits. The gate fit's error rises from 3.3 to 4.6% there (the
-     redrawn vgc carries 8.8 fF against 12.3), and the transistors' frames pattern gives no wrong
-     frame, so the cause (the model's R_F gate or the transistors' pile-up in long dense stretches)
-     is not known yet. A transistor run of a dense stretch at tt would tell.
+   - With the CSA redrawn, tt misses 37 hits, and the model is the cause. The gate fit's error
+     rises from 3.3 to 4.6% there (the redrawn vgc carries 8.8 fF against 12.3). The model's first
+     two misses (frames 210221 and 210223 of seed 1, offset away) come after a run of seven hits,
+     a gap and three more. The same 202 frames in transistors (`python3 tools/hand_run.py frames
+     tt ... --hits` with the seeded pattern, redrawn CSA extracted, 2026-12-24 00:25 UTC) give the
+     hit excursions 231, 229, 222, 216, 208, 199, 190, 180, 171, 162, 155, then 165, 163, 173, 184
+     and 180 mV, and no wrong frame; the model without noise gives 230, 226, 218, 213, 210, 206,
+     203, 201, 199, 197, 193, then 161, 153, 104, 107 and 123 mV. The model holds the burst too
+     high and then drops the hits after it 70 mV too low: its R_F gate law (one knee, one return
+     time) does not carry the redrawn CSA's discharge after a long burst.
    - In c and d the model's least hit excursion at ss_cold is 8.8% and 9.0% above the
      transistors' (row model_excursion 5%): the gate fit ends at its knee bound (0.005 V) with a
      return time of 1e5 s, and the transistors' consecutive hits fall 20-25 mV lower than the
@@ -145,8 +151,9 @@ on 2026-12-22 and 2026-12-23 at the corner named.
      with 35 fF from the mirror's gate to VSS made both converge.
    Open: pending row kabrel:spec:error_rate. The measured directions say the next design needs the
    CSA redrawn (ss_hot), more CSA current at ss_cold than the release's 6.3 uA, the ff_hot current
-   or a longer ff_hot tau_HP kept, and the model's gate law refitted on the redrawn CSA before its
-   tt and ss_cold figures can be trusted.
+   or a longer ff_hot tau_HP kept, and a model R_F gate law that follows the redrawn CSA through a
+   long burst (checked against a transistor run of such a stretch) before its tt and ss_cold
+   figures can be trusted.
 
 ## kabrel_csa
 
