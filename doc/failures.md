@@ -126,7 +126,7 @@ on 2026-12-22 and 2026-12-23 at the corner named.
      rises from 3.3 to 4.6% there (the redrawn vgc carries 8.8 fF against 12.3). The model's first
      two misses (frames 210221 and 210223 of seed 1, offset away) come after a run of seven hits,
      a gap and three more. The same 202 frames in transistors (`python3 tools/hand_run.py frames
-     tt ... --hits` with the seeded pattern, redrawn CSA extracted, 2026-12-24 00:25 UTC) give the
+     tt ... --hits` with the seeded pattern, redrawn CSA extracted, 2026-12-24 00:23 UTC) give the
      hit excursions 231, 229, 222, 216, 208, 199, 190, 180, 171, 162, 155, then 165, 163, 173, 184
      and 180 mV, and no wrong frame; the model without noise gives 230, 226, 218, 213, 210, 206,
      203, 201, 199, 197, 193, then 161, 153, 104, 107 and 123 mV. The model holds the burst too
