@@ -114,9 +114,9 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - medium
      - Short offset bench, one fault on a short bench, per-bench run times recorded.
      - ``make bench-times``; .ci/run prints each part's time and the total.
-     - closed: a clean clone's ``.ci/run`` (empty HOME, CI=true, 8 cores) took 714 s on
-       2026-12-23 22:21-22:33 UTC (spec 378 s, faults 290 s, with other runs loading the machine
-       during the faults), against 781 s for the commit before at 21:38-21:52 UTC. The model bench
+     - closed: a clean clone's ``.ci/run`` (empty HOME, CI=true, 8 cores, nothing else running)
+       took 643 s on 2026-12-24 00:25-00:36 UTC (spec 362 s, faults 241 s), against 781 s for the
+       commit before at 2026-12-23 21:38-21:52 UTC. The model bench
        is listed first, so that its corners start at once; its fits run beside its offset samples
        and the gate fit's three starts in processes of their own; the offset deck stops at DOUT's
        rise; the model's C++ is built at -O2; signoff gets ten jobs, so that planted fault 3 runs
