@@ -128,6 +128,36 @@ class CsaModel(unittest.TestCase):
         self.assertLess(error, 1e-3)
         self.assertAlmostEqual(found["gain"] / truth["gain"], 1, delta=0.01)
 
+    def test_response_reads_rf_current(self):
+        # csa_response inlines rf_current for speed: the record must equal the loop that calls it,
+        # over a record that reaches both ends of the table and its inside
+        def reference(current, csa, table, gate_model):
+            w0 = 2 * math.pi * csa["f0"]
+            a = 2 / (STEP * w0 * csa["q"])
+            b = (2 / (STEP * w0)) ** 2
+            rate = STEP * gate_model["knee"] / gate_model["tau"]
+            dv_max = table["dv_min"] + (len(table["current"]) - 1) * table["dv_step"]
+            charge = i_before = target = target_before = v = v_before = gate = 0.0
+            out = []
+            for i in current:
+                g = gate + rate * math.sinh((v - gate) / gate_model["knee"])
+                charge += 0.5 * (i + i_before) * STEP - fit.rf_current(table, v) * math.exp(-(v - gate) / gate_model["v_gate"]) * STEP
+                t = csa["gain"] * charge
+                new = (t + 2 * target + target_before - (2 - 2 * b) * v - (1 - a + b) * v_before) / (1 + a + b)
+                new = min(max(new, table["dv_min"]), dv_max)
+                i_before, target_before, target, gate, v_before, v = i, target, t, g, v, new
+                out.append(new)
+            return out
+        hit = fit.hit_current(160e-18, STEP, 800, 100e-12, 1.8e-9)
+        current = [40 * i for i in hit] + [-20 * i for i in hit] + [3 * i for i in hit]
+        csa = {"gain": 1.6e14, "f0": 200e6, "q": 0.5}
+        gate = {"v_gate": 0.05, "tau": 200e-9, "knee": 0.05}
+        got = fit.csa_response(current, STEP, csa, self.TABLE, gate)
+        self.assertEqual(got, reference(current, csa, self.TABLE, gate))
+        dv_max = self.TABLE["dv_min"] + (len(self.TABLE["current"]) - 1) * self.TABLE["dv_step"]
+        self.assertEqual(max(got), dv_max)
+        self.assertEqual(min(got), self.TABLE["dv_min"])
+
     def test_rf_current_ends(self):
         self.assertEqual(fit.rf_current(self.TABLE, -1.0), self.TABLE["current"][0])
         self.assertEqual(fit.rf_current(self.TABLE, 5.0), self.TABLE["current"][-1])

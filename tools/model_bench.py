@@ -367,9 +367,8 @@ def main():
         gate_model, gate_error = gate_fit(pileup.result(), csa["a"], table)
         csa = csa_fits(pulse_table, table, gate_model)
         noise_folder = noise.result()
-        noise_figures = post_noise.noise_figures(km.read_table(os.path.join(noise_folder, "noise_tran.dat")),
-                                                 km.read_table(os.path.join(noise_folder, "noise_spec.dat")))
         spectrum = km.read_table(os.path.join(noise_folder, "noise_spec.dat"))
+        noise_figures = post_noise.noise_figures(km.read_table(os.path.join(noise_folder, "noise_tran.dat")), spectrum)
         taus, noise_fit_db = fit.fit_noise(km.column(spectrum, "frequency"), km.column(spectrum, "onoise_spectrum"))
         bias_table = km.read_table(os.path.join(bias.result(), "bias_out.dat"))
         bias_time = km.column(bias_table, "time")
