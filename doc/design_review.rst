@@ -3,7 +3,7 @@ Design review findings and what covers them
 
 Every finding of the design reviews of kabrel, in one table: the plan's review (R1 to R12), its
 second round (cases 1 and 2), the review of the first cut (F1 to F5) and the review of the drawn
-channel and its model (G1 to G6). Each row gives the case
+channel and its model (G1 to G6, and G7 from its lesser remarks). Each row gives the case
 that fails, its severity, the fix or the reason for none, the test or run that covers it, and its
 status. Severity: **high** (a binding row fails or cannot be judged), **medium** (a row holds
 without margin, or a figure could be wrong unseen), **low** (form or cost). Status: **closed**
@@ -37,8 +37,9 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - tau_HP 0.87 ns at tt (1.26 ns at ss_cold), tau_LP from a bias that tracks R2's resistor.
      - pulse bench at ss_cold and ss_hot (rows recovery_a and recovery_b, on the extracted
        shaper); crossings ss with bcs and ff with wcs passives (``make crossings``).
-     - closed at the locked corners (extracted); open at the crossing ff_wcs_cold (10.07 ns,
-       doc/crossings.md, pending crossings)
+     - closed at the locked corners and the seven crossings, extracted, with the wire loads
+       between the blocks (at most 7.87 and 6.95 ns; signoff runs of 2026-12-24 06:40 and
+       07:13 UTC)
    * - R3
      - CSA tail undershoot; a last-crossing settle measure could report a wrong time.
      - medium
@@ -52,15 +53,15 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - A0 >= 600 aimed, switch on the FB side with a quiet off node, ratio centred by sizing,
        range-B lead-lag compensation.
      - row range_ratio at every corner; ``make pulse-corners``; the extracted CSA once drawn.
-     - closed with the CSA and the shaper extracted (0.233 to 0.268 over the corners, 0.238 to
-       0.267 over the crossings)
+     - closed with the CSA and the shaper extracted (0.232 to 0.274 over the corners, 0.230 to
+       0.269 over the crossings; signoff runs of 2026-12-24 06:40 and 07:13 UTC)
    * - R5
      - CSA headroom and R_F's gate at 1.08 V.
      - high
      - LOOP port at the gain node, replica-biased R_F gate, folded cascode with a PMOS input.
      - row csa_gain (loops bench); ``make op-ss-cold`` (every device's margin at ss_cold).
-     - closed; the shaper's fold sources keep 17 to 23 mV against the 50 mV rule (pending
-       headroom_ss)
+     - closed; the shaper's fold sources keep 23 to 29 mV against the 50 mV rule at ss_cold, and
+       its cascode XMP3 is at the edge of saturation at rest at ss_hot (pending headroom_ss)
    * - R6
      - R_F cannot carry the 30%-occupancy mean current: the CSA output walks to its rail.
      - high
@@ -68,14 +69,14 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - project row csa_pileup_shift (frames bench) at every corner; the model bench takes R_F's
        measured I-V, and the project row model_excursion holds the model's hit excursions to the
        transistors' under pile-up.
-     - closed (shift at most 143.6 mV at ss_hot; model excursions within 0.5-1.2%, signoff run of 2026-12-23 14:30 UTC)
+     - closed (shift at most 143.6 mV at ss_hot; model excursions within 0.7-2.5%, signoff run of 2026-12-24 06:40 UTC)
    * - R7
      - Noise re-crosses the threshold on the falling edge: double edges.
      - high
      - 15 to 25 mV hysteresis by a steered current in the discriminator's preamp.
      - ip/kabrel_disc.md (trip points at five corners); the model's error run counts double
        edges; the model test slow_noisy_edge shows the hysteresis removing chatter.
-     - closed: no double edge in 1e6 frames at any corner, either offset direction (signoff run of 2026-12-23 14:30 UTC);
+     - closed: no double edge in 1e6 frames at any corner, either offset direction (signoff run of 2026-12-24 06:40 UTC);
        doc/failures.md (Model 6) says why the measured noise spectrum gives none
    * - R8
      - VREF 0.50 V starves the NMOS pairs at ss_cold.
@@ -195,8 +196,8 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - row error_rate (model bench, five corners); the model bench prints ``ib_csa_ua``,
        ``ib_sh_ua``, ``ib_disc_ua`` and ``shaper_tau_hp_ns`` at each corner, and the pulse bench
        ``tpeak_a_ns``.
-     - open: error_rate 20.7 ppm at ss_cold and 14.4 ppm at ss_hot (signoff run of 2026-12-23
-       14:30 UTC; pending)
+     - open: error_rate 26.7 ppm at ss_cold and 11.8 ppm at ss_hot (signoff run of 2026-12-24
+       06:40 UTC; pending)
    * - G2
      - The drawn CSA costs 17% of the ss_cold peak (241 mV extracted, 296 mV on the schematics).
      - high
@@ -230,3 +231,9 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - With G1 (a shorter tail at ss).
      - the error rate against occupancy at ss_cold, both counts.
      - not built: waits for G1
+   * - G7
+     - No wire between the blocks was simulated; with the floorplan's wires, recovery_a 10.9 ns at ss_cold.
+     - high
+     - Shaper's OUT and FB pins adjacent, Rd on rppd, mirrors 1.15x.
+     - row recovery_a; ``make crossings``.
+     - closed (doc/failures.md, channel 10)

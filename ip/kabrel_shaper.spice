@@ -49,25 +49,28 @@ XC2    inm FB cap_cmim w=1.8u l=1.8u                       $ C2: one unit, botto
 XR2    inm FB VSS rhigh w=0.5u l=48u                       $ 156 kOhm at tt: tauHP 0.80 ns
 
 * OUTPUT DAMPING
-XRD    OUT nd VSS rhigh w=0.5u l=13u                       $ 42.5 kOhm at tt: gm*Rd ~100
+XRD1   OUT nd1 VSS rppd w=0.5u l=20.5u                     $ Rd: 42.2 kOhm at tt in four segments
+XRD2   nd1 nd2 VSS rppd w=0.5u l=20.5u                     $ rppd: loss holds at ss, where rhigh rose 1.33x
+XRD3   nd2 nd3 VSS rppd w=0.5u l=20.5u                     $ segments: 1/8 of the body's capacitance on OUT
+XRD4   nd3 nd  VSS rppd w=0.5u l=20.5u
 XCD    nd VSS cap_cmim w=28u l=28u                         $ 1.18 pF: no current at rest
 
 * BIAS FROM IB
-XMB0  IB   IB   VSS  VSS sg13_lv_nmos w=2.7u l=0.5u ng=1   $ IB diode, 2/3 unit: mirrors at 1.48 x IB
+XMB0  IB   IB   VSS  VSS sg13_lv_nmos w=2.35u l=0.5u ng=1  $ IB diode, 0.59 unit: mirrors at 1.70 x IB, gm at ss
 XMR1  vbp1 IB   VSS  VSS sg13_lv_nmos w=4u l=0.5u ng=1     $ 1 unit into the PMOS reference diode
 XMR2  vbp2 IB   VSS  VSS sg13_lv_nmos w=4u l=0.5u ng=1     $ 1 unit into the PMOS cascode bias diode
 XMPB  vbp1 vbp1 VDD  VDD sg13_lv_pmos w=10u l=0.35u ng=2   $ PMOS reference diode, unit PMOS
-XMPCB vbp2 vbp2 ptr  VDD sg13_lv_pmos w=8u l=0.28u ng=2    $ replica of XMP3 at 15 uA
+XMPCB vbp2 vbp2 ptr  VDD sg13_lv_pmos w=8u l=0.28u ng=2    $ replica of XMP3 at 20 uA
 XMPCT ptr  vbp2 VDD  VDD sg13_lv_pmos w=2u l=0.35u ng=1    $ triode replica of the fold source (~1/4 W/L)
 XMPR3 vbn  vbp1 VDD  VDD sg13_lv_pmos w=10u l=0.35u ng=2   $ 1 unit into the NMOS cascode bias diode
-XMNCB vbn  vbn  ntr  VSS sg13_lv_nmos w=3.2u l=0.28u ng=1  $ replica of XMN3 at 15 uA
+XMNCB vbn  vbn  ntr  VSS sg13_lv_nmos w=3.2u l=0.28u ng=1  $ replica of XMN3 at 22 uA
 XMNCT ntr  vbn  VSS  VSS sg13_lv_nmos w=0.4u l=0.5u ng=1   $ triode replica of the mirror (1/4 W/L)
 
 * OTA CORE
-XMT   ta   IB   VSS  VSS sg13_lv_nmos w=64u l=0.5u ng=16   $ tail: 16 units, 237 uA
+XMT   ta   IB   VSS  VSS sg13_lv_nmos w=64u l=0.5u ng=16   $ tail: 16 units, 294 uA at tt
 XM1   xa   inm  ta   VSS sg13_lv_nmos w=48u l=0.28u ng=8   $ input (-): W/L 171, weak inversion
 XM2   xb   VREF ta   VSS sg13_lv_nmos w=48u l=0.28u ng=8   $ input (+), matched to XM1
-XMP1  xa   vbp1 VDD  VDD sg13_lv_pmos w=90u l=0.35u ng=18  $ fold source A: 9 units, ~155 uA
+XMP1  xa   vbp1 VDD  VDD sg13_lv_pmos w=90u l=0.35u ng=18  $ fold source A: 9 units, ~183 uA
 XMP2  xb   vbp1 VDD  VDD sg13_lv_pmos w=90u l=0.35u ng=18  $ fold source B, matched to XMP1
 XMP3  OUT  vbp2 xa   VDD sg13_lv_pmos w=20u l=0.28u ng=4   $ PMOS cascode A, ~37 uA: wide, short
 XMP4  cb   vbp2 xb   VDD sg13_lv_pmos w=20u l=0.28u ng=4   $ PMOS cascode B, matched to XMP3

@@ -91,10 +91,10 @@ proc ntap {x1 x2 y} {
     rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
-# RHIGH IMPLANTS
-# Magic writes rhigh without nSD (7/0) and EXTBlock (111/0) and reads it back only with both.
-# Each rhigh cell's pSD is copied onto them, as the kit's PCell draws them.
-proc gds_rhigh_implants {gds} {
+# RESISTOR LAYERS
+# Magic writes rhigh without nSD (7/0) and EXTBlock (111/0), and rppd without EXTBlock, and reads
+# them back only with these. Each resistor cell's pSD is copied onto them, as the kit's PCells draw them.
+proc gds_resistor_layers {gds} {
     set python python3
     if {[info exists ::env(PYTHON_EXE)]} { set python $::env(PYTHON_EXE) }
     set code {
@@ -107,6 +107,8 @@ for cell in layout.each_cell():
         region = db.Region(cell.shapes(psd))
         cell.shapes(layout.layer(7, 0)).insert(region)
         cell.shapes(layout.layer(111, 0)).insert(region)
+    elif cell.name.startswith("rppd"):
+        cell.shapes(layout.layer(111, 0)).insert(db.Region(cell.shapes(psd)))
 layout.write(sys.argv[1])
 }
     exec $python -c $code $gds

@@ -481,5 +481,5 @@ select top cell
 puts "kabrel_csa rows F1 [lindex $f1 0] F2 [lindex $f2 0] CF $cf_y G2 [lindex $g2 0] G1 [lindex $g1 0] G3 $top xr $xr"
 puts "kabrel_csa bbox [box values]"
 gds write $out
-gds_rhigh_implants $out
+gds_resistor_layers $out
 quit -noprompt

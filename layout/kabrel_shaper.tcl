@@ -165,12 +165,10 @@ vwire m4 $in_x -2.0 [ucx 1] 0.3
 label_pin IN m4 [expr {$in_x - 0.15}] -2.0 [expr {$in_x + 0.15}] -1.4
 
 # FB from a corner tab of C2
-set fb_x 54.0
 set c2_via_x 25.02
 set c2_via_y 10.45
 rect m5 24.5 10.0 25.12 10.595
 via 4 $c2_via_x $c2_via_y
-hwire m4 $c2_via_x $fb_x $c2_via_y 0.3
 
 # inm over the dummy ring on TopMetal2
 set inm_x [ucx 1]
@@ -185,23 +183,40 @@ via 4 $inm_x $stack_y
 lappend vpoint(inm) $stack_y
 
 # FEEDBACK RESISTOR R2
-# straight, so LVS and the model see the drawn l
+# straight, so LVS and the model see the drawn l; FB end on the left, beside the OUT pin
 set r2_x -1.0
 set r2_y 22.6
 set r2_l 48
-place rhigh XR2 [list w 0.5 l $r2_l bar 0 guard 0 doports 0] $r2_x $r2_y 90
+place rhigh XR2 [list w 0.5 l $r2_l bar 0 guard 0 doports 0] $r2_x $r2_y 270
 set r2_cy [expr {$r2_y + 0.25}]
-set r2_left [expr {$r2_x + 0.19}]
-set r2_right [expr {$r2_x + $r2_l + 0.86 - 0.19}]
-stack 2 3 $r2_left $r2_cy
-hwire m3 $r2_left $inm_x $r2_cy 0.3
-via 3 $inm_x $r2_cy
-lappend vpoint(inm) $r2_cy
-stack 2 3 $r2_right $r2_cy
-hwire m3 $r2_right $fb_x $r2_cy 0.3
-via 3 $fb_x $r2_cy
-vwire m4 $fb_x $c2_via_y $r2_cy 0.3
-label_pin FB m4 [expr {$fb_x - 0.15}] 20.0 [expr {$fb_x + 0.15}] 20.6
+set r2_fb [expr {$r2_x + 0.19}]
+set r2_inm [expr {$r2_x + $r2_l + 0.86 - 0.19}]
+
+# inm end to the grid at column 11 on TopMetal2, as on the left
+set inm_right [ucx 11]
+set right_stack_y [expr {$r2_cy + 0.45}]
+stack 2 3 $r2_inm $r2_cy
+hwire m3 $inm_right $r2_inm $r2_cy 0.3
+via 3 $inm_right $r2_cy
+vwire m4 $inm_right [expr {$r2_cy - 0.2}] [expr {$right_stack_y + 0.2}] 0.4
+via 4 $inm_right $right_stack_y
+via 5 $inm_right $right_stack_y
+rect m6 [expr {$inm_right - 0.95}] [expr {$right_stack_y - 0.95}] [expr {$inm_right + 0.95}] [expr {$right_stack_y + 0.95}]
+via 6 $inm_right $right_stack_y
+vwire m7 $inm_right [expr {[ucx 4] - 1.0}] [expr {$right_stack_y + 1.0}] 2.0
+rect m6 [expr {$inm_right - 0.95}] [expr {[ucx 4] - 0.95}] [expr {$inm_right + 0.95}] [expr {[ucx 4] + 0.95}]
+via 6 $inm_right [ucx 4]
+
+# FB up the gap between columns 6 and 7, then left below R2 to its FB end
+# Below R2 rather than over it: over the body it would couple FB to the inm end.
+set fb_y [expr {$r2_y - 0.75}]
+set pin_x -3.55
+vwire m4 $c2_via_x [expr {$c2_via_y - 0.15}] [expr {$fb_y + 0.15}] 0.3
+hwire m4 $r2_fb $c2_via_x $fb_y 0.3
+vwire m4 $r2_fb [expr {$fb_y - 0.15}] [expr {$r2_cy + 0.15}] 0.3
+stack 2 4 $r2_fb $r2_cy
+hwire m4 $pin_x $r2_fb $r2_cy 0.3
+label_pin FB m4 $pin_x [expr {$r2_cy - 0.15}] [expr {$pin_x + 0.6}] [expr {$r2_cy + 0.15}]
 
 # OTA ROWS
 # rows 1 and 2: input pair ABBA over BAAB, end dummies, tail halves
@@ -226,7 +241,7 @@ set row3 [mos_row n [lindex $row2 0] 0.5 0.8 [list \
     {XMN5 sg13_lv_nmos 3 0.5 2 VSS na cb} \
     {XMN6 sg13_lv_nmos 3 0.5 2 VSS nb cb} \
     {XMN4 sg13_lv_nmos 4 0.28 2 nb cb vbn} \
-    {XMB0 sg13_lv_nmos 2.7 0.5 1 IB VSS IB} \
+    {XMB0 sg13_lv_nmos 2.35 0.5 1 IB VSS IB} \
     {XMR1 sg13_lv_nmos 4 0.5 1 vbp1 VSS IB} \
     {XMR2 sg13_lv_nmos 4 0.5 1 vbp2 VSS IB}] \
     {VSS OUT na nb cb IB vbp1 vbp2 vbn ntr} {vbn cb IB}]
@@ -245,24 +260,44 @@ set row4 [mos_row p [lindex $row3 0] 0.5 0.8 [list \
 set top [lindex $row4 0]
 
 # OUTPUT DAMPING
-# Rd beside XMN3 and XMP3, so OUT stays short and clear of Cd's bottom plate.
+# Rd on rppd, four series segments left of rows 3 and 4. The first (OUT) end stands beside XMN3
+# and XMP3, so OUT stays short; the last (nd) end is at the bottom of the fourth segment.
 set out_y [dict get [lindex $row3 1] OUT]
 set rd_x -3.0
 set rd_y [expr {$out_y + 0.6}]
-set rd_l 13
-place rhigh XRD [list w 0.5 l $rd_l bar 0 guard 0 doports 0] $rd_x $rd_y
-set rd_cx [expr {$rd_x + 0.25}]
-vwire m2 $rd_cx $out_y [expr {$rd_y + 0.3}] 0.2
-via 2 $rd_cx $out_y
-use_track OUT $out_y $rd_cx
-set nd_y [expr {$rd_y + $rd_l + 0.86 - 0.19}]
-stack 2 5 $rd_cx $nd_y
-via 5 $rd_cx $nd_y
+set rd_l 20.5
+set rd_pitch 2.0
+set rd_bot [expr {$rd_y + 0.19}]
+set rd_top [expr {$rd_y + $rd_l + 0.86 - 0.19}]
+for {set k 0} {$k < 4} {incr k} {
+    place rppd XRD[expr {$k + 1}] [list w 0.5 l $rd_l bar 0 guard 0 doports 0] \
+        [expr {$rd_x - $k * $rd_pitch}] $rd_y
+    set rd_cx($k) [expr {$rd_x + 0.25 - $k * $rd_pitch}]
+}
+hwire m2 $rd_cx(1) $rd_cx(0) $rd_top 0.3
+hwire m2 $rd_cx(2) $rd_cx(1) $rd_bot 0.3
+hwire m2 $rd_cx(3) $rd_cx(2) $rd_top 0.3
+set rd_cx0 $rd_cx(0)
+vwire m2 $rd_cx0 $out_y [expr {$rd_y + 0.3}] 0.2
+via 2 $rd_cx0 $out_y
+use_track OUT $out_y $rd_cx0
+
+# OUT down the left edge to its pin beside FB
+# Clear of rows 1 and 2: at x 6.2 it would run beside the inm vertical, in parallel with C2.
+set out_pin_y [expr {$r2_cy + 0.75}]
+via 3 $rd_cx0 $out_y
+vwire m4 $rd_cx0 [expr {$out_pin_y - 0.15}] [expr {$out_y + 0.15}] 0.3
+hwire m4 $pin_x $rd_cx0 $out_pin_y 0.3
+label_pin OUT m4 $pin_x [expr {$out_pin_y - 0.15}] [expr {$pin_x + 0.6}] [expr {$out_pin_y + 0.15}]
+set nd_x $rd_cx(3)
+set nd_y $rd_bot
+stack 2 5 $nd_x $nd_y
+via 5 $nd_x $nd_y
 
 set cd_x 17.0
 set cd_y [expr {$top - 29.2}]
 place cap_cmim XCD {w 28 l 28 doports 0} $cd_x $cd_y
-hwire m6 [expr {$rd_cx - 0.8}] [expr {$cd_x + 2.0}] $nd_y 1.64
+hwire m6 [expr {$nd_x - 0.8}] [expr {$cd_x + 2.0}] $nd_y 1.64
 set cd_tab_y [expr {$cd_y + 14.6}]
 rect m5 [expr {$cd_x + 29.0}] [expr {$cd_tab_y - 0.5}] [expr {$vss_x + 0.3}] [expr {$cd_tab_y + 0.5}]
 via 4 $vss_x $cd_tab_y
@@ -271,7 +306,7 @@ lappend vpoint(VSS) $cd_tab_y
 # TRACKS AND VERTICALS
 array set vx [list VSS $vss_x inm $inm_x VREF 3.0 ta 14.9 xa 9.6 xb 19.0 \
     IB 24.0 cb 25.0 vbp1 26.0 vbp2 27.0 vbn 28.0 OUT 6.2]
-set pins {VREF IB OUT VSS}
+set pins {VREF IB VSS}
 foreach key [array names track] {
     lassign [split $key ,] net y
     set xs $track($key)
@@ -297,5 +332,5 @@ label_pin VDD m3 0.5 [expr {$vdd_y - 0.15}] 1.5 [expr {$vdd_y + 0.15}]
 select top cell
 puts "kabrel_shaper bbox [box values]"
 gds write $out
-gds_rhigh_implants $out
+gds_resistor_layers $out
 quit -noprompt

@@ -3,7 +3,7 @@
 .include corner_tt.inc
 .include ../../ip/kabrel_shaper.spice
 * channel range-A peak per 1000 e- at tt, for the ENC
-.param peak_per_1000e=0.2456
+.param peak_per_1000e=0.2424
 .csparam ppk={peak_per_1000e}
 
 * SUPPLY AND BIAS

@@ -2,7 +2,7 @@
 
 kabrel is the readout channel of one pixel of a scanning-electron-microscope electron detector:
 a charge-sensitive amplifier (CSA), an active band-pass shaper, a continuous-time discriminator
-and a beta-multiplier bias, in hand-written SPICE on IHP SG13G2 (sg13_lv MOS, rhigh
+and a beta-multiplier bias, in hand-written SPICE on IHP SG13G2 (sg13_lv MOS, rhigh and rppd
 resistors, cap_cmim capacitors), for a 1.08 to 1.32 V supply and 0 to 85 C. Each 1000-electron (160 aC) hit
 on a 50 fF silicon PIN pixel becomes one rising edge of DOUT inside its own 10 ns frame, in two
 switchable charge ranges (RANGE = 0: range A, C_F one unit of about 5 fF; RANGE = 1: range B,
@@ -13,14 +13,15 @@ Status: **CSA and shaper drawn and extracted; real-number model and its bench in
 at the five locked corners. The CSA and the shaper are laid out in Magic Tcl from the kit's device
 generators (layout/, pictures in doc/) and pass DRC, LVS and extraction in their own
 configurations; the channel configuration simulates their extracted netlists, with the bias and
-the discriminator as schematics. The real-number SystemVerilog model (model/, doc/model.md) takes
+the discriminator as schematics and the estimated wire loads between the blocks from the
+channel's floorplan ([ip/kabrel_channel.md](ip/kabrel_channel.md)). The real-number SystemVerilog model (model/, doc/model.md) takes
 every parameter from block runs that the model bench makes at each corner, and is held to the
 transistors by its peak and its hit excursions under pile-up. The datasheet is
 [doc/datasheet.md](doc/datasheet.md). Every locked transistor row is met at every corner. Not
 met, after the attempts recorded in doc/failures.md: the model's error rate at the slow corners
 (so planted fault 3, which targets that row, cannot be judged yet), the project's error-rate
-margin goals at the slow corners, two crossings, and the design targets listed in
-signoff/pending. Nothing is signed off yet: `signoff run` ends in SIGNOFF OPEN while
+margin goals at the slow corners, and the design targets listed in signoff/pending. The
+crossings of supply, temperature and passives (doc/crossings.md) meet every locked row they judge. Nothing is signed off yet: `signoff run` ends in SIGNOFF OPEN while
 the rows and parts in `signoff/pending` stand.
 
 ## Block diagram
@@ -46,7 +47,7 @@ the rows and parts in `signoff/pending` stand.
 | kabrel_shaper | ip/kabrel_shaper.spice, [README](ip/kabrel_shaper.md) | inverting C1/C2 band-pass around an NMOS-input OTA; baseline at VREF (drawn: layout/kabrel_shaper.tcl) |
 | kabrel_disc | ip/kabrel_disc.spice, [README](ip/kabrel_disc.md) | NMOS-pair preamp with rhigh loads and a steered hysteresis current, gain stage, an inverter held at its trip by a feedback resistor, inverters |
 | kabrel_bias | ip/kabrel_bias.spice, [README](ip/kabrel_bias.md) | beta multiplier on rhigh with a start-up branch on its own pin VDD_SU |
-| kabrel_channel | ip/kabrel_channel.spice | the top: blocks wired, loops closed (LOOP to FB in the CSA, OUT to FB in the shaper) |
+| kabrel_channel | ip/kabrel_channel.spice, [README](ip/kabrel_channel.md) | the top: blocks wired, loops closed (LOOP to FB in the CSA, OUT to FB in the shaper), the wires between the blocks as estimated loads from its floorplan |
 
 Ports of the channel: `.subckt kabrel_channel IN RANGE VREF VTH DOUT VDD VDD_SU VSS`
 (VDD_SU is the bias block's start-up supply; tie it to VDD).
@@ -63,7 +64,7 @@ conducts more as the output shift grows, and it carries the 4.8 nA mean current 
 | IN, LOOP, FB | 0.73 V / 0.54 V | one PMOS V_SG below VDD (the CSA's PMOS input device) |
 | csa_out | 0.40 V / 0.20 V at rest, + Q/C_F (≈ 23-28 mV range A) per hit, + up to 144 mV of pile-up at 30% occupancy | AC-coupled to the shaper (C1 is its only input path), so its level is free |
 | VREF | 0.70 V from the chip, through 1 kOhm; takes no DC current | 0.10 V above the plan's 0.60 V so that the falling pulse keeps both NMOS pairs working at 1.08 V |
-| sh_out | baseline VREF (within 1.4 mV); pulses **down** by 207-244 mV (range A, 1000 e-) | inverting shaper |
+| sh_out | baseline VREF (within 1.9 mV); pulses **down** by 214-249 mV (range A, 1000 e-) | inverting shaper |
 | VTH | VREF - 90 mV = 0.61 V, through 1 kOhm | the threshold is 90 mV beyond the baseline in the pulse's direction |
 | DOUT | 0 / VDD, rises when sh_out falls below VTH, falls when it comes back above VTH + the hysteresis | drives 10 fF (the counter's input and wire) |
 
@@ -76,39 +77,40 @@ resets 17.0 to 19.7 mV above it, so the whole hysteresis lies on the baseline si
 ## Results
 
 Figures from `signoff run signoff/kabrel.toml`, with the CSA and the shaper from their extracted
-layouts and the bias and the discriminator from their schematics, copied from that run's
+layouts, the bias and the discriminator from their schematics, and the wire loads between the
+blocks in ip/kabrel_channel.spice, copied from that run's
 spec/table.md by tools/readme_table.py. "missed" rows are listed, with their best
 figure, in signoff/pending.
 
 <!-- results: generated by tools/readme_table.py from the run's spec/table.md; do not edit -->
-Run: `signoff run signoff/kabrel.toml -j 5` at the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), on 2026-12-23 14:48 UTC, with kabrel_csa, kabrel_shaper simulated from their extracted layouts and kabrel_bias, kabrel_disc (not drawn) from their schematics. signoff words a status 'on the schematic' while any leaf cell of the channel is a schematic.
+Run: `signoff run signoff/kabrel.toml -j 10` at the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), on 2026-12-24 06:51 UTC, with kabrel_csa, kabrel_shaper simulated from their extracted layouts and kabrel_bias, kabrel_disc (not drawn) from their schematics. signoff words a status 'on the schematic' while any leaf cell of the channel is a schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Hit pattern, range A, typical corner: frames with a wrong edge count (transistors) | at most 0 | 0 | frames | tt | 0 | 0 | met on the schematic |
 | Hit pattern, range A, every corner: frames with a wrong edge count (transistors) | at most 0 | 0 | frames | tt | 0 | 0 | met on the schematic |
 | Hit pattern in 7.5 ns frames, range A, every corner (transistors) | at most 0 | 0 | frames | tt tframe=7.5e-09 | 0 | 0 | met on the schematic (stretch) |
-| Shaper peak above baseline, range A, 1000 electrons | at least 180 | 207.28 | mV | ff_hot | 207.28 | 244.39 | met on the schematic |
-| Shaper peak of range B over range A, 1000 electrons (0.25 within 10%) | at least 0.225, at most 0.275 | 0.26792 |  | ff_hot | 0.23303 | 0.26792 | met on the schematic |
-| Range A: from the shaper peak until the output stays within 5% of the peak around baseline (extracted once drawn) | at most 10 | 7.9486 | ns | tt | 5.6739 | 7.9486 | met on the schematic |
-| Range B: from the shaper peak until the output stays within 5% of the peak around baseline (extracted once drawn) | at most 10 | 7.9047 | ns | ss_cold | 4.799 | 7.9047 | met on the schematic |
-| ENC, range A, 50 fF detector (an estimate from .noise) | at most 80 | 72.389 | e- | ff_hot | 51.648 | 72.389 | met on the schematic |
-| ENC, range A, 50 fF detector (an estimate from .noise), stretch | at most 60 | 72.389 | e- | ff_hot | 51.648 | 72.389 | missed on the schematic (stretch) |
-| Shaper baseline plus discriminator offset, referred to the shaper output, untrimmed: sigma over fixed-seed mismatch | at most 6 | 4.2084 | mV | tt temp=85 vdd=1.08, sigma of 30 samples | 4.113 | 4.2084 | met on the schematic |
-| Mean supply power over the hit pattern (transistors) | at most 1.4 | 0.8209 | mW | tt | 0.8209 | 0.8209 | met on the schematic |
-| CSA open-loop gain at low frequency, range A (loop broken at FB) | at least 300 | 731.47 | V/V | ff_hot | 731.47 | 1646.4 | met on the schematic |
-| Phase margin of the CSA loop, range A | at least 45 | 75.185 | deg | ss_hot | 75.185 | 77.501 | met on the schematic |
-| Phase margin of the CSA loop, range B | at least 45 | 77.933 | deg | ss_cold | 77.933 | 91.915 | met on the schematic |
-| Phase margin of the shaper loop | at least 45 | 63.935 | deg | ff_hot | 63.935 | 76.148 | met on the schematic |
+| Shaper peak above baseline, range A, 1000 electrons | at least 180 | 213.99 | mV | ss_hot | 213.99 | 249.4 | met on the schematic |
+| Shaper peak of range B over range A, 1000 electrons (0.25 within 10%) | at least 0.225, at most 0.275 | 0.27412 |  | ff_hot | 0.23203 | 0.27412 | met on the schematic |
+| Range A: from the shaper peak until the output stays within 5% of the peak around baseline (extracted once drawn) | at most 10 | 7.8716 | ns | tt | 5.553 | 7.8716 | met on the schematic |
+| Range B: from the shaper peak until the output stays within 5% of the peak around baseline (extracted once drawn) | at most 10 | 8.7585 | ns | ss_cold | 4.7732 | 8.7585 | met on the schematic |
+| ENC, range A, 50 fF detector (an estimate from .noise) | at most 80 | 76.551 | e- | ff_hot | 51.992 | 76.551 | met on the schematic |
+| ENC, range A, 50 fF detector (an estimate from .noise), stretch | at most 60 | 76.551 | e- | ff_hot | 51.992 | 76.551 | missed on the schematic (stretch) |
+| Shaper baseline plus discriminator offset, referred to the shaper output, untrimmed: sigma over fixed-seed mismatch | at most 6 | 2.7332 | mV | tt temp=85 vdd=1.08, sigma of 30 samples | 2.5978 | 2.7332 | met on the schematic |
+| Mean supply power over the hit pattern (transistors) | at most 1.4 | 0.89003 | mW | tt | 0.89003 | 0.89003 | met on the schematic |
+| CSA open-loop gain at low frequency, range A (loop broken at FB) | at least 300 | 731.45 | V/V | ff_hot | 731.45 | 1646.2 | met on the schematic |
+| Phase margin of the CSA loop, range A | at least 45 | 75.087 | deg | ss_hot | 75.087 | 77.563 | met on the schematic |
+| Phase margin of the CSA loop, range B | at least 45 | 77.742 | deg | ss_cold | 77.742 | 91.904 | met on the schematic |
+| Phase margin of the shaper loop | at least 45 | 58.169 | deg | ff_hot | 58.169 | 78.963 | met on the schematic |
 | After a 10 us supply ramp from 0 V, the first hit pattern: frames with a wrong edge count | at most 0 | 0 | frames | tt | 0 | 0 | met on the schematic |
-| Model with this corner's block parameters: errors per frame, 160 aC hits, 30% occupancy, threshold 90 mV, offset +3 sigma | at most 10 | 20.669 | ppm | ss_cold | 2.9957 | 20.669 | missed on the schematic |
-| Model's range-A shaper peak against the transistors at the same corner | at most 5 | 1.3055 | % | ss_hot | 0.74724 | 1.3055 | met on the schematic |
+| Model with this corner's block parameters: errors per frame, 160 aC hits, 30% occupancy, threshold 90 mV, offset +3 sigma | at most 10 | 26.692 | ppm | ss_cold | 2.9957 | 26.692 | missed on the schematic |
+| Model's range-A shaper peak against the transistors at the same corner | at most 5 | 1.6482 | % | ss_hot | 0.61683 | 1.6482 | met on the schematic |
 | Current of the bias block's start-up branch once the bias is up (it must turn off) | at most 100 | 34.502 | nA | ff_hot | 0.32937 | 34.502 | met on the schematic |
-| CSA output shift at 30% occupancy: R_F carries the mean hit current (design review, second round, case 1) | at most 150 | 143.62 | mV | ss_hot | 57.79 | 143.62 | met on the schematic |
-| Shaper baseline less VREF at rest, whatever the CSA's DC level: C1 is the only input path (second round, case 2) | at least -10, at most 10 | -1.7018 | mV | ff_hot | -1.7018 | -0.61091 | met on the schematic |
-| Least depth of sh_out below VREF in a hit frame: 90 mV + half the hysteresis (25 mV) + 3 sigma_offset (4 mV) + 4 sigma_noise (12 mV) | at least 162.5 | 155.39 | mV | ss_hot | 155.39 | 197.78 | missed on the schematic |
-| Latest DOUT fall after the start of its rising edge's frame: inside the 10 ns frame with 1 ns to spare | at most 9 | 11.608 | ns | ss_cold | 7.4956 | 11.608 | missed on the schematic |
-| Model's least and mean hit excursion over the frames bench's counted pattern against the transistors' at the same corner, the larger error | at most 5 | 1.207 | % | ss_cold | 0.4702 | 1.207 | met on the schematic |
+| CSA output shift at 30% occupancy: R_F carries the mean hit current (design review, second round, case 1) | at most 150 | 143.61 | mV | ss_hot | 57.789 | 143.61 | met on the schematic |
+| Shaper baseline less VREF at rest, whatever the CSA's DC level: C1 is the only input path (second round, case 2) | at least -10, at most 10 | -1.8059 | mV | ff_hot | -1.8059 | -0.62608 | met on the schematic |
+| Least depth of sh_out below VREF in a hit frame: 90 mV + half the hysteresis (25 mV) + 3 sigma_offset (4 mV) + 4 sigma_noise (12 mV) | at least 162.5 | 154.4 | mV | ss_hot | 154.4 | 203.06 | missed on the schematic |
+| Latest DOUT fall after the start of its rising edge's frame: inside the 10 ns frame with 1 ns to spare | at most 9 | 11.585 | ns | ss_cold | 7.4925 | 11.585 | missed on the schematic |
+| Model's least and mean hit excursion over the frames bench's counted pattern against the transistors' at the same corner, the larger error | at most 5 | 2.521 | % | ss_cold | 0.69111 | 2.521 | met on the schematic |
 <!-- end of results -->
 
 Hand runs outside CI (the pulse bench at all five corners, the operating point of every block at
@@ -177,8 +179,8 @@ undershooting pulse, both orders, and missing or garbled records that must fail.
 
 | path | contents |
 |---|---|
-| ip/ | the five netlists and the block READMEs (layout sections in kabrel_csa.md and kabrel_shaper.md) |
-| benches/ | the sign-off benches; benches/inc/ generated hit sources; benches/hand/ block benches and hand corner headers |
+| ip/ | the five netlists, the block READMEs (layout sections in kabrel_csa.md and kabrel_shaper.md) and the channel's floorplan and wire loads (kabrel_channel.md) |
+| benches/ | the sign-off benches; benches/inc/ generated hit sources; benches/hand/ block benches, hand corner headers and the extraction of the CSA's LOOP-FB strap (csa_loop_strap.tcl) |
 | layout/ | Magic Tcl scripts of the drawn blocks (kabrel_csa, kabrel_shaper) and their shared helpers |
 | crossings/ | kabrel_crossings.toml: the supply, temperature and passives crossings (make crossings, outside CI) |
 | model/ | the real-number SystemVerilog model (kabrel_channel.sv, one module per block), its frame runner, the Icarus and Verilator tops |

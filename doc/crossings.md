@@ -19,39 +19,34 @@ smallest peak (ss_cold_hv, ff_hot_lv, ss_bcs_cold, ff_wcs_cold).
 
 ## Results
 
-Run: `signoff run crossings/kabrel_crossings.toml -j 3` (what `make crossings` runs), 2026-12-23
-13:07 to 13:14 UTC, with the CSA and the shaper simulated from their extracted layouts and the bias and the
-discriminator from their schematics (the discriminator with its firing trip on VTH). The verdict is
-SIGNOFF FAIL, from the two misses in bold.
+Run: `signoff run crossings/kabrel_crossings.toml -j 4` (what `make crossings` runs, with four
+jobs), 2026-12-24 07:13 to 07:28 UTC, with the CSA and the shaper simulated from their extracted
+layouts, the bias and the discriminator from their schematics, and the channel's wire loads
+between the blocks (ip/kabrel_channel.md). The verdict is SIGNOFF PASS.
 
 | crossing | peak A (mV) | B/A | settle A / B (ns) | CSA A0 | PM CSA A / B, shaper (deg) | startup wrong frames | frames wrong, least excursion (mV), latest fall (ns) |
 |---|---|---|---|---|---|---|---|
-| ss_cold_hv | 270.4 | 0.241 | 5.70 / 6.31 | 1862 | 75.8 / 84.1, 76.4 | 0 | 0, 194.2, 10.86 |
-| ss_cold_lv | 240.8 | 0.255 | 6.31 / 7.90 | 1646 | 75.8 / 77.9, 75.9 | 0 |  |
-| ff_hot_lv | 183.1 | 0.239 | 3.51 / 4.38 | 685 | 76.0 / 79.7, 75.4 | 0 | 0, 141.1, 7.79 |
-| ss_bcs_cold | 211.7 | 0.267 | 6.98 / 4.37 | 1414 | 77.3 / 85.9, 68.7 | 0 | 0, 170.1, 8.82 |
-| ss_bcs_hot | **177.8** | 0.238 | 3.63 / 4.85 | 1033 | 76.5 / 89.3, 75.5 | 0 |  |
-| ff_wcs_cold | 250.4 | 0.245 | **10.07** / 6.48 | 1298 | 77.1 / 83.3, 73.9 | 0 | 0, 170.5, 10.98 |
-| ff_wcs_hot | 223.0 | 0.239 | 5.34 / 6.22 | 784 | 75.1 / 80.3, 71.6 | 0 |  |
+| ss_cold_hv | 262.1 | 0.242 | 6.03 / 6.71 | 1862 | 75.7 / 84.1, 79.1 | 0 | 0, 188.2, 10.87 |
+| ss_cold_lv | 232.8 | 0.258 | 6.69 / 8.76 | 1646 | 75.6 / 77.7, 79.0 | 0 |  |
+| ff_hot_lv | 187.3 | 0.230 | 3.25 / 4.46 | 685 | 76.0 / 79.7, 78.2 | 0 | 0, 141.3, 7.78 |
+| ss_bcs_cold | 217.7 | 0.269 | 6.95 / 4.02 | 1414 | 77.3 / 85.9, 66.6 | 0 | 0, 175.3, 8.77 |
+| ss_bcs_hot | 185.1 | 0.231 | 5.28 / 4.71 | 1033 | 76.5 / 89.3, 76.9 | 0 |  |
+| ff_wcs_cold | 241.3 | 0.246 | 6.23 / 7.04 | 1298 | 77.0 / 83.3, 77.1 | 0 | 0, 164.6, 10.97 |
+| ff_wcs_hot | 222.6 | 0.238 | 5.29 / 6.28 | 784 | 75.0 / 80.3, 73.8 | 0 |  |
 
 Limits: peak A at least 180 mV, B/A 0.225 to 0.275, settle at most 10 ns, A0 at least 300, phase
 margins at least 45 deg, no wrong frame. The least excursion and the latest fall are the project's
 margin goals (162.5 mV and 9 ns, doc/margin.md), printed here and not judged in this
 configuration.
 
-## Misses
+## Margins
 
-- **ss_bcs_hot, peak A 177.8 mV.** Low R and C with hot, slow transistors: tau_HP is short (bcs
-  rhigh, -2300 ppm/K) against the 1.8 ns charge ramp and the slow CSA, so the ballistic deficit is
-  largest. The same crossing gave 176 mV before the shaper's slow-corner pass and 186 mV with it on
-  the schematic CSA; the drawn CSA costs the rest. Listed in signoff/pending (crossings).
-- **ff_wcs_cold, range-A settle 10.07 ns.** High R and C with fast, cold transistors: tau_HP is
-  long while the OTA is fast, and the range-A overshoot's tail reaches past 10 ns. Listed in
-  signoff/pending (crossings).
-- The slow and cold crossings also miss the latest-fall goal (10.86 ns at ss_cold_hv, 10.98 ns at
-  ff_wcs_cold), as the locked slow corners do.
-- Both misses come from the spread of tau_HP (rhigh) against the transistors' speed when the two
-  go opposite ways, which the locked corners never pair. Not mended, and not tried: by the
-  pulse's scaling (reasoned, not run), a gain step (one more C1 unit, +2.3%) would lift the
-  ss_bcs_hot peak but leave the ff_wcs_cold overshoot as it is, and more damping would shorten
-  that overshoot at the cost of the peak everywhere. Both stay listed in signoff/pending.
+- Every locked row that these benches judge is met at the seven crossings.
+- The smallest range-A peak is 185.1 mV at ss_bcs_hot (bcs passives, hot, slow transistors: the
+  shortest tau_HP against the slowest CSA). The damping resistor Rd is rppd, so its loss does not
+  grow there as an rhigh one would (ip/kabrel_shaper.md).
+- The longest range-A settle is 6.95 ns at ss_bcs_cold. At the wcs crossings the shaper's late
+  overshoot stays inside the 5 % band, which sets how much load OUT can take (ip/kabrel_shaper.md).
+- The slow and cold crossings miss the latest-fall goal (10.87 ns at ss_cold_hv, 10.97 ns at
+  ff_wcs_cold), as the locked slow corners do, and ff_hot_lv has the least excursion (141.3 mV)
+  against the 162.5 mV goal; these goals are listed for the locked corners in signoff/pending.

@@ -155,6 +155,38 @@ on 2026-12-22 and 2026-12-23 at the corner named.
    long burst (checked against a transistor run of such a stretch) before its tt and ss_cold
    figures can be trusted.
 
+10. **Range-A recovery 10.9 ns at ss_cold once the wires between the blocks were counted.** The
+    channel top joined the blocks with no wire load, and the shaper's drawn pins (OUT on its top
+    edge, FB on its right edge) forced a 112 um OUT-FB strap (6.8 fF) onto the OTA's output. With
+    the floorplan's estimates (ip/kabrel_channel.md; sh_out 8.1 fF with that strap) the release
+    gave recovery_a 10.94 ns at ss_cold (row 10), error_rate 86.5 ppm at ss_cold (71 misses, all
+    away from VTH) and 29.1 ppm at ss_hot (20), least_excursion 148.2 mV at ss_hot and latest_fall
+    11.89 ns at ss_cold (`signoff run signoff/kabrel.toml -j 10` on the release with the wire
+    loads, 2026-12-24 06:59-07:12 UTC). Cause: after its peak sh_out rings past the baseline, and
+    at ss_cold that hump crests 9-10 ns after the peak at 4.5-4.7 % of it, just inside the 5 %
+    band. Load on OUT adds about 0.2 % of the peak per fF, so from about 3 fF the hump leaves the
+    band late and the recovery jumps from 6.3 to 10-11 ns. The hump is high at ss because Rd is
+    rhigh: gm*Rd, the loss that damps the loop, rises there by 1.33 while gm falls. Fix (kabrel_shaper 21,
+    layout 7): OUT and FB pins side by side, Rd on rppd, the OTA's mirrors at 1.15 times their
+    current. Recovery is now at most 7.9 ns at the five corners and 7.0 ns at the crossings, with
+    the hump at ss_cold 2.7 % of the peak. Against the release with the same wire loads, error_rate
+    at ss_cold falls from 71 to 48 misses at the same offset sigma (4.2 mV; 18 misses with this
+    run's own 20-sample sigma of 3.07 mV, see item 11) and at ss_hot from 20 to 10, the least
+    excursion at ss_hot rises from 148.2 to 154.4 mV and the latest fall at ss_cold comes in from
+    11.89 to 11.59 ns. At the crossings (`signoff run crossings/kabrel_crossings.toml -j 4`,
+    2026-12-24 07:13-07:28 UTC) the release with the same loads missed peak_a at ss_bcs_hot
+    (174.1 mV) and recovery_a at four crossings (up to 11.22 ns at ff_wcs_cold); both rows are now
+    met at all seven (185.1 mV, 6.95 ns at most), which closes the two crossing misses listed before.
+11. **The offset row's 30-sample sigma fell from 4.21 to 2.73 mV with no change to any offset
+    path.** The four Rd segments add three instances before the discriminator's devices, so every
+    fixed seed draws a different sample set: the model bench's 20-sample sigma moved from
+    4.0-4.2 to 3.0-3.2 mV at the same time, and the model's error rate follows it (at ss_cold 18
+    misses with 3.07 mV, 29 with 3.52 mV, 48 with 4.2 mV; `build/model/kabrel_model` on the run's
+    own parameters with only offset_sigma_v changed, 2026-12-24). Rd carries no current at rest.
+    Over 200 samples the sigma is 3.35 and 3.52 mV (0 and 85 C) against 3.65 and 3.74 mV before
+    (`make offset-200`, doc/margin.md), also a new sample set; a 30-sample sigma is known to about
+    25 % (95 %).
+
 ## kabrel_csa
 
 - Fold sink M2 in triode, A0 ~110: the cascode gate diode set X = 0.11 V (M3 at L=0.5u has a lower Vt than assumed). Fix: gain-boosted cascode (MGB holds X at its own Vgs, ~0.3 V).
@@ -272,6 +304,23 @@ on 2026-12-22 and 2026-12-23 at the corner named.
     shaper alone cannot take the remaining 2 ns at ss_cold without ENC at ff_hot or the range
     ratio.
 
+21. Slow-corner ringing against the load on OUT (channel 10), 2026-12-24 06:10-06:37 UTC, hand
+    runs of the pulse bench on the extracted views at the five corners and the crossings, first with
+    estimates that put 9.2 fF on sh_out, then with the strap shortened (1.4-2.4 fF). Fix kept:
+    Rd rppd, four segments of 0.5 x 20.5 um (42.2 kOhm at tt, 46.4 at ss_cold against rhigh's
+    56.3), IB diode 2.35 um (mirrors about 1.15 times). Attempts: Rd rhigh l 11-12 um (ss_cold
+    settles, but the loss also grows at bcs and hot: the ss_bcs_hot crossing peak 172.6 -> 165.1 mV);
+    mirrors 1.2 times with Rd rhigh 11 um (ss_cold hump 4.0 %, ff_hot peak 196.7 mV); Rd one rppd of
+    83 um with the old mirrors and 9.2 fF (half its body capacitance on OUT: ss_hot settle 10.15 ns); mirrors 1.2 and 1.35 times with
+    rppd (ff_hot range ratio 0.276-0.277 against 0.275: a faster shaper loses more of
+    range A, whose CSA rises later than range B's at ff_hot); 1.1 times (ss_hot hump 3.9 %, thin);
+    Cd 0.60 and 1.74 pF (no effect on the ratio); rppd and rhigh in series (no gain on the ratio,
+    ff_wcs_cold settle 9.73 ns). Costs: shaper supply at tt up by about 15 %, channel power 0.82 ->
+    0.89 mW at tt, ENC at ff_hot 72.1 -> 76.6 e- (with the same wire loads), shaper PM at ff_hot
+    63.9 -> 58.2 deg. With less loss at ff_hot the noise at sh_out there rises from 14.7 to 16.5 mV
+    rms, and the model gives one false edge in an empty frame at ff_hot (4.7 ppm, offset toward
+    VTH; none before).
+
 ## kabrel_shaper layout
 
 1. OUT routed across the rows and under Cd's bottom plate: 28 fF on OUT, block gain 7.40 at ff_hot
@@ -290,6 +339,15 @@ on 2026-12-22 and 2026-12-23 at the corner named.
    and from 4.9 to 8.1 ns at tt (overshoot 5.0%, just past the band), from the fold and tail
    nodes' wiring (34 to 41 fF each against 2 fF estimated). The rows still hold; the margin at
    ff_cold is thin.
+
+7. The shaper's OUT pin on its top edge and FB on its right edge forced a 112 um OUT-FB strap in
+   the channel (6.8 fF on OUT), which missed recovery_a at ss_cold (channel 10). Fix: R2 mirrored,
+   FB up from C2 and along below R2, OUT down the left edge, both pins side by side there (strap
+   about 1 um). Extracted OUT plus FB with the strap went from about 23.2 to 17.3 fF, FB-IN from
+   2.62 to 1.74 fF; inm gained 1.4 fF from a second TopMetal2 drop to R2's inm end. OUT straight
+   down at x 6.2 would have run 23 um beside the inm vertical, in parallel with C2.
+8. Magic writes rppd without EXTBlock (111/0), as it does rhigh; the GDS step now copies pSD onto
+   EXTBlock for rppd cells too.
 
 ## kabrel_csa layout
 

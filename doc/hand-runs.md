@@ -28,15 +28,15 @@ loops rise at different speeds.
 
 ## Operating point of every block at ss_cold (design review R5, R8)
 
-Command: `make op-ss-cold` (`python3 tools/op_table.py ss_cold`, rerun 2026-12-23 07:08 UTC on the present
-netlists, schematic view: the channel at rest, range A, with the
-hand corner header benches/hand/corner_ss_cold.inc: ss MOS, wcs passives, 1.08 V, 0 C). Margin =
-|Vds| - |Vds,sat| at rest; a hit adds about +25 mV at LOOP and -0.22 V at sh_out, and the pile-up
-of 30% occupancy up to +130 mV at the CSA output (frames bench, csa_shift_mv).
+Command: `make op-ss-cold` (`python3 tools/op_table.py ss_cold`, 2026-12-24 07:13 UTC, schematic
+view with the channel's wire loads: the channel at rest, range A, with the hand corner header
+benches/hand/corner_ss_cold.inc: ss MOS, wcs passives, 1.08 V, 0 C). Margin = |Vds| - |Vds,sat|
+at rest; a hit adds about +25 mV at LOOP and -0.22 V at sh_out, and the pile-up of 30% occupancy
+up to +130 mV at the CSA output (frames bench, csa_shift_mv).
 
 ### Operating point at ss_cold (channel at rest, range A)
 
-Supply current 407.9 uA. Nodes: xch.csa_out 0.200 V, xch.csa_loop 0.540 V, in 0.543 V, xch.sh_out 0.699 V, xch.ib_csa 0.462 V, xch.ib_sh 0.407 V, xch.ib_disc 0.390 V, dout 0.000 V.
+Supply current 443.5 uA. Nodes: xch.csa_out 0.200 V, xch.csa_loop 0.540 V, in 0.543 V, xch.sh_out 0.699 V, xch.ib_csa 0.462 V, xch.ib_sh 0.416 V, xch.ib_disc 0.390 V, dout 0.000 V.
 
 | device | type | Vgs (V) | Vds (V) | Vds,sat (V) | margin (mV) | Id (uA) | gm (uS) | |
 |---|---|---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ Supply current 407.9 uA. Nodes: xch.csa_out 0.200 V, xch.csa_loop 0.540 V, in 0.
 | xbias.xm3 | pmos | 0.506 | 0.852 | 0.139 | 714 | 0.637 | 9.32 |  |
 | xbias.xm4 | pmos | 0.506 | 0.506 | 0.139 | 368 | 0.627 | 9.18 |  |
 | xbias.xmo1 | pmos | 0.506 | 0.618 | 0.139 | 480 | 6.31 | 92.4 |  |
-| xbias.xmo2 | pmos | 0.506 | 0.673 | 0.139 | 535 | 6.33 | 92.6 |  |
+| xbias.xmo2 | pmos | 0.506 | 0.664 | 0.139 | 525 | 6.32 | 92.5 |  |
 | xbias.xmo3 | pmos | 0.506 | 0.690 | 0.139 | 552 | 6.33 | 92.6 |  |
 | xbias.xmsd | pmos | 0.377 | 0.377 | 0.094 | 283 | 0.000329 | 0.0111 |  |
 | xbias.xms1 | pmos | 0.476 | 0.703 | 0.100 | 603 | 0.000329 | 0.00937 |  |
@@ -63,7 +63,7 @@ Supply current 407.9 uA. Nodes: xch.csa_out 0.200 V, xch.csa_loop 0.540 V, in 0.
 | xcsa.xswp | pmos | -0.501 | 0.039 | 0.107 | -68 | 5.72e-15 | -7.34e-07 | under 50 mV |
 | xcsa.xscn | nmos | -0.540 | 0.039 | 0.105 | -66 | 4.73e-16 | -3.03e-07 | under 50 mV |
 | xcsa.xscp | pmos | -0.501 | 0.039 | 0.107 | -68 | 7.27e-15 | -9.79e-07 | under 50 mV |
-| xcsa.xchl | nmos | 0.501 | 0.000 | 0.105 | -105 | 2.49e-07 | 8.16e-06 | under 50 mV |
+| xcsa.xchl | nmos | 0.501 | 0.000 | 0.105 | -105 | 2.49e-07 | 8.14e-06 | under 50 mV |
 | xcsa.xhld | nmos | 0.501 | 0.000 | 0.105 | -105 | 1.88e-07 | 6.14e-06 | under 50 mV |
 | xcsa.xhlr | pmos | 0.297 | 0.000 | 0.093 | -93 | 1.84e-07 | 6.45e-06 | under 50 mV |
 | xcsa.xinp | pmos | 1.080 | 0.000 | 0.449 | -449 | 2e-06 | 4.92e-07 | under 50 mV |
@@ -74,8 +74,8 @@ Supply current 407.9 uA. Nodes: xch.csa_out 0.200 V, xch.csa_loop 0.540 V, in 0.
 | xcsa.xrfs | nmos | 0.262 | 0.282 | 0.102 | 179 | 0.0384 | 1.1 |  |
 | xcsa.xm1r | pmos | 0.501 | 0.501 | 0.118 | 383 | 2.25 | 55.2 |  |
 | xcsa.xm1rs | nmos | 0.262 | 0.579 | 0.103 | 476 | 2.21 | 63.2 |  |
-| xcsa.xrg | nmos | 0.277 | 0.000 | 0.096 | -96 | 2.79e-08 | 2.92e-07 | under 50 mV |
-| xcsa.xrg2 | nmos | 0.277 | 0.000 | 0.096 | -96 | 2.79e-08 | 2.92e-07 | under 50 mV |
+| xcsa.xrg | nmos | 0.277 | 0.000 | 0.096 | -96 | 2.79e-08 | 2.93e-07 | under 50 mV |
+| xcsa.xrg2 | nmos | 0.277 | 0.000 | 0.096 | -96 | 2.79e-08 | 2.93e-07 | under 50 mV |
 | xcsa.xrgf | pmos | 0.277 | 0.559 | 0.093 | 466 | 0.00109 | 0.038 |  |
 | xcsa.xrgf2 | pmos | 0.277 | 0.559 | 0.093 | 466 | 0.00109 | 0.038 |  |
 | xcsa.xrgm | pmos | 0.320 | 0.521 | 0.093 | 428 | 0.00109 | 0.0379 |  |
@@ -89,64 +89,62 @@ Supply current 407.9 uA. Nodes: xch.csa_out 0.200 V, xch.csa_loop 0.540 V, in 0.
 | xcsa.xmgb | nmos | 0.322 | 0.771 | 0.105 | 666 | 12.8 | 329 |  |
 | xcsa.xmpw | pmos | 0.531 | 0.818 | 0.150 | 668 | 3.31 | 42.8 |  |
 | xcsa.xmbw | nmos | 0.262 | 0.262 | 0.103 | 159 | 3.31 | 97.3 |  |
-| xsh.xmb0 | nmos | 0.407 | 0.407 | 0.123 | 284 | 6.33 | 112 |  |
-| xsh.xmr1 | nmos | 0.407 | 0.568 | 0.126 | 442 | 11.9 | 197 |  |
-| xsh.xmr2 | nmos | 0.407 | 0.411 | 0.126 | 285 | 10.7 | 183 |  |
-| xsh.xmpb | pmos | 0.512 | 0.512 | 0.133 | 379 | 11.9 | 192 |  |
-| xsh.xmpcb | pmos | 0.537 | 0.537 | 0.133 | 404 | 10.7 | 177 |  |
-| xsh.xmpct | pmos | 0.669 | 0.133 | 0.221 | -88 | 10.7 | 70.5 | under 50 mV |
-| xsh.xmpr3 | pmos | 0.512 | 0.387 | 0.133 | 253 | 11.6 | 186 |  |
-| xsh.xmncb | nmos | 0.473 | 0.473 | 0.122 | 351 | 11.6 | 201 |  |
-| xsh.xmnct | nmos | 0.693 | 0.221 | 0.274 | -54 | 11.6 | 63.7 | under 50 mV |
-| xsh.xmt | nmos | 0.407 | 0.284 | 0.126 | 158 | 154 | 2.72e+03 |  |
-| xsh.xm1 | nmos | 0.416 | 0.646 | 0.108 | 538 | 76.9 | 1.76e+03 |  |
-| xsh.xm2 | nmos | 0.416 | 0.640 | 0.108 | 532 | 77.5 | 1.77e+03 |  |
-| xsh.xmp1 | pmos | 0.512 | 0.150 | 0.133 | 17 | 93.3 | 1.48e+03 | under 50 mV |
-| xsh.xmp2 | pmos | 0.512 | 0.156 | 0.133 | 23 | 93.8 | 1.49e+03 | under 50 mV |
-| xsh.xmp3 | pmos | 0.519 | 0.230 | 0.124 | 107 | 16.5 | 309 |  |
-| xsh.xmp4 | pmos | 0.514 | 0.503 | 0.122 | 381 | 16.3 | 318 |  |
-| xsh.xmn3 | nmos | 0.443 | 0.449 | 0.113 | 336 | 16.5 | 342 |  |
-| xsh.xmn4 | nmos | 0.457 | 0.186 | 0.117 | 68 | 16.3 | 339 |  |
-| xsh.xmn5 | nmos | 0.421 | 0.251 | 0.129 | 121 | 16.5 | 278 |  |
-| xsh.xmn6 | nmos | 0.421 | 0.236 | 0.129 | 107 | 16.3 | 275 |  |
+| xsh.xmb0 | nmos | 0.416 | 0.416 | 0.126 | 291 | 6.32 | 107 |  |
+| xsh.xmr1 | nmos | 0.416 | 0.558 | 0.130 | 428 | 13.9 | 218 |  |
+| xsh.xmr2 | nmos | 0.416 | 0.392 | 0.130 | 262 | 12.5 | 202 |  |
+| xsh.xmpb | pmos | 0.522 | 0.522 | 0.138 | 384 | 13.9 | 211 |  |
+| xsh.xmpcb | pmos | 0.547 | 0.547 | 0.137 | 410 | 12.5 | 195 |  |
+| xsh.xmpct | pmos | 0.688 | 0.141 | 0.233 | -92 | 12.5 | 76.2 | under 50 mV |
+| xsh.xmpr3 | pmos | 0.522 | 0.363 | 0.138 | 225 | 13.4 | 203 |  |
+| xsh.xmncb | nmos | 0.482 | 0.482 | 0.125 | 358 | 13.4 | 222 |  |
+| xsh.xmnct | nmos | 0.717 | 0.235 | 0.289 | -54 | 13.4 | 68.4 | under 50 mV |
+| xsh.xmt | nmos | 0.416 | 0.277 | 0.130 | 147 | 182 | 3.04e+03 |  |
+| xsh.xm1 | nmos | 0.422 | 0.643 | 0.109 | 533 | 90.6 | 1.97e+03 |  |
+| xsh.xm2 | nmos | 0.423 | 0.637 | 0.110 | 527 | 91.4 | 1.98e+03 |  |
+| xsh.xmp1 | pmos | 0.522 | 0.160 | 0.138 | 23 | 109 | 1.64e+03 | under 50 mV |
+| xsh.xmp2 | pmos | 0.522 | 0.166 | 0.138 | 29 | 110 | 1.65e+03 | under 50 mV |
+| xsh.xmp3 | pmos | 0.528 | 0.220 | 0.127 | 94 | 18.8 | 336 |  |
+| xsh.xmp4 | pmos | 0.522 | 0.485 | 0.124 | 361 | 18.5 | 346 |  |
+| xsh.xmn3 | nmos | 0.452 | 0.434 | 0.115 | 319 | 18.8 | 375 |  |
+| xsh.xmn4 | nmos | 0.466 | 0.178 | 0.120 | 58 | 18.5 | 372 |  |
+| xsh.xmn5 | nmos | 0.429 | 0.266 | 0.132 | 133 | 18.8 | 303 |  |
+| xsh.xmn6 | nmos | 0.429 | 0.251 | 0.132 | 119 | 18.5 | 300 |  |
 | xdisc.xmb | nmos | 0.390 | 0.390 | 0.129 | 261 | 6.33 | 105 |  |
 | xdisc.xmt | nmos | 0.390 | 0.270 | 0.127 | 143 | 22.2 | 384 |  |
 | xdisc.xmv | nmos | 0.643 | 0.643 | 0.292 | 351 | 1.04 | 6.1 |  |
-| xdisc.xm1 | nmos | 0.340 | 0.226 | 0.101 | 125 | 2.09 | 66.2 |  |
-| xdisc.xm2 | nmos | 0.429 | 0.134 | 0.118 | 16 | 19.1 | 398 | under 50 mV |
-| xdisc.xmc1 | nmos | 0.417 | 0.543 | 0.102 | 441 | 2.09 | 67.4 |  |
-| xdisc.xmc2 | nmos | 0.509 | 0.267 | 0.116 | 150 | 19.1 | 393 |  |
+| xdisc.xm1 | nmos | 0.340 | 0.227 | 0.101 | 125 | 2.08 | 65.9 |  |
+| xdisc.xm2 | nmos | 0.429 | 0.137 | 0.118 | 19 | 19.1 | 398 | under 50 mV |
+| xdisc.xmc1 | nmos | 0.417 | 0.543 | 0.102 | 441 | 2.08 | 67.1 |  |
+| xdisc.xmc2 | nmos | 0.506 | 0.304 | 0.115 | 189 | 19.1 | 393 |  |
 | xdisc.xmhd | nmos | 0.410 | 0.410 | 0.133 | 277 | 0.865 | 13.7 |  |
-| xdisc.xmh | nmos | 0.410 | 0.476 | 0.134 | 342 | 2.1 | 32 |  |
-| xdisc.xs1 | nmos | -0.476 | 0.564 | 0.105 | 459 | 2.23e-15 | -4.82e-07 |  |
-| xdisc.xs2 | nmos | 0.604 | 0.195 | 0.120 | 75 | 2.1 | 43.9 |  |
+| xdisc.xmh | nmos | 0.410 | 0.000 | 0.138 | -138 | 5.54e-07 | 8.22e-07 | under 50 mV |
+| xdisc.xs1 | nmos | -0.000 | 1.040 | 0.105 | 935 | 1.7e-07 | 5.03e-06 |  |
 | xdisc.xmt2 | nmos | 0.390 | 0.404 | 0.131 | 273 | 10.7 | 171 |  |
-| xdisc.xm21 | nmos | 0.267 | 0.345 | 0.100 | 245 | 0.0135 | 0.474 |  |
-| xdisc.xm22 | nmos | 0.636 | 0.014 | 0.193 | -179 | 10.7 | 69.1 | under 50 mV |
-| xdisc.xd21 | pmos | 0.331 | 0.331 | 0.098 | 233 | 0.0135 | 0.449 |  |
-| xdisc.xd22 | pmos | 0.662 | 0.662 | 0.215 | 447 | 10.7 | 87.1 |  |
-| xdisc.xm8 | pmos | 0.331 | 0.912 | 0.098 | 814 | 0.0146 | 0.489 |  |
-| xdisc.xm7 | pmos | 0.662 | 0.515 | 0.214 | 301 | 10.4 | 85.1 |  |
-| xdisc.xm9 | nmos | 0.565 | 0.565 | 0.210 | 355 | 10.4 | 85.4 |  |
-| xdisc.xm10 | nmos | 0.565 | 0.168 | 0.210 | -42 | 8.56 | 68.4 | under 50 mV |
-| xdisc.xi1n | nmos | 0.168 | 1.054 | 0.105 | 949 | 4.15e-05 | 0.00137 |  |
-| xdisc.xi1p | pmos | 0.912 | 0.026 | 0.334 | -308 | 8.55 | 23 | under 50 mV |
-| xdisc.xi2n | nmos | 1.054 | 0.000 | 0.369 | -369 | 5.72e-06 | 3.74e-07 | under 50 mV |
-| xdisc.xi2p | pmos | 0.026 | 1.080 | 0.108 | 972 | 1.69e-06 | 5e-05 |  |
-| xdisc.xi3n | nmos | 0.000 | 1.080 | 0.104 | 976 | 2.67e-08 | 6.82e-07 |  |
-| xdisc.xi3p | pmos | 1.080 | 0.000 | 0.449 | -449 | 9.05e-07 | -1.25e-06 | under 50 mV |
+| xdisc.xm21 | nmos | 0.307 | 0.305 | 0.100 | 205 | 0.0505 | 1.76 |  |
+| xdisc.xm22 | nmos | 0.636 | 0.014 | 0.193 | -179 | 10.6 | 69 | under 50 mV |
+| xdisc.xd21 | pmos | 0.371 | 0.371 | 0.099 | 271 | 0.0505 | 1.63 |  |
+| xdisc.xd22 | pmos | 0.662 | 0.662 | 0.214 | 447 | 10.6 | 86.9 |  |
+| xdisc.xm8 | pmos | 0.371 | 0.910 | 0.099 | 810 | 0.0548 | 1.79 |  |
+| xdisc.xm7 | pmos | 0.662 | 0.515 | 0.214 | 301 | 10.3 | 85 |  |
+| xdisc.xm9 | nmos | 0.565 | 0.565 | 0.210 | 355 | 10.3 | 85.3 |  |
+| xdisc.xm10 | nmos | 0.565 | 0.170 | 0.210 | -39 | 8.57 | 68.9 | under 50 mV |
+| xdisc.xi1n | nmos | 0.170 | 1.054 | 0.105 | 948 | 4.53e-05 | 0.00149 |  |
+| xdisc.xi1p | pmos | 0.910 | 0.027 | 0.333 | -306 | 8.52 | 23.2 | under 50 mV |
+| xdisc.xi2n | nmos | 1.054 | 0.000 | 0.369 | -369 | 4.08e-06 | -3.17e-06 | under 50 mV |
+| xdisc.xi2p | pmos | 0.027 | 1.080 | 0.108 | 972 | 1.7e-06 | 5.02e-05 |  |
 
-23 of 95 devices under 50 mV of margin at rest (switches, diodes, cascode-gate and replica devices are not meant to be saturated).
+23 of 92 devices under 50 mV of margin at rest (switches, diodes, cascode-gate and replica devices are not meant to be saturated).
 
 Devices under 50 mV at rest, by kind: off switches and holders (the CSA's range switches XSWN,
 XSWP, XSCN, XSCP, the holders XCHL, XHLD, XHLR, the RANGE inverter's off device XINP); R_F (XRF and
-its drain half XRFD, a resistor at near-zero Vds by design) and its gate's pseudo-resistors XRG, XRG2; the start-up branch's off device XMS2; the shaper's triode
-replicas XMPCT and XMNCT (triode by design); the discriminator's steered-off second-stage side
-(XM22), its output mirror XM10 (in triode, carrying the feedback resistor XRF's current at rest)
-and its inverters at a rail (XI1P, XI2N, XI3P); and XM2, the discriminator's pair device
-on INN, which carries the whole tail at rest (17 mV). Signal-path devices that miss the plan's
-50 mV rule at ss_cold: the shaper's PMOS fold sources XMP1 and XMP2 (17 and 23 mV); listed in
-signoff/pending as headroom_ss.
+its drain half XRFD, a resistor at near-zero Vds by design) and its gate's pseudo-resistors XRG,
+XRG2; the start-up branch's off device XMS2; the shaper's triode replicas XMPCT and XMNCT (triode
+by design); the discriminator's hysteresis source XMH (off while DOUT is low), its steered-off
+second-stage side (XM22), its output mirror XM10 (in triode, carrying the feedback resistor XRF's
+current at rest) and its inverters at a rail (XI1P, XI2N); and XM2, the discriminator's pair
+device on INN, which carries the whole tail at rest (19 mV). Signal-path devices that miss the
+plan's 50 mV rule at ss_cold: the shaper's PMOS fold sources XMP1 and XMP2 (23 and 29 mV); listed
+in signoff/pending as headroom_ss.
 
 ## Run time of each bench at tt (design review R12)
 

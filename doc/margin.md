@@ -50,17 +50,21 @@ and it does not count double edges on a falling edge.
 
 ## Results
 
-Present circuits, CSA and shaper from their extracted layouts: `make margin` (`python3
-tools/margin.py -j 3 kabrel_shaper=build/extracted/kabrel_shaper.spice
-kabrel_csa=build/extracted/kabrel_csa.spice`), 2026-12-23 07:04 to 07:17 UTC.
+Present circuits, CSA and shaper from their extracted layouts, with the channel's wire loads
+between the blocks: `make margin JOBS=3` (`python3 tools/margin.py -j 3
+kabrel_shaper=build/extracted/kabrel_shaper.spice kabrel_csa=build/extracted/kabrel_csa.spice`),
+2026-12-24 07:58 to 08:11 UTC.
 
 | corner | wrong frames | least hit excursion (mV) | 1% / median hit excursion (mV) | deepest empty frame (mV) | latest DOUT fall (ns) | sigma_noise (mV) | offset mean / sigma (mV) | needed, offset toward / away (mV) | errors per frame, toward / away (ppm) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 182.2 | 183.3 / 211.9 | 1.7 | 9.51 | 13.87 | -10.69 / 3.90 | 89.0 / 112.4 | 1.16e-06 / 0.00141 |
-| ss_cold | 0 | 166.0 | 169.8 / 199.7 | 99.5 | 12.01 | 12.43 | -9.74 / 3.96 | 87.8 / 111.6 | 2.85e+04 / 1.73e+03 |
-| ss_hot | 0 | 156.9 | 159.1 / 179.0 | 52.6 | 10.71 | 12.00 | -9.22 / 3.99 | 87.3 / 111.2 | 12.2 / 0.741 |
-| ff_cold | 0 | 189.2 | 189.4 / 223.0 | -1.9 | 7.96 | 14.47 | -11.93 / 3.87 | 90.3 / 113.5 | 4.06e-06 / 0.000595 |
-| ff_hot | 0 | 166.3 | 168.2 / 190.0 | -0.8 | 7.51 | 14.84 | -11.42 / 3.93 | 89.6 / 113.2 | 0.000852 / 1.59 |
+| tt | 0 | 183.8 | 184.6 / 213.1 | 0.5 | 9.70 | 14.14 | 0.24 / 2.57 | 82.1 / 97.5 | 3.1e-05 / 3.05e-06 |
+| ss_cold | 0 | 162.0 | 162.8 / 193.3 | 97.6 | 12.33 | 12.10 | -0.31 / 2.63 | 82.4 / 98.2 | 3.49e+04 / 7.07e+03 |
+| ss_hot | 0 | 158.6 | 159.0 / 179.8 | 49.9 | 10.95 | 12.01 | 0.94 / 2.69 | 81.0 / 97.1 | 33.3 / 0.228 |
+| ff_cold | 0 | 195.2 | 195.2 / 228.3 | -1.9 | 8.08 | 15.14 | 0.43 / 2.54 | 82.0 / 97.2 | 0.000801 / 1.67e-06 |
+| ff_hot | 0 | 175.2 | 177.1 / 198.2 | -0.7 | 7.65 | 16.45 | 2.63 / 2.69 | 79.3 / 95.4 | 0.0432 / 0.00533 |
+
+The 30 offset seeds here are a new sample set too (doc/failures.md, channel 11): their sigma,
+2.5 to 2.7 mV, is under the 200-sample figure below, which makes the estimate optimistic.
 
 The first cut, schematic view with estimated wire loads, for comparison (`python3 tools/margin.py`,
 2026-12-23 01:34 to 01:38 UTC; its offset took the MOS mismatch sections only):
@@ -74,38 +78,38 @@ The first cut, schematic view with estimated wire loads, for comparison (`python
 | ff_hot | 0 | 168.9 | 171.2 / 197.8 | -1.0 | 7.42 | 14.85 | -13.24 / 3.40 | 93.0 / 113.5 | 0.00103 / 0.754 |
 
 - No frame is wrong on transistors at any corner, over 300 frames with bursts of four and five.
-- The discharge redesign of the CSA and the shaper's slow-corner pass raised the least hit
-  excursion by 34 to 44 mV at the slow corners (122 to 157 mV at ss_hot, 122 to 166 mV at
-  ss_cold). ss_hot is still short of the 162.5 mV budget. The faster discriminator moved the
-  latest fall 0.1 to 0.2 ns earlier at every corner and left the excursions as they were.
-- The estimate meets the 1 ppm target both ways at tt and ff_cold, and with the offset toward VTH
-  at ff_hot. It misses at ss_hot (12.2 ppm toward, 0.74 ppm away), at ff_hot away from VTH
-  (1.6 ppm) and by far at ss_cold (28500 ppm toward, 1730 ppm away).
+- Against the first cut, the discharge redesign of the CSA and the shaper's slow-corner passes
+  raised the least hit excursion by 36 to 40 mV at the slow corners (122 to 159 mV at ss_hot,
+  122 to 162 mV at ss_cold). ss_hot is still short of the 162.5 mV budget.
+- The estimate meets the 1 ppm target both ways at tt and ff_cold, and at ff_hot. It misses at
+  ss_hot with the offset toward VTH (33.3 ppm; 0.23 ppm away) and by far at ss_cold (34900 ppm
+  toward, 7070 ppm away).
 - At ss_cold the rate comes from empty frames that open on the previous pulse's tail: the deepest
-  is 99.5 mV below VREF, past the 87.8 mV that a hit needs with the offset toward VTH. This is
+  is 97.6 mV below VREF, past the 82.4 mV that a hit needs with the offset toward VTH. This is
   review F2, the pulse that runs into the next frame, and the same runs give DOUT's latest fall
-  12.0 ns after its frame's start. The estimate counts such a frame as a false edge with the
+  12.3 ns after its frame's start. The estimate counts such a frame as a false edge with the
   noise's probability at its deepest point. On transistors DOUT is still high there from the
   previous frame, so the hazard is a second rising edge on that slow falling edge, which the
   estimate neither confirms nor bounds. The fix would be a shorter pulse at the slow corners
   (pending latest_fall); the attempts at it, on the CSA, the shaper, the bias and the
-  discriminator, are in doc/failures.md (channel 8, kabrel_csa, kabrel_shaper 20, kabrel_disc 18).
+  discriminator, are in doc/failures.md (channel 8, kabrel_csa, kabrel_shaper 20 and 21,
+  kabrel_disc 18).
 
 ## Offset over 200 samples
 
-`make offset-200 JOBS=3` (`signoff sim signoff/kabrel.toml offset --corner tt --samples 200 -j 3`, then
+`make offset-200 JOBS=4` (`signoff sim signoff/kabrel.toml offset --corner tt --samples 200 -j 4`, then
 `python3 tools/offset_spread.py build/offset200`), the offset row's conditions (tt process,
-1.08 V, 0 and 85 C), CSA and shaper extracted.
+1.08 V, 0 and 85 C), CSA and shaper extracted, with the channel's wire loads between the blocks.
 
 | condition | samples | mean (mV) | sigma (mV) | 95% interval of sigma (mV) |
 |---|---|---|---|---|
-| tt temp 0 vdd 1.08 | 200 | 0.26 | 3.65 | 3.32 to 4.04 |
-| tt temp 85 vdd 1.08 | 200 | 1.99 | 3.74 | 3.41 to 4.15 |
+| tt temp 0 vdd 1.08 | 200 | 0.22 | 3.35 | 3.05 to 3.71 |
+| tt temp 85 vdd 1.08 | 200 | 2.15 | 3.52 | 3.21 to 3.90 |
 
-Run 2026-12-23 13:15 to 13:44 UTC, with the discriminator's firing trip on VTH (kabrel_disc 19),
-which moved the mean from about -8 mV to near zero. Both sigmas are under the 4 mV target, and so
-is most of their 95% interval. The locked row's 30 samples (seeds 1 to 30) give 4.11 mV (0 C)
-and 4.21 mV (85 C) in the results run (signoff run of 12:10 UTC); a 30-sample sigma is known only
-to about +-25% (95%). The discriminator alone is 3.45 to 3.70 mV at its firing trip over the
-corners (120 seeds, ip/kabrel_disc.md) against its 2.5 mV budget. The previous discriminator gave
-3.68 and 3.80 mV over the same 200 samples (07:01 to 07:31 UTC).
+Run 2026-12-24 07:36 to 07:52 UTC. Both sigmas and their 95% intervals are under the 4 mV target.
+The locked row's 30 samples (seeds 1 to 30) give 2.60 mV (0 C) and 2.73 mV (85 C) in the results
+run (signoff run of 2026-12-24 06:40 UTC); a 30-sample sigma is known only to about +-25% (95%).
+Adding the shaper's three Rd segments changed every seed's draws, so these samples are not the
+ones of the runs before, which gave 3.65 and 3.74 mV over 200 samples and 4.11 and 4.21 mV over
+30 (doc/failures.md, channel 11). The discriminator alone is 3.45 to 3.70 mV at its firing trip
+over the corners (120 seeds, ip/kabrel_disc.md) against its 2.5 mV budget.

@@ -74,49 +74,57 @@ An unknown DOUT stops a run. The Verilator build (-O3, no -march=native) takes a
 
 ## Results
 
-Run: `signoff run signoff/kabrel.toml -j 5`, 2026-12-23 14:30-14:48 UTC, the model bench's
+Run: `signoff run signoff/kabrel.toml -j 10`, 2026-12-24 06:40-06:58 UTC, the model bench's
 command.log at each corner (CSA and shaper extracted, bias and discriminator from their
-schematics). The datasheet's model table is generated from the same run.
+schematics, the channel's wire loads between the blocks). The datasheet's model table is
+generated from the same run.
 
 | corner | error_ppm | wrong frames toward / away | peak error (%) | excursion error (%) | offset mean / sigma (mV) | sh_out noise sigma (mV) | noise fit (dB rms) | hysteresis (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt      | 3.0  | 0 / 0  | 1.05 | 0.80 | 1.50 / 4.10 | 13.88 | 1.39 | 18.58 |
-| ss_cold | **20.7** | 0 / 13 | 1.03 | 1.21 | 0.90 / 4.20 | 12.44 | 1.24 | 18.56 |
-| ss_hot  | **14.4** | 0 / 8  | 1.31 | 1.19 | 2.19 / 4.24 | 12.04 | 1.26 | 16.97 |
-| ff_cold | 3.0  | 0 / 0  | 0.83 | 0.47 | 1.69 / 4.04 | 14.49 | 1.36 | 19.58 |
-| ff_hot  | 3.0  | 0 / 0  | 0.75 | 0.99 | 4.01 / 4.13 | 15.01 | 1.54 | 19.37 |
+| tt      | 3.0  | 0 / 0  | 1.38 | 1.05 | 0.13 / 3.02 | 14.14 | 1.26 | 18.58 |
+| ss_cold | **26.7** | 0 / 18 | 1.04 | 2.52 | -0.44 / 3.07 | 12.10 | 1.37 | 18.56 |
+| ss_hot  | **11.8** | 0 / 6  | 1.65 | 2.28 | 0.81 / 3.17 | 12.01 | 1.26 | 16.97 |
+| ff_cold | 3.0  | 0 / 0  | 1.09 | 0.69 | 0.33 / 2.98 | 15.14 | 1.47 | 19.58 |
+| ff_hot  | 4.7  | 1 / 0  | 0.62 | 0.79 | 2.54 / 3.19 | 16.45 | 1.71 | 19.37 |
 
-3.0 ppm is the bound with no wrong frame in 1e6. Every wrong frame is a missed hit with the
-offset away from VTH; there is no double edge and no false edge at any corner. The misses end
-dense stretches of hits, where the CSA's pile-up has lowered the pulse (doc/failures.md, Model 7,
-with the attempts). Row error_rate stays open in signoff/pending.
+3.0 ppm is the bound with no wrong frame in 1e6. At ss_cold and ss_hot every wrong frame is a
+missed hit with the offset away from VTH; they end dense stretches of hits, where the CSA's
+pile-up has lowered the pulse (doc/failures.md, Model 7, with the attempts). At ff_hot the one
+wrong frame is a false edge in an empty frame with the offset toward VTH, where sh_out's noise is
+largest. There is no double edge at any corner. Row error_rate stays open in signoff/pending.
+
+The offset sigma comes from the bench's 20 fixed-seed samples, and the rate follows it: with the
+same parameters and only the sigma changed, ss_cold gives 29 misses and ss_hot 6 at 3.52 mV (the
+offset row's 200-sample figure at 85 C, doc/margin.md), and 48 and 10 at 4.2 mV, the runs before
+(`build/model/kabrel_model`, 1e6 frames, seed 1, 2026-12-24; doc/failures.md, channel 11).
 
 ### Error rate against threshold and charge
 
 `make model-sweep JOBS=3` (the model bench at ss_cold into build/model_corner, then
-`python3 tools/model_sweep.py build/model_corner ss_cold --frames 10000000 -j 3`), 2026-12-23
-12:58 to 14:51 UTC, 1e7 frames a point at 30% occupancy with the offset 3 sigma toward and away
-from VTH. The figures are the 95% upper bounds in ppm.
+`python3 tools/model_sweep.py build/model_corner ss_cold --frames 10000000 -j 3`), 2026-12-24
+07:37 to 08:47 UTC, CSA and shaper extracted, with the channel's wire loads, 1e7 frames a point
+at 30% occupancy with the offset 3 sigma toward and away from VTH (the bench's 20-sample sigma,
+3.07 mV). The figures are the 95% upper bounds in ppm.
 
 | threshold (mV), 160 aC | wrong frames toward / away | toward (ppm) | away (ppm) |
 |---|---|---|---|
-| 60  | 3321 / 7     | 341.7 | 1.3 |
-| 70  | 357 / 2      | 39.0  | 0.6 |
-| 80  | 30 / 15      | 4.1   | 2.3 |
-| 90  | 1 / 161      | 0.5   | **18.3** |
-| 100 | 4 / 1050     | 0.9   | 110.5 |
-| 110 | 52 / 5118    | 6.6   | 523.7 |
-| 120 | 426 / 19906  | 46.2  | 2014 |
-| 130 | 2349 / 60863 | 243.0 | 6127 |
+| 60  | 3562 / 39     | 366.2 | 5.1 |
+| 70  | 383 / 4       | 41.7  | 0.9 |
+| 80  | 30 / 25       | 4.1   | 3.5 |
+| 90  | 4 / 235       | 0.9   | **26.2** |
+| 100 | 33 / 1521     | 4.4   | 158.7 |
+| 110 | 342 / 7195    | 37.4  | 733.6 |
+| 120 | 1950 / 27221  | 202.4 | 2749 |
+| 130 | 9103 / 80356  | 926.2 | 8082 |
 
 | charge (aC), 90 mV | wrong frames toward / away | toward (ppm) | away (ppm) |
 |---|---|---|---|
-| 140 | 15 / 2870 | 2.3 | 296.0 |
-| 160 | 1 / 161   | 0.5 | **18.3** |
-| 200 | 5 / 0     | 1.1 | 0.3 |
+| 140 | 104 / 3763 | 12.2 | 386.5 |
+| 160 | 4 / 235    | 0.9  | **26.2** |
+| 200 | 5 / 0      | 1.1  | 0.3 |
 
-Below about 75 mV the wrong frames come with the offset toward VTH, where the noise reaches the
+Below about 80 mV the wrong frames come with the offset toward VTH, where the noise reaches the
 threshold; above it they come with the offset away, where the piled-up hits fall short (the sweep
 counts wrong frames and does not split them by kind). At ss_cold the channel meets 10 ppm in both
 directions with the threshold at 80 mV, or at 90 mV with 200 aC hits; at the specified 90 mV and
-160 aC it misses (18.3 ppm here, 20.7 ppm over the bench's 1e6 frames).
+160 aC it misses (26.2 ppm here, 26.7 ppm over the bench's 1e6 frames).

@@ -356,7 +356,9 @@ cells and wires them with metal and vias. `make layout` runs it in Magic in batc
 kit's magicrc and writes `build/layout/kabrel_csa.gds`. The block is 84.7 × 112.6 µm
 (9534 µm² by the LVS check). Ports are labelled on Metal4: FB under C_F1 and IN above C_F3 at the C_F row,
 LOOP and OUT at the top of their verticals in the gain rows, RANGE, IB, VDD and VSS at the top
-edge. The netlist drawn is `ip/kabrel_csa.spice` as it stands; no device is split.
+edge. The channel joins LOOP to FB with a Metal5 strap that goes round IN's wiring and enters
+C_F1's FB tab from below: 2.9 fF, drawn on this layout and extracted, with 0.002 fF of added IN coupling
+(ip/kabrel_channel.md). The netlist drawn is `ip/kabrel_csa.spice` as it stands; no device is split.
 
 ![kabrel_csa layout](../doc/kabrel_csa_layout.png)
 
