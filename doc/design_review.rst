@@ -116,8 +116,10 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - Short offset bench, one fault on a short bench, per-bench run times recorded.
      - ``make bench-times``; .ci/run prints each part's time and the total.
      - closed: a clean clone's ``.ci/run`` (empty HOME, CI=true, 8 cores, nothing else running)
-       took 643 s on 2026-12-24 00:25-00:36 UTC (spec 362 s, faults 241 s), against 781 s for the
-       commit before at 2026-12-23 21:38-21:52 UTC. The model bench
+       took 1375 s on 2026-12-24 08:48-09:11 UTC (spec 832 s, faults 471 s), under the 30 minutes.
+       The same command took 643 s at 00:25 UTC on the commit before the wire loads; in the same
+       hour today that commit's model bench at tt takes 225 s and this one's 265 s (``signoff sim
+       signoff/kabrel.toml model --corner tt``, run one after the other). The model bench
        is listed first, so that its corners start at once; its fits run beside its offset samples
        and the gate fit's three starts in processes of their own; the offset deck stops at DOUT's
        rise; the model's C++ is built at -O2; signoff gets ten jobs, so that planted fault 3 runs
