@@ -171,15 +171,19 @@ rect m5 24.5 10.0 25.12 10.595
 via 4 $c2_via_x $c2_via_y
 
 # inm over the dummy ring on TopMetal2
+# From the top-plate grid's row 4 at x, down TopMetal2 to a stack from TopMetal1 to Metal4 at y.
+proc inm_drop {x y} {
+    foreach py [list [ucx 4] $y] {
+        rect m6 [expr {$x - 0.95}] [expr {$py - 0.95}] [expr {$x + 0.95}] [expr {$py + 0.95}]
+        via 6 $x $py
+    }
+    vwire m7 $x [expr {[ucx 4] - 1.0}] [expr {$y + 1.0}] 2.0
+    via 5 $x $y
+    via 4 $x $y
+}
 set inm_x [ucx 1]
 set stack_y 24.6
-rect m6 [expr {$inm_x - 0.95}] [expr {[ucx 4] - 0.95}] [expr {$inm_x + 0.95}] [expr {[ucx 4] + 0.95}]
-via 6 $inm_x [ucx 4]
-vwire m7 $inm_x [expr {[ucx 4] - 1.0}] [expr {$stack_y + 1.0}] 2.0
-via 6 $inm_x $stack_y
-rect m6 [expr {$inm_x - 0.95}] [expr {$stack_y - 0.95}] [expr {$inm_x + 0.95}] [expr {$stack_y + 0.95}]
-via 5 $inm_x $stack_y
-via 4 $inm_x $stack_y
+inm_drop $inm_x $stack_y
 lappend vpoint(inm) $stack_y
 
 # FEEDBACK RESISTOR R2
@@ -199,13 +203,7 @@ stack 2 3 $r2_inm $r2_cy
 hwire m3 $inm_right $r2_inm $r2_cy 0.3
 via 3 $inm_right $r2_cy
 vwire m4 $inm_right [expr {$r2_cy - 0.2}] [expr {$right_stack_y + 0.2}] 0.4
-via 4 $inm_right $right_stack_y
-via 5 $inm_right $right_stack_y
-rect m6 [expr {$inm_right - 0.95}] [expr {$right_stack_y - 0.95}] [expr {$inm_right + 0.95}] [expr {$right_stack_y + 0.95}]
-via 6 $inm_right $right_stack_y
-vwire m7 $inm_right [expr {[ucx 4] - 1.0}] [expr {$right_stack_y + 1.0}] 2.0
-rect m6 [expr {$inm_right - 0.95}] [expr {[ucx 4] - 0.95}] [expr {$inm_right + 0.95}] [expr {[ucx 4] + 0.95}]
-via 6 $inm_right [ucx 4]
+inm_drop $inm_right $right_stack_y
 
 # FB up the gap between columns 6 and 7, then left below R2 to its FB end
 # Below R2 rather than over it: over the body it would couple FB to the inm end.
@@ -277,17 +275,16 @@ for {set k 0} {$k < 4} {incr k} {
 hwire m2 $rd_cx(1) $rd_cx(0) $rd_top 0.3
 hwire m2 $rd_cx(2) $rd_cx(1) $rd_bot 0.3
 hwire m2 $rd_cx(3) $rd_cx(2) $rd_top 0.3
-set rd_cx0 $rd_cx(0)
-vwire m2 $rd_cx0 $out_y [expr {$rd_y + 0.3}] 0.2
-via 2 $rd_cx0 $out_y
-use_track OUT $out_y $rd_cx0
+vwire m2 $rd_cx(0) $out_y [expr {$rd_y + 0.3}] 0.2
+via 2 $rd_cx(0) $out_y
+use_track OUT $out_y $rd_cx(0)
 
 # OUT down the left edge to its pin beside FB
 # Clear of rows 1 and 2: at x 6.2 it would run beside the inm vertical, in parallel with C2.
 set out_pin_y [expr {$r2_cy + 0.75}]
-via 3 $rd_cx0 $out_y
-vwire m4 $rd_cx0 [expr {$out_pin_y - 0.15}] [expr {$out_y + 0.15}] 0.3
-hwire m4 $pin_x $rd_cx0 $out_pin_y 0.3
+via 3 $rd_cx(0) $out_y
+vwire m4 $rd_cx(0) [expr {$out_pin_y - 0.15}] [expr {$out_y + 0.15}] 0.3
+hwire m4 $pin_x $rd_cx(0) $out_pin_y 0.3
 label_pin OUT m4 $pin_x [expr {$out_pin_y - 0.15}] [expr {$pin_x + 0.6}] [expr {$out_pin_y + 0.15}]
 set nd_x $rd_cx(3)
 set nd_y $rd_bot
