@@ -3,7 +3,7 @@ Design review findings and what covers them
 
 Every finding of the design reviews of kabrel, in one table: the plan's review (R1 to R12), its
 second round (cases 1 and 2), the review of the first cut (F1 to F5) and the review of the drawn
-channel and its model (G1 to G6, and G7 from its lesser remarks). Each row gives the case
+channel and its model (G1 to G6, G7 from its lesser remarks, G8 from its documents). Each row gives the case
 that fails, its severity, the fix or the reason for none, the test or run that covers it, and its
 status. Severity: **high** (a binding row fails or cannot be judged), **medium** (a row holds
 without margin, or a figure could be wrong unseen), **low** (form or cost). Status: **closed**
@@ -239,3 +239,9 @@ and dates; CI runs `signoff run` on each configuration in signoff/.
      - Shaper's OUT and FB pins adjacent, Rd on rppd, mirrors 1.15x.
      - row recovery_a; ``make crossings``.
      - closed (doc/failures.md, channel 10)
+   * - G8
+     - Documents called 7.5 ns frames met everywhere and core settling the ready time; none said the supply must be quiet.
+     - medium
+     - Narrowed to counted frames; ready time and supply stated.
+     - reading; pending frame_7p5ns_stretch, supply_rejection.
+     - closed

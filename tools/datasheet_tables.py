@@ -58,6 +58,7 @@ BENCHES = {
         ("empty_excursion_mv", "", "greatest depth of sh_out below VREF in an empty frame (mV)", None),
         ("latest_fall_ns", "", "latest DOUT fall after its frame's start (ns)", None),
         ("leadin_wrong_frames", "", "lead-in frames with a wrong edge count", None),
+        ("leadin_wrong_frames", "tframe=7.5e-09", "the same in 7.5 ns frames", None),
         ("counted_edges", "", "DOUT rising edges in the counted frames", None),
     ],
     "pulse": [

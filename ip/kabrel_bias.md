@@ -132,7 +132,11 @@ Commands: `python3 tools/hand_deck.py benches/hand/DECK.sp CORNER FOLDER` (it ma
   - Blocks that need a fixed current must allow for a factor of 0.63 to 1.94. Blocks that use gm·R products track it.
   - At ff_hot the three client blocks draw about twice their tt current. The power limit is set at tt only.
 - **Settling time:** the core reaches 90 % at about 0.4-1.6 us after VDD is up (100 ns ramp).
-  The channel is not ready before that.
+  That is the core's settling time, not the channel's ready time. The channel is verified to
+  count right from 10 us after a 10 us supply ramp (the startup bench, the one start-up case
+  tested). After a fast supply ramp it loses hits and makes edges in empty frames for several
+  microseconds after the core has settled: the CSA's input IN recharges through R_F while
+  R_F's gate returns to its operating point.
 - **VDD_SU** must be tied to VDD. Leaving it open disables start-up.
 - **Mismatch:** the three outputs are separate devices. Their mismatch against each other
   (20u/2u, sigma(Vt) about 0.35 mV) is well below 1 %. Mismatch was not run here.

@@ -138,7 +138,7 @@ operating point holds whichever state it finds.
 - `signoff sim signoff/kabrel.toml frames pulse offset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out /tmp/disc2/all -j 2`
   (08:53-09:13 UTC) and `signoff sim signoff/kabrel.toml noise loops startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out /tmp/disc2/all2 -j 2`
   (10:06-10:08 UTC), CSA and shaper from their drawn layouts. Every locked row is met at the five corners.
-  Frames and 7.5 ns frames have 0 wrong frames, and startup 0. Peak A is at least 207.3 mV, range ratio
+  Frames and 7.5 ns frames have 0 wrong counted frames, and startup 0. Peak A is at least 207.3 mV, range ratio
   0.233-0.268, recovery A/B at most 7.95 / 7.90 ns, ENC at most 72.4 e− (ff_hot), PM at least 63.9°. Power
   at tt is 0.821 mW (row 1.4 mW, at tt only). The offset row gives 4.18 mV at 0 C and 4.25 mV at 85 C
   (30 samples, largest over the corners, limit 6 mV), against 3.91 (0 C) and 3.98 mV (85 C) with the
@@ -155,7 +155,8 @@ operating point holds whichever state it finds.
 | ff_hot  | 7.50 / 7.34  | 172.4 / 172.4 |
 
   DOUT falls 0.15-0.27 ns later, because the reset trip moved from about VTH + h/2 to VTH + h on the
-  pulse's tail. The lead-in of the 7.5 ns run has 5 wrong frames at ss_cold and 1 at ss_hot.
+  pulse's tail. The lead-in of the 7.5 ns run has 5 wrong frames at ss_cold and 1 at ss_hot: hits in
+  consecutive frames merge there until the pile-up has built up (pending frame_7p5ns_stretch).
 
 ### Model bench (2026-12-23)
 

@@ -172,7 +172,8 @@ and crest is when it occurs after the peak.
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| frames: wrong frames, 10 ns / 7.5 ns frames | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| frames: wrong counted frames, 10 ns / 7.5 ns frames | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| frames: wrong lead-in frames, 10 ns / 7.5 ns frames | 0 / 0 | 0 / 5 | 0 / 1 | 0 / 0 | 0 / 0 |
 | frames: least hit excursion below VREF (mV, row 162.5) | 187.2 | 160.5 | 154.4 | 203.1 | 181.1 |
 | frames: latest DOUT fall after its frame's start (ns, row 9) | 9.33 | 11.59 | 10.45 | 7.91 | 7.49 |
 | frames: channel power (mW) | 0.89 | 0.48 | 0.76 | 1.24 | 1.88 |
@@ -481,8 +482,10 @@ and lvs fails: XM1 is W = 48 µm in the schematic and 36 µm in the layout, XM2 
   0.75 mW design target).
 - **CSA load.** C1 is 221 fF, plus about 23 fF of bottom plate, on the CSA output.
 - **Pile-up.** A CR-RC shaper without pole-zero cancellation turns the CSA's discharge slope into a
-  baseline shift of C1/C2·τ_HP·dV/dt. The frames bench gives 0 wrong frames at every corner, in
-  10 ns and in 7.5 ns frames.
+  baseline shift of C1/C2·τ_HP·dV/dt. The frames bench gives 0 wrong counted frames at every
+  corner, in 10 ns and in 7.5 ns frames. In 7.5 ns frames (stretch), hits in consecutive frames
+  merge at ss_cold and ss_hot until the pile-up has built up: the lead-in misses hits there
+  (pending frame_7p5ns_stretch).
 - **Range ratio.** 0.274 at ff_hot against the row's 0.275, and 0.232 at ss_hot (row
   0.225–0.275). A faster shaper moves both toward the limits.
 - **Thin headroom margins.** XMP1/XMP2 have 25–41 mV over Vdsat at tt, ss_cold and ss_hot, and
