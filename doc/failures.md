@@ -24,9 +24,8 @@ on 2026-12-22 and 2026-12-23 at the corner named.
    between them sh_out rises past the discriminator's reset trip for only ~1.5 ns, and the latch
    needs longer at small overdrive (its off-side latch node sat near VDD and slewed 0.45 V on a
    few uA). Fix: a two-stage discriminator (resistor-loaded first stage, current-switched
-   hysteresis); startup and the counted 7.5 ns frames have no wrong frame at any corner. In 7.5 ns
-   frames, hits in consecutive frames still merge at ss_cold and ss_hot until the pile-up has built
-   up (pending frame_7p5ns_stretch).
+   hysteresis); startup and the counted 7.5 ns frames have no wrong frame at any corner (the
+   7.5 ns lead-in: pending frame_7p5ns_stretch).
 5. **Bench mechanics.** .noise with a `.save` list saves no noise vectors ("no data saved for Noise
    analysis"): the noise deck now saves per analysis in its control section. Control-section
    commands take no `{}` expressions (the noise transient stopped with "TSTOP is invalid"): literal

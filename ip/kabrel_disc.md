@@ -155,8 +155,8 @@ operating point holds whichever state it finds.
 | ff_hot  | 7.50 / 7.34  | 172.4 / 172.4 |
 
   DOUT falls 0.15-0.27 ns later, because the reset trip moved from about VTH + h/2 to VTH + h on the
-  pulse's tail. The lead-in of the 7.5 ns run has 5 wrong frames at ss_cold and 1 at ss_hot: hits in
-  consecutive frames merge there until the pile-up has built up (pending frame_7p5ns_stretch).
+  pulse's tail. The lead-in of the 7.5 ns run has 5 wrong frames at ss_cold and 1 at ss_hot (pending
+  frame_7p5ns_stretch).
 
 ### Model bench (2026-12-23)
 

@@ -483,9 +483,8 @@ and lvs fails: XM1 is W = 48 µm in the schematic and 36 µm in the layout, XM2 
 - **CSA load.** C1 is 221 fF, plus about 23 fF of bottom plate, on the CSA output.
 - **Pile-up.** A CR-RC shaper without pole-zero cancellation turns the CSA's discharge slope into a
   baseline shift of C1/C2·τ_HP·dV/dt. The frames bench gives 0 wrong counted frames at every
-  corner, in 10 ns and in 7.5 ns frames. In 7.5 ns frames (stretch), hits in consecutive frames
-  merge at ss_cold and ss_hot until the pile-up has built up: the lead-in misses hits there
-  (pending frame_7p5ns_stretch).
+  corner, in 10 ns and in 7.5 ns frames (the 7.5 ns lead-in: Channel figures, pending
+  frame_7p5ns_stretch).
 - **Range ratio.** 0.274 at ff_hot against the row's 0.275, and 0.232 at ss_hot (row
   0.225–0.275). A faster shaper moves both toward the limits.
 - **Thin headroom margins.** XMP1/XMP2 have 25–41 mV over Vdsat at tt, ss_cold and ss_hot, and
